@@ -1,0 +1,59 @@
+# flaxlock: the project's commands.
+# On a fresh machine two commands do all the set-up:
+#   make lock   the transistor loop at tt, 5.6 GHz: its figures and docs/plots/lock_tt.png
+#   make test   signoff run signoff/flaxlock.toml, then the pending list (what CI runs)
+# The rest are design aids: block decks, the behavioural loop, the channel locks and the plots.
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/flaxlock.toml
+PYTHON  ?= python3
+VENV    := build/venv
+SIM     := build/signoff/flaxlock-1x.sim
+BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter vc_monitor sa_latch ref_div16 cp_mult
+BEHAV   := cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: test lock channels blocks behav plots tuning-plots deps
+
+# The README's test command: every check of the configuration, then the list of open items.
+test:
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
+
+# The main job: the whole transistor loop at tt, locking at 5.6 GHz, and its plot.
+lock: deps
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/lock_tt.txt
+	$(VENV)/bin/python benches/plot_lock.py $(SIM).loop/spec/loop/tt docs/plots/lock_tt.png
+
+# Lock at the other two channels, 4.8 and 5.2 GHz, at tt: figures for the README, not rows.
+channels:
+	@mkdir -p build
+	$(PYTHON) benches/loop.py --corner tt --n 12 --out build/bench/loop-tt-n12 | tee build/lock_tt_n12.txt
+	$(PYTHON) benches/loop.py --corner tt --n 13 --out build/bench/loop-tt-n13 | tee build/lock_tt_n13.txt
+
+# Each block's deck at tt (ldo and cgm_bias also at the slow corners), its figures in build/blocks/.
+blocks:
+	@mkdir -p build/blocks
+	@for block in $(BLOCKS); do \
+	  corners=tt; case $$block in ldo|cgm_bias) corners=tt,ss_hot,ss_cold;; esac; \
+	  echo "== $$block ($$corners)"; \
+	  $(SIGNOFF) sim $(CONFIG) blk_$$block --corner $$corners | tee build/blocks/$$block.txt; \
+	done
+
+# The loop on behavioural blocks: lock and phase-step response (docs/loop.md).
+behav:
+	$(PYTHON) benches/loop.py --corner tt --behav $(BEHAV)
+	$(PYTHON) benches/behav/step.py --corner tt
+
+# Tuning curves at tt and at the two frequency extremes, and the lock transient.
+plots: deps
+	$(SIGNOFF) sim $(CONFIG) tuning --corner tt,ss_hot,ff_cold
+	$(VENV)/bin/python benches/plot_tuning.py $(SIM).tuning/spec/tuning docs/plots
+
+# numpy and matplotlib for the plots, in a venv of the project's (PyPI).
+deps: $(VENV)/ok
+$(VENV)/ok:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy matplotlib
+	touch $@

@@ -1,0 +1,61 @@
+# flaxlock block interfaces
+
+The levels, currents and signs that join the blocks. Ports and their order are those of the flaxlock
+architecture (Blocks); budgets are there too. This page fixes what the architecture leaves open, so
+that each block can be designed and benched on its own. A figure here is a design target, not a
+measurement; measured figures are in `docs/blocks.md`, each with its run.
+
+## Supplies and logic levels
+- `vdd` is the corner's supply (0.70 V typical; 0.665 V at ss_hot and ss_cold, 0.735 V at ff_hot and
+  ff_cold). `vss` is 0 V. Every digital pin (en, boost, b*, trk*, nsel*, fll_*, ratio17, ref, clocks,
+  q, lock, vc_lo, vc_hi) swings 0 to vdd; high is active.
+- `vreg` (ldo to ring) is 0.53 V within ±3 % over corners. The ring and its bank run from it; nothing
+  else does.
+- `ref` is the 400 MHz reference: a square wave 0 to vdd with 20 ps edges in benches.
+
+## Bias currents (cgm_bias outputs)
+- Each `ib_*` pin carries a current that cgm_bias sources from vdd into the pin; the consumer ends it in
+  a diode-connected NMOS to vss (pin at 0.2 to 0.5 V) and mirrors from there.
+- 10 µA a pin, except `ib_pump`: the constant-gm current, set so that an NMOS of the pump's input type
+  and density has gm = k/Rb, with Rb an ideal resistor of R1's type (`{rfac}`), so that Gm·R1 does not
+  move with the resistor corner.
+- `vref` ≈ 0.53 V, low noise, filtered inside cgm_bias; `vth_lo` = 0.185 V and `vth_hi` = 0.465 V
+  (10 % and 90 % of the usable control range 0.15 to 0.50 V), ratioed from vref.
+
+## Main loop
+- ring: `b[4:0]` binary band code, higher code = higher frequency (a bit at 1 switches its capacitors
+  out). `trk[2:0]` three unary cells, each about a quarter of a band step, a bit at 1 raising the
+  frequency, each ramping over 5 µs or more. `vctrl` up = frequency up (Kv > 0); usable 0.15–0.50 V.
+  `outp`/`outn` are the two phases, swinging 0 to vreg. `en` low stops the ring.
+- out_buffer: `inp`/`inn` from the ring. `ckp`/`ckn` 0 to vdd, duty 50 ± 3 %, each driving 20 fF.
+  `smp`/`smn`: the sampler tap, sine-like (peak over slope ≥ 0.8 rad), non-inverting
+  (smp − smn rises when outp − outn rises), differential peak 0.15–0.25 V, common mode set for the
+  sampler's NMOS switches (about 0.25–0.35 V). `latp`/`latn`: the latch tap, complementary CMOS 0 to vdd,
+  for three sa_latch inputs.
+- ss_pulser: `smp_pulse` 0 to vdd, about 20 ps wide, once each rising edge of `ref`; the sampling
+  instant is its falling edge. `pump_pulse` 0 to vdd, width τp (2τp when `boost` is high), starting
+  after smp_pulse has fallen. `lat400` rises 45 ps after the sampling instant.
+- ss_sampler: tracks `inp − inn` while smp_pulse is high and holds it on `vsp − vsn` after its falling
+  edge, for the rest of the reference cycle.
+- gm_pump: while pump_pulse is high, the current into `vctrl` is Gm·(vsn − vsp); otherwise vctrl sees a
+  high impedance. Since the buffer and sampler do not invert, a ring that is early (its smp − smn
+  crossing before the sampling instant) gives vsp > vsn and pulls vctrl down: the loop locks on the
+  rising crossing of smp − smn. `nsel[1:0]` = 0, 1, 2 for N = 12, 13, 14 scales Gm as 14/N (S grows
+  with f0, so Gm·S stays put). `fll_up`/`fll_dn` add a steady assist current into / out of vctrl while
+  high.
+- loop_filter: R1 in series with C1, in parallel with C2, from vctrl to vss.
+
+## Phase error, as the loop bench measures it
+The time from the sampling instant (smp_pulse falling through vdd/2) to the nearest rising zero
+crossing of smp − smn. It is what the detector sees, offsets of the sampler and pump included. A loop
+locked on the other crossing (for instance with vsp and vsn swapped at the pump) is half a ring period,
+about 89 ps at 5.6 GHz, from that crossing.
+
+## Tracking loop front end
+- sa_latch: at the rising edge of `clk`, `q` takes inp > inn and holds it until the next rising edge.
+- cp_mult: `clk` is 15 × ref25 (375 MHz) with `ratio17` low, 17 × ref25 (425 MHz) with it high, 0 to
+  vdd. `lock` rises after 32 ref25 cycles in which the PFD's pulses stayed narrower than its reset
+  delay + 50 ps.
+- ref_div16: `ref25` = ref / 16, 0 to vdd.
+- vc_monitor: at the rising edge of `clk` (ref25 is enough), `vc_lo` = vctrl < vth_lo and
+  `vc_hi` = vctrl > vth_hi; its kickback onto vctrl is kept below the loop's spur budget.

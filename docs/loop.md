@@ -1,0 +1,60 @@
+# The main loop: equations and chosen values
+
+The loop of the flaxlock architecture (Main loop), closed first on behavioural blocks
+(`benches/behav/`) and then on transistors. The arithmetic is `model/loop_gain.py`; the runs are
+named beside each figure.
+
+## Equations
+Type-II sampled loop, written in the time error e = t(crossing of smp − smn) − t(sampling instant):
+
+| part | law |
+|---|---|
+| detector | sampled voltage v_s = −S·e, S = d(smp − smn)/dt at the crossing (V/s) |
+| pump | charge per reference cycle Gm·S·e·τp into vctrl (current Gm·(vsn − vsp) for τp) |
+| filter | Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2/(C1 + C2))) |
+| ring | de/dt = −(Kv/f0)·Δvctrl, Kv in Hz/V |
+| sampling | half a reference cycle of delay, exp(−s T_ref/2) |
+
+L(s) = Gm·S·τp·f_ref·(Kv/f0)·Z(s)·exp(−s T_ref/2)/s, and with Z ≈ R1 between zero and pole
+
+  ω_c ≈ Gm·R1·S·τp·f_ref·(Kv/f0),  R1·C1 = 4/ω_c (zero at f_c/4),  R1·C2 = 1/(4 ω_c) (pole at 4 f_c).
+
+The bandwidth row is the −3 dB point of H = L/(1 + L), about 1.6·f_c. The filter is placed from
+f_c = 6.1 MHz; Gm is then set so that H's −3 dB point is 10.0 MHz, the middle of the row's 7–13 MHz
+(the approximate ω_c reads about 7 % high against the exact crossing of L).
+
+## Values for the behavioural loop (5.6 GHz, N = 14, tt)
+
+| quantity | value | from |
+|---|---|---|
+| f_ref | 400 MHz | specification |
+| S | 7.04 V/ns | 0.2 V differential peak of a sine at 5.6 GHz (behavioural out_buffer) |
+| τp | 200 ps (400 ps in boost) | behavioural ss_pulser |
+| Kv/f0 | 0.099 /V (Kv = 0.55 GHz/V) | behavioural ring: 0.10 /V at band centre, band 19 at 0.403 V |
+| R1 | 5.0 kΩ | chosen: with Gm ≈ 150 µS, Gm·R1 ≈ 0.74 |
+| C1 | 20.9 pF | R1·C1 = 4/ω_c, ω_c = 2π·6.1 MHz |
+| C2 | 1.31 pF | R1·C2 = 1/(4 ω_c) |
+| Gm | 148 µS at N = 14 (×14/N by nsel) | set for a 10.0 MHz −3 dB point |
+
+`python3 model/loop_gain.py` gives, for this loop: f_c = 6.20 MHz, PM 59.9°, −3 dB at 9.99 MHz,
+1.6 dB peaking; over a ±22 % gain product 7.76–12.31 MHz with PM ≥ 59.1°.
+
+## The behavioural loop, closed
+- Lock (run: `python3 benches/loop.py --corner tt --behav cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter`):
+  band 19, vctrl preset 0.403 V, first phase error −40.7 ps; within ±10 ps 41 ns after the pump is
+  enabled, mean phase error of the last 100 ns −2.7 ps (the sampler's 2.5 ps track time constant),
+  no slip, locked = 1, spur −84 dBc, 5.600 GHz.
+- Phase step (run: `python3 benches/behav/step.py --corner tt`, all eight blocks behavioural, 1 ps
+  steps): a 10 ps reference step after 400 ns of lock; the linear loop above, fitted by its gain
+  scale, matches at 0.98 of nominal: f_c 6.09 MHz, −3 dB 9.79 MHz, PM 60.0°; the largest gap between
+  the measured response and the nominal linear loop is 2.9 % of the step.
+
+The behavioural loop also showed two facts that the transistor loop inherits: the zero at f_c/4
+leaves a tail of about 100 ns (a critically damped pair at ω_c/2), so a phase step takes about 300 ns
+to settle within 1 ps; and with a 3 ps time step the trapezoidal rule moves a 5.6 GHz oscillator's
+edges by about 0.3 ps as the step pattern changes, which is harmless for the ±10 ps lock test but
+too coarse for fitting a step response, which needs 1 ps.
+
+## Values for the transistor loop
+To be filled from the block benches (Kv, S, τp, Gm measured; R1, C1, C2 re-placed): see below when
+the blocks are in.
