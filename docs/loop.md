@@ -58,3 +58,11 @@ too coarse for fitting a step response, which needs 1 ps.
 ## Values for the transistor loop
 To be filled from the block benches (Kv, S, τp, Gm measured; R1, C1, C2 re-placed): see below when
 the blocks are in.
+
+## Swapping the behavioural blocks for transistors (tt, 5.6 GHz)
+One block at a time, a commit a swap, each re-locked with `python3 benches/loop.py --corner tt
+--behav <the blocks still behavioural>`:
+
+| swap | block now on transistors | locked | mean error, last 100 ns | first error | spur | supply power |
+|---|---|---|---|---|---|---|
+| 1 | cgm_bias | 1 | −2.73 ps | −40.7 ps | −84.7 dBc | 0.11 mW |
