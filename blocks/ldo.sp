@@ -1,0 +1,62 @@
+* ldo: regulator of the ring's supply. PMOS pass device, one-stage error amplifier, output
+* decoupling; vreg follows vref (unity feedback, no divider: nothing passive sets vreg).
+* Ports (flaxlock architecture, Blocks; flaxlock block interfaces, Supplies):
+*   en    in   0/vdd; high: on. Low: error amplifier's tail off, pass gate to vdd, vreg falls.
+*   vref  in   0.53 V from cgm_bias (filtered there); drives one MOS gate only
+*   ib    in   10 uA at tt sourced by cgm_bias (ib_ldo); ends here in a diode, pin near 0.37 V
+*   vreg  out  0.53 V (= vref), the ring's supply, 3-5 mA with current pulses at the ring's rate
+*   vdd vss    supply 0.665-0.735 V, ground
+* Budget (flaxlock architecture, Main loop budget table and Kvdd*|PSR| mask; design review R3, R11,
+* R12): vreg 0.53 V within +-3 %; dropout <= 90 mV at full load; PSRR from vdd >= 35/24/19/14/8 dB
+* to 10/20/30/50/100 MHz at 0.665 V (Kvdd*|PSR| <= 0.22/0.8/1.35/2.4/5 GHz/V at 12 GHz/V); output
+* noise <= 5 nV/rtHz over 1-200 MHz; quiescent 0.5 mW.
+* Bench: blk_ldo (block deck, with the real cgm_bias on the same supply); in the loop: tuning, loop.
+*
+* Design.
+* - PSR. Below the loop's crossover PSR ~ 1/(A*gm_p*ro_p): A the error amplifier's gain, gm_p*ro_p
+*   the pass device's intrinsic gain at 4 mA with only 135 mV across it (0.665 V). Above it,
+*   1/(2 pi f Co ro_p). With 135 mV at 100 C the pass is saturated only if it sits in weak
+*   inversion, so it is wide (8000 fins, 0.5 uA/fin: gm_p*ro_p = 12.7 at ss_hot, 22-30 elsewhere;
+*   6 at 3000 fins). The amplifier is the symmetrical five-transistor type: its output and its mirror
+*   diode both ride on vdd, so the pass gate follows vdd and the pair's own output conductance
+*   cancels between the two sides.
+* - Stability. Co is the dominant pole; the pass gate (about 0.3 pF) the second. Rx between the
+*   two mirror nodes sets the amplifier's gain (A ~ 10 with it) so that the crossover (64-155 MHz)
+*   stays below the gate pole: phase margin 69-80 deg over the five corners with 1 nF (loop broken
+*   at the feedback gate, 4 mA load; scratch deck, the bench shows no Zout peaking instead).
+* - Co = 1 nF, set with Rx: 1 nF and 5 kohm give 68 deg or more (ff_cold, cfac = 0.8), where 1 nF
+*   with 10 kohm gave 54 deg and 2 nF without Rx 41 deg; past the crossover Co holds PSR above the
+*   mask. It also takes the ring's charge per cycle (0.7 pC at 5.6 GHz): 0.21-0.32 mV peak-to-peak
+*   on vreg with the pulsed load model (blk_ldo).
+* - Noise. The pair runs 200 uA a side in weak inversion (gm 3.7-5.2 mS): 2.9-3.8 nV/rtHz at vreg
+*   at 1 MHz over the corners, the bias's noise included (blk_ldo).
+*   The tail's bias is filtered (Ri, Ci: 160 kHz) so that the bias current's noise does not reach
+*   vreg through the pair's imbalance.
+* - Offset. The pass gate sits 20-70 mV above the mirror diode (o vs d2), so the amplifier runs
+*   unbalanced by (o - d2)/A and vreg would sit 2-10 mV above vref. The vreg-side input is 12 %
+*   wider, which moves vreg by -n*UT*ln(1.12), about -3.5 mV, and centres vreg on vref.
+*
+.param ldo_ri=200k    $ tail bias filter resistor (with ldo_ci: 160 kHz corner)
+.param ldo_ci=5p      $ tail bias filter capacitor
+.param ldo_rx=5k      $ sets the error amplifier's gain, A ~ 10: crossover below the gate pole
+.param ldo_cout=1n    $ output decoupling: dominant pole, PSR past crossover, ring charge
+.subckt ldo en vref ib vreg vdd vss
+Nib ib ib vss vss nmos_rvt nfin=4         $ ib diode: 2.5 uA/fin at 10 uA, pin near 0.37 V
+Ri ib ibf {ldo_ri*rfac}                   $ tail bias filter: keeps ib's noise off the tail
+Ci ibf vss {ldo_ci*cfac}                  $ tail bias filter capacitor
+Nt tn ibf vss vss nmos_rvt nfin=160       $ tail: 40 x ib = 400 uA at tt (200 uA a side)
+Nsw tl en tn vss nmos_lvt nfin=64         $ en switch in the tail: about 10 mV at 400 uA
+N1a o vref tl vss nmos_rvt nfin=200       $ input, vref side: 1 uA/fin, weak inversion, gm 4-5 mS
+N2a d2 vreg tl vss nmos_rvt nfin=224      $ input, vreg side; 12 % wider: -n*UT*ln(1.12), see Design
+NPl1 d2 d2 vdd vdd pmos_lvt nfin=150      $ mirror diode on the feedback side, rides on vdd
+NPl2 o d2 vdd vdd pmos_lvt nfin=150       $ mirror output: o = pass gate, 0.4-0.55 V over corners
+Rx o d2 {ldo_rx*rfac}                     $ gain setting across the mirror nodes; (o-d2)/Rx <= 14 uA
+Np vreg o vdd vdd pmos_lvt nfin=8000      $ pass: 0.5 uA/fin at 4 mA, weak inversion; dropout < 50 mV
+Nen o en vdd vdd pmos_rvt nfin=16         $ en low: pass gate to vdd
+Co vreg vss {ldo_cout*cfac}               $ output decoupling (see Design)
+Cw_ibf ibf vss {cw}                       $ local wire load
+Cw_tn tn vss {cw}                         $ local wire load
+Cw_tl tl vss {cw}                         $ local wire load
+Cw_o o vss {cw}                           $ local wire load
+Cw_d2 d2 vss {cw}                         $ local wire load
+.ends ldo
