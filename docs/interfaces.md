@@ -28,10 +28,12 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
   frequency, each ramping over 5 µs or more. `vctrl` up = frequency up (Kv > 0); usable 0.15–0.50 V.
   `outp`/`outn` are the two phases, swinging 0 to vreg. `en` low stops the ring.
 - out_buffer: `inp`/`inn` from the ring. `ckp`/`ckn` 0 to vdd, duty 50 ± 3 %, each driving 20 fF.
-  `smp`/`smn`: the sampler tap, sine-like (peak over slope ≥ 0.8 rad), non-inverting
-  (smp − smn rises when outp − outn rises), differential peak 0.15–0.25 V, common mode set for the
-  sampler's NMOS switches (about 0.25–0.35 V). `latp`/`latn`: the latch tap, complementary CMOS 0 to vdd,
-  for three sa_latch inputs.
+  `smp`/`smn`: the sampler tap, sine-like by the plan's measure (peak over slope ≥ 0.8 rad): a
+  triangle whose slope S at the crossing is referenced to the ring's period (S ∝ f0), rising a quarter
+  ring period (plus 20–30 ps) after inp − inn rises, differential peak 0.15–0.25 V, common mode about
+  0.3 V for the sampler's NMOS switches. The loop locks on the tap's crossing, so the lag only moves
+  the ring's phase against the reference. `latp`/`latn`: the latch tap, complementary CMOS 0 to vdd,
+  aligned with the tap's crossing, for three sa_latch inputs.
 - ss_pulser: `smp_pulse` 0 to vdd, about 20 ps wide, once each rising edge of `ref`; the sampling
   instant is its falling edge. `pump_pulse` 0 to vdd, width τp (2τp when `boost` is high), starting
   after smp_pulse has fallen. `lat400` rises 45 ps after the sampling instant.
