@@ -70,3 +70,4 @@ One block at a time, a commit a swap, each re-locked with `python3 benches/loop.
 | 3 | ss_pulser | 1 | −2.66 ps | −40.0 ps | −94.2 dBc | 0.37 mW |
 | 4 | out_buffer (its tap is the slope-referenced triangle: S 4.8 V/ns against the behavioural 7 V/ns, so the loop runs at about 0.7 of its gain) | 1 | −1.86 ps | −40.8 ps | −85.8 dBc | 0.59 mW |
 | 5 | ss_sampler | 1 | −4.16 ps | −40.1 ps | −87.1 dBc | 0.59 mW |
+| 6 | gm_pump | 1 | −5.03 ps | −40.3 ps | −87.7 dBc | 0.68 mW |
