@@ -1,12 +1,14 @@
 ldo block bench: vreg, dropout, PSRR against the mask, noise, 5 MHz ripple, quiescent power
 * The ldo runs with the real cgm_bias on the same supply {vdd}: vref and ib come from it, so the
 * supply's ripple and the bias's noise reach vreg through vref and ib as they will in the loop.
-* Load: the ring at 5.6 GHz, modelled (no ring netlist yet) as 4 mA DC plus a zero-mean 5.6 GHz
-* pulse train (2 to 10 mA, 25 % duty: charge 0.7 pC a cycle). Corner's vdd, temperature, rfac,
+* Load: the ring at 5.6 GHz, modelled as 4 mA DC plus a zero-mean 5.6 GHz pulse train (2 to 10 mA,
+* 25 % duty: charge 0.7 pC a cycle). The ring draws 3.6 mA at ss_hot and ss_cold, 4.6 mA at tt and
+* 5.9 mA at ff_cold at 5.6 GHz (blk_ring): the model is at least the ring's draw at the corners where
+* dropout binds (vdd 0.665 V), and the dropout copy carries 6 mA, the most the ring draws anywhere. Corner's vdd, temperature, rfac,
 * cfac; run at tt, ss_hot, ss_cold (design review R3, R12), and ff_hot, ff_cold for the datasheet.
 * Prints:
 * - vreg_v, vreg_err_pct (against 0.53 V), vref_v: operating point at 4 mA.
-* - dropout_mv: a second ldo on its own supply (same vref and bias), 5 mA load; the supply is swept
+* - dropout_mv: a second ldo on its own supply (same vref and bias), 6 mA load; the supply is swept
 *   down until vreg falls 1 % below its value at the corner's vdd; dropout = vdd - vreg there.
 * - psrr_Nmhz_db (1, 2, 5, 10, 20, 30, 50, 100 MHz): -20 log |vreg/vdd|, AC on the common supply.
 *   psr_margin_db: least margin to the Kvdd*|PSR| mask at Kvdd = 12 GHz/V (PSRR needed 34.7 dB to
@@ -43,7 +45,7 @@ Iz 0 vreg dc 0 ac 0
 * --- dropout copy: same vref, bias from ib_buf, own supply swept
 Vdo vdo 0 dc {vdd}
 X2 vdo vref p4 vreg2 vdo 0 ldo
-Bload2 vreg2 0 i=5m*tanh(v(vreg2)/0.1)
+Bload2 vreg2 0 i=6m*tanh(v(vreg2)/0.1)
 * --- DFT of vreg at 5 MHz for the transient ripple
 Bs s 0 v=v(vreg)*sin(2*pi*5e6*time)
 Bc c 0 v=v(vreg)*cos(2*pi*5e6*time)
@@ -62,7 +64,7 @@ echo "vreg_v = $&vr"
 echo "vreg_err_pct = $&vrerr"
 echo "vref_v = $&vrf"
 echo "quiescent_uw = $&qw"
-* dropout of the copy at 5 mA
+* dropout of the copy at 6 mA
 dc vdo 0.45 $vdds 0.001
 let vnom = vecmax(v(vreg2))
 let vlim = 0.99*v(vreg2)[length(v(vreg2))-1]
