@@ -12,7 +12,8 @@ corner's vdd, temperature, rfac and cfac; ckp and ckn each drive 20 fF, the latc
 Steps:
   1. preset: a binary search over the band code (ring, ldo, cgm_bias, out_buffer; vctrl held by a
      source at 0.20, 0.325 and 0.45 V) finds the band whose control voltage for 5.6 GHz lies nearest
-     the middle of the usable range, and that voltage;
+     the middle of the usable range; two settled points 15 mV either side of the estimate then give
+     that voltage to about 1 MHz (a preset several MHz off leaves a slow tail: the zero at f_c/4);
   2. phase: the whole loop with the pump disabled (en low) for T_EN, to find the ring's phase there,
      so that the reference can be placed 40 ps from the lock point;
   3. the whole loop, pump enabled at T_EN, for T_LOOP.
@@ -40,12 +41,17 @@ N = 14
 F_TARGET = N * F_REF
 T_REF = 1 / F_REF
 T_EN = 10e-9           # pump held off while the ring and the ldo settle from the operating point
-T_LOOP = 360e-9        # lock (about 150 ns at f_c = 6.1 MHz) + 100 ns locked window, 64 cycles of spur window
-STEP = 3e-12           # largest time step: 60 points a 5.6 GHz cycle
+T_LOOP = 280e-9        # lock (within 10 ps in about 60 ns from a 40 ps step at f_c = 6.1 MHz, with the
+                       # preset within about 1 MHz) + 100 ns locked window; the spur window is the last 160 ns
+STEP = 3.5e-12         # largest time step: 51 points a 5.6 GHz cycle
 ERR_START = -40e-12    # reference placed so that the ring's crossing comes 40 ps before the sampling instant
 LOCK_WINDOW = 100e-9
 SPUR_CYCLES = 64
 V_PRESET = (0.20, 0.325, 0.45)
+REFINE_DV = 0.015      # refinement points either side of the search's estimate
+REFINE_T0 = 8e-9       # the ldo and out_buffer's tap reference settle from the operating point
+REFINE_DWELL = 3e-9
+REFINE_WINDOW = 1.5e-9
 BLOCKS = ["cgm_bias", "ldo", "ring", "out_buffer", "ss_pulser", "ss_sampler", "gm_pump", "loop_filter"]
 OSC_BLOCKS = ["cgm_bias", "ldo", "ring", "out_buffer"]
 
@@ -134,7 +140,25 @@ def preset(setup, stats):
     if not 0.15 <= vctrl <= 0.50:
         raise pll.BenchError(f"no band reaches {F_TARGET / 1e9:g} GHz inside 0.15-0.50 V: band {code} needs {vctrl:.3f} V "
                              f"(band {low}: {tried[low][1][1] / 1e9:.3f} GHz, band {high}: {tried[high][1][1] / 1e9:.3f} GHz at 0.325 V)")
-    return code, vctrl
+    return code, refine(setup, code, vctrl, stats)
+
+
+def refine(setup, code, estimate, stats):
+    """The control voltage for F_TARGET on this band, to within about 1 MHz: the search's three
+    points are 125 mV apart and taken 2 ns after the operating point, so Kv's curvature and the
+    ldo's and out_buffer's settling leave several MHz. Two points REFINE_DV either side of the
+    estimate, the first after REFINE_T0 of settling, are interpolated instead."""
+    low, high = estimate - REFINE_DV, estimate + REFINE_DV
+    stop = REFINE_T0 + REFINE_DWELL
+    body = (setup.cells(OSC_BLOCKS) + common(setup, code)
+            + f"Vc vctrl 0 PWL(0 {low:.6f} {REFINE_T0:.6g} {low:.6f} {REFINE_T0 + 50e-12:.6g} {high:.6f})\n"
+            + "Rpump ib_pump 0 30k\nRsspd ib_sspd 0 30k\n" + start_ring(setup))
+    data, run = pll.run_ngspice(setup, f"refine_b{code:02d}", body, ["v(outp)", "v(outn)"], STEP, stop)
+    stats.append(run)
+    t, diff = data["time"], data["v(outp)"] - data["v(outn)"]
+    f_low = pll.frequency(t, diff, 0.0, REFINE_T0 - REFINE_WINDOW, REFINE_T0 - 0.02e-9)
+    f_high = pll.frequency(t, diff, 0.0, stop - REFINE_WINDOW, stop - 0.02e-9)
+    return low + (F_TARGET - f_low) * (high - low) / (f_high - f_low)
 
 
 def reference(ref_delay, step=None):

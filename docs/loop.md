@@ -71,3 +71,5 @@ One block at a time, a commit a swap, each re-locked with `python3 benches/loop.
 | 4 | out_buffer (its tap is the slope-referenced triangle: S 4.8 V/ns against the behavioural 7 V/ns, so the loop runs at about 0.7 of its gain) | 1 | −1.86 ps | −40.8 ps | −85.8 dBc | 0.59 mW |
 | 5 | ss_sampler | 1 | −4.16 ps | −40.1 ps | −87.1 dBc | 0.59 mW |
 | 6 | gm_pump | 1 | −5.03 ps | −40.3 ps | −87.7 dBc | 0.68 mW |
+| 7a | ring, first run (360 ns, 3 ps steps): locked, but slowly, from a preset 9 mV off (docs/failures/001) | 1 | −7.44 ps | −39.5 ps | −93.5 dBc | 3.85 mW |
+| 7 | ring, with the preset refined (280 ns, 3.5 ps steps) (all eight blocks on transistors; loop_filter is ideal in both views) | 1 | −5.82 ps | −39.6 ps | −82.6 dBc | 3.85 mW |
