@@ -41,13 +41,16 @@ N = 14
 F_TARGET = N * F_REF
 T_REF = 1 / F_REF
 T_EN = 10e-9           # pump held off while the ring and the ldo settle from the operating point
-T_LOOP = 280e-9        # lock (within 10 ps in about 60 ns from a 40 ps step at f_c = 6.1 MHz, with the
-                       # preset within about 1 MHz) + 100 ns locked window; the spur window is the last 160 ns
+T_LOOP = 220e-9        # lock (within 10 ps in about 40 ns from a 40 ps step at f_c = 6.1 MHz, with the
+                       # preset within about 1 MHz), then 160 ns: the spur's 64 reference cycles, the
+                       # last 100 ns of which are the locked window
 STEP = 3.5e-12         # largest time step: 51 points a 5.6 GHz cycle
 ERR_START = -40e-12    # reference placed so that the ring's crossing comes 40 ps before the sampling instant
 LOCK_WINDOW = 100e-9
 SPUR_CYCLES = 64
 V_PRESET = (0.20, 0.325, 0.45)
+SEARCH_T0 = 1.5e-9     # the band search's settling before its first point: it only has to pick the band
+SEARCH_DWELL = 1.2e-9  # one point of the band search: five or more periods measured
 REFINE_DV = 0.015      # refinement points either side of the search's estimate
 REFINE_T0 = 8e-9       # the ldo and out_buffer's tap reference settle from the operating point
 REFINE_DWELL = 3e-9
@@ -106,21 +109,21 @@ def start_ring(setup):
 def preset(setup, stats):
     """Binary search over the band code: returns (code, vctrl for F_TARGET)."""
     low, high, tried = 0, 31, {}
-    dwell = 1.5e-9
+    dwell = SEARCH_DWELL
 
     def measure(code):
         points = [(0.0, V_PRESET[0])]
         for index, volts in enumerate(V_PRESET):
             if index:
-                points.append((2e-9 + index * dwell + 50e-12, volts))
-            points.append((2e-9 + (index + 1) * dwell, volts))
+                points.append((SEARCH_T0 + index * dwell + 50e-12, volts))
+            points.append((SEARCH_T0 + (index + 1) * dwell, volts))
         pwl = " ".join(f"{time:.6g} {volts}" for time, volts in points)
         body = setup.cells(OSC_BLOCKS) + common(setup, code) + f"Vc vctrl 0 PWL({pwl})\nRpump ib_pump 0 30k\nRsspd ib_sspd 0 30k\n" + start_ring(setup)
-        stop = 2e-9 + len(V_PRESET) * dwell
+        stop = SEARCH_T0 + len(V_PRESET) * dwell
         data, run = pll.run_ngspice(setup, f"preset_b{code:02d}", body, ["v(outp)", "v(outn)"], STEP, stop)
         stats.append(run)
         t, diff = data["time"], data["v(outp)"] - data["v(outn)"]
-        freqs = [pll.frequency(t, diff, 0.0, 2e-9 + index * dwell + 0.4e-9, 2e-9 + (index + 1) * dwell - 0.05e-9)
+        freqs = [pll.frequency(t, diff, 0.0, SEARCH_T0 + index * dwell + 0.3e-9, SEARCH_T0 + (index + 1) * dwell - 0.05e-9)
                  for index in range(len(V_PRESET))]
         slope, offset = np.polyfit(V_PRESET, freqs, 1)
         tried[code] = ((F_TARGET - offset) / slope, freqs)

@@ -121,7 +121,11 @@ def run_ngspice(setup, name, body, vectors, step, stop, start=0.0):
         "rusage totiter traniter tranpoints trancuriters",
         ".endc",
     ])
-    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method=trap\n{control}\n.end\n")
+    # rshunt: 1 Tohm from every node to ground. MOS capacitors whose drain, source and bulk share one
+    # net (the bank, the pulser's delay capacitors) leave BSIM-CMG's internal nodes without a DC
+    # path, and the whole loop's operating point failed at ss_cold; 1 Tohm adds 0.3 pA at vctrl
+    # against the 280 pA that the hold droop allows.
+    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method=trap rshunt=1e12\n{control}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)

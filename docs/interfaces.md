@@ -50,8 +50,9 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
 ## Phase error, as the loop bench measures it
 The time from the sampling instant (smp_pulse falling through vdd/2) to the nearest rising zero
 crossing of smp − smn. It is what the detector sees, offsets of the sampler and pump included. A loop
-locked on the other crossing (for instance with vsp and vsn swapped at the pump) is half a ring period,
-about 89 ps at 5.6 GHz, from that crossing.
+locked on the other crossing (for instance with vsp and vsn swapped at the pump) sits about half a ring
+period from that crossing (89 ps at 5.6 GHz for a symmetric tap; 78 ps in a run at tt of the
+transistor loop with the swap planted).
 
 ## Tracking loop front end
 - sa_latch: at the rising edge of `clk`, `q` takes inp > inn and holds it until the next rising edge.

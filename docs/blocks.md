@@ -1,0 +1,136 @@
+# flaxlock blocks: figures against their budgets
+
+Each block's deck in `benches/blocks/` prints its figures; the runs below are
+`signoff sim signoff/flaxlock.toml blk_NAME --corner C` from the project's root (bench `blk_NAME`,
+corner C), on the blocks as committed with this table, except where a row names another run.
+Budgets are the flaxlock architecture's (Main loop budget table, Blocks) and the design review's
+findings where they add one. "tt" is the typical corner; a range is over the corners run.
+Figures a deck does not measure are said to be not measured.
+
+## cgm_bias (26 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.905 | 1.890–1.905 |
+| ib_pump (µA) | 10 at tt | 10.01 | 7.69–15.52 |
+| other ib_* (µA) | 10 at tt | 9.52 | 7.35–14.63 |
+| vref (V) | 0.53 ± 3 % | 0.5286 | 0.5257–0.5342 |
+| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1845 / 0.4638 | 0.1835–0.1865 / 0.4612–0.4687 |
+| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 107 | 79–174 |
+| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.20–0.43 |
+| current change, pin 0.2 → 0.5 V (%) | — | 19.2 | 17.8–22.6 |
+Not measured: mismatch (about 11 mV σ on vref by hand from the 80-fin reference pair: ±3 % is not
+held at 3σ without a larger pair or a trim).
+
+## ldo (9 devices): blk_ldo at tt, ss_hot, ss_cold (and ff_hot, ff_cold)
+With the real cgm_bias on the same supply; load: 4 mA plus a 5.6 GHz pulse train (0.7 pC a cycle),
+the dropout copy 6 mA (the ring draws 3.6 mA at ss, 4.6 mA at tt, 5.9 mA at ff_cold: blk_ring).
+| figure | budget | tt | ss_hot | ss_cold | ff_hot / ff_cold |
+|---|---|---|---|---|---|
+| vreg (V) | 0.53 ± 3 % | 0.5288 | 0.5354 | 0.5254 | 0.5359 / 0.5265 |
+| dropout at 6 mA (mV) | ≤ 90 | 40.2 | 53.5 | 43.1 | not run at 6 mA (33.3 / 27.9 at 5 mA) |
+| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 44.6/44.2/43.2/42.0/40.0/37.7 | 47.4/46.8/45.3/43.6/40.7/36.4 | 50.8/…/39.2, 49.0/…/38.2 |
+| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 9.5 | 12.1 | 15.3 / 13.9 |
+| output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.38 | 2.33 | 2.38 | 2.34 / 2.27 |
+| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.1 | 29.9 | 21.6 | 14.7 / 17.9 |
+| quiescent (µW) | 500 | 241 | 235 | 174 | 394 / 289 |
+The ff columns and the 5 mA dropouts are from the same deck run with a 5 mA dropout load (blk_ldo,
+before the 6 mA change). Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the
+crossover; phase margin 69–80° from scratch loop-gain decks that are not committed (the deck shows
+no output-impedance peaking at any corner).
+
+## ring (58 devices): blk_ring at each corner (ideal vreg 0.53 V); tuning (real ldo, cgm_bias, out_buffer)
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 3.975 | 3.461 | 3.625 | 4.173 | 4.365 |
+| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.505 | 6.247 | 6.419 | 8.650 | 8.923 |
+| least band overlap (%), tuning | ≥ 30 | 52.1 | 50.9 | 55.9 | 43.1 | 49.6 |
+| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 10/15/19 | 19/24/27 | 17/22/26 | 7/11/15 | 4/9/13 |
+| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.141–0.165 (±7.9 %) | 0.122–0.140 (±6.8 %) | 0.127–0.162 (±12.2 %) | 0.140–0.155 (±4.8 %) | 0.142–0.173 (±9.7 %) |
+| Kv at 5.6 GHz over 0.15–0.50 V (GHz/V), tuning | ~0.5–0.8 (design) | 0.840 | 0.756 | 0.801 | 0.850 | 0.901 |
+| Kv/f0 in 50 mV steps (/V), blk_ring | ±5 % over vctrl (R2) | 0.116–0.172 | 0.108–0.151 | 0.101–0.157 | 0.119–0.177 | 0.112–0.183 |
+| Kvdd (GHz/V), blk_ring | ≤ 12 | 10.4 | 11.1 | **12.5** | 7.9 | 9.1 |
+| power at 5.6 GHz (mW), blk_ring | 2.8 at tt | 2.43 | 1.92 | 1.93 | 3.10 | 3.11 |
+| trk steps (MHz), blk_ring | ≈ ¼ band step | 37/29/22 | 37/29/23 | 37/29/23 | 33/26/20 | 33/25/19 |
+| trk ramp 10–90 % (µs), blk_ring | ≥ 5 | 9.2–10.8 | 13.1–15.2 | 13.1–15.3 | 5.9–7.0 | 5.9–7.0 |
+| hold leakage into vctrl at 0.15 / 0.50 V (pA), blk_ring | share of 0.28 nA | +260 / −10 | +419 / −15 | +171 / −55 | **+526** / +2 | +230 / −14 |
+Whole range 3.46–8.92 GHz, inside the decoder's 1.5–12 GHz. Missed: Kvdd at ss_cold (4 % over; the
+ldo's PSR margin covers it in the supply budget); Kv/f0 flatness over vctrl (the split bias-offset
+varactor is not done: docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C; the temperature
+coefficient, −510 to −600 ppm/°C against the 150 ppm/°C that standby relock allots ring and ldo
+(docs/failures/010), which the standby_relock row (model, not built) will judge. Not measured: phase
+noise and FoM (the model bench's).
+
+## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring at about 5.6 GHz
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| duty of ckp / ckn (%) | 50 ± 3 | 50.11 / 50.09 | 49.37–50.21 |
+| sampler tap v(Δt) at −90/−60/−30/−15/+15/+30/+60/+90 ps (mV) | sine-like | 12/−126/−156/−75/71/138/156/3 | shape alike at every corner |
+| peak over slope (rad) | ≥ 0.8 (R8) | 1.63 | 1.56–1.63 |
+| S at 5.6 GHz (V/ns) | steady (S·τp ±9 %) | 4.73 | 4.54–5.14 (±6 %) |
+| tap differential peak / common mode (mV) | 150–250 / 250–350 | 217 / 311 | 197–231 / 268–340 |
+| clock edge supply sensitivity (ps/mV) | ≤ 0.2 | 0.107 | 0.052–0.148 |
+| power (mW) | 1.5 at tt | 0.226 | 0.204–0.251 |
+| first stage jitter (fs) | 300 (whole buffer) | 71 | 49–141 |
+The tap is a triangle whose slope is referenced to the ring's period (S ∝ f0), lagging inp − inn by a
+quarter period plus 18–30 ps. Not measured: the jitter of the stages after the first.
+
+## ss_pulser (30 devices): blk_ss_pulser at each corner
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| sampling instant against vdd (ps/mV) | ≤ 0.2 | −0.046 | −0.076 to −0.026 |
+| smp_pulse width (ps) | ≈ 20 | 24.7 | 19.5–33.3 |
+| τp (ps) | 200, with S·τp ±9 % | 193.9 | **179.3–220.6** (about ±10 %) |
+| boost ratio | 2 | 2.00 | 1.95–2.03 |
+| lat400 after the sampling instant (ps) | 45 | 47.1 | 41.6–53.0 |
+| power without its ib (µW) | (detector 0.6 mW) | 2.2 | 1.7–3.2 |
+Not measured: the pulser's in-band noise.
+
+## ss_sampler (2 devices): blk_ss_sampler at each corner
+| figure | budget | tt / over the corners |
+|---|---|---|
+| held against input at the sampling instant (slope gain) | follow 5.6 GHz within the pulse | 0.997–1.013 |
+| peak over slope of the sampled characteristic (rad) | sine-like | 0.97–1.01 (5.6 GHz sine input) |
+| switch opening before smp_pulse's vdd/2 fall (ps) | — | −5.4 at tt; −3.7 to −8.5 |
+| droop over the cycle (mV) | small | < 0.34 |
+| pedestal, common mode (mV) | common mode | −16 to −28 |
+| kickback, differential (fC) | small | about 0.02 |
+kT/C by hand only: about 2.0 mV differential, −126 dBc/Hz.
+
+## gm_pump (35 devices): blk_gm_pump at each corner, fed by the real cgm_bias
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| Gm at N = 12/13/14 (µS) | 140 at N = 14, ×14/N | 163.1/150.0/139.1 | N = 14: 108.6–179.1 |
+| Gm·N spread over nsel (%) | constant | 0.16–0.70 | |
+| Gm·R1 at N = 14 | ±3 % | 0.696 | **0.652–0.716** (−6/+3 %) |
+| Gm·τp·R1, pulser and pump together | — | — | −5.2/+6.1 % from tt |
+| linearity at ±0.2 V (%) | linear over ±0.2 V | 93.5–97.7 | |
+| charge at vsp = vsn, vctrl 0.33 V (fC) | near zero | 0.21 | −0.02 to 0.71 |
+| standby leakage into vctrl (pA) | share of 0.28 nA | — | −61 to +64 |
+| fll assist up / down (µA) | about 2 | — | +1.6 to +3.6 / −1.3 to −2.7 |
+| input noise at 10 MHz (nV/√Hz); pump floor (dBc/Hz) | floor ≤ −105 with the others | — | 40–57; −123.5 to −125.7 |
+| power with its ib (µW) | (detector 0.6 mW) | 98 | 67–177 |
+
+## loop_filter: blk_loop_filter at tt
+R1 5 kΩ·rfac, C1 20.87 pF·cfac, C2 1.305 pF·cfac: |Z| 8.54 kΩ at 1 MHz, 4.72 kΩ at 6.1 MHz, 1.19 kΩ
+at 100 MHz; phase lead at 6.1 MHz 62.8°.
+
+## vc_monitor (74 devices): blk_vc_monitor at each corner
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| trip points (V) | 0.185 / 0.465 | 0.185 / 0.465 | the same within the 0.25 mV ramp step |
+| offset 3σ, low / high comparator (mV) | small against 35 mV | 16.5 / 19.6 | 16.2–16.7 / 19.2–20.0 |
+| charge onto vctrl per clock edge (aC) | a few aC | ≤ 0.0013 | ≤ 0.003 (the deck's resolution) |
+| leakage into vctrl (pA) | share of 0.28 nA | 4.8 | up to 10.4 |
+| power (µW) | share of 0.7 mW | 9.0 | 3.2–25.3 |
+
+## sa_latch (27 devices): blk_sa_latch at each corner
+| figure | budget | tt | over the five corners |
+|---|---|---|---|
+| aperture, 10–90 % of the sampling function (ps) | ≤ 5 | 2.77 | 2.25–3.61 |
+| offset 3σ over 16 fixed seeds (mV) | ≤ 30 | 22.4 | 21.6–23.8 |
+| decision time for 1 mV (ps); resolved within 2.67 ns | within a 375 MHz cycle | 55.6; 1 | 43–75; 1 at every corner |
+| regeneration time constant (ps) | — | 2.15 | 1.64–2.97 |
+| sampling point after clk's 50 % (ps) | — | 13.4 | 11.3–16.2 |
+| power at 425 MHz (µW) | — | 1.78 | 1.41–2.40 |
+The latch samples 11–16 ps after its clk, so q400 samples 56–61 ps after the detector's instant, not
+45 ps: inside the quarter period, to be taken into the FTL's timing when ftlread is built.
