@@ -21,9 +21,13 @@ test:
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
 
 # The main job: the whole transistor loop at tt, locking at 5.6 GHz, and its plot.
+# signoff sim exits non-zero while any row of the bench is open (model_match waits for the model),
+# so the lock is judged by its own row's line.
 lock: deps
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/lock_tt.txt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt > build/lock_tt.txt || true
+	@cat build/lock_tt.txt
+	@grep -q "^row lock_tt, met" build/lock_tt.txt || { echo "make lock: the loop did not lock at tt"; exit 1; }
 	$(VENV)/bin/python benches/plot_lock.py $(SIM).loop/spec/loop/tt docs/plots/lock_tt.png
 
 # Lock at the other two channels, 4.8 and 5.2 GHz, at tt: figures for the README, not rows.

@@ -30,8 +30,6 @@ The phase error is the time from the sampling instant (smp_pulse falling through
 nearest rising zero crossing of smp - smn: what the detector sees, its offsets included.
 """
 
-import sys
-
 import numpy as np
 
 import pll
@@ -271,13 +269,8 @@ def main():
     pll.figure("vctrl_v", float(np.mean(data["v(vctrl)"][keep])))
     pll.figure("band", code)
     pll.figure("vctrl_preset_v", vctrl)
-    pll.figure("sim_time_ns", sum(one["sim_ns"] for one in stats))
-    pll.figure("sim_steps", sum(one["points"] for one in stats))
+    pll.simulation_figures(stats)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except pll.BenchError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    pll.bench_main(main, "loop")

@@ -188,3 +188,18 @@ def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def simulation_figures(stats):
+    """The bench's simulated time and accepted time points over all its transients (review R10)."""
+    figure("sim_time_ns", sum(one["sim_ns"] for one in stats))
+    figure("sim_steps", sum(one["points"] for one in stats))
+
+
+def bench_main(main, name):
+    """Run a bench's main; a BenchError is printed on stderr with the exit status 1 that signoff reads."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

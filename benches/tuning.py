@@ -46,8 +46,6 @@ Any failed simulation, a point with fewer than two crossings, or a channel no ba
 bench with a message on stderr and exit status 1; no figure is printed then.
 """
 
-import sys
-
 import numpy as np
 
 import pll
@@ -229,13 +227,8 @@ def main():
     pll.figure("kv_5g6_ghz_per_v", kv56 / 1e9)
     pll.figure("kvf0_5g6_per_v", kv56 / f56[1])
     pll.figure("s_5g6_v_per_ns", tap[(b56, V_POINTS[1])] * 1e-9)
-    pll.figure("sim_time_ns", sum(one["sim_ns"] for one in stats))
-    pll.figure("sim_steps", sum(one["points"] for one in stats))
+    pll.simulation_figures(stats)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except pll.BenchError as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    pll.bench_main(main, "tuning")

@@ -56,14 +56,9 @@ def main():
     pll.figure("fc_mhz", f_c / 1e6)
     pll.figure("pm_deg", margin)
     pll.figure("step_gap_pct", float(np.max(np.abs(measured - nominal))) / STEP_S * 100)
-    pll.figure("sim_time_ns", sum(one["sim_ns"] for one in stats))
-    pll.figure("sim_steps", sum(one["points"] for one in stats))
+    pll.simulation_figures(stats)
     np.savez_compressed(setup.dir / "step_trace.npz", measured=measured, nominal=nominal)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except pll.BenchError as error:
-        print(f"step: {error}", file=sys.stderr)
-        sys.exit(1)
+    pll.bench_main(main, "step")
