@@ -61,7 +61,7 @@ NPs1 r1 nsel0 r2 vdd pmos_slvt nfin=48    $ shorts R1 while nsel0 is low; 48 fin
 R2 r2 sb {gmp_r2*rfac}                    $ N = 14 segment
 NPs2 r2 nsel1 sb vdd pmos_slvt nfin=48    $ shorts R2 while nsel1 is low; Ron counted in R2
 * --- loads and output mirrors: o gets Ia - Ib
-N1a ia ia vss vss nmos_lvt nfin=20         $ load diode of Ia, 1.7 uA/fin, near 0.28 V
+N1a ia ia vss vss nmos_lvt nfin=20         $ load diode of Ia, about 1 uA/fin, near 0.27 V
 N3 ps ia vss vss nmos_lvt nfin=20          $ copies Ia to the PMOS mirror (its drain sits at a fixed ps)
 N1b ib2 ib2 nb vss nmos_lvt nfin=20        $ load diode of Ib, upper half of a 2-stack matched to N2
 N1c nb ib2 vss vss nmos_lvt nfin=20        $ lower half: the stack doubles the channel length

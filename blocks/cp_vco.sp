@@ -1,0 +1,64 @@
+* cp_vco: the multiplier's ring VCO. A three-stage inverter ring runs from its own supply node vring,
+* which a PMOS source follower holds at vctrl + Vsg: the follower's gate is the control input, and a
+* PMOS current source from vdd feeds vring, so that the ring frequency follows vctrl with the low
+* output impedance of the follower. The current source mirrors 10 uA from the pump's ib diode (ibn)
+* through an RC filter (10 kHz) that removes the bias chain's noise; the filter stays charged while en
+* is low, so the ring starts at full bias. A NAND with en and an inverter restore the ring's 0..vring
+* swing to a 0..vdd clock.
+* Ports: en (in, 0/vdd; low: ring source off, vring discharged, clk held low)
+*        vctrl (in, loop filter voltage; tuning range about 0.1 to 0.35 V, f rising with vctrl)
+*        ibn (in, gate voltage of the pump's ib diode; this block draws 10 uA through its mirror)
+*        clk (out, 0/vdd, 375 or 425 MHz in lock)  vdd vss
+* Budget (flaxlock architecture, Blocks: cp_mult): 300-550 MHz covered at every corner; with the rest
+* of cp_mult <= 3 ps rms jitter and <= 0.8 mW. The ring current (about 0.55 mA at 425 MHz, typical) is
+* set by the jitter budget: ring thermal noise and the regulator's noise both fall with current.
+* Bench: benches/blocks/cp_vco.sp (range at every corner), benches/blocks/cp_mult.sp (closed loop).
+.param cp_vco_ninv=135   $ ring inverter fins: with cp_vco_ncap puts 425 MHz near vring = 0.45 V (typical)
+.param cp_vco_ncap=20000 $ ring node MOS capacitor fins (about 1 pF a node in inversion): ring power, hence noise
+.param cp_vco_nsrc=340   $ current source fins: 0.8 mA (85 x 10 uA) caps f_max above 550 MHz at ss_cold
+.param cp_vco_nfol=256   $ follower fins: low Vsg (about 0.25 V) keeps vctrl in the pump's compliance
+.param cp_vco_rf=400k    $ bias filter R: with cp_vco_cf a 10 kHz corner, far below the loop bandwidth
+.param cp_vco_cf=40p     $ bias filter C (to vdd, so the source's Vsg is what is held)
+.param cp_vco_cr=5p      $ vring decoupling: absorbs the ring's current pulses; pole with 1/gm near 200 MHz
+.subckt cp_vco en vctrl ibn clk vdd vss
+Ne1 enb en vdd vdd pmos_rvt nfin=1              $ enable inverter: drives only small gates
+Ne2 enb en vss vss nmos_rvt nfin=1              $ enable inverter
+Nbm vbd ibn nbm vss nmos_rvt nfin=8             $ 1:1 copy of the pump's ib diode (8+8 fins, stacked like it)
+Nbm2 nbm ibn vss vss nmos_rvt nfin=8            $ lower device of the stacked mirror
+Nbd vbd vbd vdd vdd pmos_rvt nfin=4             $ PMOS diode at 10 uA: source is 85 x its fins
+Rf vbd vbf {cp_vco_rf*rfac}                     $ bias noise filter resistor
+Cf vbf vdd {cp_vco_cf*cfac}                     $ bias noise filter capacitor
+Ntg1 vbs en vbf vss nmos_rvt nfin=2             $ gate switch (NMOS half): connects the held bias when en is high
+Ntg2 vbs enb vbf vdd pmos_rvt nfin=2            $ gate switch (PMOS half)
+Noff vbs en vdd vdd pmos_rvt nfin=1             $ holds the source's gate at vdd (off) when en is low
+Nsrc vring vbs vdd vdd pmos_rvt nfin={cp_vco_nsrc}   $ ring supply current source, 0.8 mA
+Nfol vss vctrl vring vdd pmos_slvt nfin={cp_vco_nfol} $ source follower: vring = vctrl + Vsg, sinks the current the ring does not take
+Ndis vring enb vss vss nmos_rvt nfin=4          $ discharges vring when en is low: the ring stops
+Cr vring vss {cp_vco_cr*cfac}                   $ vring decoupling
+Np1 r1 r3 vring vdd pmos_rvt nfin={cp_vco_ninv} $ ring stage 1, PMOS
+Nn1 r1 r3 vss vss nmos_rvt nfin={cp_vco_ninv}   $ ring stage 1, NMOS: equal fins, the rvt PMOS and NMOS are close in drive
+Np2 r2 r1 vring vdd pmos_rvt nfin={cp_vco_ninv} $ ring stage 2, PMOS
+Nn2 r2 r1 vss vss nmos_rvt nfin={cp_vco_ninv}   $ ring stage 2, NMOS
+Np3 r3 r2 vring vdd pmos_rvt nfin={cp_vco_ninv} $ ring stage 3, PMOS
+Nn3 r3 r2 vss vss nmos_rvt nfin={cp_vco_ninv}   $ ring stage 3, NMOS
+Nca1 vss r1 vss vss nmos_rvt nfin={cp_vco_ncap} $ MOS load capacitor, node 1: sets f per unit current
+Nca2 vss r2 vss vss nmos_rvt nfin={cp_vco_ncap} $ MOS load capacitor, node 2
+Nca3 vss r3 vss vss nmos_rvt nfin={cp_vco_ncap} $ MOS load capacitor, node 3
+Nb1 o1 r3 vdd vdd pmos_rvt nfin=1               $ output NAND, weak PMOS: r3 high is only vring (0.4-0.5 V)
+Nb1e o1 en vdd vdd pmos_rvt nfin=1              $ output NAND, en input: o1 high (clk low) when en is low
+Nb2 o1 r3 nb vss nmos_slvt nfin=4               $ output NAND, strong low-Vt NMOS: switches for r3 high down to vring = 0.3 V
+Nb2e nb en vss vss nmos_slvt nfin=4             $ output NAND, en series device (low Vt like Nb2)
+Nb3 clk o1 vdd vdd pmos_rvt nfin=4              $ clock driver: 10 fF port load plus the divider, about 25 ps edges
+Nb4 clk o1 vss vss nmos_rvt nfin=4              $ clock driver
+Cw_enb enb vss {cw}   $ local wire load
+Cw_vbd vbd vss {cw}   $ local wire load
+Cw_nbm nbm vss {cw}   $ local wire load
+Cw_vbf vbf vss {cw}   $ local wire load
+Cw_vbs vbs vss {cw}   $ local wire load
+Cw_vring vring vss {cw}  $ local wire load
+Cw_r1 r1 vss {cw}     $ local wire load
+Cw_r2 r2 vss {cw}     $ local wire load
+Cw_r3 r3 vss {cw}     $ local wire load
+Cw_o1 o1 vss {cw}     $ local wire load
+Cw_nb nb vss {cw}     $ local wire load
+.ends cp_vco

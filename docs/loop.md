@@ -55,9 +55,24 @@ to settle within 1 ps; and with a 3 ps time step the trapezoidal rule moves a 5.
 edges by about 0.3 ps as the step pattern changes, which is harmless for the ±10 ps lock test but
 too coarse for fitting a step response, which needs 1 ps.
 
-## Values for the transistor loop
-To be filled from the block benches (Kv, S, τp, Gm measured; R1, C1, C2 re-placed): see below when
-the blocks are in.
+## Values for the transistor loop (5.6 GHz, N = 14)
+The filter was kept (R1 5.0 kΩ, C1 20.87 pF, C2 1.305 pF, each with rfac or cfac): the measured
+product of S and Kv/f0 came out within 3 % of the behavioural loop's, so Gm·R1 needed no change.
+
+| quantity | tt | over the five corners | run |
+|---|---|---|---|
+| S at band 5g6, 0.325 V (V/ns) | 4.78 | 4.53–5.13 | tuning |
+| τp (ps) | 193.9 | 179.3–220.6 | blk_ss_pulser |
+| Gm at N = 14 (µS) | 139.1 | 108.6–179.1 (Gm·R1 0.652–0.716) | blk_gm_pump |
+| Kv/f0 over 0.15–0.50 V at band 5g6 (/V) | 0.150 | 0.136–0.160 | tuning |
+| Kv/f0 in 50 mV steps (/V) | 0.116–0.172 | 0.101–0.183 | blk_ring |
+
+With these, `model/loop_gain.py`'s figures() (the linear loop, not the edge-by-edge model of the
+specification) gives at 5.6 GHz: tt f_c 5.84 MHz, −3 dB 9.33 MHz, PM 60.0°; over the corners
+(R1, C1, C2 scaled by rfac, cfac) −3 dB 8.47–10.43 MHz, PM 57.7–60.0°; at tt over Kv/f0's local
+extremes 7.21–10.76 MHz. These are design estimates, not the bandwidth row, which is the model
+bench's and is pending. At N = 12 and 13 nsel raises Gm by 14/N while S falls with f0, so the
+product holds to the extent that S ∝ f0 (the tap's slope is referenced to the ring's period).
 
 ## Swapping the behavioural blocks for transistors (tt, 5.6 GHz)
 One block at a time, a commit a swap, each re-locked with `python3 benches/loop.py --corner tt
