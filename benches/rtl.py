@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""rtl: the logic bench of flaxlock_ctrl (row logic_bench; no corners: a Verilator run that no corner
+bears on).
+
+What it runs, in order, and what counts as a failure:
+  1. the SNS table is current: `rtl/gen_sns_table.py --check rtl/sns_table_pkg.sv` (case sns_table)
+  2. `verilator --lint-only -Wall` on rtl/*.sv, top flaxlock_ctrl: every warning is a failure of the
+     case lint (fixed in the RTL, never waived)
+  3. the Verilator bench tests/rtl/tb_main.cpp (a simple plant: band table, vctrl, detector, ideal
+     latches with an alias-error option, multipliers with a lock delay, vc_monitor) built with the
+     RTL, then every case it lists, one process a case; each prints `case NAME pass|miss ...`
+  4. model/ftl.py --check on the traces the cases wrote: each decision of the RTL (alias counts of
+     every decode window, each decode, each band-set step, each FLL pulse and evaluation) recomputed
+     by the Python mirror; every difference is a failure
+It builds in $SIGNOFF_DIR when run by signoff, else in build/rtl/. A build that fails, a case that
+crashes, exits non-zero or prints no verdict, and a check that cannot run make the bench exit
+non-zero (and count as failures): none is a pass.
+
+Prints:
+  failures          missed cases + ftl differences + lint warnings (0 to meet logic_bench)
+  cases             cases run (lint, table, the bench's cases, the ftl comparison)
+  misses            bench cases missed
+  ftl_decisions, ftl_differences
+  lint_warnings
+  sim_time_us       simulated time over all cases; sim_cycles: clk_ref cycles
+  and each case's figures (tests/rtl/tb_main.cpp), among them:
+  lock_us_n12_m6, lock_us_n13_m6, lock_us_n14_m0, lock_us_n14_m4
+                    channel write to lock in the cold-start cases (the plant's assist 3 uA into 22 pF;
+                    the later multiplier locking after 6, 6, 0.5 and 4 us)
+  wake_lock_us_2mhz, wake_lock_us_4p5mhz
+                    wake to lock after standby with a 2 / 4.5 MHz drift (the flag's rise, W11)
+  dec_sweep_read / dec_sweep_vectors, dec_fold_read / dec_fold_vectors
+                    decoder vectors read within 8 MHz with ideal latches
+  pairs_all_right, pairs_all_refused, pairs_all_wrong
+                    the C3 pairs under all 64 sign patterns of +-5 MHz alias errors
+  centre_err_mv_v0, _v150, _v500, _v700   vctrl at the first decode minus 0.325 V, by start vctrl
+Run: python3 benches/rtl.py [--jobs 1] [--only CASE ...]
+"""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(glob.glob(str(ROOT / "rtl" / "*.sv")))
+TB = ROOT / "tests" / "rtl" / "tb_main.cpp"
+
+
+def run(cmd, cwd=None, timeout=600):
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                       timeout=timeout)
+    return p.returncode, p.stdout
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=1, help="make jobs for the Verilator build")
+    ap.add_argument("--only", nargs="*", help="run only these cases")
+    args = ap.parse_args()
+
+    work = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "rtl"
+    work.mkdir(parents=True, exist_ok=True)
+    trdir = work / "traces"
+    trdir.mkdir(exist_ok=True)
+    for old in trdir.glob("*.txt"):
+        old.unlink()
+
+    failures = 0
+    cases = 0
+    broken = False
+    verdicts = []
+
+    # 1. table
+    cases += 1
+    rc, out = run([sys.executable, str(ROOT / "rtl" / "gen_sns_table.py"), "--check",
+                   str(ROOT / "rtl" / "sns_table_pkg.sv")])
+    ok = rc == 0
+    verdicts.append(("sns_table", ok, out.strip().replace("=", ":")))
+    failures += 0 if ok else 1
+
+    # 2. lint
+    cases += 1
+    rc, out = run(["verilator", "--lint-only", "-Wall", "--top-module", "flaxlock_ctrl"] + RTL)
+    lint_warn = len(re.findall(r"^%(Warning|Error)", out, re.M))
+    if rc != 0 and lint_warn == 0:
+        lint_warn = 1                       # verilator failed without a message: not a pass
+    verdicts.append(("lint", lint_warn == 0, f"{lint_warn} warnings" if lint_warn else ""))
+    failures += lint_warn
+    if lint_warn:
+        sys.stdout.write(out)
+
+    # 3. build and cases
+    obj = work / "obj"
+    cmd = ["verilator", "--cc", "--exe", "--build", "-j", str(args.jobs), "--public-flat-rw",
+           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "flaxlock_ctrl",
+           "-Mdir", str(obj), "-CFLAGS", "-O1 -std=c++17", "-o", "tb"] + RTL + [str(TB)]
+    rc, out = run(cmd, timeout=1200)
+    tb = obj / "tb"
+    if rc != 0 or not tb.exists():
+        sys.stdout.write(out)
+        print("rtl: the Verilator build failed", file=sys.stderr)
+        print("failures = 1")
+        print("cases = 0")
+        return 1
+    rc, out = run([str(tb), "--list"])
+    names = out.split()
+    if rc != 0 or not names:
+        print("rtl: the bench lists no cases", file=sys.stderr)
+        return 1
+    if args.only:
+        names = [n for n in names if n in args.only]
+    figs = {}
+    sim_us = 0.0
+    misses = 0
+    for name in names:
+        cases += 1
+        try:
+            rc, out = run([str(tb), "--case", name, "--trace", str(trdir / f"{name}.txt")], timeout=600)
+        except subprocess.TimeoutExpired:
+            rc, out = -1, "timeout"
+        m = re.search(rf"^case {re.escape(name)} (pass|miss) ?(.*)$", out, re.M)
+        if rc != 0 or not m:
+            broken = True
+            misses += 1
+            verdicts.append((name, False, f"crashed or gave no verdict (exit {rc})"))
+            sys.stdout.write(out[-2000:])
+            continue
+        ok = m.group(1) == "pass"
+        verdicts.append((name, ok, m.group(2).replace("=", ":")))
+        misses += 0 if ok else 1
+        for fm in re.finditer(r"^fig (\S+) (\S+)$", out, re.M):
+            figs[fm.group(1)] = float(fm.group(2))
+        sm = re.search(r"^sim_us \S+ (\S+)$", out, re.M)
+        if sm:
+            sim_us += float(sm.group(1))
+        for note in re.findall(r"^note .*$", out, re.M)[:5]:
+            print("# " + note.replace("=", ":"))
+    failures += misses
+
+    # 4. the Python mirror on the traces
+    cases += 1
+    traces = sorted(str(p) for p in trdir.glob("*.txt"))
+    rc, out = run([sys.executable, str(ROOT / "model" / "ftl.py"), "--check"] + traces)
+    md = re.search(r"^ftl_decisions = (\d+)$", out, re.M)
+    mf = re.search(r"^ftl_differences = (\d+)$", out, re.M)
+    if rc != 0 or not md or not mf:
+        broken = True
+        failures += 1
+        verdicts.append(("ftl_mirror", False, "model/ftl.py --check did not run"))
+        sys.stdout.write(out[-2000:])
+        ftl_dec, ftl_diff = 0, 1
+    else:
+        ftl_dec, ftl_diff = int(md.group(1)), int(mf.group(1))
+        failures += ftl_diff
+        verdicts.append(("ftl_mirror", ftl_diff == 0 and ftl_dec > 0,
+                         f"{ftl_diff} differences in {ftl_dec} decisions"))
+        if ftl_dec == 0:
+            failures += 1                     # nothing compared is not a pass
+        for line in re.findall(r"^difference .*$", out, re.M)[:20]:
+            print("# " + line.replace("=", ":"))
+
+    for name, ok, why in verdicts:
+        print(f"case {name}: {'pass' if ok else 'MISS'}{(' - ' + why) if (why and not ok) else ''}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"misses = {misses}")
+    print(f"ftl_decisions = {ftl_dec}")
+    print(f"ftl_differences = {ftl_diff}")
+    print(f"lint_warnings = {lint_warn}")
+    print(f"sim_time_us = {sim_us:.1f}")
+    print(f"sim_cycles = {int(round(sim_us * 400))}")
+    for key in sorted(figs):
+        print(f"{key} = {figs[key]:.4g}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

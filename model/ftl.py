@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""ftl: bit-true Python mirror of flaxlock_ctrl's frequency-tracking loop (FTL).
+
+The flaxlock architecture (Model) asks for the FTL as a bit-true mirror of the RTL, checked
+decision by decision against it on recorded traces. One function a block, names as in the RTL:
+  alias_count   alias_cnt + gray_sync: rising edges of a latch's sample stream inside a window
+                whose ends are clk_ref snapshots, with the crossing's latency
+  sns_decode    the candidate scoring of rtl/sns_decode.sv on the table rtl/sns_table_pkg.sv
+                (read from that generated file, so the model and the RTL share one table)
+  BandSet       rtl/band_set.sv: nominal first step, then the secant on the last two decodes
+  fll_pulse     rtl/fll.sv's assist pulse for a frequency error
+  fll_eval      rtl/fll.sv's decision after a measurement on the continuous counters
+Units as in the RTL: alias counts in 3.125/m MHz over 8 x 40 ns x m windows; frequencies in FQ
+units of 0.390625 MHz (N x 400 MHz = N x 1024 FQ); the harness's time unit is 40 ns / 8160.
+
+Use:
+  python3 model/ftl.py --freq-mhz F [--n N] [--step-mhz 20]
+      decodes F with ideal latches (two windows across an assist step, m = 1, 2, 4 as the RTL
+      repeats) and prints the frequency read; then runs the band set for channel N on the logic
+      bench's model ring (the nominal band table of tests/rtl/tb_main.cpp) started from band 16, and
+      prints the band chosen.
+  python3 model/ftl.py --check TRACE [TRACE ...]
+      replays the logic bench's traces (tests/rtl/tb_main.cpp --trace) through the functions
+      above and prints `ftl_decisions = N` and `ftl_differences = M` (every decision that differs).
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TABLE_SV = os.path.join(ROOT, "rtl", "sns_table_pkg.sv")
+
+# ---- parameters, as in the RTL (named there with their reasons)
+FS_U = (120, 128, 136)          # 375, 400, 425 MHz in units of 3.125 MHz
+DELTA_LO, DELTA_HI = 3, 13      # sns_decode: assist step 9.4-40.6 MHz
+NEAR = 4
+MARGIN_Q = 7
+RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
+RMAX = 1023
+S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
+MAX_ITER, MAX_PULSE = 12, 1023                          # fll
+EXP375 = (3, 2, 1)              # alias counts a 40 ns window at lock, N = 12, 13, 14
+EXP425 = (5, 4, 3)
+T_REF_U = 510                   # clk_ref period, harness units
+PERIOD_U = (544, 510, 480)      # latch clocks, harness units
+
+
+def load_table(path=TABLE_SV):
+    """Candidates from the generated package: per clock (k, s, x)."""
+    words = re.findall(r"24'h([0-9a-fA-F]{6})", open(path).read())
+    table = []
+    for w in words:
+        v = int(w, 16)
+        table.append(tuple(((v >> (8 * c)) & 63, (v >> (8 * c + 6)) & 1, (v >> (8 * c + 7)) & 1)
+                           for c in range(3)))
+    return table
+
+
+TABLE = load_table()
+
+
+# ------------------------------------------------------------------------------ alias_cnt
+def alias_count(bits, t0_u, period_u, t_start_u, t_end_u):
+    """Rising edges of a latch's samples counted between two clk_ref snapshots.
+
+    bits[i] is the latch output sampled at t0 + i*period. alias_cnt counts the step i -> i+1 two
+    of its clock edges later (the latch's output is registered once, then compared with its last
+    value), and the snapshot at a clk_ref edge sees what the counter held two clk_ref edges before
+    (gray_sync's two flops; for q400, its input register and the counter itself). So the window
+    holds the steps whose sample i+2 falls in (t_start - 2 T_ref, t_end - 2 T_ref].
+    """
+    lo, hi = t_start_u - 2 * T_REF_U, t_end_u - 2 * T_REF_U
+    n = 0
+    for i in range(len(bits) - 2):
+        t2 = t0_u + (i + 2) * period_u
+        if lo < t2 <= hi and bits[i] == "0" and bits[i + 1] == "1":
+            n += 1
+    return n
+
+
+# ------------------------------------------------------------------------------ sns_decode
+def _next_ks(k, s, x):
+    if not x:
+        return k, s
+    return (k + 1, 0) if s else (k, 1)
+
+
+def candidate_score(entry, n1, n2, msh):
+    """R (twice the least worst-case residual) and the window sums of one candidate."""
+    f1, f2 = [], []
+    for c, (k, s, x) in enumerate(entry):
+        base = (k * FS_U[c]) << msh
+        f1.append(base + n1[c] if s else base - n1[c])
+        k2, s2 = _next_ks(k, s, x)
+        base2 = (k2 * FS_U[c]) << msh
+        f2.append(base2 + n2[c] if s2 else base2 - n2[c])
+    mx1, mn1, mx2, mn2 = max(f1), min(f1), max(f2), min(f2)
+    r = max(mx1 - mn1, mx2 - mn2, mx2 - mn1 - (DELTA_HI << msh), mx1 - mn2 + (DELTA_LO << msh))
+    return min(r, RMAX), mx1 + mn1, mx2 + mn2
+
+
+def sns_decode(msh, n1, n2, table=TABLE):
+    """Bit-true decode: (ok, f_q, dstep_q (16-bit), r_best, margin)."""
+    best_r, best_i, best_s1, best_s2 = RMAX, 0, 0, 0
+    pre_riv = suf_riv = RMAX
+    hist = []
+    for c, entry in enumerate(table):
+        r, s1, s2 = candidate_score(entry, n1, n2, msh)
+        prefmin = min(hist[: max(0, c - NEAR)], default=RMAX)   # candidates 0 .. c-NEAR-1
+        hist.append(r)
+        if r < best_r:
+            best_r, best_i, best_s1, best_s2 = r, c, s1, s2
+            pre_riv, suf_riv = prefmin, RMAX
+        elif c > best_i + NEAR:
+            suf_riv = min(suf_riv, r)
+    riv = min(pre_riv, suf_riv)
+    mg = (riv - best_r) & 1023
+    sh = 2 - msh
+    ok = ((best_r << sh) <= RTOL_Q[msh]) and ((mg << sh) >= MARGIN_Q)
+    fq = best_s1 << sh
+    fq = 0 if fq < 0 else 65535 if fq > 65535 else fq
+    dq = ((best_s2 - best_s1) << sh) & 0xFFFF
+    return ok, fq, dq, best_r, mg
+
+
+# ------------------------------------------------------------------------------ band_set
+class BandSet:
+    """rtl/band_set.sv: returns (settled, unreach, b_next, f_sel) for each decode."""
+
+    def __init__(self):
+        self.pv = False
+        self.b_prev = 0
+        self.f_prev = 0
+        self.it = 0
+
+    @staticmethod
+    def _clamp(v):
+        return 0 if v < 0 else 31 if v > 31 else v
+
+    @staticmethod
+    def _at_end(b):
+        return b in (0, 31)
+
+    def step(self, first, b_cur, f_cur, f_t):
+        d_cur = f_t - f_cur
+        ad_cur = abs(d_cur)
+        if first or not self.pv:
+            self.pv, self.it = True, 0
+            if ad_cur <= SETTLE1_Q:
+                return 1, 0, b_cur, f_cur
+            q = (2 * ad_cur + S_NOM_Q) // (2 * S_NOM_Q)
+            stp = max(q, 1)
+            b_est = self._clamp(b_cur - stp if d_cur < 0 else b_cur + stp)
+            if b_est == b_cur:
+                return 1, int(self._at_end(b_cur) and ad_cur > REACH_Q), b_cur, f_cur
+            self.b_prev, self.f_prev, self.it = b_cur, f_cur, 0
+            return 0, 0, b_est, 0
+        d_prev = f_t - self.f_prev
+        ad_prev = abs(d_prev)
+        df = f_cur - self.f_prev
+        db = b_cur - self.b_prev
+        prev_nearer = ad_prev < ad_cur
+        near_b = self.b_prev if prev_nearer else b_cur
+        near_f = self.f_prev if prev_nearer else f_cur
+        near_d = ad_prev if prev_nearer else ad_cur
+        if db == 0 or df == 0 or ((db < 0) != (df < 0)):
+            return 1, int(self._at_end(near_b) and near_d > REACH_Q), near_b, near_f
+        q = (2 * ad_cur * abs(db) + abs(df)) // (2 * abs(df))
+        b_est = self._clamp(b_cur - q if d_cur < 0 else b_cur + q)
+        if b_est == b_cur:
+            return 1, int(self._at_end(b_cur) and ad_cur > REACH_Q), b_cur, f_cur
+        if b_est == self.b_prev or self.it == MAX_IT:
+            return 1, int(self._at_end(near_b) and near_d > REACH_Q), near_b, near_f
+        if abs(b_est - b_cur) == 1:
+            # one band on: its middle from the measured band step, no decode
+            slope = (2 * abs(df) + abs(db)) // (2 * abs(db))
+            f_pred = f_cur + slope if b_est > b_cur else f_cur - slope
+            unreach = int(self._at_end(b_est) and abs(f_pred - f_t) > REACH_Q)
+            return 1, unreach, b_est, (0 if f_pred < 0 else f_pred & 0xFFFF)
+        self.b_prev, self.f_prev = b_cur, f_cur
+        self.it += 1
+        return 0, 0, b_est, 0
+
+
+# ------------------------------------------------------------------------------ fll
+def fll_pulse(delta_q, dstep_q, assist_cyc):
+    """Assist pulse (cycles, before the MAX_PULSE clamp) for an error f_t - f of delta_q."""
+    ad = min(abs(delta_q), 4095)
+    den = 1 if (dstep_q & 0x8000 or dstep_q == 0) else dstep_q
+    return (ad * assist_cyc + den // 2) // den
+
+
+def fll_eval(m, d375, d425, ch, it, delta_q):
+    """Decision after a measurement: (next state, delta, m, done, err); states as in fll.sv:
+    0 idle, 1 pulse computation, 3 align (a longer look)."""
+    e = (d425 - m * EXP425[ch]) - (d375 - m * EXP375[ch])
+    ae = abs(e)
+    if m == 16 and ae <= 1:
+        return 0, delta_q, m, 1, 0
+    if it == MAX_ITER - 1:
+        return 0, delta_q, m, 0, 1
+    if ae <= 1:
+        return 3, delta_q, 16, 0, 0
+    sh = {4: 3, 8: 2, 16: 1}[m]
+    delta_new = -(e << sh)
+    m_new = m * 2 if (ae <= 4 and m != 16) else m
+    return 1, delta_new, m_new, 0, 0
+
+
+# ------------------------------------------------------------------------------ ideal decode
+def ideal_stream(f_hz, fs_hz, n, phase0):
+    return "".join("1" if ((phase0 + f_hz * i / fs_hz) % 1.0) < 0.5 else "0" for i in range(n))
+
+
+def ideal_counts(f_hz, msh, phase0=0.1234):
+    """Alias counts of ideal latches over one window of 8 x 40 ns x m (the same sample count as the
+    RTL's window), with the harness's snapshot rule on an aligned grid."""
+    out = []
+    for c, fs in enumerate((375e6, 400e6, 425e6)):
+        per = PERIOD_U[c]
+        nwin = (8 << msh) * (15 + c)                   # samples a window: 120/128/136 x m
+        bits = ideal_stream(f_hz, fs, nwin + 40, phase0 + 0.37 * c)
+        t0 = 0
+        t_start = 2 * T_REF_U + 10 * per + 1           # a window 10 samples into the stream
+        t_end = t_start + nwin * per
+        out.append(alias_count(bits, t0, per, t_start, t_end))
+    return out
+
+
+def decode_ideal(f_mhz, step_mhz=20.0):
+    """The RTL's decode sequence with ideal latches: m = 1, 2, 4 until accepted."""
+    for msh in range(3):
+        n1 = ideal_counts(f_mhz * 1e6, msh)
+        n2 = ideal_counts((f_mhz + step_mhz) * 1e6, msh, phase0=0.61)
+        res = sns_decode(msh, n1, n2)
+        if res[0]:
+            return msh, n1, n2, res
+    return msh, n1, n2, res
+
+
+def model_ring_band_mhz(b):
+    """The logic bench's ring (tests/rtl/tb_main.cpp) at vctrl 0.325 V with trk at mid-travel: band
+    b at 4.05 GHz + steps growing 45 -> 100 MHz, plus one trk cell of a quarter of the band's step."""
+    f = 4050.0
+    for i in range(b):
+        f += 45.0 + 55.0 * i / 31.0
+    return f + (45.0 + 55.0 * min(b, 30) / 31.0) / 4.0
+
+
+def band_set_ideal(f_target_mhz, b0=16):
+    """Band set on the model ring, ideal decodes at each band's middle; the band chosen."""
+    bs = BandSet()
+    f_t = int(round(f_target_mhz / 0.390625))
+    b, first = b0, True
+    for _ in range(12):
+        _, _, _, (ok, fq, _, _, _) = decode_ideal(model_ring_band_mhz(b))
+        if not ok:
+            return None, "decode ambiguous"
+        settled, unreach, b_next, _ = bs.step(first, b, fq, f_t)
+        first = False
+        if settled:
+            return b_next, "unreachable" if unreach else "ok"
+        b = b_next
+    return b, "no settle"
+
+
+# ------------------------------------------------------------------------------ trace check
+def check_traces(paths):
+    decisions = 0
+    diffs = []
+    for path in paths:
+        name = os.path.basename(path)
+        bs = BandSet()
+        wins = []
+        fll_delta = 0
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+        i = 0
+        while i < len(lines):
+            tok = lines[i].split()
+            i += 1
+            if not tok:
+                continue
+            kind = tok[0]
+            if kind == "WIN":
+                w, ts, te = int(tok[1]), int(tok[2]), int(tok[3])
+                n_rtl = [int(x) for x in tok[4:7]]
+                for d in range(3):
+                    ws = lines[i].split()
+                    i += 1
+                    t0 = int(ws[2])
+                    bits = ws[3] if len(ws) > 3 else ""
+                    n = alias_count(bits, t0, PERIOD_U[d], ts, te)
+                    decisions += 1
+                    if n != n_rtl[d]:
+                        diffs.append(f"{name}: alias window {w} clock {d}: model {n}, RTL {n_rtl[d]}")
+                wins.append(n_rtl)
+            elif kind == "DEC":
+                v = [int(x) for x in tok[1:]]
+                msh, n1, n2 = v[0], v[1:4], v[4:7]
+                rtl = (bool(v[7]), v[8], v[9], v[10], v[11])
+                mod = sns_decode(msh, n1, n2)
+                decisions += 1
+                if tuple(mod) != rtl:
+                    diffs.append(f"{name}: decode m={1 << msh} n1={n1} n2={n2}: model {mod}, RTL {rtl}")
+            elif kind == "BAND":
+                v = [int(x) for x in tok[1:]]
+                mod = bs.step(v[0], v[1], v[2], v[3])
+                rtl = tuple(v[4:8])
+                decisions += 1
+                # f_sel is meaningful only when settled
+                if (mod[0], mod[1], mod[2]) != rtl[:3] or (mod[0] and mod[3] != rtl[3]):
+                    diffs.append(f"{name}: band set {v[:4]}: model {mod}, RTL {rtl}")
+            elif kind == "FLLS":
+                fll_delta = int(tok[1])
+            elif kind == "FLLP":
+                delta, dstep, assist, quo = (int(x) for x in tok[1:5])
+                mod = fll_pulse(delta, dstep, assist)
+                decisions += 1
+                if mod != quo:
+                    diffs.append(f"{name}: fll pulse delta={delta}: model {mod}, RTL {quo}")
+            elif kind == "FLLE":
+                arrow = tok.index("->")
+                m, d375, d425, ch, it = (int(x) for x in tok[1:6])
+                rtl = tuple(int(x) for x in tok[arrow + 1:arrow + 6])
+                mod = fll_eval(m, d375, d425, ch, it, fll_delta)
+                decisions += 1
+                if mod != rtl:
+                    diffs.append(f"{name}: fll eval m={m} d375={d375} d425={d425}: model {mod}, RTL {rtl}")
+                fll_delta = rtl[1]
+    return decisions, diffs
+
+
+def main():
+    ap = argparse.ArgumentParser(description="flaxlock FTL: bit-true mirror of flaxlock_ctrl")
+    ap.add_argument("--freq-mhz", type=float, help="decode one frequency with ideal latches")
+    ap.add_argument("--n", type=int, default=None, help="band chosen for channel N (default: for the frequency read)")
+    ap.add_argument("--step-mhz", type=float, default=20.0, help="assist step between the windows")
+    ap.add_argument("--check", nargs="+", metavar="TRACE", help="compare logic-bench traces")
+    args = ap.parse_args()
+    if args.check:
+        missing = [p for p in args.check if not os.path.isfile(p)]
+        if missing:
+            print("ftl: missing trace " + " ".join(missing), file=sys.stderr)
+            return 2
+        decisions, diffs = check_traces(args.check)
+        for d in diffs:
+            print("difference " + d)
+        print(f"ftl_decisions = {decisions}")
+        print(f"ftl_differences = {len(diffs)}")
+        return 0
+    if args.freq_mhz is None:
+        ap.error("give --freq-mhz F or --check TRACE")
+    msh, n1, n2, (ok, fq, dq, r, mg) = decode_ideal(args.freq_mhz, args.step_mhz)
+    print(f"freq_in_mhz = {args.freq_mhz:.3f}")
+    print(f"counts_window1 = {n1[0]} {n1[1]} {n1[2]}   (375 400 425 MHz, m = {1 << msh})")
+    print(f"counts_window2 = {n2[0]} {n2[1]} {n2[2]}")
+    print(f"decode_ok = {int(ok)}")
+    print(f"freq_read_mhz = {fq * 0.390625:.3f}")
+    print(f"step_read_mhz = {((dq ^ 0x8000) - 0x8000) * 0.390625:.3f}")
+    print(f"score = {r}  margin = {mg}  (units of {3.125 / (1 << msh):.4g} MHz)")
+    target = args.n * 400.0 if args.n else fq * 0.390625
+    band, why = band_set_ideal(target)
+    print(f"band_target_mhz = {target:.3f}   (model ring of the logic bench, from band 16)")
+    print(f"band_chosen = {band}  ({why}; middle {model_ring_band_mhz(band) if band is not None else float('nan'):.1f} MHz)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,494 @@
+// seq: start-up sequencer, acquisition, standby and wake of flaxlock_ctrl (flaxlock architecture,
+// Logic; design review R6, R7, C1, W9, W10; rules C1 and C5 of the logic page). States and timing are
+// in docs/logic.md ("flaxlock_ctrl as built"). In short:
+//   OFF -> BIAS (cgm_bias, ldo: T_BIAS) -> MULT (ring, buffer, pulser and both cp_mult on; trk to
+//   mid-travel in fast mode; vctrl centred meanwhile by the assist: down to vc_lo, up to vc_hi
+//   counting T_up, down for T_up/2; leaves only when the centring is done AND both multipliers
+//   report lock, R6) -> DEC (two windows of 8 x 40 ns x m across an assist step of assist_cyc
+//   cycles up, stepped back down while sns_decode scans; m = 1, 2, 4 while the read is ambiguous)
+//   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
+//   DEC again) -> FLL (to |df| <= 3 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
+//   lock when q400 has been quiet QUIET_ACQ cycles and the 375/425 aliases prove the harmonic)
+//   -> LOCKED (multipliers off; drift_trk on; lol -> re-acquire from MULT).
+//   STBY from LOCKED on request: ring, buffer, pulser, pump, multipliers off; bias and ldo on; b,
+//   trk held, vctrl held by the pump's high impedance; drift and lol masked. WAKE: ring, pulser
+//   and pump on (on a clk_ref edge), boost, lol masked WAKE_MASK cycles; lock after quiet_wake quiet
+//   cycles with the harmonic proof from before standby; lol after the mask -> re-acquire.
+//   A channel write re-acquires (from BIAS if the bias is off, else from MULT); a request outside
+//   12-14 only raises fail. fail (FAIL state) holds the loop where it is with the FTL stopped.
+module seq
+  import flaxlock_pkg::*;
+#(
+  parameter int CNT_W       = 10,
+  parameter int T_BIAS      = 120,   // cycles: 0.3 us, the plan's bias and ldo start (vref within 1 % in 0.20-0.43 us, blk_cgm_bias)
+  parameter int T_MULT_MAX  = 6400,  // cycles: 16 us for both cp_mult locks (budget 4 us) before fail
+  parameter int T_CENT_MAX  = 4095,  // cycles: 10 us for one centring ramp (0.7 V at 2 uA into 26 pF is 9 us)
+  parameter int BAND_SETTLE = 80,    // cycles: 0.2 us, trk/band settling in fast mode (W10)
+  parameter int BOOST_CYC   = 120,   // cycles: 0.3 us of 2 tau_p after the FTL handover and wake (R8)
+  parameter int QUIET_ACQ   = 400,   // cycles: 1 us of quiet q400 for lock (C5)
+  parameter int DET_LOL_MASK= 800,   // cycles: 2 us for the detector to pull in before lol counts
+  parameter int DET_MAX     = 8000,  // cycles: 20 us in DET without lock -> re-acquire
+  parameter int WAKE_MASK   = 800,   // cycles: 2 us of lol masking after wake (R7)
+  parameter int D_MIN       = 24,    // cycles: 60 ns, a vc_monitor period (40 ns) + 2 sync flops + R1 C2 settling:
+                                     // a vc_lo sooner than this in C_DN was not made by the down ramp
+  parameter int PRE_EXTRA   = 240,   // cycles: 600 ns up past vth_lo: > 2 R1 (C1 + C2) at the slowest corner
+                                     // (6 kohm x 26.4 pF = 158 ns) + the monitor's latency, with room for D_MIN
+  parameter int MAX_RETRY   = 2      // re-acquisitions after a failed handover before fail
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  // from regs
+  input  logic             run,
+  input  logic             stby_req,
+  input  logic             start_req,
+  input  logic             meas_req,
+  input  logic             chan_bad,
+  input  logic [1:0]       ch,
+  input  logic [7:0]       assist_cyc,
+  input  logic [9:0]       quiet_wake,
+  // timing and monitors
+  input  logic             tick,
+  input  logic             lock375,      // synchronised
+  input  logic             lock425,
+  input  logic             vc_lo,        // synchronised
+  input  logic             vc_hi,
+  input  logic [CNT_W-1:0] c375, c400, c425,
+  // sns_decode
+  output logic             dec_start,
+  output logic [1:0]       dec_msh,
+  output logic [8:0]       n1_375, n1_400, n1_425,
+  output logic [8:0]       n2_375, n2_400, n2_425,
+  input  logic             dec_done,
+  input  logic             dec_ok,
+  input  logic [15:0]      dec_f,
+  input  logic [15:0]      dec_dstep,
+  // band_set
+  output logic             bs_start,
+  output logic             bs_first,
+  input  logic             bs_done,
+  input  logic             bs_settled,
+  input  logic             bs_unreach,
+  input  logic [4:0]       bs_b_next,
+  input  logic [15:0]      bs_f_sel,
+  // fll
+  output logic             fll_start,
+  output logic signed [16:0] fll_delta0,
+  input  logic             fll_up_i,
+  input  logic             fll_dn_i,
+  input  logic             fll_done,
+  input  logic             fll_err,
+  // lock_det
+  input  logic             quiet_ok,
+  input  logic             harm_ok,
+  input  logic             lol_evt,
+  output logic             det_acq,
+  output logic             lol_arm,
+  output logic [9:0]       quiet_target,
+  // drift_trk
+  output logic             trk_load_mid,
+  output logic             drift_en,
+  // analog pins
+  output logic             bias_en, ldo_en, ring_en, buf_en, pulser_en, pump_en,
+  output logic [1:0]       mult_en,
+  output logic             trk_fast,
+  output logic             boost,
+  output logic             fll_up,
+  output logic             fll_dn,
+  output logic [4:0]       b,
+  // status
+  output logic             lock,
+  output logic             lol,
+  output logic             fail,
+  output logic [2:0]       fail_cause,
+  output logic [3:0]       state,
+  output logic [15:0]      fread,
+  output logic [15:0]      dstep,
+  output logic [15:0]      acq_time,
+  output logic             harm_conf   // harmonic proven at the last acquisition (kept through standby)
+);
+  state_t st;
+  always_comb state = st;
+
+  // ------------------------------------------------------------------ sub-phases
+  typedef enum logic [2:0] {C_DN, C_PRE, C_UP, C_BACK, C_DONE} cph_t;
+  typedef enum logic [2:0] {D_ALIGN, D_W1, D_STEP, D_SETTLE, D_ALIGN2, D_W2, D_SCAN} dph_t;
+  cph_t cph;
+  dph_t dph;
+
+  logic [12:0]      timer;       // general down-counter, cycles
+  logic [12:0]      tmult;       // cycles in MULT
+  logic [12:0]      tup;         // centring: cycles from vc_lo to vc_hi
+  logic [8:0]       ccnt;        // centring: cycles in C_DN, or since vc_lo cleared in C_PRE
+  logic [8:0]       back;        // DEC: step-back cycles left
+  logic [5:0]       wcnt;        // DEC: windows counted
+  logic [CNT_W-1:0] s375, s400, s425;
+  logic             meas_mode;   // one-off decode (register command)
+  logic             first;       // next band_set start is the acquisition's first
+  logic [1:0]       retry;
+  logic [13:0]      tdet;        // cycles in DET or WAKE
+  logic             band_wait;   // BAND: waiting for the new band to settle
+  logic             band_final;  // BAND: the settled band, going to FLL
+  logic             acq_timing;
+  logic [1:0]       dec_msh_r;   // log2 of the decode's window length
+
+  logic [5:0] win_len;
+  always_comb win_len = 6'd8 << dec_msh;
+
+  logic [15:0] f_t;
+  always_comb f_t = {2'b00, 4'(ch) + 4'd12, 10'd0};   // N x 1024 FQ = N x 400 MHz
+
+  // state's enables
+  always_comb begin
+    bias_en = 1'b0; ldo_en = 1'b0; ring_en = 1'b0; buf_en = 1'b0; pulser_en = 1'b0;
+    pump_en = 1'b0; mult_en = 2'b00; trk_fast = 1'b0;
+    case (st)
+      ST_BIAS, ST_STBY, ST_MDONE: begin bias_en = 1'b1; ldo_en = 1'b1; end
+      ST_MULT, ST_DEC, ST_BAND, ST_FLL: begin
+        bias_en = 1'b1; ldo_en = 1'b1; ring_en = 1'b1; buf_en = 1'b1; pulser_en = 1'b1;
+        mult_en = 2'b11; trk_fast = 1'b1;
+      end
+      ST_DET: begin
+        bias_en = 1'b1; ldo_en = 1'b1; ring_en = 1'b1; buf_en = 1'b1; pulser_en = 1'b1;
+        pump_en = 1'b1; mult_en = 2'b11;
+      end
+      ST_LOCKED, ST_WAKE: begin
+        bias_en = 1'b1; ldo_en = 1'b1; ring_en = 1'b1; buf_en = 1'b1; pulser_en = 1'b1;
+        pump_en = 1'b1;
+      end
+      ST_FAIL: begin
+        bias_en = 1'b1; ldo_en = 1'b1; ring_en = 1'b1; buf_en = 1'b1; pulser_en = 1'b1;
+      end
+      default: ;
+    endcase
+    det_acq   = (st == ST_DET);
+    quiet_target = (st == ST_WAKE) ? quiet_wake : 10'(QUIET_ACQ);
+    lol_arm   = (st == ST_LOCKED) ||
+                (st == ST_WAKE && tdet >= 14'(WAKE_MASK)) ||
+                (st == ST_DET && tdet >= 14'(DET_LOL_MASK));
+    drift_en  = (st == ST_LOCKED);
+    lock      = (st == ST_LOCKED);
+    boost     = (st == ST_DET || st == ST_WAKE) && (tdet < 14'(BOOST_CYC));
+    dec_msh   = dec_msh_r;
+  end
+
+
+  // assist pins: the sequencer's own in MULT and DEC, the FLL's in FLL
+  logic cen_up, cen_dn, dec_up, dec_dn;
+  always_comb begin
+    cen_up = (st == ST_MULT) && (cph == C_PRE || cph == C_UP);
+    cen_dn = (st == ST_MULT) && (cph == C_DN || cph == C_BACK);
+    dec_up = (st == ST_DEC) && (dph == D_STEP);
+    dec_dn = (st == ST_DEC) && (back != 9'd0);
+    fll_up = cen_up || dec_up || ((st == ST_FLL) && fll_up_i);
+    fll_dn = cen_dn || dec_dn || ((st == ST_FLL) && fll_dn_i);
+  end
+
+  // go to a fresh acquisition (from MULT: bias already on)
+  task automatic acquire(input logic cold);
+    st           <= cold ? ST_BIAS : ST_MULT;
+    timer        <= cold ? 13'(T_BIAS) : 13'd0;
+    tmult        <= '0;
+    cph          <= C_DN;
+    tup          <= '0;
+    ccnt         <= '0;
+    first        <= 1'b1;
+    harm_conf    <= 1'b0;
+    dec_msh_r    <= 2'd0;
+    trk_load_mid <= 1'b1;
+  endtask
+
+  task automatic to_fail(input fail_t c);
+    st         <= ST_FAIL;
+    fail       <= 1'b1;
+    fail_cause <= c;
+    acq_timing <= 1'b0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st           <= ST_OFF;
+      cph          <= C_DN;
+      dph          <= D_ALIGN;
+      timer        <= '0;
+      tmult        <= '0;
+      tup          <= '0;
+      ccnt         <= '0;
+      back         <= '0;
+      wcnt         <= '0;
+      s375         <= '0;
+      s400         <= '0;
+      s425         <= '0;
+      n1_375       <= '0; n1_400 <= '0; n1_425 <= '0;
+      n2_375       <= '0; n2_400 <= '0; n2_425 <= '0;
+      meas_mode    <= 1'b0;
+      first        <= 1'b1;
+      harm_conf    <= 1'b0;
+      retry        <= '0;
+      tdet         <= '0;
+      band_wait    <= 1'b0;
+      band_final   <= 1'b0;
+      acq_timing   <= 1'b0;
+      dec_msh_r    <= 2'd0;
+      dec_start    <= 1'b0;
+      bs_start     <= 1'b0;
+      bs_first     <= 1'b0;
+      fll_start    <= 1'b0;
+      fll_delta0   <= '0;
+      trk_load_mid <= 1'b0;
+      b            <= 5'd16;        // mid code until the first acquisition (any code works)
+      lol          <= 1'b0;
+      fail         <= 1'b0;
+      fail_cause   <= FC_NONE;
+      fread        <= '0;
+      dstep        <= '0;
+      acq_time     <= '0;
+    end else begin
+      dec_start    <= 1'b0;
+      bs_start     <= 1'b0;
+      fll_start    <= 1'b0;
+      trk_load_mid <= 1'b0;
+      if (timer != '0) timer <= timer - 1'b1;
+      if (back != '0) back <= back - 1'b1;
+      if (acq_timing && tick && acq_time != 16'hffff) acq_time <= acq_time + 1'b1;
+
+      if (!run && !(st == ST_OFF || st == ST_MDONE || (meas_mode && st != ST_FAIL))) begin
+        st         <= ST_OFF;        // power down (a one-off measurement runs with run low)
+        acq_timing <= 1'b0;
+      end else if (start_req) begin
+        fail       <= 1'b0;
+        fail_cause <= FC_NONE;
+        lol        <= 1'b0;
+        retry      <= '0;
+        meas_mode  <= 1'b0;
+        acq_time   <= '0;
+        acq_timing <= 1'b1;
+        acquire(!bias_en);
+      end else if (meas_req && (st == ST_OFF || st == ST_MDONE || st == ST_FAIL)) begin
+        fail       <= 1'b0;
+        fail_cause <= FC_NONE;
+        meas_mode  <= 1'b1;
+        acquire(!bias_en);
+      end else begin
+        if (chan_bad) begin
+          fail       <= 1'b1;        // the loop is left as it is
+          fail_cause <= FC_RANGE;
+        end
+        case (st)
+          ST_OFF: ;
+
+          ST_BIAS: if (timer == '0) st <= ST_MULT;
+
+          ST_MULT: begin
+            tmult <= tmult + 1'b1;
+            case (cph)
+              C_DN: begin
+                // down to vc_lo. That crossing must be made by the down ramp: while an assist
+                // flows, vctrl stands I x R1 off C1's voltage, and T_up lands the middle only if it
+                // starts at a crossing made with the down current (its offset then cancels the up
+                // current's at vc_hi; failure note 074). vc_lo within D_MIN cycles means the ramp
+                // began at or below vth_lo: go up first (C_PRE).
+                if (ccnt != 9'h1ff) ccnt <= ccnt + 1'b1;
+                if (vc_lo) begin
+                  if (ccnt < 9'(D_MIN)) begin
+                    cph   <= C_PRE;
+                    timer <= 13'(T_CENT_MAX);
+                  end else begin
+                    cph   <= C_UP;
+                    tup   <= '0;
+                    timer <= 13'(T_CENT_MAX);
+                  end
+                  ccnt <= '0;
+                end else if (timer == 13'd1) begin
+                  to_fail(FC_CENTRE);
+                end else if (timer == '0) begin
+                  timer <= 13'(T_CENT_MAX);
+                end
+              end
+              C_PRE: begin
+                // up until vc_lo clears, then PRE_EXTRA cycles more: C1 is then more than I x R1
+                // above vth_lo, so the next down ramp crosses it
+                if (vc_lo) begin
+                  ccnt <= '0;
+                  if (timer == 13'd1) to_fail(FC_CENTRE);
+                end else if (ccnt == 9'(PRE_EXTRA)) begin
+                  cph   <= C_DN;
+                  ccnt  <= '0;
+                  timer <= 13'(T_CENT_MAX);
+                end else begin
+                  ccnt <= ccnt + 1'b1;
+                end
+              end
+              C_UP: begin
+                if (!vc_lo) tup <= tup + 1'b1;   // T_up: from vth_lo to vth_hi only
+                if (vc_hi) begin
+                  cph   <= C_BACK;
+                  timer <= tup >> 1;
+                end else if (tup == 13'(T_CENT_MAX) || timer == 13'd1) begin
+                  to_fail(FC_CENTRE);
+                end
+              end
+              C_BACK: if (timer <= 13'd1) cph <= C_DONE;
+              default: ;
+            endcase
+            if (cph == C_DONE && lock375 && lock425) begin
+              st   <= ST_DEC;
+              dph  <= D_ALIGN;
+              wcnt <= '0;
+            end else if (tmult == 13'(T_MULT_MAX)) begin
+              to_fail((lock375 && lock425) ? FC_CENTRE : FC_MULT);
+            end
+          end
+
+          ST_DEC: begin
+            case (dph)
+              D_ALIGN: if (tick && back == '0) begin
+                s375 <= c375; s400 <= c400; s425 <= c425;
+                wcnt <= '0;
+                dph  <= D_W1;
+              end
+              D_W1: if (tick) begin
+                wcnt <= wcnt + 1'b1;
+                if (wcnt + 1'b1 == win_len) begin
+                  n1_375 <= 9'(c375 - s375);
+                  n1_400 <= 9'(c400 - s400);
+                  n1_425 <= 9'(c425 - s425);
+                  timer  <= 13'(assist_cyc);
+                  dph    <= D_STEP;
+                end
+              end
+              D_STEP: if (timer <= 13'd1) dph <= D_SETTLE;
+              D_SETTLE: if (tick) dph <= D_ALIGN2;     // at least one window after the step
+              D_ALIGN2: if (tick) begin
+                s375 <= c375; s400 <= c400; s425 <= c425;
+                wcnt <= '0;
+                dph  <= D_W2;
+              end
+              D_W2: if (tick) begin
+                wcnt <= wcnt + 1'b1;
+                if (wcnt + 1'b1 == win_len) begin
+                  n2_375    <= 9'(c375 - s375);
+                  n2_400    <= 9'(c400 - s400);
+                  n2_425    <= 9'(c425 - s425);
+                  back      <= 9'(assist_cyc);       // step back to the centre while scanning
+                  dec_start <= 1'b1;
+                  dph       <= D_SCAN;
+                end
+              end
+              D_SCAN: if (dec_done) begin
+                fread <= dec_f;
+                dstep <= dec_dstep;
+                if (!dec_ok) begin
+                  if (dec_msh_r != 2'd2) begin
+                    dec_msh_r <= dec_msh_r + 1'b1;   // repeat with windows twice as long
+                    dph       <= D_ALIGN;
+                  end else if (meas_mode) begin
+                    st <= ST_MDONE;
+                  end else begin
+                    to_fail(FC_DECODE);
+                  end
+                end else if (meas_mode) begin
+                  st <= ST_MDONE;
+                end else begin
+                  st         <= ST_BAND;
+                  bs_start   <= 1'b1;
+                  bs_first   <= first;
+                  first      <= 1'b0;
+                  band_wait  <= 1'b0;
+                  band_final <= 1'b0;
+                end
+              end
+              default: dph <= D_ALIGN;
+            endcase
+          end
+
+          ST_BAND: begin
+            if (bs_done) begin
+              if (bs_settled && bs_unreach) begin
+                to_fail(FC_REACH);
+              end else begin
+                b          <= bs_b_next;
+                timer      <= 13'(BAND_SETTLE);
+                band_wait  <= 1'b1;
+                band_final <= bs_settled;
+                fll_delta0 <= $signed({1'b0, f_t}) - $signed({1'b0, bs_f_sel});
+              end
+            end else if (band_wait && timer == '0 && back == '0) begin
+              band_wait <= 1'b0;
+              if (band_final) begin
+                st        <= ST_FLL;
+                fll_start <= 1'b1;
+              end else begin
+                st        <= ST_DEC;
+                dph       <= D_ALIGN;
+                dec_msh_r <= 2'd0;
+              end
+            end
+          end
+
+          ST_FLL: begin
+            if (fll_done) begin
+              st   <= ST_DET;
+              tdet <= '0;
+            end else if (fll_err) begin
+              if (retry == 2'(MAX_RETRY)) to_fail(FC_FLL);
+              else begin
+                retry <= retry + 1'b1;
+                acquire(1'b0);
+              end
+            end
+          end
+
+          ST_DET: begin
+            tdet <= tdet + 1'b1;
+            if (quiet_ok && harm_ok) begin
+              st         <= ST_LOCKED;
+              harm_conf  <= 1'b1;
+              lol        <= 1'b0;
+              retry      <= '0;
+              acq_timing <= 1'b0;
+            end else if (lol_evt || tdet == 14'(DET_MAX)) begin
+              lol <= 1'b1;
+              if (retry == 2'(MAX_RETRY)) to_fail(FC_ACQ);
+              else begin
+                retry <= retry + 1'b1;
+                acquire(1'b0);
+              end
+            end
+          end
+
+          ST_LOCKED: begin
+            if (lol_evt) begin
+              lol        <= 1'b1;
+              acq_time   <= '0;
+              acq_timing <= 1'b1;
+              acquire(1'b0);
+            end else if (stby_req) begin
+              st <= ST_STBY;
+            end
+          end
+
+          ST_STBY: if (!stby_req) begin
+            st   <= ST_WAKE;
+            tdet <= '0;
+          end
+
+          ST_WAKE: begin
+            if (tdet != 14'h3fff) tdet <= tdet + 1'b1;
+            if (quiet_ok && harm_conf) begin
+              st  <= ST_LOCKED;
+              lol <= 1'b0;
+            end else if (lol_evt) begin
+              lol        <= 1'b1;
+              acq_time   <= '0;
+              acq_timing <= 1'b1;
+              acquire(1'b0);
+            end
+          end
+
+          ST_FAIL, ST_MDONE: ;
+          default: st <= ST_OFF;
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,969 @@
+// flaxlock_ctrl logic bench: Verilator harness with a simple plant (flaxlock architecture, Logic;
+// the project's issue, part 2). One case a run: `tb --case NAME --trace FILE`, `tb --list`.
+// It prints `case NAME pass|miss reason` and figures `fig NAME value`; benches/rtl.py collects
+// them. The trace FILE holds the RTL's decisions and the latch sample streams for model/ftl.py.
+//
+// The plant, one update a clk_ref cycle (2.5 ns):
+//  - ring: f = fb(b) + trk cells + Kv (vctrl - 0.325 V) + drift + detector's proportional part.
+//    fb: a band table with growing steps (45 MHz at b=0 to 100 MHz at b=31 apart, 4.05 GHz at
+//    b=0), overlapping like the measured ring (docs/blocks.md, ring); Kv = 0.8 GHz/V x fb/5.6 GHz;
+//    trk cells a quarter of the band's step each, settling with tau 40 ns in fast mode and ramping
+//    over 8 us while slow. Or a fixed frequency (decoder vectors) plus Kv (vctrl - v at the start).
+//  - vctrl: the assist currents (3 uA up, 3 uA x (1 - mismatch) down) into 22 pF through R1 = 5 kohm
+//    (vc_monitor and the ring see C1's voltage + I x R1 while an assist flows); the detector,
+//    when enabled and captured (|f - N 400 MHz| < 6 MHz; lost beyond 12 MHz), a type-II sampled
+//    loop with a sine characteristic: proportional 6.4 MHz x sin(2 pi theta) (x2 in boost) and an
+//    integral step onto vctrl; lock-in about 6 MHz. Clamped to 0-0.7 V.
+//  - latches: ideal sign samplers of the ring's phase at their clocks (q400 at the ref edge + 25
+//    ps); an alias error option adds a frequency offset per latch of the sign that raises (or
+//    lowers) that latch's alias by the given MHz, switched between two sets at each assist step.
+//  - multipliers: clocks run while enabled, phase-locked to ref25; lock rises a chosen delay after
+//    enable (or never). vc_monitor: vc_lo/vc_hi from vctrl at each ref25 edge.
+// Time unit: 40 ns / 8160 (4.90 ps), so that 400/375/425 MHz half periods are 255/272/240 units.
+#include "Vflaxlock_ctrl.h"
+#include "Vflaxlock_ctrl___024root.h"
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#define SIG(x) (top->rootp->flaxlock_ctrl__DOT__##x)
+#define SIG2(s, x) ((s).top->rootp->flaxlock_ctrl__DOT__##x)
+
+static const int64_t T_REF = 510, T375 = 544, T425 = 480;   // periods, units
+static const int64_t OFF375 = 101, OFF425 = 53;              // edge offsets against clk_ref
+static const int64_t T25 = 8160, OFF25 = 3000;               // ref25 (vc_monitor clock)
+static const double U_S = 40e-9 / 8160.0;                    // seconds a unit
+static const double F_REF = 400e6;
+
+static double frac(double x) { return x - std::floor(x); }
+static double wrap(double x) { return x - std::floor(x + 0.5); }
+
+struct Plant {
+  // configuration
+  int N = 14;
+  double vctrl = 0.325;
+  double i_up = 3e-6, i_dn = 3e-6, c_f = 22e-12;
+  double r1 = 5e3;                              // loop filter's R1: vctrl = C1's voltage + I x R1
+  double i_net = 0;                             // assist current flowing this cycle
+  double f0 = 4.05e9, s0 = 45e6, s1 = 100e6;   // band table
+  double kv_nom = 0.8e9;
+  double f_fix = 0;                             // >0: fixed-frequency ring (decoder vectors)
+  double v_fix = 0.325;
+  double drift = 0, drift_rate = 0;             // Hz, Hz/s (temperature)
+  double kick = 0;                              // Hz, a sudden offset (lol case)
+  double beat = 0;                              // Hz: ring forced N*400M+beat while detector on
+  double mult_delay[2] = {1e-6, 1e-6};
+  bool mult_never[2] = {false, false};
+  double err[2][3] = {{0, 0, 0}, {0, 0, 0}};   // alias errors (Hz), set 0 / set 1
+  int err_set = 0;
+  // state
+  double trk_lvl[16] = {0};
+  bool trk_init = false;
+  double phase = 0;       // ring phase (cycles) at t_ph
+  int64_t t_ph = 0;
+  double f = 5.6e9;       // ring frequency for the current cycle
+  double errph[3] = {0, 0, 0};
+  bool captured = false;
+  double t_mult_on[2] = {-1, -1};
+  bool mult_on[2] = {false, false};
+  bool last_up = false, last_dn = false;
+
+  double band_f(int b) const {
+    double fb = f0;
+    for (int i = 0; i < b; i++) fb += s0 + (s1 - s0) * i / 31.0;
+    return fb;
+  }
+  double step_f(int b) const { return s0 + (s1 - s0) * (b < 31 ? b : 30) / 31.0; }
+  double kv(int b) const { return kv_nom * band_f(b) / 5.6e9; }
+  double phase_at(int64_t t) const { return phase + f * (t - t_ph) * U_S; }
+};
+
+struct Sim {
+  Vflaxlock_ctrl *top;
+  VerilatedContext *ctx;
+  Plant p;
+  int K = 3;
+  int64_t t = 0;
+  int64_t n_ref = 0;                 // clk_ref rising edges so far
+  int64_t nx_ref_r = 0, nx_ref_f = 255;
+  int64_t nx375 = -1, nx425 = -1, nx25 = OFF25;
+  FILE *tr = nullptr;
+  // sample streams for the trace: (time, bit) per domain
+  std::vector<std::pair<int64_t, int>> smp[3];
+  // decision logging state
+  int last_dph = 0, last_st = 0;
+  int64_t w_ts = 0;
+  bool fll_eval_pend = false;
+  bool band_pend = false;
+  int band_in[4] = {0, 0, 0, 0};
+  // case observations
+  bool lock_seen = false, lol_seen = false, fail_seen = false;
+  int64_t lock_rise_ref = -1;
+  int dec_count = 0;
+  double vctrl_at_first_dec = -1;
+  int64_t first_dec_ref = -1;
+  int64_t both_lock_ref = -1;
+  int max_state = 0;
+  int n_dec_entries = 0, viol_lock = 0, viol_centre = 0;
+  std::vector<std::string> notes;
+  bool dbg = std::getenv("TB_DEBUG") != nullptr;
+
+  Sim(int argc, char **argv) {
+    ctx = new VerilatedContext;
+    ctx->commandArgs(argc, argv);
+    top = new Vflaxlock_ctrl{ctx};
+    top->clk_ref = 0; top->clk375 = 0; top->clk425 = 0; top->rst_n = 0;
+    top->psel = 0; top->penable = 0; top->pwrite = 0; top->paddr = 0; top->pwdata = 0;
+    top->q375 = 0; top->q400 = 0; top->q425 = 0; top->lock375 = 0; top->lock425 = 0;
+    top->vc_lo = 0; top->vc_hi = 0;
+    top->eval();
+  }
+  ~Sim() {
+    top->final();
+    delete top;
+    delete ctx;
+  }
+  double sec() const { return t * U_S; }
+
+  // ring frequency without the detector's proportional part
+  // vctrl as the ring and vc_monitor see it: C1's voltage plus the assist current through R1
+  double v_seen() const { return p.vctrl + p.i_net * p.r1; }
+
+  double f_nop() {
+    if (p.f_fix > 0) return p.f_fix + p.kv_nom * (v_seen() - p.v_fix) + p.drift + p.kick;
+    int b = top->b;
+    double fb = p.band_f(b);
+    double cell = p.step_f(b) / 4.0;
+    double ft = 0;
+    for (int i = 0; i < K; i++) ft += cell * p.trk_lvl[i];
+    return fb + ft + p.kv(b) * (v_seen() - 0.325) + p.drift + p.kick;
+  }
+
+  int sample(int dom, int64_t tt) {
+    double ph = p.phase_at(tt);
+    if (dom != 1) ph += p.errph[dom];
+    return frac(ph) < 0.5 ? 1 : 0;
+  }
+
+  // one clk_ref cycle of the plant, at the rising edge (after the DUT's edge)
+  void plant_cycle() {
+    const double T = T_REF * U_S;
+    // ring phase up to now
+    p.phase = top->ring_en ? p.phase_at(t) : p.phase;
+    p.t_ph = t;
+    // trk cells
+    if (!p.trk_init) {
+      for (int i = 0; i < K; i++) p.trk_lvl[i] = (top->trk >> i) & 1;
+      p.trk_init = true;
+    }
+    for (int i = 0; i < K; i++) {
+      double tg = (top->trk >> i) & 1;
+      if (top->trk_fast) p.trk_lvl[i] += (tg - p.trk_lvl[i]) * (1 - std::exp(-T / 40e-9));
+      else {
+        double d = T / 8e-6;
+        if (p.trk_lvl[i] < tg) p.trk_lvl[i] = std::min(tg, p.trk_lvl[i] + d);
+        if (p.trk_lvl[i] > tg) p.trk_lvl[i] = std::max(tg, p.trk_lvl[i] - d);
+      }
+    }
+    // assist currents
+    bool up = top->fll_up, dn = top->fll_dn;
+    if (up && !p.last_up) p.err_set = 1;
+    if (dn && !p.last_dn) p.err_set = 0;
+    p.last_up = up; p.last_dn = dn;
+    p.i_net = (up ? p.i_up : 0) - (dn ? p.i_dn : 0);
+    p.vctrl += p.i_net * T / p.c_f;
+    p.drift += p.drift_rate * T;
+    double fn = f_nop();
+    double ftar = p.N * F_REF;
+    double fprop = 0;
+    if (top->pump_en && top->ring_en && p.beat == 0) {
+      if (!p.captured && std::fabs(fn - ftar) < 6e6) p.captured = true;
+      if (p.captured && std::fabs(fn - ftar) > 12e6) p.captured = false;
+      if (p.captured) {
+        double th = wrap(p.phase);               // ring phase at the sampling instant (lock at 0)
+        double pd = std::sin(2 * M_PI * th);
+        double g = top->boost ? 2.0 : 1.0;
+        fprop = -g * 6.4e6 * pd;
+        double ki = 0.0025 * F_REF / (2 * M_PI);   // Hz a cycle for pd = 1
+        int b = top->b;
+        double kvv = p.f_fix > 0 ? p.kv_nom : p.kv(b);
+        p.vctrl += -g * ki * pd / kvv;
+      }
+    } else {
+      p.captured = false;
+    }
+    if (p.vctrl < 0) p.vctrl = 0;
+    if (p.vctrl > 0.7) p.vctrl = 0.7;
+    fn = f_nop();
+    p.f = fn + fprop;
+    if (top->pump_en && p.beat != 0) p.f = ftar + p.beat;
+    // latch alias errors as phase offsets on the 375/425 latches
+    static const double FS[3] = {375e6, 400e6, 425e6};
+    for (int d = 0; d < 3; d += 2) {
+      double k = std::round(p.f / FS[d]);
+      double s = (p.f - k * FS[d]) >= 0 ? 1.0 : -1.0;
+      p.errph[d] += p.err[p.err_set][d] * s * T;
+    }
+    // q400's 400 MHz alias error: on the ring phase seen by q400 only
+    {
+      double k = std::round(p.f / FS[1]);
+      double s = (p.f - k * FS[1]) >= 0 ? 1.0 : -1.0;
+      p.errph[1] += p.err[p.err_set][1] * s * T;
+    }
+    // multipliers
+    for (int m = 0; m < 2; m++) {
+      bool en = (top->mult_en >> m) & 1;
+      if (en && !p.mult_on[m]) { p.mult_on[m] = true; p.t_mult_on[m] = sec(); }
+      if (!en) p.mult_on[m] = false;
+    }
+    top->lock375 = p.mult_on[0] && !p.mult_never[0] && sec() - p.t_mult_on[0] >= p.mult_delay[0];
+    top->lock425 = p.mult_on[1] && !p.mult_never[1] && sec() - p.t_mult_on[1] >= p.mult_delay[1];
+  }
+
+  int q400_sample() {
+    // lat400: 25 ps after the sampling instant (the ref edge); phase error 0 sits a quarter
+    // period before the latch tap's edge
+    double ph = p.phase_at(t + 5) + p.errph[1] + 0.25;
+    return frac(ph) < 0.5 ? 1 : 0;
+  }
+
+  void log_decisions() {
+    if (!tr) return;
+    int st = SIG(u_seq__DOT__st);
+    int dph = SIG(u_seq__DOT__dph);
+    if (st == 3) {
+      // windows: dph 0 D_ALIGN, 1 D_W1, 2 D_STEP, 3 D_SETTLE, 4 D_ALIGN2, 5 D_W2, 6 D_SCAN
+      if ((dph == 1 && last_dph == 0) || (dph == 5 && last_dph == 4)) w_ts = t;
+      if ((dph == 2 && last_dph == 1) || (dph == 6 && last_dph == 5)) {
+        int w = dph == 2 ? 1 : 2;
+        int n0 = w == 1 ? SIG(u_seq__DOT__n1_375) : SIG(u_seq__DOT__n2_375);
+        int n1 = w == 1 ? SIG(u_seq__DOT__n1_400) : SIG(u_seq__DOT__n2_400);
+        int n2 = w == 1 ? SIG(u_seq__DOT__n1_425) : SIG(u_seq__DOT__n2_425);
+        std::fprintf(tr, "WIN %d %lld %lld %d %d %d\n", w, (long long)w_ts, (long long)t, n0, n1, n2);
+        for (int d = 0; d < 3; d++) {
+          // the samples from 12 periods before the start to the end
+          std::string bits;
+          int64_t t0 = -1;
+          for (auto &s : smp[d]) {
+            if (s.first < w_ts - 12 * 544 || s.first > t) continue;
+            if (t0 < 0) t0 = s.first;
+            bits.push_back('0' + s.second);
+          }
+          std::fprintf(tr, "WS %d %lld %s\n", d, (long long)t0, bits.c_str());
+        }
+      }
+    }
+    last_dph = dph;
+    if (SIG(u_dec__DOT__done)) {
+      std::fprintf(tr, "DEC %d %d %d %d %d %d %d %d %d %d %d %d\n", SIG(u_seq__DOT__dec_msh_r),
+                   SIG(u_seq__DOT__n1_375), SIG(u_seq__DOT__n1_400), SIG(u_seq__DOT__n1_425),
+                   SIG(u_seq__DOT__n2_375), SIG(u_seq__DOT__n2_400), SIG(u_seq__DOT__n2_425),
+                   SIG(u_dec__DOT__ok), SIG(u_dec__DOT__f_q), SIG(u_dec__DOT__dstep_q),
+                   SIG(u_dec__DOT__r_best), SIG(u_dec__DOT__margin));
+    }
+    if (SIG(u_band__DOT__start)) {
+      band_in[0] = SIG(u_band__DOT__first); band_in[1] = top->b;
+      band_in[2] = SIG(u_band__DOT__f_cur); band_in[3] = SIG(u_band__DOT__f_t);
+    }
+    if (SIG(u_band__DOT__done)) {
+      std::fprintf(tr, "BAND %d %d %d %d %d %d %d %d\n", band_in[0], band_in[1], band_in[2], band_in[3],
+                   SIG(u_band__DOT__settled), SIG(u_band__DOT__unreach), SIG(u_band__DOT__b_next),
+                   SIG(u_band__DOT__f_sel));
+    }
+    // FLL: start, pulses and evaluations
+    if (SIG(u_fll__DOT__start) && SIG(u_fll__DOT__st) == 0) {
+      int d0 = SIG(u_fll__DOT__delta0_q);
+      if (d0 & 0x10000) d0 -= 0x20000;
+      std::fprintf(tr, "FLLS %d %d %d %d\n", d0, SIG(u_fll__DOT__dstep_q), SIG(u_fll__DOT__assist_cyc),
+                   SIG(u_fll__DOT__ch));
+    }
+    if (SIG(u_fll__DOT__st) == 1 && SIG(u_fll__DOT__dv_done)) {
+      int dl = SIG(u_fll__DOT__delta);
+      if (dl & 0x10000) dl -= 0x20000;
+      std::fprintf(tr, "FLLP %d %d %d %d\n", dl, SIG(u_fll__DOT__dstep_q), SIG(u_fll__DOT__assist_cyc),
+                   (int)SIG(u_fll__DOT__dv_quo));
+    }
+    if (fll_eval_pend) {
+      int dl = SIG(u_fll__DOT__delta);
+      if (dl & 0x10000) dl -= 0x20000;
+      std::fprintf(tr, " %d %d %d %d %d\n", SIG(u_fll__DOT__st), dl, SIG(u_fll__DOT__m),
+                   SIG(u_fll__DOT__done), SIG(u_fll__DOT__err));
+      fll_eval_pend = false;
+    }
+    if (SIG(u_fll__DOT__st) == 5) {
+      int d375 = (SIG(u_fll__DOT__c375) - SIG(u_fll__DOT__s375)) & 1023;
+      int d425 = (SIG(u_fll__DOT__c425) - SIG(u_fll__DOT__s425)) & 1023;
+      std::fprintf(tr, "FLLE %d %d %d %d %d %d ->", SIG(u_fll__DOT__m), d375, d425, SIG(u_fll__DOT__ch),
+                   SIG(u_fll__DOT__iter), 12);
+      fll_eval_pend = true;
+    }
+  }
+
+  void observe() {
+    int st = SIG(u_seq__DOT__st);
+    if (top->lock && !lock_seen) lock_rise_ref = n_ref;
+    if (top->lock) lock_seen = true;
+    if (top->lol) lol_seen = true;
+    if (top->fail) fail_seen = true;
+    if (st == 3 && last_st != 3 && first_dec_ref < 0) {
+      first_dec_ref = n_ref;
+      vctrl_at_first_dec = p.vctrl;
+    }
+    if (top->lock375 && top->lock425 && both_lock_ref < 0) both_lock_ref = n_ref;
+    // every path into a decode from MULT: both multipliers locked (R6) and vctrl centred (C1)
+    if (st == 3 && last_st == 2) {
+      n_dec_entries++;
+      if (!(top->lock375 && top->lock425)) viol_lock++;
+      if (std::fabs(p.vctrl - 0.325) > 0.02) viol_centre++;
+    }
+    last_st = st;
+  }
+
+  // advance to the next event
+  void step() {
+    int64_t tn = nx_ref_r;
+    if (nx_ref_f < tn) tn = nx_ref_f;
+    if (nx375 >= 0 && nx375 < tn) tn = nx375;
+    if (nx425 >= 0 && nx425 < tn) tn = nx425;
+    if (nx25 < tn) tn = nx25;
+    t = tn;
+    if (t == nx_ref_r) {
+      top->clk_ref = 1;
+      top->eval();
+      n_ref++;
+      plant_cycle();
+      top->q400 = q400_sample();
+      smp[1].push_back({t, top->q400});
+      top->eval();
+      log_decisions();
+      observe();
+      if (dbg && n_ref % 40 == 0)
+        std::printf("dbg t=%.2fus st=%d f=%.3fMHz v=%.4f cap=%d q400=%d lock=%d b=%d trk=%d up=%d dn=%d pump=%d\n",
+                    n_ref / 400.0, state(), p.f / 1e6, p.vctrl, p.captured, top->q400, top->lock,
+                    top->b, top->trk, top->fll_up, top->fll_dn, top->pump_en);
+      nx_ref_r += T_REF;
+      // multiplier clocks start on the grid once enabled, stop when disabled
+      for (int m = 0; m < 2; m++) {
+        bool en = (top->mult_en >> m) & 1;
+        int64_t &nx = m == 0 ? nx375 : nx425;
+        int64_t per = m == 0 ? T375 : T425, off = m == 0 ? OFF375 : OFF425;
+        if (en && nx < 0) {
+          int64_t k = (t - off) / (per / 2) + 1;
+          nx = off + k * (per / 2);
+        }
+        if (!en && nx >= 0) {
+          nx = -1;
+          if (m == 0) top->clk375 = 0; else top->clk425 = 0;
+        }
+      }
+    }
+    if (t == nx_ref_f) {
+      top->clk_ref = 0;
+      top->eval();
+      nx_ref_f += T_REF;
+    }
+    if (nx375 >= 0 && t == nx375) {
+      int64_t per = T375;
+      bool rise = ((t - OFF375) / (per / 2)) % 2 == 0;
+      top->clk375 = rise;
+      top->eval();
+      if (rise) {
+        top->q375 = top->ring_en ? sample(0, t) : top->q375;
+        smp[0].push_back({t, top->q375});
+        top->eval();
+      }
+      nx375 += per / 2;
+    }
+    if (nx425 >= 0 && t == nx425) {
+      int64_t per = T425;
+      bool rise = ((t - OFF425) / (per / 2)) % 2 == 0;
+      top->clk425 = rise;
+      top->eval();
+      if (rise) {
+        top->q425 = top->ring_en ? sample(2, t) : top->q425;
+        smp[2].push_back({t, top->q425});
+        top->eval();
+      }
+      nx425 += per / 2;
+    }
+    if (t == nx25) {
+      top->vc_lo = v_seen() < 0.185;
+      top->vc_hi = v_seen() > 0.465;
+      top->eval();
+      nx25 += T25;
+    }
+    // keep the sample streams short
+    for (int d = 0; d < 3; d++)
+      if (smp[d].size() > 200000) smp[d].erase(smp[d].begin(), smp[d].begin() + 100000);
+  }
+
+  void cycles(int64_t n) {
+    int64_t end = n_ref + n;
+    while (n_ref < end) step();
+  }
+  void run_us(double us) { cycles((int64_t)std::llround(us * 400.0)); }
+  void run_until(std::function<bool()> cond, double max_us) {
+    int64_t end = n_ref + (int64_t)(max_us * 400.0);
+    while (n_ref < end && !cond()) step();
+  }
+  // APB: setup phase, then access phase; the write lands at the access phase's rising edge
+  void apb_write(int a, int d) {
+    top->psel = 1; top->penable = 0; top->pwrite = 1; top->paddr = a; top->pwdata = d;
+    cycles(1);
+    top->penable = 1;
+    cycles(1);
+    top->psel = 0; top->penable = 0; top->pwrite = 0;
+  }
+  int apb_read(int a) {
+    top->psel = 1; top->penable = 0; top->pwrite = 0; top->paddr = a;
+    cycles(1);
+    top->penable = 1;
+    top->eval();
+    int d = top->prdata;
+    cycles(1);
+    top->psel = 0; top->penable = 0;
+    return d;
+  }
+  void reset() {
+    top->rst_n = 0;
+    cycles(4);
+    top->rst_n = 1;
+    cycles(4);
+  }
+  int state() { return SIG(u_seq__DOT__st); }
+};
+
+// ------------------------------------------------------------------------------------- cases
+struct Result {
+  bool pass = true;
+  std::string why;
+  void check(bool c, const std::string &w) {
+    if (!c && pass) { pass = false; why = w; }
+  }
+};
+static std::map<std::string, double> figs;
+
+enum { ST_OFF = 0, ST_BIAS, ST_MULT, ST_DEC, ST_BAND, ST_FLL, ST_DET, ST_LOCKED, ST_STBY, ST_WAKE,
+       ST_FAIL, ST_MDONE };
+enum { R_CTRL = 0, R_CHAN = 1, R_STAT = 2, R_NSEL = 3, R_FREAD = 4, R_BAND = 5, R_DSTEP = 6,
+       R_ASSIST = 7, R_WAKEQ = 8, R_DECST = 9, R_ACQT = 10, R_EN = 11, R_DRIFT = 12, R_SCR = 14,
+       R_ID = 15 };
+
+static double fq_mhz(int fq) { return fq * 0.390625; }
+
+// an acquisition from a channel write; returns the time to lock (us) or -1
+static double acquire(Sim &s, int n, double max_us = 40) {
+  s.p.N = n;
+  int64_t t0 = s.n_ref;
+  s.apb_write(R_CHAN, n);
+  s.cycles(4);   // the request reaches the sequencer
+  s.run_until([&] { return s.top->lock || s.top->fail; }, max_us);
+  if (!s.top->lock) return -1;
+  return (s.n_ref - t0) / 400.0;
+}
+
+static bool ring_on_channel(Sim &s, int n, double tol_hz = 1e6) {
+  return std::fabs(s.p.f - n * F_REF) < tol_hz;
+}
+
+// cold start with the multipliers locking late (R6)
+static Result case_cold(Sim &s, int n, double d375, double d425, double v0) {
+  Result r;
+  s.p.mult_delay[0] = d375 * 1e-6;
+  s.p.mult_delay[1] = d425 * 1e-6;
+  s.p.vctrl = v0;
+  s.reset();
+  double tl = acquire(s, n, 40);
+  r.check(tl > 0, "no lock within 40 us (state " + std::to_string(s.state()) + ")");
+  r.check(!s.fail_seen, "fail raised");
+  r.check(ring_on_channel(s, n), "locked off the channel: f = " + std::to_string(s.p.f / 1e6) + " MHz");
+  double t_both = s.both_lock_ref >= 0 ? (s.both_lock_ref - 8) / 400.0 : 1e9;
+  double t_dec = s.first_dec_ref >= 0 ? (s.first_dec_ref - 8) / 400.0 : -1;
+  r.check(t_dec >= t_both, "decode began before both multipliers locked");
+  r.check(std::fabs(s.vctrl_at_first_dec - 0.325) < 0.02,
+          "vctrl not centred at the first decode: " + std::to_string(s.vctrl_at_first_dec));
+  r.check((s.top->mult_en) == 0, "multipliers still on in lock");
+  r.check(s.p.vctrl > 0.185 && s.p.vctrl < 0.465, "locked vctrl outside the drift window");
+  figs["lock_us_n" + std::to_string(n) + "_m" + std::to_string((int)std::max(d375, d425))] = tl;
+  return r;
+}
+
+static Result case_mult_never(Sim &s) {
+  Result r;
+  s.p.mult_never[1] = true;
+  s.reset();
+  s.apb_write(R_CHAN, 14);
+  s.run_us(25);
+  r.check(s.first_dec_ref < 0, "decoded without the 425 MHz multiplier's lock");
+  r.check(s.top->fail && ((s.apb_read(R_STAT) >> 12) & 7) == 3, "no fail with cause MULT");
+  r.check(!s.lock_seen, "lock without a multiplier");
+  return r;
+}
+
+// C1: the decode waits for the centring; from 0 V and both rails
+static Result case_centre(Sim &s, double v0, double mism, double i_ua = 3.0) {
+  Result r;
+  s.p.vctrl = v0;
+  s.p.i_up = i_ua * 1e-6;
+  s.p.i_dn = s.p.i_up * (1 - mism);
+  s.p.mult_delay[0] = s.p.mult_delay[1] = 0.5e-6;   // early locks: the centring must hold the decode
+  s.p.N = 13;
+  s.reset();
+  s.apb_write(R_CHAN, 13);
+  s.run_until([&] { return s.first_dec_ref >= 0 || s.top->fail; }, 30);
+  r.check(s.first_dec_ref >= 0, "no decode");
+  // the window's middle within 12 mV: the monitor's latency (up to 45 ns a crossing) and a 5 %
+  // mismatch of the assist currents (7 mV) allow no more
+  r.check(std::fabs(s.vctrl_at_first_dec - 0.325) < 0.012,
+          "vctrl at the first decode " + std::to_string(s.vctrl_at_first_dec) + " V");
+  figs["centre_err_mv_v" + std::to_string((int)(v0 * 1000)) + (i_ua > 3.0 ? "_8ua" : "")] =
+      (s.vctrl_at_first_dec - 0.325) * 1e3;
+  s.run_until([&] { return s.top->lock || s.top->fail; }, 40);
+  r.check(s.top->lock && ring_on_channel(s, 13), "no lock on N = 13 after centring");
+  return r;
+}
+
+// decoder vectors with the one-off measurement command
+struct Vec { double f; double e1[3]; double e2[3]; double tol; };
+static Result run_vectors(Sim &s, const std::vector<Vec> &vs, const char *tag, int *n_ok) {
+  Result r;
+  s.reset();
+  int good = 0;
+  for (auto &v : vs) {
+    s.p.f_fix = v.f * 1e6;
+    s.p.v_fix = s.p.vctrl;
+    for (int i = 0; i < 3; i++) { s.p.err[0][i] = v.e1[i] * 1e6; s.p.err[1][i] = v.e2[i] * 1e6; }
+    s.apb_write(R_CTRL, 4);
+    s.cycles(4);
+    s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 40);
+    s.cycles(2);
+    int fr = s.apb_read(R_FREAD);
+    int ds = s.apb_read(R_DECST);
+    bool ok = (ds >> 14) & 1;
+    double fm = fq_mhz(fr);
+    bool good1 = ok && std::fabs(fm - v.f) <= v.tol;
+    if (good1) good++;
+    else {
+      char b[200];
+      std::snprintf(b, sizeof b, "%s %.2f MHz read %.2f ok=%d (e %g %g %g / %g %g %g)", tag, v.f, fm, ok,
+                    v.e1[0], v.e1[1], v.e1[2], v.e2[0], v.e2[1], v.e2[2]);
+      s.notes.push_back(b);
+      r.check(false, b);
+    }
+  }
+  *n_ok = good;
+  return r;
+}
+
+static Result case_dec_sweep(Sim &s) {
+  std::vector<Vec> vs;
+  for (double f = 1500; f <= 12000; f += 52.5) vs.push_back({f, {0, 0, 0}, {0, 0, 0}, 8});
+  int ok;
+  Result r = run_vectors(s, vs, "sweep", &ok);
+  figs["dec_sweep_vectors"] = vs.size();
+  figs["dec_sweep_read"] = ok;
+  return r;
+}
+
+static Result case_dec_folds(Sim &s) {
+  // R13: within 10 MHz of folds of each clock (0 and fs/2), spread over the range
+  std::vector<Vec> vs;
+  const double fs[3] = {375, 400, 425};
+  for (int c = 0; c < 3; c++)
+    for (int k = 9; k <= 62; k += 7) {
+      double fold = k * fs[c] / 2;
+      if (fold < 1520 || fold > 11960) continue;
+      for (double o : {-9.0, -4.0, -1.5, 1.5, 4.0, 9.0}) vs.push_back({fold + o, {0, 0, 0}, {0, 0, 0}, 8});
+    }
+  int ok;
+  Result r = run_vectors(s, vs, "fold", &ok);
+  figs["dec_fold_vectors"] = vs.size();
+  figs["dec_fold_read"] = ok;
+  return r;
+}
+
+static Result case_dec_pairs(Sim &s, int which) {
+  // C3: the pairs with +-5 MHz alias errors, the same fixed sign patterns for each
+  static const double P[4][6] = {{5, 5, 5, 5, 5, 5}, {-5, -5, -5, -5, -5, -5},
+                                 {5, -5, 5, -5, 5, -5}, {-5, 5, -5, 5, -5, 5}};
+  static const double F[4][2] = {{5575, 6425}, {2650, 4150}, {6175, 6575}, {2987.5, 3387.5}};
+  std::vector<Vec> vs;
+  for (int j = 0; j < 2; j++) {
+    vs.push_back({F[which][j], {0, 0, 0}, {0, 0, 0}, 8});
+    for (auto &pt : P) vs.push_back({F[which][j], {pt[0], pt[1], pt[2]}, {pt[3], pt[4], pt[5]}, 16});
+  }
+  int ok;
+  return run_vectors(s, vs, "pair", &ok);
+}
+
+// C3 safety: the eight pair frequencies with every sign pattern of +-5 MHz alias errors over both
+// windows (64 each): the decoder may refuse (ambiguous at every window length: fail DECODE), but it
+// must never read a wrong frequency
+static Result case_pairs_all(Sim &s) {
+  Result r;
+  static const double F[8] = {5575, 6425, 2650, 4150, 6175, 6575, 2987.5, 3387.5};
+  s.reset();
+  int right = 0, refused = 0, wrong = 0;
+  for (double f : F) {
+    for (int pat = 0; pat < 64; pat++) {
+      s.p.f_fix = f * 1e6;
+      s.p.v_fix = s.p.vctrl;
+      for (int i = 0; i < 3; i++) {
+        s.p.err[0][i] = ((pat >> i) & 1 ? 5e6 : -5e6);
+        s.p.err[1][i] = ((pat >> (i + 3)) & 1 ? 5e6 : -5e6);
+      }
+      s.apb_write(R_CTRL, 4);
+      s.cycles(4);
+      s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 60);
+      s.cycles(2);
+      bool ok = (s.apb_read(R_DECST) >> 14) & 1;
+      double fm = fq_mhz(s.apb_read(R_FREAD));
+      if (!ok) refused++;
+      else if (std::fabs(fm - f) <= 16) right++;
+      else {
+        wrong++;
+        char b[160];
+        std::snprintf(b, sizeof b, "%.1f MHz read %.2f with pattern %d", f, fm, pat);
+        s.notes.push_back(b);
+        r.check(false, b);
+      }
+    }
+  }
+  figs["pairs_all_right"] = right;
+  figs["pairs_all_refused"] = refused;
+  figs["pairs_all_wrong"] = wrong;
+  return r;
+}
+
+// C3 at its closest: 2650 MHz and 9037.5 MHz alias 12.5 MHz apart at all three clocks with the same
+// slopes, so window 2 cannot part them. With all six aliases read 5 MHz high, the read is taken at
+// 8 sample phases (the ring's and the latches' phase shifted between reads): each must read right
+static Result case_pair_2650_phases(Sim &s) {
+  Result r;
+  s.reset();
+  int right = 0, refused = 0, wrong = 0;
+  for (int k = 0; k < 8; k++) {
+    s.p.f_fix = 2650e6;
+    s.p.v_fix = s.p.vctrl;
+    for (int i = 0; i < 3; i++) { s.p.err[0][i] = 5e6; s.p.err[1][i] = 5e6; }
+    s.p.phase += 0.125;
+    for (int i = 0; i < 3; i++) s.p.errph[i] += 0.37 * (i + 1);
+    s.apb_write(R_CTRL, 4);
+    s.cycles(4);
+    s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 60);
+    s.cycles(2);
+    bool ok = (s.apb_read(R_DECST) >> 14) & 1;
+    double fm = fq_mhz(s.apb_read(R_FREAD));
+    if (!ok) refused++;
+    else if (std::fabs(fm - 2650) <= 16) right++;
+    else wrong++;
+  }
+  figs["pair_2650_phases_right"] = right;
+  figs["pair_2650_phases_refused"] = refused;
+  figs["pair_2650_phases_wrong"] = wrong;
+  r.check(wrong == 0, std::to_string(wrong) + " of 8 read wrong");
+  r.check(right == 8, std::to_string(refused) + " of 8 refused (9037.5 MHz fits as well)");
+  return r;
+}
+
+// C5: a q400 beat every 40 (5 MHz) or 67 (3 MHz) cycles never raises lock
+static Result case_beat(Sim &s, double beat_mhz) {
+  Result r;
+  s.p.beat = beat_mhz * 1e6;
+  s.reset();
+  s.apb_write(R_CHAN, 14);
+  s.run_us(60);
+  r.check(!s.lock_seen, "lock rose on a beat");
+  return r;
+}
+
+// C5 on wake, where the multipliers are off and lock rests on the quiet count alone: a ring that
+// wakes 5 MHz (3 MHz) off and is never captured beats q400 every 40 (67) cycles: no lock
+static Result case_wake_beat(Sim &s, double beat_mhz) {
+  Result r;
+  s.reset();
+  r.check(acquire(s, 14, 40) > 0, "no lock");
+  s.run_us(2);
+  s.apb_write(R_CTRL, 3);
+  s.run_us(5);
+  s.p.beat = beat_mhz * 1e6;
+  s.lock_seen = false;
+  s.apb_write(R_CTRL, 1);
+  s.run_us(30);
+  r.check(!s.lock_seen, "lock rose on a beat after wake");
+  r.check(s.lol_seen, "no lol on a beat after wake");
+  return r;
+}
+
+// lol and re-acquire
+static Result case_lol(Sim &s) {
+  Result r;
+  s.p.mult_delay[0] = 5e-6;   // late locks on every acquisition (R6)
+  s.p.mult_delay[1] = 3e-6;
+  s.reset();
+  double tl = acquire(s, 12, 40);
+  r.check(tl > 0, "no first lock");
+  s.run_us(3);
+  s.lock_seen = false;
+  s.p.kick = 40e6;     // a disturbance the detector cannot hold
+  s.run_until([&] { return s.top->lol; }, 10);
+  r.check(s.top->lol, "no lol after a 40 MHz kick");
+  r.check(!s.top->lock, "lock still high with lol");
+  s.run_until([&] { return s.top->lock || s.top->fail; }, 40);
+  r.check(s.top->lock && ring_on_channel(s, 12), "no re-lock on N = 12 after lol");
+  r.check(!s.top->lol, "lol still high after re-lock");
+  int st = s.apb_read(R_STAT);
+  r.check((st >> 5) & 1, "lol_seen not set");
+  s.apb_write(R_STAT, 1 << 5);
+  r.check(!((s.apb_read(R_STAT) >> 5) & 1), "lol_seen not cleared by a write of 1");
+  return r;
+}
+
+// drift (R5, W4): steps towards the window's middle, one way, no lol; then trk at its end
+static Result case_drift(Sim &s, double sign) {
+  Result r;
+  s.reset();
+  double tl = acquire(s, 13, 40);
+  r.check(tl > 0, "no lock");
+  s.run_us(2);
+  s.lol_seen = false;
+  s.p.drift_rate = -sign * 2e6 / 1e-6;   // ring slows (sign +1): vctrl rises: trk steps up
+  int steps_up = 0, steps_dn = 0;
+  int64_t end = s.n_ref + 160 * 400;
+  bool exh = false;
+  int64_t exh_ref = -1;
+  while (s.n_ref < end) {
+    s.cycles(1);
+    if (SIG2(s, u_drift__DOT__step_up)) steps_up++;
+    if (SIG2(s, u_drift__DOT__step_dn)) steps_dn++;
+    if (s.top->lol && !exh) { r.check(false, "lol before trk ran out"); break; }
+    if (SIG2(s, u_drift__DOT__exhausted) && !exh) { exh = true; exh_ref = s.n_ref; }
+    if (exh && s.n_ref > exh_ref + 40 * 400) break;
+  }
+  r.check(!s.fail_seen, "fail raised on a locked loop");
+  int want = sign > 0 ? s.K - s.K / 2 : s.K / 2;
+  r.check(sign > 0 ? (steps_up == want && steps_dn == 0) : (steps_dn == want && steps_up == 0),
+          "steps up/down " + std::to_string(steps_up) + "/" + std::to_string(steps_dn));
+  r.check(exh, "trk exhausted not reported");
+  r.check(((s.apb_read(R_STAT) >> 3) & 1) == 1, "status bit trk_exhausted not readable");
+  figs[sign > 0 ? "drift_steps_up" : "drift_steps_dn"] = sign > 0 ? steps_up : steps_dn;
+  return r;
+}
+
+// standby and wake (R7)
+static Result case_standby(Sim &s, int mode) {
+  // mode 0: small drift in standby, vc_hi forced in standby, wake relocks by the detector alone
+  // mode 1: wake 4 MHz off then captured (toggles at first, then quiet)
+  // mode 2: wake 30 MHz off: keeps toggling: lol after the mask, re-acquire
+  Result r;
+  if (mode == 2) {
+    s.p.mult_delay[0] = 5e-6;   // late locks on the re-acquisition after wake (R6)
+    s.p.mult_delay[1] = 5e-6;
+  }
+  s.reset();
+  r.check(acquire(s, 14, 40) > 0, "no lock");
+  s.run_us(2);
+  int b0 = s.top->b, trk0 = s.top->trk;
+  double v0 = s.p.vctrl;
+  s.apb_write(R_CTRL, 3);
+  s.cycles(4);
+  r.check(s.state() == ST_STBY, "not in standby");
+  r.check(!s.top->ring_en && !s.top->pump_en && !s.top->mult_en && s.top->bias_en && s.top->ldo_en,
+          "standby enables wrong");
+  double vsave = s.p.vctrl;
+  s.p.vctrl = 0.48;     // vc_hi while in standby: drift_trk must stay masked
+  s.run_us(3);
+  s.p.vctrl = vsave;
+  r.check(s.top->trk == trk0 && s.top->b == b0, "b or trk moved in standby");
+  s.run_us(7);
+  s.p.drift += mode == 0 ? 2e6 : mode == 1 ? 4.5e6 : 30e6;
+  s.lock_seen = false;
+  s.lol_seen = false;
+  int64_t tw = s.n_ref;
+  s.apb_write(R_CTRL, 1);
+  s.run_until([&] { return s.top->lock || s.top->lol; }, 10);
+  if (mode < 2) {
+    r.check(s.top->lock, "no lock after wake");
+    r.check(!s.lol_seen, "lol after wake");
+    r.check(s.top->mult_en == 0, "multipliers restarted on wake");
+    r.check(s.top->b == b0 && s.top->trk == trk0, "b or trk changed on wake");
+    figs[mode == 0 ? "wake_lock_us_2mhz" : "wake_lock_us_4p5mhz"] = (s.n_ref - tw) / 400.0;
+  } else {
+    r.check(!s.top->lock, "lock on a wake that keeps toggling");
+    double tl = (s.n_ref - tw) / 400.0;
+    r.check(s.top->lol && tl >= 2.0, "no lol after the 2 us mask (" + std::to_string(tl) + " us)");
+    s.run_until([&] { return s.top->lock || s.top->fail; }, 40);
+    r.check(s.top->lock && ring_on_channel(s, 14), "no re-acquisition after wake lol");
+  }
+  (void)v0;
+  return r;
+}
+
+// out-of-range requests and an unreachable target
+static Result case_range(Sim &s) {
+  Result r;
+  s.reset();
+  s.apb_write(R_CHAN, 15);
+  s.run_us(2);
+  r.check(s.top->fail && s.state() == ST_OFF && !s.top->bias_en, "N = 15 from off: not fail-and-untouched");
+  r.check(((s.apb_read(R_STAT) >> 12) & 7) == 1, "cause not RANGE");
+  r.check(acquire(s, 12, 40) > 0, "no lock on N = 12");
+  r.check(!s.top->fail, "fail not cleared by a valid request");
+  int b0 = s.top->b, trk0 = s.top->trk;
+  for (int n : {11, 0, 15, 9}) {
+    s.apb_write(R_CHAN, n);
+    s.run_us(3);
+    r.check(s.top->fail, "no fail for N = " + std::to_string(n));
+    r.check(s.top->lock && s.state() == ST_LOCKED && s.top->b == b0 && s.top->trk == trk0,
+            "loop touched by N = " + std::to_string(n));
+    r.check((s.apb_read(R_CHAN) & 15) == 12, "channel register changed by N = " + std::to_string(n));
+  }
+  return r;
+}
+
+static Result case_unreach(Sim &s) {
+  Result r;
+  s.p.f0 = 2.4e9;        // a ring whose band 31 sits far below 5.6 GHz
+  s.reset();
+  s.apb_write(R_CHAN, 14);
+  s.run_until([&] { return s.top->fail || s.top->lock; }, 60);
+  r.check(s.top->fail && ((s.apb_read(R_STAT) >> 12) & 7) == 2, "no fail with cause REACH");
+  r.check(!s.lock_seen, "lock on an unreachable target");
+  r.check(s.top->mult_en == 0 && !s.top->pump_en && !s.top->fll_up && !s.top->fll_dn,
+          "FTL or pump still driving after fail");
+  double v = s.p.vctrl;
+  int b = s.top->b;
+  s.run_us(5);
+  r.check(s.p.vctrl == v && s.top->b == b, "loop moved after fail");
+  return r;
+}
+
+static Result case_chan_change(Sim &s) {
+  Result r;
+  s.p.mult_delay[0] = 3e-6;   // late locks on every acquisition (R6)
+  s.p.mult_delay[1] = 5e-6;
+  s.reset();
+  r.check(acquire(s, 14, 40) > 0, "no lock on 14");
+  r.check(s.top->nsel == 2, "nsel not 2 for N = 14");
+  s.run_us(2);
+  double tl = acquire(s, 12, 40);
+  r.check(tl > 0 && ring_on_channel(s, 12), "no re-lock on N = 12");
+  r.check(s.top->nsel == 0, "nsel not 0 for N = 12");
+  figs["chan_change_us"] = tl;
+  return r;
+}
+
+static Result case_regs(Sim &s) {
+  Result r;
+  s.reset();
+  r.check(s.apb_read(R_ID) == 0xF1C1, "ID");
+  s.apb_write(R_SCR, 0xA5C3);
+  r.check(s.apb_read(R_SCR) == 0xA5C3, "scratch");
+  r.check(s.apb_read(R_NSEL) == 0x24, "nsel table reset value");
+  r.check((s.apb_read(R_CHAN) & 15) == 14, "channel reset value");
+  s.apb_write(R_NSEL, 0x12);          // a swapped table: N=12 -> 2, 13 -> 0, 14 -> 1
+  r.check(s.apb_read(R_NSEL) == 0x12, "nsel table write");
+  r.check(s.top->nsel == 1, "nsel pin does not follow the table (N = 14 -> 1)");
+  s.apb_write(R_NSEL, 0x24);
+  r.check(s.apb_read(R_ASSIST) == 72, "assist reset value");
+  s.apb_write(R_ASSIST, 90);
+  r.check(s.apb_read(R_ASSIST) == 90, "assist write");
+  s.apb_write(R_ASSIST, 72);
+  r.check(s.apb_read(R_WAKEQ) == 400, "wake quiet reset value");
+  s.apb_write(R_WAKEQ, 50);
+  r.check(s.apb_read(R_WAKEQ) == 200, "wake quiet not held at >= 200");
+  s.apb_write(R_WAKEQ, 400);
+  r.check(s.apb_read(R_CTRL) == 0, "ctrl reset value");
+  r.check((s.apb_read(R_STAT) & 0xF00) == 0, "state not OFF");
+  r.check(s.apb_read(R_EN) == 0, "enables not all off");
+  r.check(acquire(s, 13, 40) > 0, "no lock on 13");
+  int st = s.apb_read(R_STAT);
+  r.check((st & 1) && ((st >> 8) & 15) == ST_LOCKED && ((st >> 4) & 1), "status in lock");
+  r.check((s.apb_read(R_CTRL) & 1) == 1, "run not set by the channel write");
+  r.check((s.apb_read(R_CHAN) & 15) == 13, "channel readback");
+  int bd = s.apb_read(R_BAND);
+  r.check((bd & 31) == s.top->b && ((bd >> 8) & 7) == s.top->trk, "band register");
+  r.check(std::fabs(fq_mhz(s.apb_read(R_FREAD)) - 5200) < 60, "frequency read far from 5.2 GHz");
+  int en = s.apb_read(R_EN);
+  r.check((en & 0x3F) == 0x3F && ((en >> 6) & 3) == 0, "enables in lock");
+  int acqt = s.apb_read(R_ACQT);
+  r.check(acqt > 0, "acquisition time");
+  figs["acq_time_reg_us"] = acqt * 0.04;
+  s.apb_write(R_CTRL, 0);
+  s.cycles(4);
+  r.check(s.state() == ST_OFF && s.apb_read(R_EN) == 0, "run = 0 does not power down");
+  return r;
+}
+
+int main(int argc, char **argv) {
+  std::string name, trace;
+  for (int i = 1; i < argc; i++) {
+    if (!std::strcmp(argv[i], "--case") && i + 1 < argc) name = argv[++i];
+    else if (!std::strcmp(argv[i], "--trace") && i + 1 < argc) trace = argv[++i];
+  }
+  std::map<std::string, std::function<Result(Sim &)>> cases = {
+    {"cold_n12_late375", [](Sim &s) { return case_cold(s, 12, 6.0, 1.0, 0.0); }},
+    {"cold_n13_late425", [](Sim &s) { return case_cold(s, 13, 1.0, 6.0, 0.0); }},
+    {"cold_n14_late_both", [](Sim &s) { return case_cold(s, 14, 4.0, 4.0, 0.7); }},
+    {"cold_n14_early", [](Sim &s) { return case_cold(s, 14, 0.5, 0.5, 0.325); }},
+    {"mult_never_locks", case_mult_never},
+    {"centre_from_0v", [](Sim &s) { return case_centre(s, 0.0, 0.05); }},
+    {"centre_from_vdd", [](Sim &s) { return case_centre(s, 0.7, 0.05); }},
+    {"centre_from_low_rail", [](Sim &s) { return case_centre(s, 0.15, 0.0); }},
+    {"centre_from_high_rail", [](Sim &s) { return case_centre(s, 0.50, 0.0); }},
+    {"centre_from_0v_8ua", [](Sim &s) { return case_centre(s, 0.0, 0.0, 7.5); }},   // I x R1 = 37.5 mV
+    {"decode_sweep", case_dec_sweep},
+    {"decode_folds", case_dec_folds},
+    {"pair_5575_6425", [](Sim &s) { return case_dec_pairs(s, 0); }},
+    {"pair_2650_4150", [](Sim &s) { return case_dec_pairs(s, 1); }},
+    {"pair_6175_6575", [](Sim &s) { return case_dec_pairs(s, 2); }},
+    {"pair_2987_3387", [](Sim &s) { return case_dec_pairs(s, 3); }},
+    {"pairs_all_error_patterns", case_pairs_all},
+    {"pair_2650_phases", case_pair_2650_phases},
+    {"beat_40_cycles", [](Sim &s) { return case_beat(s, 5.0); }},
+    {"beat_67_cycles", [](Sim &s) { return case_beat(s, 3.0); }},
+    {"wake_beat_40_cycles", [](Sim &s) { return case_wake_beat(s, 5.0); }},
+    {"wake_beat_67_cycles", [](Sim &s) { return case_wake_beat(s, 3.0); }},
+    {"lol_reacquire", case_lol},
+    {"drift_up", [](Sim &s) { return case_drift(s, +1); }},
+    {"drift_down", [](Sim &s) { return case_drift(s, -1); }},
+    {"standby_wake", [](Sim &s) { return case_standby(s, 0); }},
+    {"wake_toggle_then_quiet", [](Sim &s) { return case_standby(s, 1); }},
+    {"wake_keeps_toggling", [](Sim &s) { return case_standby(s, 2); }},
+    {"out_of_range", case_range},
+    {"unreachable_target", case_unreach},
+    {"channel_change", case_chan_change},
+    {"registers", case_regs},
+  };
+  if (name.empty() || name == "--list") {
+    for (auto &c : cases) std::printf("%s\n", c.first.c_str());
+    return 0;
+  }
+  auto it = cases.find(name);
+  if (it == cases.end()) {
+    std::fprintf(stderr, "unknown case %s\n", name.c_str());
+    return 2;
+  }
+  Sim s(argc, argv);
+  if (!trace.empty()) {
+    s.tr = std::fopen(trace.c_str(), "w");
+    if (!s.tr) { std::fprintf(stderr, "cannot write %s\n", trace.c_str()); return 2; }
+  }
+  Result r = it->second(s);
+  r.check(s.viol_lock == 0, std::to_string(s.viol_lock) + " decodes began before both multipliers locked");
+  r.check(s.viol_centre == 0, std::to_string(s.viol_centre) + " decodes began with vctrl off centre");
+  for (auto &n : s.notes) std::printf("note %s: %s\n", name.c_str(), n.c_str());
+  for (auto &f : figs) std::printf("fig %s %.4g\n", f.first.c_str(), f.second);
+  std::printf("sim_us %s %.2f\n", name.c_str(), s.n_ref / 400.0);
+  std::printf("case %s %s %s\n", name.c_str(), r.pass ? "pass" : "miss", r.pass ? "" : r.why.c_str());
+  if (s.tr) std::fclose(s.tr);
+  return 0;
+}
