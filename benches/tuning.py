@@ -2,15 +2,16 @@
 """tuning: the ring's tuning range, band overlap, Kv/f0 and sampler slope on its real supply and load.
 
 Rows: range_low (f_low_ghz), range_high (f_high_ghz), band_overlap (overlap_min_pct); the design
-review's R2 (loop-gain spread: Kv/f0 and S over bands and control voltage) and R10 (each bench
-prints its simulated time and steps).
+review's R2 (loop-gain spread: Kv/f0 and S over bands and control voltage), W2 (ring + ldo +
+cgm_bias drift <= 150 ppm/C on the channel bands: the drift for +-5 C) and R10 (each bench prints
+its simulated time and steps).
 
 Holds the ring on the real ldo, fed by the real cgm_bias, on the corner's {vdd}; the ring drives the
 real out_buffer, whose ckp and ckn carry 20 fF each and smp, smn, latp, latn 3 fF each. The unused
 bias outputs end in 30 kohm (as the loop bench). Conditions: the corner's process, vdd, temperature,
 rfac and cfac; trk at 0; vctrl from an ideal source.
 
-Two transients, each from the operating point (the ldo settles once, at its start):
+Five transients, each from the operating point (the ldo settles once, at its start):
   1. range: the band code steps through 0..31 and, inside each band, vctrl between 0.150 and
      0.500 V (up in even bands, down in odd ones, so that a band change happens at a fixed vctrl),
      DWELL1 a point. The ring's frequency settles within a period of a step (scratch runs), so
@@ -21,6 +22,12 @@ Two transients, each from the operating point (the ldo settles once, at its star
      0.325 V), each at vctrl 0.150, 0.325 and 0.500 V, DWELL2 a point: out_buffer's tap amplitude
      loop needs about 2 ns to follow a 5 % frequency step, so S (the mean slope of smp - smn at its
      rising zero crossings over the last WINDOW) is read after it has settled.
+  3. drift (design review W2): the three channel bands, each at its channel's control voltage,
+     DWELL3 a point, in three transients run at T - 5, T and T + 5 C (T the corner's temperature,
+     set by the deck's own .temp line): the whole oscillator (ring, ldo, cgm_bias, out_buffer) at the
+     new temperature, b, trk and vctrl unchanged. Each frequency is read as in transient 1 over the
+     point's last WINDOW3; the three transients are alike but for .temp, so their settling residues
+     cancel in the difference.
 
 Prints, at the corner:
   f_low_ghz          band 0 at vctrl 0.15 V
@@ -41,10 +48,25 @@ Prints, at the corner:
                      with the same spread
   kv_5g6_ghz_per_v, kvf0_5g6_per_v, s_5g6_v_per_ns
                      band_5g6 at 0.325 V (Kv over 0.150-0.500 V)
+  vc_4g8_v, vc_5g2_v, vc_5g6_v
+                     the control voltage that gives each channel in its band: the root of the
+                     quadratic through the band's three points of transient 2
+  drift_5c_mhz, drift_ppm_per_c
+                     the largest |f(T +- 5 C) - f(T)| over the three channels and both signs, and
+                     that change in ppm per degree (signed), from transient 3
+  tc_4g8_ppm_per_c, tc_5g2_ppm_per_c, tc_5g6_ppm_per_c
+                     (f(T + 5) - f(T - 5)) / (10 f(T)) of each channel, in ppm per degree
+  vreg_v, vreg_slope_mv_per_c
+                     vreg under the ring's load at T (mean over the channel points' windows) and its
+                     change per degree from T - 5 to T + 5
   sim_time_ns, sim_steps
-Any failed simulation, a point with fewer than two crossings, or a channel no band reaches ends the
-bench with a message on stderr and exit status 1; no figure is printed then.
+Any failed simulation, a point with fewer than two crossings, a channel no band reaches, or a
+header without one .temp line ends the bench with a message on stderr and exit status 1; no figure
+is printed then.
 """
+
+import copy
+import re
 
 import numpy as np
 
@@ -55,6 +77,16 @@ T_START2 = 8e-9         # the same, and out_buffer's tap loop from cold (it ring
 DWELL1 = 0.85e-9        # one point of transient 1
 DWELL2 = 2.5e-9         # one point of transient 2
 WINDOW = 0.6e-9         # measured part of a point: two periods at the slowest band (3.4 GHz)
+# Transient 3's timing: only the difference between temperatures counts, and the three runs settle
+# alike, so they are short. Scratch runs: at tt, 2.5/2.0/1.4 ns (start/dwell/window, 3 ps steps)
+# gave the same drift as 8/5/4 ns with 1.5 ps steps within 0.09 MHz; at ss_cold and ff_hot these
+# values (1.5/1.4/1.0 ns, 4 ps steps) gave the same as 2.0/1.6/1.2 ns with 3 ps within 0.17 MHz
+# and 4 ppm/C. They keep the bench near its 3 core-minutes a corner.
+T_START3 = 1.5e-9       # transient 3: the ring starts and vreg settles from the operating point
+DWELL3 = 1.4e-9         # one point of transient 3: 0.4 ns for the varactor bias after a vctrl step
+WINDOW3 = 1.0e-9        # measured part of a point: 4.8 periods at 4.8 GHz
+STEP3 = 4e-12           # largest time step of transient 3: 45 points a cycle at 5.6 GHz
+DELTA_T = 5.0           # the drift's temperature step (C), either side of the corner's
 STEP = 3e-12            # largest time step: 60 points a cycle at 5.6 GHz, 37 at the fastest band (9 GHz)
 EDGE = 20e-12           # band-bit and vctrl transitions
 V_RANGE = (0.150, 0.500)
@@ -129,11 +161,12 @@ def rising(t, v):
     return t[index] - v[index] * dt / dv, dv / dt
 
 
-def sweep(setup, name, points, start, dwell, stats, with_tap):
-    """Run one transient over points; return {point: f (Hz)} and, with_tap, {point: S (V/s)}."""
+def sweep(setup, name, points, start, dwell, stats, with_tap, window=WINDOW, vreg=None, step=STEP):
+    """Run one transient over points; return {point: f (Hz)} and, with_tap, {point: S (V/s)}.
+    With a list as vreg, the mean of v(vreg) over each point's window is appended to it."""
     stop = start + len(points) * dwell
-    vectors = ["v(outp)", "v(outn)"] + (["v(smp)", "v(smn)"] if with_tap else [])
-    data, run = pll.run_ngspice(setup, name, deck_body(setup, points, start, dwell), vectors, STEP, stop)
+    vectors = ["v(outp)", "v(outn)"] + (["v(smp)", "v(smn)"] if with_tap else []) + (["v(vreg)"] if vreg is not None else [])
+    data, run = pll.run_ngspice(setup, name, deck_body(setup, points, start, dwell), vectors, step, stop)
     stats.append(run)
     t = data["time"]
     edges, _ = rising(t, data["v(outp)"] - data["v(outn)"])
@@ -142,7 +175,11 @@ def sweep(setup, name, points, start, dwell, stats, with_tap):
     freq, tap = {}, {}
     for index, point in enumerate(points):
         end = start + (index + 1) * dwell
-        begin = end - WINDOW
+        begin = end - window
+        if vreg is not None:
+            keep = (t >= begin) & (t <= end)
+            tk, vk = t[keep], data["v(vreg)"][keep]
+            vreg.append(float(np.sum((vk[1:] + vk[:-1]) / 2 * np.diff(tk)) / (tk[-1] - tk[0])))
         inside = edges[(edges >= begin) & (edges <= end)]
         if len(inside) < 2:
             raise pll.BenchError(f"{name}: band {point[0]} at {point[1]} V: {len(inside)} ring crossing(s) in its window; the ring is not running")
@@ -170,6 +207,37 @@ def centring_band(table, f_target):
     if best is None:
         raise pll.BenchError(f"no band reaches {f_target / 1e9:g} GHz inside {V_RANGE[0]}-{V_RANGE[1]} V")
     return best[0]
+
+
+def channel_vctrl(freq, band, f_target):
+    """The control voltage at which band gives f_target: the root inside the usable range of the
+    quadratic through the band's frequencies at V_POINTS."""
+    coeff = np.polyfit(V_POINTS, [freq[(band, volts)] - f_target for volts in V_POINTS], 2)
+    roots = [root.real for root in np.roots(coeff) if abs(root.imag) < 1e-9 and V_RANGE[0] <= root.real <= V_RANGE[1]]
+    if len(roots) != 1:
+        raise pll.BenchError(f"band {band}: {len(roots)} control voltages for {f_target / 1e9:g} GHz inside {V_RANGE[0]}-{V_RANGE[1]} V")
+    return roots[0]
+
+
+def at_temperature(setup, temp):
+    """The same setup with the header's .temp line set to temp (C): the whole deck at temp."""
+    header, count = re.subn(r"(?im)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", setup.header)
+    if count != 1:
+        raise pll.BenchError(f"the corner's header holds {count} .temp lines, not one: the drift's temperature cannot be set")
+    other = copy.copy(setup)
+    other.header = header
+    return other
+
+
+def drift(setup, points, stats):
+    """Transient 3: the channel points at T - DELTA_T, T and T + DELTA_T. Returns {temp: {point: f}}
+    and {temp: [vreg at each point]}."""
+    freq, vreg = {}, {}
+    for temp in (setup.temp - DELTA_T, setup.temp, setup.temp + DELTA_T):
+        vreg[temp] = []
+        name = f"drift_{temp:g}c".replace("-", "m")
+        freq[temp], _ = sweep(at_temperature(setup, temp), name, points, T_START3, DWELL3, stats, False, WINDOW3, vreg[temp], STEP3)
+    return freq, vreg
 
 
 def spread(values):
@@ -206,10 +274,25 @@ def main():
     f56 = [freq[(b56, volts)] for volts in V_POINTS]
     kv56 = (f56[2] - f56[0]) / (V_POINTS[2] - V_POINTS[0])
 
+    points = [(band, channel_vctrl(freq, band, CHANNELS[name])) for name, band in bands.items()]
+    f_temp, v_temp = drift(setup, points, stats)
+    t_low, t_mid, t_high = sorted(f_temp)
+    changes, tcs = [], {}   # changes: (f change over DELTA_T in Hz, the same per degree relative to f(T))
+    for name, point in zip(bands, points):
+        f_mid = f_temp[t_mid][point]
+        for delta in (f_temp[t_high][point] - f_mid, f_mid - f_temp[t_low][point]):
+            changes.append((delta, delta / DELTA_T / f_mid))
+        tcs[name] = (f_temp[t_high][point] - f_temp[t_low][point]) / (t_high - t_low) / f_mid
+    drift_hz, worst_ppm = max(changes, key=lambda change: abs(change[0]))
+    vreg_mid = float(np.mean(v_temp[t_mid]))
+    vreg_slope = (np.mean(v_temp[t_high]) - np.mean(v_temp[t_low])) / (t_high - t_low)
+
     (setup.dir / "tuning_table.txt").write_text(
         "band vctrl_v f_ghz\n" + "\n".join(f"{band} {volts:.3f} {value / 1e9:.5f}" for (band, volts), value in table.items())
         + "\nband vctrl_v f_ghz s_v_per_ns\n"
-        + "\n".join(f"{band} {volts:.3f} {freq[(band, volts)] / 1e9:.5f} {tap[(band, volts)] * 1e-9:.4f}" for band, volts in freq) + "\n")
+        + "\n".join(f"{band} {volts:.3f} {freq[(band, volts)] / 1e9:.5f} {tap[(band, volts)] * 1e-9:.4f}" for band, volts in freq)
+        + "\nband vctrl_v " + " ".join(f"f_{temp:g}c_ghz" for temp in (t_low, t_mid, t_high)) + "\n"
+        + "\n".join(f"{band} {volts:.4f} " + " ".join(f"{f_temp[temp][(band, volts)] / 1e9:.6f}" for temp in (t_low, t_mid, t_high)) for band, volts in points) + "\n")
     pll.figure("f_low_ghz", f_low / 1e9)
     pll.figure("f_high_ghz", f_high / 1e9)
     pll.figure("overlap_min_pct", overlaps[worst])
@@ -227,6 +310,14 @@ def main():
     pll.figure("kv_5g6_ghz_per_v", kv56 / 1e9)
     pll.figure("kvf0_5g6_per_v", kv56 / f56[1])
     pll.figure("s_5g6_v_per_ns", tap[(b56, V_POINTS[1])] * 1e-9)
+    for name, (band, volts) in zip(bands, points):
+        pll.figure(f"vc_{name}_v", volts)
+    pll.figure("drift_5c_mhz", abs(drift_hz) / 1e6)
+    pll.figure("drift_ppm_per_c", worst_ppm * 1e6)
+    for name in bands:
+        pll.figure(f"tc_{name}_ppm_per_c", tcs[name] * 1e6)
+    pll.figure("vreg_v", vreg_mid)
+    pll.figure("vreg_slope_mv_per_c", vreg_slope * 1e3)
     pll.simulation_figures(stats)
 
 

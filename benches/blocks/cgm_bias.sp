@@ -14,6 +14,15 @@ cgm_bias block bench: bias currents, constant-gm property, reference, thresholds
 * - start-up: vdd and en ramp together from 0 in 100 ns (transient from zero state):
 *   t_ib_us (ib_pump within 1 % of its final value), t_vref_us (vref within 1 % of its final
 *   value), vref_pp_uv (vref peak-to-peak over the last 0.5 us: no oscillation).
+* - temperature (design review W2; the ldo copies vref, so this is vreg's slope less the ldo's own):
+*   vref_slope_mv_per_c, from operating points at the corner's temperature -5 and +5 C
+*   (temp_span_c: the simulator's own temperature at the second less the first, 10 when it moved);
+*   vref_25c_v and vref_25c_err_pct, at the corner's process and vdd but 25 C (flaxlock
+*   architecture, Main loop: vreg 0.53 V +-3 % at 25 C with the slope); ptat_mv, the PTAT part of
+*   vref (A * v(nt), the amplifier's gain A = vraw / fb times the Rb tap on the sram input's gate);
+*   ib_pump_slope_pct_per_c, the bias current's own temperature coefficient (ideal Rb: about
+*   1/T, PTAT). The ngspice option temp is changed for these operating points only, after the
+*   other analyses.
 * Row: none (block deck); the figures feed the datasheet and the loop's Gm*R1 budget.
 *
 * --- device under test: outputs through 0 V ammeters into diode-connected NMOS
@@ -39,6 +48,9 @@ Ed dr 0 d1 0 1
 Vmr dr drr 0
 Nr drr ga 0 0 nmos_rvt nfin=40
 Vrb rb 0 {cgm_rb*rfac}
+* --- the simulator's temperature as a node voltage, to step it by +-5 C in the control section
+Btemp tmp 0 v=temper
+Rtemp tmp 0 1k
 * --- compliance copy: every output forced to the same pin voltage vp
 Vdd2 vdd2 0 dc {vdd} pwl(0 0 100n {vdd})
 X2 vdd2 q1 q2 q3 q4 q5 q6 vref2 vl2 vh2 vdd2 0 cgm_bias
@@ -154,5 +166,37 @@ let vpp = (vmax-vmin)*1e6
 echo "t_ib_us = $&tibu"
 echo "t_vref_us = $&tvru"
 echo "vref_pp_uv = $&vpp"
+* temperature: operating points at T-5, T+5 and 25 C (same process, vdd, rfac, cfac); each op is
+* a new plot, so values are carried as variables
+op
+let tcor = v(tmp)
+let ptat = v(vref)*v(x1.nt)/v(x1.fb)*1000
+echo "ptat_mv = $&ptat"
+let tlo = tcor-5
+let thi = tcor+5
+set tlos = "$&tlo"
+set this = "$&thi"
+option temp=$tlos
+op
+let vrlo = v(vref)
+let iblo = i(vm1)
+set vrlos = "$&vrlo"
+set iblos = "$&iblo"
+let tmlo = v(tmp)
+set tmlos = "$&tmlo"
+option temp=$this
+op
+let span = v(tmp)-$tmlos
+echo "temp_span_c = $&span"
+let vslope = (v(vref)-$vrlos)/10*1000
+let islope = (i(vm1)-$iblos)/10/((i(vm1)+$iblos)/2)*100
+echo "vref_slope_mv_per_c = $&vslope"
+echo "ib_pump_slope_pct_per_c = $&islope"
+option temp=25
+op
+let vr25 = v(vref)
+let vr25e = (v(vref)/0.53-1)*100
+echo "vref_25c_v = $&vr25"
+echo "vref_25c_err_pct = $&vr25e"
 .endc
 .end
