@@ -2,12 +2,12 @@
 * decoupling; vreg follows vref (unity feedback, no divider: nothing passive sets vreg).
 * Ports (flaxlock architecture, Blocks; flaxlock block interfaces, Supplies):
 *   en    in   0/vdd; high: on. Low: error amplifier's tail off, pass gate to vdd, vreg falls.
-*   vref  in   0.53 V from cgm_bias (filtered there); drives one MOS gate only
+*   vref  in   0.53 V at 25 C from cgm_bias (filtered there; +0.3-0.4 mV/C PTAT slope); drives one MOS gate only
 *   ib    in   10 uA at tt sourced by cgm_bias (ib_ldo); ends here in a diode, pin near 0.37 V
-*   vreg  out  0.53 V (= vref), the ring's supply, 3-5 mA with current pulses at the ring's rate
+*   vreg  out  vref (0.53 V at 25 C), the ring's supply, 3-5 mA with current pulses at the ring's rate
 *   vdd vss    supply 0.665-0.735 V, ground
 * Budget (flaxlock architecture, Main loop budget table and Kvdd*|PSR| mask; design review R3, R11,
-* R12): vreg 0.53 V within +-3 %; dropout <= 90 mV at full load; PSRR from vdd >= 35/24/19/14/8 dB
+* R12): vreg 0.53 V within +-3 % at 25 C; dropout <= 90 mV at full load; PSRR from vdd >= 35/24/19/14/8 dB
 * to 10/20/30/50/100 MHz at 0.665 V (Kvdd*|PSR| <= 0.22/0.8/1.35/2.4/5 GHz/V at 12 GHz/V); output
 * noise <= 5 nV/rtHz over 1-200 MHz; quiescent 0.5 mW.
 * Bench: blk_ldo (block deck, with the real cgm_bias on the same supply); in the loop: tuning, loop.

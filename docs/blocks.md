@@ -7,58 +7,68 @@ Budgets are the flaxlock architecture's (Main loop budget table, Blocks) and the
 findings where they add one. "tt" is the typical corner; a range is over the corners run.
 Figures a deck does not measure are said to be not measured.
 
-## cgm_bias (26 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold
+## cgm_bias (26 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (commit 4d66973)
+vref carries a PTAT term (design review W2): a tap of Rb (cgm_ktap = 0.61) on the reference input's
+gate and a gain of 2.76, both resistor ratios, so rfac cancels.
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.905 | 1.890–1.905 |
-| ib_pump (µA) | 10 at tt | 10.01 | 7.69–15.52 |
-| other ib_* (µA) | 10 at tt | 9.52 | 7.35–14.63 |
-| vref (V) | 0.53 ± 3 % | 0.5286 | 0.5257–0.5342 |
-| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1845 / 0.4638 | 0.1835–0.1865 / 0.4612–0.4687 |
-| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 107 | 79–174 |
-| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.20–0.43 |
-| current change, pin 0.2 → 0.5 V (%) | — | 19.2 | 17.8–22.6 |
-Not measured: mismatch (about 11 mV σ on vref by hand from the 80-fin reference pair: ±3 % is not
-held at 3σ without a larger pair or a trim).
+| vref at the corner (V) | 0.53 ± 3 % at 25 °C, with the slope | 0.5301 | 0.5198–0.5579 |
+| vref at 25 °C, the corner's process and vdd (V) | 0.53 ± 3 % | 0.5301 | 0.5294–0.5308 |
+| vref slope (mV/°C) | about +0.3 (W2) | 0.383 | 0.294–0.395 |
+| PTAT part of vref (mV) | — | 95.6 | 87.7–119.3 |
+| ib_pump slope (%/°C) | — | 0.327 | 0.255–0.359 |
+| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1850 / 0.4651 | 0.1814–0.1947 / 0.4561–0.4895 |
+| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | — | 79–172 |
+| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | — | 0.20–0.43 |
+Not measured: mismatch (about 10.4 mV σ on vref by hand: 8.7 from the input pair, 5.6 from the
+core's offset through the PTAT tap; ±3 % is not held at 3σ). The reference amplifier's loop
+(crossover 75–293 MHz, phase margin ≥ 61°) is from a scratch loop-break deck that is not committed.
+The ring + ldo + cgm_bias drift is in the ring's table (tuning): one slope cannot hold 150 ppm/°C at
+both process extremes (docs/failures/090).
 
-## ldo (9 devices): blk_ldo at tt, ss_hot, ss_cold (and ff_hot, ff_cold)
+## ldo (9 devices): blk_ldo at five corners (commit 4d66973, with the PTAT vref)
 With the real cgm_bias on the same supply; load: 4 mA plus a 5.6 GHz pulse train (0.7 pC a cycle),
 the dropout copy 6 mA (the ring draws 3.6 mA at ss, 4.6 mA at tt, 5.9 mA at ff_cold: blk_ring).
-| figure | budget | tt | ss_hot | ss_cold | ff_hot / ff_cold |
-|---|---|---|---|---|---|
-| vreg (V) | 0.53 ± 3 % | 0.5288 | 0.5354 | 0.5254 | 0.5359 / 0.5265 |
-| dropout at 6 mA (mV) | ≤ 90 | 40.2 | 53.5 | 43.1 | not run at 6 mA (33.3 / 27.9 at 5 mA) |
-| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 44.6/44.2/43.2/42.0/40.0/37.7 | 47.4/46.8/45.3/43.6/40.7/36.4 | 50.8/…/39.2, 49.0/…/38.2 |
-| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 9.5 | 12.1 | 15.3 / 13.9 |
-| output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.38 | 2.33 | 2.38 | 2.34 / 2.27 |
-| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.1 | 29.9 | 21.6 | 14.7 / 17.9 |
-| quiescent (µW) | 500 | 241 | 235 | 174 | 394 / 289 |
-The ff columns and the 5 mA dropouts are from the same deck run with a 5 mA dropout load (blk_ldo,
-before the 6 mA change). Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the
-crossover; phase margin 69–80° from scratch loop-gain decks that are not committed (the deck shows
-no output-impedance peaking at any corner).
-
-## ring (58 devices): blk_ring at each corner (ideal vreg 0.53 V); tuning (real ldo, cgm_bias, out_buffer)
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 3.975 | 3.461 | 3.625 | 4.173 | 4.365 |
-| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.505 | 6.247 | 6.419 | 8.650 | 8.923 |
-| least band overlap (%), tuning | ≥ 30 | 52.1 | 50.9 | 55.9 | 43.1 | 49.6 |
-| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 10/15/19 | 19/24/27 | 17/22/26 | 7/11/15 | 4/9/13 |
-| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.141–0.165 (±7.9 %) | 0.122–0.140 (±6.8 %) | 0.127–0.162 (±12.2 %) | 0.140–0.155 (±4.8 %) | 0.142–0.173 (±9.7 %) |
-| Kv at 5.6 GHz over 0.15–0.50 V (GHz/V), tuning | ~0.5–0.8 (design) | 0.840 | 0.756 | 0.801 | 0.850 | 0.901 |
+| vreg (V) | 0.53 ± 3 % at 25 °C, with vref's slope | 0.5303 | 0.5590 | 0.5195 | 0.5601 | 0.5206 |
+| dropout at 6 mA (mV) | ≤ 90 | 40.1 | 50.7 | 43.5 | 37.6 | 33.2 |
+| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 40.1/40.0/39.5/39.0/37.9/36.5 | 47.8/47.1/45.6/43.8/40.8/36.5 | 53.4/52.1/49.5/47.1/43.7/39.3 | 48.9/48.4/47.3/45.8/43.0/38.1 |
+| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 5.3 | 12.4 | 17.4 | 13.7 |
+| output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.27–2.38 over the five | | | | |
+| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.0 | 49.7 | 20.8 | 11.1 | 18.1 |
+| quiescent (µW) | 500 | 241 | 239 | 173 | 400 | 288 |
+Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the crossover; phase margin
+69–80° from scratch loop-gain decks that are not committed (the deck shows no output-impedance
+peaking at any corner).
+
+## ring (58 devices): blk_ring at each corner (ideal vreg 0.53 V); tuning (real ldo, cgm_bias with the PTAT vref, out_buffer)
+The tuning figures are from `signoff sim signoff/flaxlock.toml tuning --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold` on the blocks of commit 4d66973; the blk_ring figures from the
+ring of commit 89321f5 (unchanged since) with an ideal vreg.
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 3.983 | 3.570 | 3.587 | 4.287 | 4.326 |
+| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.529 | 6.522 | 6.324 | 9.024 | 8.799 |
+| least band overlap (%), tuning | ≥ 30 | 52.1 | 47.2 | 56.5 | 38.3 | 50.3 |
+| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 10/15/19 | 18/22/25 | 18/23/26 | 5/10/13 | 5/9/13 |
+| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.141–0.164 (±7.5 %) | 0.110–0.142 (±12.4 %) | 0.131–0.167 (±12.0 %) | 0.123–0.149 (±9.5 %) | 0.140–0.176 (±11.6 %) |
+| Kv at 5.6 GHz over 0.15–0.50 V (GHz/V), tuning | ~0.5–0.8 (design) | 0.841 | 0.672 | 0.792 | 0.769 | 0.895 |
+| drift of ring + ldo + cgm_bias at 4.8/5.2/5.6 GHz (ppm/°C), tuning | ≤ 150, aim 100 (W2) | −37/+22/+89 | +50/+85/+114 | +72/+148/**+195** | **−195**/−128/−127 | −115/−85/−41 |
+| drift for ±5 °C, worst channel (MHz), tuning | ≤ 4.2 (5 °C at 150 ppm/°C) | 2.52 | 3.31 | **5.60** | **4.78** | 2.82 |
+| vreg and its slope (V; mV/°C), tuning | 0.53 ± 3 % at 25 °C; about +0.3 | 0.5295; 0.398 | 0.5592; 0.345 | 0.5202; 0.408 | 0.5564; 0.322 | 0.5190; 0.398 |
 | Kv/f0 in 50 mV steps (/V), blk_ring | ±5 % over vctrl (R2) | 0.116–0.172 | 0.108–0.151 | 0.101–0.157 | 0.119–0.177 | 0.112–0.183 |
 | Kvdd (GHz/V), blk_ring | ≤ 12 | 10.4 | 11.1 | **12.5** | 7.9 | 9.1 |
 | power at 5.6 GHz (mW), blk_ring | 2.8 at tt | 2.43 | 1.92 | 1.93 | 3.10 | 3.11 |
 | trk steps (MHz), blk_ring | ≈ ¼ band step | 37/29/22 | 37/29/23 | 37/29/23 | 33/26/20 | 33/25/19 |
 | trk ramp 10–90 % (µs), blk_ring | ≥ 5 | 9.2–10.8 | 13.1–15.2 | 13.1–15.3 | 5.9–7.0 | 5.9–7.0 |
 | hold leakage into vctrl at 0.15 / 0.50 V (pA), blk_ring | share of 0.28 nA | +260 / −10 | +419 / −15 | +171 / −55 | **+526** / +2 | +230 / −14 |
-Whole range 3.46–8.92 GHz, inside the decoder's 1.5–12 GHz. Missed: Kvdd at ss_cold (4 % over; the
-ldo's PSR margin covers it in the supply budget); Kv/f0 flatness over vctrl (the split bias-offset
-varactor is not done: docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C; the temperature
-coefficient, −510 to −600 ppm/°C against the 150 ppm/°C that standby relock allots ring and ldo
-(docs/failures/010), which the standby_relock row (model, not built) will judge. Not measured: phase
-noise and FoM (the model bench's).
+Whole range 3.57–9.02 GHz, inside the decoder's 1.5–12 GHz. Missed: the drift at ss_cold and ff_hot
+(one process-independent PTAT slope in vref cannot serve both process extremes: docs/failures/090);
+Kvdd at ss_cold (4 % over; the ldo's PSR margin covers it in the supply budget); Kv/f0 flatness over
+vctrl (the split bias-offset varactor is not done: docs/failures/016); hold leakage at vctrl = 0.15 V
+at 100 °C. Not measured: phase noise and FoM (the model bench's).
 
 ## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring at about 5.6 GHz
 | figure | budget | tt | over the five corners |
