@@ -7,10 +7,11 @@
 * q1' = not q8 and (q6 xnor q9) (15 states) with ratio17 low. Both have a single cycle over all 512
 * states (self-starting: any state enters it within 50 clocks) and every tap has one rising edge per
 * cycle, so div = not s9 is a clean divided clock. en low forces s1..s9 low (a defined state before
-* the first clock edge). Each TSPC node carries 0.5 fF besides its wire load: it keeps the stacked
-* middle nodes from floating on device capacitance alone, which both limits charge sharing and is
-* what lets the transient solver pass the first clock edges after enable (see the failure notes on the
-* multiplier's simulation).
+* the first clock edge). The TSPC nodes carry their wire load only: each stage's precharged node b
+* must discharge within a few picoseconds of the clock edge, before the output dip of a stage that
+* holds a 1 (q pulled down until b falls) reaches the feedback gate and d1; with 0.5 fF more on each
+* node that dip drove d1 high during the first stage's evaluation and the divider lost its count
+* (docs/failures/100).
 * Ports: en (in, 0/vdd)  clk (in, VCO clock 0/vdd)  ratio17 (in, 0/vdd, static)
 *        div (out, 0/vdd, clk/15 or clk/17, duty 6/15 or 8/17)  vdd vss
 * Budget (flaxlock architecture, Blocks: cp_mult): works to 700 MHz at ss_cold (above the VCO's
@@ -26,11 +27,6 @@ Nn3 b1 clk vss vss nmos_rvt nfin=1   $ stage 2 clocked foot
 Np4 q b vdd vdd pmos_rvt nfin=1      $ stage 3 pull-up
 Nn4 q clk q1 vss nmos_rvt nfin=1     $ stage 3 clocked NMOS
 Nn5 q1 b vss vss nmos_rvt nfin=1     $ stage 3 pull-down
-Cd_a1 a1 vss {0.5f*cfac}  $ dynamic-node capacitor: charge-sharing margin on the stacked nodes (see header)
-Cd_a a vss {0.5f*cfac}    $ dynamic-node capacitor on the stage 1 output
-Cd_b b vss {0.5f*cfac}    $ dynamic-node capacitor on the precharged node
-Cd_b1 b1 vss {0.5f*cfac}  $ dynamic-node capacitor on the evaluate stack's middle node
-Cd_q1 q1 vss {0.5f*cfac}  $ dynamic-node capacitor on the stage 3 stack's middle node
 Cw_a1 a1 vss {cw}   $ local wire load
 Cw_a a vss {cw}     $ local wire load
 Cw_b b vss {cw}     $ local wire load

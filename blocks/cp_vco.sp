@@ -2,16 +2,22 @@
 * which a PMOS source follower holds at vctrl + Vsg: the follower's gate is the control input, and a
 * PMOS current source from vdd feeds vring, so that the ring frequency follows vctrl with the low
 * output impedance of the follower. The current source mirrors 10 uA from the pump's ib diode (ibn)
-* through an RC filter (10 kHz) that removes the bias chain's noise; the filter stays charged while en
-* is low, so the ring starts at full bias. A NAND with en and an inverter restore the ring's 0..vring
-* swing to a 0..vdd clock.
+* through an RC filter (10 kHz) that removes the bias chain's noise. While en is low a replica diode at
+* 16 times the current (16 x the fins) holds the filter capacitor at the same gate voltage through a
+* switch, so that the filter is charged within 0.2 us of ib appearing and the ring starts at full bias
+* when en rises; through the 400 kOhm alone the filter took tens of microseconds after power-up
+* (docs/failures/059). A NAND with en and an inverter restore the ring's 0..vring swing to a 0..vdd
+* clock.
 * Ports: en (in, 0/vdd; low: ring source off, vring discharged, clk held low)
 *        vctrl (in, loop filter voltage; tuning range about 0.1 to 0.35 V, f rising with vctrl)
-*        ibn (in, gate voltage of the pump's ib diode; this block draws 10 uA through its mirror)
+*        ibn (in, gate voltage of the pump's ib diode; this block draws 10 uA through its mirror,
+*             and 160 uA more through the start-up replica while en is low)
 *        clk (out, 0/vdd, 375 or 425 MHz in lock)  vdd vss
 * Budget (flaxlock architecture, Blocks: cp_mult): 300-550 MHz covered at every corner; with the rest
-* of cp_mult <= 3 ps rms jitter and <= 0.8 mW. The ring current (about 0.55 mA at 425 MHz, typical) is
-* set by the jitter budget: ring thermal noise and the regulator's noise both fall with current.
+* of cp_mult <= 3 ps rms jitter and <= 0.8 mW. While en is low the replica draws 16 x ib (160 uA at
+* 10 uA) from vdd: the price of a filter that is ready 0.3 us after the bias (cold-start plan). The
+* ring current (about 0.55 mA at 425 MHz, typical) is set by the jitter budget: ring thermal noise
+* and the regulator's noise both fall with current.
 * Bench: benches/blocks/cp_vco.sp (range at every corner), benches/blocks/cp_mult.sp (closed loop).
 .param cp_vco_ninv=135   $ ring inverter fins: with cp_vco_ncap puts 425 MHz near vring = 0.45 V (typical)
 .param cp_vco_ncap=20000 $ ring node MOS capacitor fins (about 1 pF a node in inversion): ring power, hence noise
@@ -21,13 +27,19 @@
 .param cp_vco_cf=40p     $ bias filter C (to vdd, so the source's Vsg is what is held)
 .param cp_vco_cr=5p      $ vring decoupling: absorbs the ring's current pulses; pole with 1/gm near 200 MHz
 .subckt cp_vco en vctrl ibn clk vdd vss
-Ne1 enb en vdd vdd pmos_rvt nfin=1              $ enable inverter: drives only small gates
-Ne2 enb en vss vss nmos_rvt nfin=1              $ enable inverter
+Ne1 enb en vdd vdd pmos_rvt nfin=4              $ enable inverter: 4 fins for the replica switches' 80 fins of gate
+Ne2 enb en vss vss nmos_rvt nfin=4              $ enable inverter
 Nbm vbd ibn nbm vss nmos_rvt nfin=8             $ 1:1 copy of the pump's ib diode (8+8 fins, stacked like it)
 Nbm2 nbm ibn vss vss nmos_rvt nfin=8            $ lower device of the stacked mirror
 Nbd vbd vbd vdd vdd pmos_rvt nfin=4             $ PMOS diode at 10 uA: source is 85 x its fins
 Rf vbd vbf {cp_vco_rf*rfac}                     $ bias noise filter resistor
 Cf vbf vdd {cp_vco_cf*cfac}                     $ bias noise filter capacitor
+Nbr vbr vbr vdd vdd pmos_rvt nfin=64            $ start-up replica of Nbd: 16 x its fins at 16 x its current, the same gate voltage
+Nrs vbr enb nrs vss nmos_rvt nfin=64            $ replica on while en is low only; switch above the mirror keeps the mirror's Vds as Nbm's
+Nrm1 nrs ibn nr1 vss nmos_rvt nfin=128          $ replica mirror, 16 x Nbm: 160 uA slews the 40 pF filter by 0.37 V in 0.1 us
+Nrm2 nr1 ibn vss vss nmos_rvt nfin=128          $ lower device of the replica mirror
+Nbyn vbr enb vbf vss nmos_slvt nfin=16          $ filter precharge switch (NMOS half): vbf follows the replica while en is low
+Nbyp vbr en vbf vdd pmos_slvt nfin=16           $ filter precharge switch (PMOS half); slvt: vbf sits at 0.3-0.4 V, mid-rail
 Ntg1 vbs en vbf vss nmos_rvt nfin=2             $ gate switch (NMOS half): connects the held bias when en is high
 Ntg2 vbs enb vbf vdd pmos_rvt nfin=2            $ gate switch (PMOS half)
 Noff vbs en vdd vdd pmos_rvt nfin=1             $ holds the source's gate at vdd (off) when en is low
@@ -55,6 +67,9 @@ Cw_vbd vbd vss {cw}   $ local wire load
 Cw_nbm nbm vss {cw}   $ local wire load
 Cw_vbf vbf vss {cw}   $ local wire load
 Cw_vbs vbs vss {cw}   $ local wire load
+Cw_vbr vbr vss {cw}   $ local wire load
+Cw_nrs nrs vss {cw}   $ local wire load
+Cw_nr1 nr1 vss {cw}   $ local wire load
 Cw_vring vring vss {cw}  $ local wire load
 Cw_r1 r1 vss {cw}     $ local wire load
 Cw_r2 r2 vss {cw}     $ local wire load

@@ -4,9 +4,9 @@ cp_vco leaf deck: tuning range and gain of the multiplier's VCO
 * 0.25 V; the gain kv_mhz_per_v between 0.15 and 0.25 V (around the lock points); and the vdd power in
 * mW at 0.20 V. ibn comes from a copy of cp_pump's ib diode (8+8 fins) fed with 10 uA; clk drives
 * 10 fF. Each point is a 150 ns run with the ring kicked out of its DC state (.ic on a ring node);
-* frequency over the last 8 cycles of 100-150 ns. Conditions: the corner set by the caller; this deck
-* is not a sign-off bench (run by plain ngspice with the corner's models and parameters; cp_mult's
-* deck measures the closed loop). Row: none.
+* frequency over the last 8 cycles of 100-150 ns. Conditions: the corner that signoff sets
+* (signoff sim signoff/flaxlock.toml blk_cp_vco --corner C); cp_mult's deck measures the closed
+* loop. Row: none.
 .include ../../blocks/cp_vco.sp
 vdd vdd 0 {vdd}
 vib vibs 0 {vdd}
