@@ -144,3 +144,13 @@ at 100 MHz; phase lead at 6.1 MHz 62.8°.
 | power at 425 MHz (µW) | — | 1.78 | 1.41–2.40 |
 The latch samples 11–16 ps after its clk, so q400 samples 56–61 ps after the detector's instant, not
 45 ps: inside the quarter period, to be taken into the FTL's timing when ftlread is built.
+
+## ref_div16 (4 kit flip-flops, 1 kit inverter): blk_ref_div16 at each corner (commit bb8a7eb)
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ref25 (MHz), over eight periods | 25 | 25.000 | 25.000 | 25.000 | 25.000 | 25.000 |
+| duty (%) | 50 | 49.996 | 49.989 | 49.993 | 49.997 | 49.998 |
+| power (µW) | a few | 1.83 | 1.62 | 1.58 | 2.20 | 2.11 |
+The deck powers the divider up from 0 V with ref low, so it starts from whatever state the kit
+flip-flops fall into; a ripple divider of toggle flip-flops has no wrong cycle. Solver: KLU with
+chgtol 1e-19 (docs/failures/056-058). 3.4–4.8 minutes a corner on a loaded machine.
