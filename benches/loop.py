@@ -5,9 +5,25 @@ Run by hand, `--n 12` or `--n 13` locks at 4.8 or 5.2 GHz instead (nsel follows 
 
 Holds every main-loop block (cgm_bias, ldo, ring, out_buffer, ss_pulser, ss_sampler, gm_pump,
 loop_filter) with the tracking loop off: no latches, multipliers or logic, fll_up = fll_dn = 0,
-boost low, nsel for N = 14, trk at 0. The band and the control voltage are preset within the lock-in
-range of 5.6 GHz, and the reference starts with a phase error of 30 ps or more. Conditions: the
-corner's vdd, temperature, rfac and cfac; ckp and ckn each drive 20 fF, the latch tap 3 fF a side.
+boost low, nsel for N = 14, trk at 0. The band and the control voltage are preset within the
+lock-in range of 5.6 GHz, and the reference starts with a phase error of 30 ps or more. Conditions:
+the corner's vdd, temperature, rfac and cfac; ckp and ckn each drive 20 fF, the latch tap 3 fF a
+side (three sa_latch inputs, 0.47 fF each by blk_sa_latch, and wire), lat400 3 fF (the q400 latch's
+clk pin, 0.77 fF, and its wire). sa_latch is simulated in a run of its own (step 4).
+
+Two probes (design review W1 and W8):
+  - a replica ss_sampler in the loop's netlist (same cell, 0.65 fF of pump input and the local wire
+    on each hold node), its gate an ideal copy of smp_pulse (a unity voltage-controlled source, so it
+    loads nothing), fed by an ideal differential ramp of the tap's slope S and common mode (both
+    measured in step 2), crossing zero at the pulse's vdd/2 fall each reference cycle: its held value
+    h over S is the switch's actual opening against that fall, every cycle;
+  - the q400 sa_latch's sampling point: one sa_latch, its clk an ideal pulse with lat400's rise time
+    and its inputs an ideal complementary 0/vdd edge with the latch tap's rise time (both measured
+    in step 2), the edge stepping by LATCH_SWEEP from one clock to the next: where q turns from 1 to
+    0 is the latch's sampling point after its clk's vdd/2 rise. q400 samples the loop's latch tap at
+    lat400's vdd/2 rise plus that point, and takes the tap's sign there (the latch's 2-4 ps aperture
+    and its offset are not counted in q400's value; the margin shows how far they may go). Inside the
+    whole-loop transient the latch stopped the solver (failure note 080).
 
 Steps:
   1. preset: a binary search over the band code (ring, ldo, cgm_bias, out_buffer; vctrl held by a
@@ -15,19 +31,49 @@ Steps:
      the middle of the usable range; two settled points 15 mV either side of the estimate then give
      that voltage to about 1 MHz (a preset several MHz off leaves a slow tail: the zero at f_c/4);
   2. phase: the whole loop with the pump disabled (en low) for T_EN, to find the ring's phase there,
-     so that the reference can be placed 40 ps from the lock point;
-  3. the whole loop, pump enabled at T_EN, for T_LOOP.
+     so that the reference can be placed 40 ps from the lock point; the same run gives the pulser's
+     delays from the reference edge, the tap's slope and common mode at its rising crossings and
+     the latch tap's rise time, which set the probes' sources;
+  3. the whole loop, pump enabled at T_EN, locked by T_EN + T_LOOP; then a +10 ps reference step
+     (REF_STEP, design review W8), watched for T_STEP_WATCH;
+  4. the latch run (above), 61 clocks at 1 ps steps.
 Prints (rows lock_tt, power, ref_spur; model_match is not measured yet):
-  locked          1 when the mean phase error of the last 100 ns is within +-10 ps and no cycle slipped
+  locked          1 when the mean phase error of the last 100 ns before the step is within +-10 ps
+                  and no cycle slipped
   phase_err0_ps   the phase error at the first sampling instant after the pump is enabled
-  phase_err_ps    the mean phase error of the last 100 ns
-  lock_ns         the time after enabling from which |phase error| stays within 10 ps
-  power_mw        supply power from vdd over the last 100 ns, locked, out_buffer loaded
+  phase_err_ps    the mean phase error of the last 100 ns before the step; phase_err_pp_ps, its
+                  peak-to-peak there; slips, cycles whose error jumped by half a period or more
+  lock_ns         the time after enabling from which |phase error| stays within 10 ps (until the step)
+  static_offset_ps  the switch's actual opening less smp_pulse's vdd/2 fall, mean over those 100 ns
+                  (negative: the switch opens early): the sampler's own static offset (W1), which the
+                  phase error no longer contains; static_offset_pp_ps, its peak-to-peak there
+  phase_err_fall_ps  the mean phase error of those 100 ns taken from the vdd/2 fall instead (the
+                  earlier definition): phase_err_ps + static_offset_ps
+  switch_check_ps  the same opening found from the loop's own sampler: the time at which smp - smn
+                  had the value that vsp - vsn holds 15 ps after the fall, less the fall, mean over
+                  the cycles of those 100 ns whose tap crosses within 30 ps of the fall
+                  (switch_check_cycles of them; 0 cycles and no switch_check_ps when none does)
+  power_mw        supply power from vdd over the last 100 ns before the step, locked, out_buffer loaded
   spur_dbc        reference spur from the ring's edges (outp - outn rising) over the last 64
-                  reference cycles
+                  reference cycles before the step
+  lat400_ps       lat400's vdd/2 rise less smp_pulse's vdd/2 fall, mean over the run
+  latch_sample_ps  the q400 latch's sampling point after its clk's vdd/2 rise (the latch run: the
+                  middle between its last 1 and its first 0, LATCH_SWEEP[1] apart); latch_sweep_flips,
+                  how often its q changed over the sweep (1 for a clean turn)
+  q400_after_crossing_ps  q400's sampling point (lat400 + latch_sample_ps) less the rising crossing
+                  of smp - smn nearest the same cycle's vdd/2 fall, mean over the last 100 ns
+  q400_margin_ps  the least distance from q400's sampling point to the nearest crossing of latp -
+                  latn (either way) over the last 100 ns; q400, its value there (the tap's sign at
+                  that point); q400_toggles, how often it changed there
+  step_err_max_ps  the largest |phase error| after the +10 ps reference step
+  q400_margin_step_ps, q400_toggles_step  the same margin and changes from the last locked cycle on,
+                  through the step
   f_ring_ghz, vctrl_v, band, vctrl_preset_v, sim_time_ns, sim_steps
-The phase error is the time from the sampling instant (smp_pulse falling through vdd/2) to the
-nearest rising zero crossing of smp - smn: what the detector sees, its offsets included.
+The phase error is the time from the switch's actual opening (above) to the nearest rising zero
+crossing of smp - smn: what the detector sees, the pump's and the sampler's charge offsets included,
+the switch's early opening not. A probe out of its range (held value beyond 0.8 of the ramp, no
+1-to-0 turn in the latch sweep) ends the bench with exit status 1.
+The latch tap's loads, lat400's and the replica's are design values, not taken from another bench.
 """
 
 import numpy as np
@@ -53,6 +99,16 @@ REFINE_DV = 0.015      # refinement points either side of the search's estimate
 REFINE_T0 = 8e-9       # the ldo and out_buffer's tap reference settle from the operating point
 REFINE_DWELL = 3e-9
 REFINE_WINDOW = 1.5e-9
+REF_STEP = 10e-12      # W8: the reference step after the locked window; q400 must not change
+T_STEP_WATCH = 30e-9   # the step's largest phase error comes in its first two cycles (f_c = 6.1 MHz)
+RAMP_AMP = 0.15        # replica sampler: differential ramp from -RAMP_AMP to +RAMP_AMP at the tap's
+                       # slope, +-31 ps at 4.8 V/ns around the fall (the opening is 4-9 ps early)
+HOLD_READ = 150e-12    # replica's held value read this long after the fall (its switch long off)
+CHECK_READ = 15e-12    # the loop's own vsp - vsn read this long after the fall (before the pump starts)
+LATCH_SWEEP = (2e-12, 0.5e-12, 61)  # latch run: first edge delay after the clock, step, count (2-32 ps)
+LATCH_CLOCK = 1.25e-9  # latch run's clock period: the latch resolves and precharges well within it
+Q_READ = 0.5e-9        # the latch run's q is read this long after its clock's rise (it resolves in 0.1 ns)
+LATCH_STEP = 1e-12     # the latch run's largest step: the StrongARM regenerates in 2 ps (failure note 080)
 BLOCKS = ["cgm_bias", "ldo", "ring", "out_buffer", "ss_pulser", "ss_sampler", "gm_pump", "loop_filter"]
 OSC_BLOCKS = ["cgm_bias", "ldo", "ring", "out_buffer"]
 
@@ -162,18 +218,85 @@ def refine(setup, code, estimate, stats):
     return low + (F_TARGET - f_low) * (high - low) / (f_high - f_low)
 
 
-def reference(ref_delay, step=None):
-    """The 400 MHz reference; with step = (time, delay), it is delayed by a further delay from that time."""
+def pwl(name, node, points):
+    """A PWL voltage source over several lines, from (time, volts) pairs."""
+    lines = [f"{name} {node} 0 PWL(0 {points[0][1]:.6g}"] + [f"+ {time:.12g} {volts:.6g}" for time, volts in points[1:]]
+    return "\n".join(lines) + ")\n"
+
+
+def reference(ref_delay, step=None, vdd=None, stop=None):
+    """The 400 MHz reference; with step = (time, delay), every rising edge from that time on comes a
+    further delay later (a PWL of the same 20 ps edges up to stop: a behavioural switch between two
+    pulse sources stopped the solver, as did one for the replica latch's input)."""
     pulse = "PULSE(0 {{vdd}} {delay:.6g} 20p 20p " + f"{T_REF / 2 - 20e-12:.6g} {T_REF:.6g})"
     if not step:
         return f"Vref ref 0 {pulse.format(delay=ref_delay)}\n"
-    return (f"Vref0 ref0 0 {pulse.format(delay=ref_delay)}\nVref1 ref1 0 {pulse.format(delay=ref_delay + step[1])}\n"
-            f"Bref ref 0 V = time < {step[0]:.6g} ? v(ref0) : v(ref1)\n")
+    points, cycle = [(0.0, 0.0)], 0
+    while ref_delay + cycle * T_REF < stop:
+        start = ref_delay + cycle * T_REF + (step[1] if ref_delay + cycle * T_REF >= step[0] else 0.0)
+        points += [(start, 0.0), (start + 20e-12, vdd), (start + T_REF / 2, vdd), (start + T_REF / 2 + 20e-12, 0.0)]
+        cycle += 1
+    return pwl("Vref", "ref", points)
 
 
-def whole_loop(setup, code, vctrl, ref_delay, stop, step=None):
-    """The closed loop; the pump's enable rises at T_EN."""
-    return setup.cells(BLOCKS) + common(setup, code) + reference(ref_delay, step) + f"""
+def ref_mid(ref_delay, cycle):
+    """The reference's vdd/2 rise of a cycle (20 ps edges), before any step."""
+    return ref_delay + 10e-12 + cycle * T_REF
+
+
+# The replica sampler's sources while their timing is not known yet (step 2): held at 0.3 V; its
+# output is not read then.
+IDLE_PROBES = "Vrsp rsp 0 0.3\nVrsn rsn 0 0.3\n"
+
+
+def probe_sources(ref_delay, timing):
+    """The replica sampler's ramp for the closed loop, from the phase run's timing (see the
+    docstring): returns (netlist lines, the ramp's crossing in cycle 0, the ramp's slope)."""
+    rise = 2 * RAMP_AMP / timing["slope"]
+    cross0 = ref_mid(ref_delay, 0) + timing["smp"]
+    low, high = timing["cm"] - RAMP_AMP / 2, timing["cm"] + RAMP_AMP / 2
+    shape = f"{cross0 - rise / 2:.6g} {rise:.6g} 0.3n 1n {T_REF:.6g}"
+    lines = [f"Vrsp rsp 0 PULSE({low:.6f} {high:.6f} {shape})", f"Vrsn rsn 0 PULSE({high:.6f} {low:.6f} {shape})"]
+    return "\n".join(lines) + "\n", cross0, 2 * RAMP_AMP / rise
+
+
+def latch_run(setup, timing, stats):
+    """The latch's sampling point after its clk's vdd/2 rise (s): one sa_latch on its own, its clk an
+    ideal pulse of lat400's rise time (0 to vdd, LATCH_CLOCK a period), its inputs an ideal
+    complementary 0/vdd edge of the latch tap's rise time whose crossing steps through LATCH_SWEEP
+    from one clock to the next, at LATCH_STEP. Returns (point, the sweep's delays, its q's)."""
+    clock = timing["lat_clk_rise"] / 0.8     # 0-100 % of ramps with the 10-90 % times of the loop's
+    edge = timing["lat_rise"] / 0.8          # lat400 and latch tap
+    first, step, count = LATCH_SWEEP
+    start = 1e-9
+    points, delays = [(0.0, 0.0)], []
+    for index in range(count):
+        clk = start + index * LATCH_CLOCK + clock / 2           # vdd/2 of the clock's rise
+        cross = clk + first + index * step
+        delays.append(first + index * step)
+        points += [(cross - edge / 2, 0.0), (cross + edge / 2, setup.vdd),
+                   (clk + LATCH_CLOCK / 2, setup.vdd), (clk + LATCH_CLOCK / 2 + edge, 0.0)]
+    stop = start + count * LATCH_CLOCK
+    body = (setup.cells(["sa_latch"]) + "Vdd vdd 0 {vdd}\n"
+            + f"Vclk clk 0 PULSE(0 {{vdd}} {start:.6g} {clock:.6g} {clock:.6g} {LATCH_CLOCK / 2 - clock:.6g} {LATCH_CLOCK:.6g})\n"
+            + pwl("Vlrp", "lrp", points) + pwl("Vlrn", "lrn", [(time, setup.vdd - volts) for time, volts in points])
+            + "xlrep clk lrp lrn qr vdd 0 sa_latch\nCqr qr 0 1f\n")
+    latch, run = pll.run_ngspice(setup, "latch", body, ["v(clk)", "v(qr)"], LATCH_STEP, stop)
+    stats.append(run)
+    rises = pll.crossings(latch["time"], latch["v(clk)"], setup.vdd / 2)
+    if len(rises) != count:
+        raise pll.BenchError(f"the latch run's clock rose {len(rises)} times, {count} expected")
+    bits = [int(np.interp(rise + Q_READ, latch["time"], latch["v(qr)"]) > setup.vdd / 2) for rise in rises]
+    delays = [start + index * LATCH_CLOCK + clock / 2 + delay - rise for index, (delay, rise) in enumerate(zip(delays, rises))]
+    turns = [index for index in range(1, count) if bits[index - 1] == 1 and bits[index] == 0]
+    if bits[0] != 1 or not turns:
+        raise pll.BenchError(f"the latch sweep found no 1-to-0 turn over {delays[0] * 1e12:.1f}-{delays[-1] * 1e12:.1f} ps: {bits}")
+    return (delays[turns[0] - 1] + delays[turns[0]]) / 2, delays, bits
+
+
+def whole_loop(setup, code, vctrl, ref_delay, stop, step=None, probes=IDLE_PROBES):
+    """The closed loop and the replica sampler; the pump's enable rises at T_EN."""
+    return setup.cells(BLOCKS) + common(setup, code) + reference(ref_delay, step, setup.vdd, stop) + probes + f"""
 Vboost boost 0 0
 Vns1 nsel1 0 {{{(N - 12) >> 1}*vdd}}
 Vns0 nsel0 0 {{{(N - 12) & 1}*vdd}}
@@ -189,36 +312,108 @@ Cw_smp_pulse smp_pulse 0 {{cw}}
 Cw_pump_pulse pump_pulse 0 {{cw}}
 Cw_vsp vsp 0 {{cw}}
 Cw_vsn vsn 0 {{cw}}
+* probe (W1): an ideal copy of smp_pulse drives a replica sampler
+Esmr smp_rep 0 smp_pulse 0 1
+xsrep smp_rep rsp rsn rvp rvn vdd 0 ss_sampler
+Crvp rvp 0 0.65f
+Crvn rvn 0 0.65f
+Cw_rvp rvp 0 {{cw}}
+Cw_rvn rvn 0 {{cw}}
 .ic v(vctrl)={vctrl:.6f} v(xlf.nz)={vctrl:.6f}
+* 1000 operating-point iterations (ngspice's default is 100): with the replica sampler and gm_pump's
+* assist stacks the whole loop's operating point at ss_cold failed now and then (failure note 086)
+.options itl1=1000
 """ + start_ring(setup)
+
+
+def slope_at(t, v, index):
+    """Slope of v between the samples that bracket each crossing (crossing indices as from pll)."""
+    return (v[index + 1] - v[index]) / (t[index + 1] - t[index])
 
 
 def place_reference(setup, code, vctrl, stats):
     """The reference delay that puts the first sampling instant after T_EN at ERR_START from the
-    ring's crossing: a run of the whole loop with the pump held off finds the ring's phase there."""
+    ring's crossing: a run of the whole loop with the pump held off finds the ring's phase there.
+    The same run gives the probes' timing: the pulser's vdd/2 fall and lat400's rise after the
+    reference's vdd/2 rise, the tap's slope and common mode at its rising crossings, and the latch
+    tap's 10-90 % rise time."""
     probe_delay = 0.3e-9
     stop = T_EN + 2 * T_REF
-    data, run = pll.run_ngspice(setup, "phase", whole_loop(setup, code, vctrl, probe_delay, stop),
-                                ["v(smp)", "v(smn)", "v(smp_pulse)"], STEP, stop)
+    names = ["v(smp)", "v(smn)", "v(smp_pulse)", "v(lat400)", "v(latp)", "v(latn)"]
+    data, run = pll.run_ngspice(setup, "phase", whole_loop(setup, code, vctrl, probe_delay, stop), names, STEP, stop)
     stats.append(run)
     t = data["time"]
-    edges = pll.crossings(t, data["v(smp)"] - data["v(smn)"])
+    diff = data["v(smp)"] - data["v(smn)"]
+    edges = pll.crossings(t, diff)
     samples = pll.crossings(t, data["v(smp_pulse)"], setup.vdd / 2, rising=False)
+    lats = pll.crossings(t, data["v(lat400)"], setup.vdd / 2)
     error = pll.phase_errors(samples[samples > T_EN][:1], edges)[0]
+    cycle = lambda times: np.floor((times - ref_mid(probe_delay, 0)) / T_REF)
+    timing = {"smp": float(np.mean((samples - ref_mid(probe_delay, 0)) % T_REF)),
+              "lat": float(np.mean((lats - ref_mid(probe_delay, 0)) % T_REF))}
+    if len(samples) < 3 or len(lats) < 3 or np.ptp(cycle(samples) - np.arange(len(samples))) or timing["lat"] < timing["smp"]:
+        raise pll.BenchError(f"the pulser's edges in the phase run are not one a reference cycle: {len(samples)} falls, {len(lats)} lat400 rises")
+    late = t >= T_EN - 2e-9
+    above = diff[late] > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    tl, dl = t[late], diff[late]
+    timing["slope"] = float(np.mean(slope_at(tl, dl, index)))
+    common_mode = (data["v(smp)"] + data["v(smn)"])[late] / 2
+    timing["cm"] = float(np.mean(common_mode[index]))
+    lat_tap = data["v(latp)"] - data["v(latn)"]
+    low = pll.crossings(t[late], lat_tap[late], -0.8 * setup.vdd)
+    high = pll.crossings(t[late], lat_tap[late], 0.8 * setup.vdd)
+    pairs = [h - l for l in low for h in high[high > l][:1] if h - l < 0.1e-9]
+    if len(pairs) < 3 or not 0.5 < timing["slope"] * 1e-9 < 20:
+        raise pll.BenchError(f"the taps in the phase run are not running: {len(pairs)} latch-tap edges, tap slope {timing['slope'] * 1e-9:.3g} V/ns")
+    timing["lat_rise"] = float(np.mean(pairs))
+    clk_low = pll.crossings(t[late], data["v(lat400)"][late], 0.1 * setup.vdd)
+    clk_high = pll.crossings(t[late], data["v(lat400)"][late], 0.9 * setup.vdd)
+    clk_pairs = [h - l for l in clk_low for h in clk_high[clk_high > l][:1] if h - l < 0.1e-9]
+    if not clk_pairs:
+        raise pll.BenchError("no lat400 rise in the phase run")
+    timing["lat_clk_rise"] = float(np.mean(clk_pairs))
     # moving the reference later by x moves the error by -x, modulo a ring period
-    return probe_delay + ((error - ERR_START) % (1 / F_TARGET))
+    return probe_delay + ((error - ERR_START) % (1 / F_TARGET)), timing
 
 
-def closed_loop(setup, code, vctrl, ref_delay, stop, stats, step=None, name="loop"):
-    """Run the closed loop; return (data, sampling instants after T_EN, phase errors there)."""
-    vectors = ["v(smp)", "v(smn)", "v(smp_pulse)", "v(vctrl)", "v(outp)", "v(outn)", "i(vdd)"]
-    data, run = pll.run_ngspice(setup, name, whole_loop(setup, code, vctrl, ref_delay, stop, step), vectors, STEP, stop)
+def closed_loop(setup, code, vctrl, ref_delay, stop, stats, step=None, probes=IDLE_PROBES, name="loop"):
+    """Run the closed loop; return (data, sampling instants after T_EN, phase errors from the vdd/2 fall)."""
+    vectors = ["v(smp)", "v(smn)", "v(smp_pulse)", "v(vctrl)", "v(outp)", "v(outn)", "i(vdd)",
+               "v(vsp)", "v(vsn)", "v(rvp)", "v(rvn)", "v(lat400)", "v(latp)", "v(latn)"]
+    data, run = pll.run_ngspice(setup, name, whole_loop(setup, code, vctrl, ref_delay, stop, step, probes), vectors, STEP, stop)
     stats.append(run)
     t = data["time"]
     edges = pll.crossings(t, data["v(smp)"] - data["v(smn)"])
     samples = pll.crossings(t, data["v(smp_pulse)"], setup.vdd / 2, rising=False)
-    samples = samples[(samples > T_EN) & (samples < stop - 0.1e-9)]
+    samples = samples[(samples > T_EN) & (samples < stop - 0.2e-9)]
     return data, samples, pll.phase_errors(samples, edges)
+
+
+def switch_opening(data, samples, cross0, slope):
+    """The replica's opening against each vdd/2 fall (s): its held value over the ramp's slope, from
+    the ramp's crossing of that cycle."""
+    t = data["time"]
+    held = np.interp(samples + HOLD_READ, t, data["v(rvp)"] - data["v(rvn)"])
+    if np.any(np.abs(held) > 0.8 * RAMP_AMP):
+        worst = float(np.max(np.abs(held)))
+        raise pll.BenchError(f"the replica sampler held {worst * 1e3:.1f} mV, outside 0.8 of its ramp's +-{RAMP_AMP * 1e3:.0f} mV")
+    cross = cross0 + np.round((samples - cross0) / T_REF) * T_REF
+    return cross + held / slope - samples
+
+
+def switch_check(data, samples):
+    """The opening found from the loop's own sampler (see the docstring): (offsets, cycles used)."""
+    t = data["time"]
+    diff = data["v(smp)"] - data["v(smn)"]
+    held = np.interp(samples + CHECK_READ, t, data["v(vsp)"] - data["v(vsn)"])
+    found = []
+    for sample, value in zip(samples, held):
+        near = (t >= sample - 30e-12) & (t <= sample + 30e-12)
+        times = pll.crossings(t[near], diff[near], value)
+        if len(times) == 1:
+            found.append(times[0] - sample)
+    return np.array(found)
 
 
 def main():
@@ -231,30 +426,65 @@ def main():
         F_TARGET = N * F_REF
     stats = []
     code, vctrl = preset(setup, stats)
-    ref_delay = place_reference(setup, code, vctrl, stats)
-    stop = T_EN + T_LOOP
-    data, samples, errors = closed_loop(setup, code, vctrl, ref_delay, stop, stats)
+    ref_delay, timing = place_reference(setup, code, vctrl, stats)
+    probes, cross0, slope = probe_sources(ref_delay, timing)
+    lock_end = T_EN + T_LOOP
+    first_cycle = int(np.ceil((lock_end - ref_delay - T_REF / 4) / T_REF))
+    step_time = ref_delay + first_cycle * T_REF + T_REF / 4     # the reference is high, before and after
+    stop = step_time + T_STEP_WATCH
+    data, samples, errors_fall = closed_loop(setup, code, vctrl, ref_delay, stop, stats, (step_time, REF_STEP), probes)
     t = data["time"]
     period = 1 / F_TARGET
-    jumps = np.abs(np.diff(errors)) > period / 2
-    last = samples >= stop - LOCK_WINDOW
-    slipped = bool(np.any(jumps[last[1:]]))
+
+    # W1: the phase error from the switch's actual opening
+    opening = switch_opening(data, samples, cross0, slope)
+    edges = pll.crossings(t, data["v(smp)"] - data["v(smn)"])
+    errors = pll.phase_errors(samples + opening, edges)
+    before = samples < step_time
+    jumps = np.abs(np.diff(errors[before])) > period / 2
+    last = before & (samples >= lock_end - LOCK_WINDOW)
+    slipped = bool(np.any(jumps[last[before][1:]]))
     mean_last = float(np.mean(errors[last]))
     locked = int(abs(mean_last) <= 10e-12 and not slipped)
-    outside = np.nonzero(np.abs(errors) > 10e-12)[0]
-    lock_time = samples[outside[-1] + 1] - T_EN if len(outside) and outside[-1] + 1 < len(samples) else (0.0 if not len(outside) else float("nan"))
+    outside = np.nonzero(np.abs(errors[before]) > 10e-12)[0]
+    count_before = int(np.sum(before))
+    lock_time = samples[outside[-1] + 1] - T_EN if len(outside) and outside[-1] + 1 < count_before else (0.0 if not len(outside) else float("nan"))
+    check = switch_check(data, samples[last])
 
     ring_edges = pll.crossings(t, data["v(outp)"] - data["v(outn)"])
-    window = ring_edges[ring_edges >= stop - SPUR_CYCLES * T_REF - 0.5 * period]
+    window = ring_edges[ring_edges >= lock_end - SPUR_CYCLES * T_REF - 0.5 * period]
     window = window[: SPUR_CYCLES * N]
     if len(window) < SPUR_CYCLES * N:
         raise pll.BenchError(f"only {len(window)} ring edges in the spur window, {SPUR_CYCLES * N} needed")
     spur, f_ring = pll.spur_dbc(window, F_REF, F_TARGET)
 
-    keep = t >= stop - LOCK_WINDOW
+    keep = (t >= lock_end - LOCK_WINDOW) & (t <= lock_end)
     power = -np.trapezoid(data["i(vdd)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]) * setup.vdd
 
-    np.savez_compressed(setup.dir / "loop_trace.npz", samples=samples, errors=errors, t=t[::10], vctrl=data["v(vctrl)"][::10])
+    # W8: the q400 latch's sampling point (latch run), its margin to the latch tap's edges and its value
+    latch_point, sweep_delays, sweep_bits = latch_run(setup, timing, stats)
+    flips = int(np.sum(np.abs(np.diff(sweep_bits))))
+    lats = pll.crossings(t, data["v(lat400)"], setup.vdd / 2)
+    lats = lats[(lats > T_EN) & (lats < stop - 0.1e-9)]
+    q_times = lats + latch_point
+    q_bits = (np.interp(q_times, t, data["v(latp)"] - data["v(latn)"]) > 0).astype(int)
+    tap_edges = np.sort(np.concatenate([pll.crossings(t, data["v(latp)"] - data["v(latn)"]),
+                                        pll.crossings(t, data["v(latp)"] - data["v(latn)"], rising=False)]))
+    place = np.clip(np.searchsorted(tap_edges, q_times), 1, len(tap_edges) - 1)
+    margins = np.minimum(q_times - tap_edges[place - 1], tap_edges[place] - q_times)
+    locked_q = (lats >= lock_end - LOCK_WINDOW) & (lats < step_time)
+    stepped_q = lats >= step_time - T_REF
+    own = np.searchsorted(samples, lats) - 1          # the sampling instant just before each lat400 rise
+    valid = own >= 0
+    crossing = samples[np.clip(own, 0, None)] + errors_fall[np.clip(own, 0, None)]
+    after_crossing = (q_times - crossing)[locked_q & valid]
+    lat_delay = (lats - samples[np.clip(own, 0, None)])[valid & (lats > T_EN + T_REF)]
+    if not np.any(locked_q) or not np.any(stepped_q) or not len(after_crossing):
+        raise pll.BenchError("no lat400 rise in the locked window or after the step")
+
+    np.savez_compressed(setup.dir / "loop_trace.npz", samples=samples, errors=errors, errors_fall=errors_fall,
+                        opening=opening, step_time=step_time, lats=lats, margins=margins, q_bits=q_bits,
+                        t=t[::10], vctrl=data["v(vctrl)"][::10])
     (setup.dir / "views.txt").write_text(setup.views(BLOCKS) + "\n")
     pll.figure("locked", locked)
     pll.figure("phase_err0_ps", errors[0] * 1e12)
@@ -263,12 +493,28 @@ def main():
     pll.figure("slips", int(np.sum(jumps)))
     if np.isfinite(lock_time):
         pll.figure("lock_ns", lock_time * 1e9)
+    pll.figure("static_offset_ps", float(np.mean(opening[last])) * 1e12)
+    pll.figure("static_offset_pp_ps", float(np.ptp(opening[last])) * 1e12)
+    pll.figure("phase_err_fall_ps", float(np.mean(errors_fall[last])) * 1e12)
+    pll.figure("switch_check_cycles", len(check))
+    if len(check):
+        pll.figure("switch_check_ps", float(np.mean(check)) * 1e12)
     pll.figure("power_mw", power * 1e3)
     pll.figure("spur_dbc", spur)
     pll.figure("f_ring_ghz", f_ring / 1e9)
     pll.figure("vctrl_v", float(np.mean(data["v(vctrl)"][keep])))
     pll.figure("band", code)
     pll.figure("vctrl_preset_v", vctrl)
+    pll.figure("lat400_ps", float(np.mean(lat_delay)) * 1e12)
+    pll.figure("latch_sample_ps", latch_point * 1e12)
+    pll.figure("latch_sweep_flips", flips)
+    pll.figure("q400_after_crossing_ps", float(np.mean(after_crossing)) * 1e12)
+    pll.figure("q400_margin_ps", float(np.min(margins[locked_q])) * 1e12)
+    pll.figure("q400", int(q_bits[locked_q][-1]))
+    pll.figure("q400_toggles", int(np.sum(np.abs(np.diff(q_bits[locked_q])))))
+    pll.figure("step_err_max_ps", float(np.max(np.abs(errors[~before]))) * 1e12)
+    pll.figure("q400_margin_step_ps", float(np.min(margins[stepped_q])) * 1e12)
+    pll.figure("q400_toggles_step", int(np.sum(np.abs(np.diff(q_bits[stepped_q])))))
     pll.simulation_figures(stats)
 
 

@@ -10,14 +10,18 @@
 *   ib          in   10 uA sourced by cgm_bias (ib_pump, constant-gm current); ends in a diode here
 *   vsp vsn     in   held sample of the smp tap from ss_sampler (common mode about 0.3 V)
 *   pump_pulse  in   0/vdd from ss_pulser, width tau_p (2 tau_p in boost)
-*   fll_up      in   0/vdd, high: about +2 uA into vctrl
-*   fll_dn      in   0/vdd, high: about 2 uA out of vctrl
+*   fll_up      in   0/vdd, high: about ib/2 into vctrl (3.9-9.3 uA over the corners and 0-0.465 V)
+*   fll_dn      in   0/vdd, high: the same current out of vctrl, matched to the up current within
+*                    5 % at the window's middle (0.325 V)
 *   vctrl       out  current output onto the loop filter, usable 0.15-0.50 V
 *   vdd vss     supply 0.665-0.735 V, ground
 * Budget (flaxlock architecture, Main loop): Gm about 140 uS at N = 14, Gm*N constant over nsel,
 * Gm*R1 within 3 %, no charge at vsp = vsn, standby leakage small against C1 over 100 us (0.8 MHz of
 * drift is 1.3 mV on 21 pF, 0.28 nA for everything on vctrl); detector (pulser, sampler, pump)
-* 0.6 mW at tt, under about 60 devices together.
+* 0.6 mW at tt, under about 60 devices together. Assist (design review W9): >= 3 uA each way at
+* every corner, up and down from one reference, matched within 5 %, so that the centring (down to
+* vc_lo, up to vc_hi counting T_up, down for T_up/2) lands in the window's middle within the
+* multipliers' settling: 0 V to vc_hi <= 3.7 us at ss_cold (26.6 pF).
 * Constant-gm contract (cgm_bias header): ib_pump is the current of an nmos_rvt reference in weak
 * inversion with gm = 1.90/Rb. The pair here is a PMOS, also in weak inversion (0.65 uA/fin), so its
 * gm follows ib/(n*UT) = 1/Rb up to the ratio of slope factors; with the degeneration that term is
@@ -39,6 +43,17 @@
 * whatever vsn - vsp is, and no charge piles up on o to be dumped into vctrl at the next window.
 * Design table (nsel -> Gm, blk_gm_pump at tt): 0 (N = 12) 163 uS, 1 (N = 13) 150 uS, 2 (N = 14)
 * 139 uS; Gm*N = 1957, 1950, 1948 uS.
+* Assist: one reference, the PMOS diode stack dpa, carries ib/2 (Nas, 6 of the ib diode's 12 fins).
+* The up current is its 1:1 PMOS copy (NPua/NPub); the down current is a second 1:1 PMOS copy
+* (NPca/NPcb) turned round by a 1:1 NMOS stack mirror (Nna/Nnb into Nsa/Nsb). Every device of the
+* path is a 2-stack (twice the channel length: about a quarter of one device's output conductance),
+* and each copy works at nearly the drain voltage of its twin at vctrl = 0.325 V (the PMOS copy into
+* the NMOS diode stack, near 0.32 V, against the up source into vctrl; the NMOS diode stack against
+* the down sink), so up and down match there at every corner (2-4 %, blk_gm_pump) whatever ib is.
+* Off, each output is parked beyond vctrl: fu pulled to vss, fd to vdd, so inside the drift window
+* (vctrl 0.185-0.465 V) each off switch sees its gate 0.19 V or more beyond its source: standby
+* leakage into vctrl -3.0 to -1.5 pA at 0.33 V (was -22 to -1.3). At 0.15 V the down switch's gate
+* is only 0.15 V below vctrl and it leaks more: +129 pA at ff_hot (was +64; blk_gm_pump).
 *
 .param gmp_r0=8.39k  $ degeneration at N = 12 (nsel = 0): Gm = 14/12 of the N = 14 value
 .param gmp_r1=1.354k $ segment added by nsel0 (N = 13); its switch (about 0.2k) is counted
@@ -84,13 +99,24 @@ NPtg o ppn vctrl vdd pmos_lvt nfin=4       $ transmission gate, PMOS half: condu
 Nrs o ppn ps vss nmos_lvt nfin=1          $ between windows o rests on the source-mirror diode ps: the mirror
 +                                          $ then balances itself (source = sink), o stays put and no Ia - Ib
 +                                          $ charge piles up on o to be dumped into vctrl at the next window
-* --- FLL assist, about 2 uA each way (fll_up and fll_dn are low in standby, set by the controller)
-Nfd fd ib vss vss nmos_lvt nfin=2         $ assist sink: 2/12 of ib (1.7 uA)
-Nfs vctrl fll_dn fd vss nmos_sram nfin=1  $ assist sink switch: sram, 20 pA off at 100 C (fd sits at 0 V)
-NPfu fu pm vdd vdd pmos_lvt nfin=3         $ assist source: 3/16 of the PMOS bias (about 2 uA), always on
-NPfs vctrl fun fu vdd pmos_rvt nfin=1      $ assist source switch, on while fll_up
-Nfdp fu fun vss vss nmos_rvt nfin=1       $ dumps the source to vss while fll_up is low: fu near 0 V
-+                                         $ keeps the off switch's gate 0.17 V or more above its source
+* --- FLL assist, ib/2 each way from one reference (fll_up and fll_dn are low in standby)
+Nas dpa ib vss vss nmos_lvt nfin=6        $ assist reference: 6/12 of ib (5.1 uA at tt), drain near 0.3 V like the ib diode
+NPda xa dpa vdd vdd pmos_lvt nfin=8       $ reference diode, upper half of a 2-stack: 0.6 uA/fin as the pump's bias diode
+NPdb dpa dpa xa vdd pmos_lvt nfin=8       $ reference diode, lower half
+NPua xu dpa vdd vdd pmos_lvt nfin=8       $ up source, 1:1 2-stack copy of the reference (upper half)
+NPub fu dpa xu vdd pmos_lvt nfin=8        $ up source, lower half: saturated to vctrl = 0.5 V at 0.665 V
+NPca xc dpa vdd vdd pmos_lvt nfin=8       $ copy for the down path, 1:1 2-stack, its drain at the NMOS
+NPcb dna dpa xc vdd pmos_lvt nfin=8       $ diode's 0.32 V: the up source's drain voltage at mid-window
+Nna dna dna xn vss nmos_lvt nfin=6        $ NMOS diode stack of the down path (upper half), about 0.9 uA/fin
+Nnb xn dna vss vss nmos_lvt nfin=6        $ lower half
+Nsa fd dna xs vss nmos_lvt nfin=6         $ down sink, 1:1 2-stack copy of Nna/Nnb (upper half)
+Nsb xs dna vss vss nmos_lvt nfin=6        $ down sink, lower half
+Nfs vctrl fll_dn fd vss nmos_lvt nfin=2   $ down switch: 2 fins, under 30 mV at 9 uA (the sink stays saturated)
+NPfp fd fll_dn vdd vdd pmos_rvt nfin=1    $ parks fd at vdd while fll_dn is low: the off switch's gate is
++                                         $ then vctrl below its source (vctrl), 0.19 V or more in the window
+NPfs vctrl fun fu vdd pmos_lvt nfin=2     $ up switch, on while fll_up: 2 fins, as the down switch
+Nfdp fu fun vss vss nmos_rvt nfin=1       $ parks fu at vss while fll_up is low: the off switch's gate is
++                                         $ then vdd - vctrl above its source (vctrl)
 NPfi fun fll_up vdd vdd pmos_rvt nfin=1    $ fll_up inverter
 Nfi fun fll_up vss vss nmos_rvt nfin=1    $ fll_up inverter
 * --- local wire loads
@@ -113,4 +139,11 @@ Cw_ppg ppg vss {cw}   $ local wire load
 Cw_fd fd vss {cw}    $ local wire load
 Cw_fu fu vss {cw}    $ local wire load
 Cw_fun fun vss {cw}   $ local wire load
+Cw_dpa dpa vss {cw}    $ local wire load
+Cw_xa xa vss {cw}    $ local wire load
+Cw_xu xu vss {cw}    $ local wire load
+Cw_xc xc vss {cw}    $ local wire load
+Cw_dna dna vss {cw}    $ local wire load
+Cw_xn xn vss {cw}    $ local wire load
+Cw_xs xs vss {cw}    $ local wire load
 .ends gm_pump

@@ -1,6 +1,8 @@
 * ss_pulser: timing of the sub-sampling detector. From each rising edge of ref it makes the
 * sampling pulse (the sampling instant is its falling edge), the pump window that follows it, and
-* the q400 latch clock a quarter ring period after the sampling instant.
+* the q400 latch clock about 25-30 ps after the sampling instant, so that q400 (counting the switch's
+* early opening and the latch's own delay) samples about a quarter ring period after the locked
+* crossing (flaxlock architecture, Frequency plan; design review W8).
 * Ports (flaxlock architecture, Blocks; flaxlock block interfaces, Main loop):
 *   en          in   0/vdd, low: every output held low (standby)
 *   boost       in   0/vdd, high: pump window 2 tau_p (after wake and FTL handover)
@@ -8,10 +10,11 @@
 *   ib          in   10 uA from cgm_bias (ib_sspd); this first cut times nothing from it and only
 *                    ends it in a diode (the pin sits near 0.35 V)
 *   smp_pulse   out  0/vdd, 20-33 ps high from each rising ref edge; drives ss_sampler's switches
-*   pump_pulse  out  0/vdd, tau_p 194 ps at tt (2 tau_p with boost), starting 39-50 ps after the
-*                    sampling instant; drives gm_pump's gate logic
-*   lat400      out  0/vdd, 400 MHz, duty 48 %; rises 42-53 ps after the sampling instant; one
-*                    sa_latch clk pin
+*   pump_pulse  out  0/vdd, tau_p 194 ps at tt (2 tau_p with boost), starting with lat400, about
+*                    22-27 ps after the sampling instant (smp_pulse is low by then); drives gm_pump's
+*                    gate logic
+*   lat400      out  0/vdd, 400 MHz, duty 49 %; rises about 29 ps after the sampling instant with 3 fF
+*                    on it (26-33 ps over the corners, blk_ss_pulser); one sa_latch clk pin and its wire
 *   vdd vss     supply 0.665-0.735 V, ground
 * Budget (flaxlock architecture, Main loop; design review, the note after R13): sampling instant
 * against vdd <= 0.2 ps/mV; detector jitter 0.8 ps rms with the in-band floor <= -105 dBc/Hz;
@@ -30,7 +33,12 @@
 * The lat stage starts from r1; the pump stage starts from lat_n, so pump_pulse = NOR(lat_n, xp)
 * begins with lat400; boost adds a second resistor, doubling R.
 *
-.param ssp_rlat=39k   $ lat400 delay: R*C*ln2 + two gates = 45 ps after the sampling instant
+* lat400's resistor moves its delay about 1.1 ps a kohm; 39k gave 42-53 ps, which put q400 next to
+* the latch tap's falling edge (design review W8). The delay is set with the loop bench's 3 fF on
+* lat400. 18k (25 ps, the architecture's figure) left q400 29.6 ps after the latch tap's rising edge
+* at ss_hot, where that edge comes 22 ps after the sampler tap's crossing (6 ps at tt; loop bench):
+* 22k puts q400 about 4 ps later at every corner, nearer the middle of the tap's high phase.
+.param ssp_rlat=22k   $ lat400 delay: R*C*ln2 + two gates = 29 ps after the sampling instant at tt
 .param ssp_rtau=55k   $ pump window: R*C*ln2 plus the NOR = tau_p, 194 ps at tt (centred on the corners)
 .param ssp_rboost=71k $ added in series when boost is high: 2 tau_p (ratio 1.95-2.03)
 .subckt ss_pulser en boost ref ib smp_pulse pump_pulse lat400 vdd vss
@@ -56,10 +64,12 @@ NPl1 rl r1 vdd vdd pmos_rvt nfin=2         $ lat stage pull-up into the resistor
 Rl rl xl {ssp_rlat*rfac}                   $ lat stage resistor, R1's type
 Nl1 xl r1 vss vss nmos_rvt nfin=2          $ lat stage reset: xl low within a few ps of ref falling
 Ncl vdd xl vdd vdd pmos_slvt nfin=10       $ lat stage MOS capacitor, PMOS as in the pump stage
-NPl2 latn xl vdd vdd pmos_rvt nfin=1       $ sharpening inverter, trip near vdd/2
-Nl2 latn xl vss vss nmos_rvt nfin=1        $ sharpening inverter
-NPl3 lat400 latn vdd vdd pmos_lvt nfin=3   $ output inverter: drives one sa_latch clk pin
-Nl3 lat400 latn vss vss nmos_lvt nfin=3    $ output inverter
+NPl2 latn xl vdd vdd pmos_rvt nfin=2       $ sharpening inverter, trip near vdd/2; 2 fins drive the 6-fin
++                                          $ output stage and the pump stage (1 fin: 8 ps slower)
+Nl2 latn xl vss vss nmos_rvt nfin=2        $ sharpening inverter
+NPl3 lat400 latn vdd vdd pmos_lvt nfin=6   $ output inverter: one sa_latch clk pin (0.8 fF) and its wire, 3 fF
++                                          $ in the loop bench; 6 fins: 2.4 ps a fF (3 fins: 4.5)
+Nl3 lat400 latn vss vss nmos_lvt nfin=6    $ output inverter
 * --- pump window: RC stage from latn, NOR(latn, xp)
 NPp1 rb latn vdd vdd pmos_rvt nfin=2       $ pump stage pull-up
 Rb rb rp {ssp_rboost*rfac}                 $ boost resistor, shorted unless boost is high

@@ -25,7 +25,13 @@ gm_pump block bench: Gm over nsel, charge per pulse, output current over vctrl, 
 *  leak_vc015_pa, leak_vc033_pa, leak_vc050_pa  current into vctrl in standby (en, pump_pulse,
 *                 fll_up, fll_dn low; bias on, as the architecture's standby keeps it).
 *  (the control section's meas lines also print tpr_s, tpf_s and q1_c..q7_c, their raw values)
-*  fll_up_ua, fll_dn_ua  assist current into vctrl with fll_up (fll_dn) high, vctrl 0.33 V.
+*  fll_up_ua, fll_dn_ua  assist current into vctrl with fll_up (fll_dn) high, vctrl 0.33 V
+*                 (pump_pulse low; the assist of design review W9).
+*  fll_up_0_ua, fll_up_185_ua, fll_up_325_ua, fll_up_465_ua  the up current at vctrl 0, 0.185 (vth_lo),
+*                 0.325 (the window's middle) and 0.465 V (vth_hi); fll_dn_185_ua, fll_dn_325_ua,
+*                 fll_dn_465_ua, the down current (into vctrl, so negative) at the same points.
+*  fll_min_ua     the least of |up| over 0-0.465 V and |down| over 0.185-0.465 V (>= 3 uA, W9).
+*  fll_match_pct  (|down| - up) / their mean at 0.325 V, in % (within +-5 %, W9).
 *  vn_in_1mhz_nv, vn_in_10mhz_nv  input-referred noise density (nV/sqrt(Hz)), pump on, N = 14.
 *  pump_floor_dbc_hz  the pump's in-band phase-noise floor from that: the white input noise averaged
 *                 over tau_p, over S = 7.04 V/ns, sampled at 400 MHz ((2 pi f0 sigma_t)^2 / f_ref).
@@ -64,7 +70,7 @@ Vbst bst 0 dc 0
 Ipb vdd ibpu 10u
 Xp enb bst ref ibpu smpx pmp latx vdd 0 ss_pulser
 Csx smpx 0 1.5f
-Clx latx 0 1f
+Clx latx 0 3f
 Vsp2 vsp2 0 dc {vcm+0.1}
 Vsn2 vsn2 0 dc {vcm-0.1}
 Vc2 vc2 0 dc 0.33
@@ -86,8 +92,9 @@ Vsn6 vsn6 0 dc {vcm+0.1}
 Vc6 vc6 0 dc 0.33
 X6 enb nsel1 nsel0 ib6 vsp6 vsn6 pmp fu fd vc6 vdd 0 gm_pump
 * rshunt: 1e14 ohm on every node (10 fA at 1 V, below every figure) lets the standby operating
-* points converge at every corner
-.options method=trap sparse rshunt=1e14
+* points converge at every corner; gmin 1e-13 S (30 fA at 0.3 V a junction) lets the N = 14 sweep's
+* operating point converge at ss_cold with the assist's stacks (flaxlock failure note 084)
+.options method=trap sparse rshunt=1e14 gmin=1e-13
 
 .control
 set num_threads=1
@@ -103,6 +110,7 @@ let q = vector(5)*0
 let tau = 0
 let vh = 0
 let vn10 = 0
+let fu325 = 0
 op
 let vsup = v(vdd)
 let vh = vsup / 2
@@ -193,18 +201,43 @@ let t0 = imag(i(ep1)) / (2 * pi * 100e6 * 0.5) * 1e15
 echo "cin_ff = $&t0"
 destroy all
 
-* ---- assist currents (x1, pump_pulse low)
+* ---- assist currents (x1, pump_pulse low), vctrl swept 0-0.5 V in 5 mV steps
+*      (index 37: 0.185 V, 65: 0.325 V, 66: 0.33 V, 93: 0.465 V)
 alter vpp dc = 0
 alter vfu dc = $&vsup
-op
-let t0 = i(vc1) * 1e6
+dc vc1 0 0.5 0.005
+let iu = i(vc1) * 1e6
+let t0 = iu[66]
 echo "fll_up_ua = $&t0"
+let t0 = iu[0]
+echo "fll_up_0_ua = $&t0"
+let t0 = iu[37]
+echo "fll_up_185_ua = $&t0"
+let fu325 = iu[65]
+echo "fll_up_325_ua = $&fu325"
+let t0 = iu[93]
+echo "fll_up_465_ua = $&t0"
+let t2 = vecmin(iu[0,93])
 destroy all
 alter vfu dc = 0
 alter vfd dc = $&vsup
-op
-let t0 = i(vc1) * 1e6
+dc vc1 0 0.5 0.005
+let id = i(vc1) * 1e6
+let t0 = id[66]
 echo "fll_dn_ua = $&t0"
+let t0 = id[37]
+echo "fll_dn_185_ua = $&t0"
+let t1 = id[65]
+echo "fll_dn_325_ua = $&t1"
+let t0 = id[93]
+echo "fll_dn_465_ua = $&t0"
+let t0 = vecmin(-id[37,93])
+if t0 < t2
+  let t2 = t0
+end
+echo "fll_min_ua = $&t2"
+let t0 = 100 * (-t1 - fu325) / ((-t1 + fu325) / 2)
+echo "fll_match_pct = $&t0"
 destroy all
 alter vfd dc = 0
 

@@ -2,7 +2,8 @@ ss_pulser block bench: pulse widths, delays, supply sensitivity of the sampling 
 * Measures blocks/ss_pulser.sp at the corner that signoff sets (vdd, temperature, models, rfac,
 * cfac). ref is a 400 MHz square wave, 0 to vdd, 20 ps edges (flaxlock block interfaces). Loads as
 * in the loop: smp_pulse drives a real ss_sampler (inputs at 0.3 V, hold nodes loaded by the pump's
-* 0.65 fF), pump_pulse 0.5 fF (gm_pump's gate logic), lat400 1 fF (one sa_latch clk pin). ib is an
+* 0.65 fF), pump_pulse 0.5 fF (gm_pump's gate logic), lat400 3 fF (one sa_latch clk pin, 0.8 fF by
+* blk_sa_latch, and its wire: the loop bench's load). ib is an
 * ideal 10 uA into the pin. Four copies: x1 at vdd, x2 at vdd + 10 mV, x3 at vdd - 10 mV (ref stays
 * 0 to vdd for all three), x4 at vdd with en low, x5 at vdd with boost high (its smp_pulse loaded by
 * 1.5 fF). Each has its own supply. The second cycle is measured (from 2.6 ns), 0.25 ps steps.
@@ -34,7 +35,7 @@ Xs1 smp1 cm cm h1p h1n vd1 0 ss_sampler
 Ch1p h1p 0 0.65f
 Ch1n h1n 0 0.65f
 Cp1 pmp1 0 0.5f
-Cl1 lat1 0 1f
+Cl1 lat1 0 3f
 * --- x2: vdd + 10 mV
 Vd2 vd2 0 dc {vdd+0.01}
 I2 vib ib2 10u
@@ -43,7 +44,7 @@ Xs2 smp2 cm cm h2p h2n vd2 0 ss_sampler
 Ch2p h2p 0 0.65f
 Ch2n h2n 0 0.65f
 Cp2 pmp2 0 0.5f
-Cl2 lat2 0 1f
+Cl2 lat2 0 3f
 * --- x3: vdd - 10 mV
 Vd3 vd3 0 dc {vdd-0.01}
 I3 vib ib3 10u
@@ -52,24 +53,27 @@ Xs3 smp3 cm cm h3p h3n vd3 0 ss_sampler
 Ch3p h3p 0 0.65f
 Ch3n h3n 0 0.65f
 Cp3 pmp3 0 0.5f
-Cl3 lat3 0 1f
+Cl3 lat3 0 3f
 * --- x5: boost high
 Vd5 vd5 0 dc {vdd}
 I5 vib ib5 10u
 X5 en vd5 ref ib5 smp5 pmp5 lat5 vd5 0 ss_pulser
 Cs5 smp5 0 1.5f
 Cp5 pmp5 0 0.5f
-Cl5 lat5 0 1f
+Cl5 lat5 0 3f
 * --- x4: en low
 Vd4 vd4 0 dc {vdd}
 I4 vib ib4 10u
 X4 z bst ref ib4 smp4 pmp4 lat4 vd4 0 ss_pulser
 Cs4 smp4 0 1.5f
 Cp4 pmp4 0 0.5f
-Cl4 lat4 0 1f
+Cl4 lat4 0 3f
 * the hold nodes start at the input level (their only DC path is an off switch)
 .ic v(h1p)=0.3 v(h1n)=0.3 v(h2p)=0.3 v(h2n)=0.3 v(h3p)=0.3 v(h3n)=0.3
-.options method=trap
+* gmin 1e-13 S (30 fA at 0.3 V a junction, below every figure): the hold nodes and the MOS
+* capacitors' inner nodes have no other DC path, and with lat400's 6-fin output stage the operating
+* point failed at ss_cold without it, and at ff_cold with rshunt instead (flaxlock failure note 087)
+.options method=trap gmin=1e-13
 
 .control
 set num_threads=1
