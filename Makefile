@@ -9,11 +9,11 @@ CONFIG  := signoff/flaxlock.toml
 PYTHON  ?= python3
 VENV    := build/venv
 SIM     := build/signoff/flaxlock-1x.sim
-BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter vc_monitor sa_latch ref_div16 cp_mult
+BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter vc_monitor sa_latch ref_div16 cp_vco cp_mult
 BEHAV   := cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test lock channels blocks behav plots tuning-plots deps
+.PHONY: test lock channels logic blocks behav plots tuning-plots deps
 
 # The README's test command: every check of the configuration, then the list of open items.
 test:
@@ -35,6 +35,10 @@ channels:
 	@mkdir -p build
 	$(PYTHON) benches/loop.py --corner tt --n 12 --out build/bench/loop-tt-n12 | tee build/lock_tt_n12.txt
 	$(PYTHON) benches/loop.py --corner tt --n 13 --out build/bench/loop-tt-n13 | tee build/lock_tt_n13.txt
+
+# The logic bench by hand (the rtl bench of signoff/flaxlock.toml): flaxlock_ctrl in Verilator.
+logic:
+	$(PYTHON) benches/rtl.py
 
 # Each block's deck at tt (ldo and cgm_bias also at the slow corners), its figures in build/blocks/.
 blocks:

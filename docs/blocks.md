@@ -84,15 +84,19 @@ at 100 °C. Not measured: phase noise and FoM (the model bench's).
 The tap is a triangle whose slope is referenced to the ring's period (S ∝ f0), lagging inp − inn by a
 quarter period plus 18–30 ps. Not measured: the jitter of the stages after the first.
 
-## ss_pulser (30 devices): blk_ss_pulser at each corner
+## ss_pulser (30 devices): blk_ss_pulser at each corner (commit 7a15d5c)
+lat400 moved from 45 to about 29 ps after the sampling instant (design review W8; 25 ps left q400
+29.6 ps from the tap's edge at ss_hot: docs/failures/085); lat400's load is 3 fF, as in the loop.
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | sampling instant against vdd (ps/mV) | ≤ 0.2 | −0.046 | −0.076 to −0.026 |
-| smp_pulse width (ps) | ≈ 20 | 24.7 | 19.5–33.3 |
-| τp (ps) | 200, with S·τp ±9 % | 193.9 | **179.3–220.6** (about ±10 %) |
-| boost ratio | 2 | 2.00 | 1.95–2.03 |
-| lat400 after the sampling instant (ps) | 45 | 47.1 | 41.6–53.0 |
-| power without its ib (µW) | (detector 0.6 mW) | 2.2 | 1.7–3.2 |
+| smp_pulse width (ps) | ≈ 20 | 24.6 | 19.5–33.3 |
+| τp (ps) | 200, with S·τp ±9 % | 192.8 | **178.7–219.3** (about ±10 %) |
+| boost ratio | 2 | 2.01 | 1.96–2.04 |
+| lat400 after the sampling instant, 3 fF (ps) | ≈ 25 (W8) | 28.9 | 25.6–32.6 |
+| pump_pulse start after the sampling instant (ps) | after smp_pulse falls | 24.6 | 22.1–27.1 |
+| lat400 duty (%) | — | 49.1 | 49.0–49.2 |
+| power without its ib (µW) | (detector 0.6 mW) | 2.7 | 2.2–3.7 |
 Not measured: the pulser's in-band noise.
 
 ## ss_sampler (2 devices): blk_ss_sampler at each corner
@@ -106,19 +110,29 @@ Not measured: the pulser's in-band noise.
 | kickback, differential (fC) | small | about 0.02 |
 kT/C by hand only: about 2.0 mV differential, −126 dBc/Hz.
 
-## gm_pump (35 devices): blk_gm_pump at each corner, fed by the real cgm_bias
+## gm_pump (45 devices): blk_gm_pump at each corner, fed by the real cgm_bias (commit 7a15d5c)
+The assist currents come from one reference carrying ib/2, copied 1:1 up and down through 2-stack
+mirrors, each switch parked beyond vctrl while off (design review W9).
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | Gm at N = 12/13/14 (µS) | 140 at N = 14, ×14/N | 163.1/150.0/139.1 | N = 14: 108.6–179.1 |
-| Gm·N spread over nsel (%) | constant | 0.16–0.70 | |
+| Gm·N spread over nsel (%) | constant | 0.45 | 0.16–0.70 |
 | Gm·R1 at N = 14 | ±3 % | 0.696 | **0.652–0.716** (−6/+3 %) |
-| Gm·τp·R1, pulser and pump together | — | — | −5.2/+6.1 % from tt |
-| linearity at ±0.2 V (%) | linear over ±0.2 V | 93.5–97.7 | |
+| assist up / down at vctrl 0.325 V (µA) | ≥ 3 (W9) | 5.56 / −5.74 | 4.09–9.02 / −4.18 to −9.38 |
+| least assist, up over 0–0.465 V, down over 0.185–0.465 V (µA) | ≥ 3 | 5.34 | 3.92–8.65 |
+| up/down match at 0.325 V (%) | ≤ 5 (W9) | 3.1 | 2.2–3.9 |
+| standby leakage into vctrl at 0.15 / 0.33 / 0.50 V (pA) | at the hold point ≤ 0.15 nA with the rest (W11) | 1.7 / −2.1 / −11.5 | **up to 129** / −3.0 to −1.5 / −80 to −8 |
 | charge at vsp = vsn, vctrl 0.33 V (fC) | near zero | 0.21 | −0.02 to 0.71 |
-| standby leakage into vctrl (pA) | share of 0.28 nA | — | −61 to +64 |
-| fll assist up / down (µA) | about 2 | — | +1.6 to +3.6 / −1.3 to −2.7 |
-| input noise at 10 MHz (nV/√Hz); pump floor (dBc/Hz) | floor ≤ −105 with the others | — | 40–57; −123.5 to −125.7 |
-| power with its ib (µW) | (detector 0.6 mW) | 98 | 67–177 |
+| power with its ib (µW) | (detector 0.6 mW) | 113 | 77–201 |
+The deck sets gmin = 1e-13 (30 fA a junction): without it the nsel = 2 sweep found no operating
+point at ss_cold (docs/failures/084). Leakage at 0.15 V doubled (129 pA at ff_hot, from 64) with the
+parked down switch; inside the drift window it fell. The assist's 2.2:1 spread over corners sets the
+step of the decoder's two windows (flaxlock_ctrl's DELTA range: docs/logic.md).
+
+## centring: blk_centring by hand at ss_cold (cgm_bias, gm_pump, loop_filter, vc_monitor; ideal controller)
+From vctrl = 0 V to vc_hi in 2.86 µs (review W9: ≤ 3.7 µs), mean up current 4.07 µA; the earlier
+sequence it runs rests at 0.2974 V against a middle of 0.3195 V (−22.1 mV = I·R1, docs/failures/081),
+which flaxlock_ctrl's sequence now avoids (docs/failures/074; not run on transistors yet).
 
 ## loop_filter: blk_loop_filter at tt
 R1 5 kΩ·rfac, C1 20.87 pF·cfac, C2 1.305 pF·cfac: |Z| 8.54 kΩ at 1 MHz, 4.72 kΩ at 6.1 MHz, 1.19 kΩ

@@ -36,7 +36,8 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
   aligned with the tap's crossing, for three sa_latch inputs.
 - ss_pulser: `smp_pulse` 0 to vdd, about 20 ps wide, once each rising edge of `ref`; the sampling
   instant is its falling edge. `pump_pulse` 0 to vdd, width τp (2τp when `boost` is high), starting
-  after smp_pulse has fallen. `lat400` rises 45 ps after the sampling instant.
+  after smp_pulse has fallen. `lat400` rises about 29 ps after the sampling instant (design review W8;
+  25.6–32.6 ps over the corners, blk_ss_pulser).
 - ss_sampler: tracks `inp − inn` while smp_pulse is high and holds it on `vsp − vsn` after its falling
   edge, for the rest of the reference cycle.
 - gm_pump: while pump_pulse is high, the current into `vctrl` is Gm·(vsn − vsp); otherwise vctrl sees a
@@ -44,15 +45,19 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
   crossing before the sampling instant) gives vsp > vsn and pulls vctrl down: the loop locks on the
   rising crossing of smp − smn. `nsel[1:0]` = 0, 1, 2 for N = 12, 13, 14 scales Gm as 14/N (S grows
   with f0, so Gm·S stays put). `fll_up`/`fll_dn` add a steady assist current into / out of vctrl while
-  high.
+  high: about ib/2 each way from one reference, 4.1–9.0 µA over the corners, matched within 4 %
+  (blk_gm_pump).
 - loop_filter: R1 in series with C1, in parallel with C2, from vctrl to vss.
 
 ## Phase error, as the loop bench measures it
-The time from the sampling instant (smp_pulse falling through vdd/2) to the nearest rising zero
-crossing of smp − smn. It is what the detector sees, offsets of the sampler and pump included. A loop
-locked on the other crossing (for instance with vsp and vsn swapped at the pump) sits about half a ring
-period from that crossing (89 ps at 5.6 GHz for a symmetric tap; 78 ps in a run at tt of the
-transistor loop with the swap planted).
+The time from the sampler switch's actual opening to the nearest rising zero crossing of smp − smn
+(design review W1). The opening is found every cycle in the same run, by a replica ss_sampler driven
+by an ideal copy of smp_pulse and fed a ramp of the tap's slope and common mode; it comes 4.5–10 ps
+before smp_pulse's vdd/2 fall (the loop bench's `static_offset_ps`, five corners), and that static
+offset is printed on its own, not counted in the phase error. A loop locked on the other crossing
+(for instance with vsp and vsn swapped at the pump) sits about half a ring period from that crossing
+(89 ps at 5.6 GHz for a symmetric tap; 82.5 ps in a run at tt of the transistor loop with the swap
+planted).
 
 ## Tracking loop front end
 - sa_latch: at the rising edge of `clk`, `q` takes inp > inn and holds it until the next rising edge.
