@@ -4,10 +4,13 @@
 * output impedance of the follower. The current source mirrors 10 uA from the pump's ib diode (ibn)
 * through an RC filter (10 kHz) that removes the bias chain's noise. While en is low a replica diode at
 * 16 times the current (16 x the fins) holds the filter capacitor at the same gate voltage through a
-* switch, so that the filter is charged within 0.2 us of ib appearing and the ring starts at full bias
+* switch, so that the filter is charged within 0.3 us of ib appearing and the ring starts at full bias
 * when en rises; through the 400 kOhm alone the filter took tens of microseconds after power-up
-* (docs/failures/059). A NAND with en and an inverter restore the ring's 0..vring swing to a 0..vdd
-* clock.
+* (docs/failures/059). The switch is an NMOS alone: while en is high the replica's node floats to
+* within 48-60 mV of vdd, and a PMOS half with its gate at vdd leaked 46-67 nA into the filter at
+* 100 C, which held vbf 22 mV off vbd and slowed the ring 15-17 % (docs/failures/101); the NMOS sits
+* at Vgs = -vbf (about -0.3 V) and leaks under 50 pA. A NAND with en and an inverter restore the ring's
+* 0..vring swing to a 0..vdd clock.
 * Ports: en (in, 0/vdd; low: ring source off, vring discharged, clk held low)
 *        vctrl (in, loop filter voltage; tuning range about 0.1 to 0.35 V, f rising with vctrl)
 *        ibn (in, gate voltage of the pump's ib diode; this block draws 10 uA through its mirror,
@@ -27,7 +30,7 @@
 .param cp_vco_cf=40p     $ bias filter C (to vdd, so the source's Vsg is what is held)
 .param cp_vco_cr=5p      $ vring decoupling: absorbs the ring's current pulses; pole with 1/gm near 200 MHz
 .subckt cp_vco en vctrl ibn clk vdd vss
-Ne1 enb en vdd vdd pmos_rvt nfin=4              $ enable inverter: 4 fins for the replica switches' 80 fins of gate
+Ne1 enb en vdd vdd pmos_rvt nfin=4              $ enable inverter: 4 fins drive the 118 fins of gate on enb (Nrs, Nbyn, Ndis, Ntg2) in 14-24 ps
 Ne2 enb en vss vss nmos_rvt nfin=4              $ enable inverter
 Nbm vbd ibn nbm vss nmos_rvt nfin=8             $ 1:1 copy of the pump's ib diode (8+8 fins, stacked like it)
 Nbm2 nbm ibn vss vss nmos_rvt nfin=8            $ lower device of the stacked mirror
@@ -38,8 +41,7 @@ Nbr vbr vbr vdd vdd pmos_rvt nfin=64            $ start-up replica of Nbd: 16 x 
 Nrs vbr enb nrs vss nmos_rvt nfin=64            $ replica on while en is low only; switch above the mirror keeps the mirror's Vds as Nbm's
 Nrm1 nrs ibn nr1 vss nmos_rvt nfin=128          $ replica mirror, 16 x Nbm: 160 uA slews the 40 pF filter by 0.37 V in 0.1 us
 Nrm2 nr1 ibn vss vss nmos_rvt nfin=128          $ lower device of the replica mirror
-Nbyn vbr enb vbf vss nmos_slvt nfin=16          $ filter precharge switch (NMOS half): vbf follows the replica while en is low
-Nbyp vbr en vbf vdd pmos_slvt nfin=16           $ filter precharge switch (PMOS half); slvt: vbf sits at 0.3-0.4 V, mid-rail
+Nbyn vbr enb vbf vss nmos_slvt nfin=48          $ filter precharge switch, NMOS alone (no PMOS half: it leaked, docs/failures/101); slvt and 48 fins: Vgs is only vdd - vbf (0.33-0.40 V), and vbf must be within 2 mV of vbd 0.29 us after ib at ss_hot (32 fins: 3 mV)
 Ntg1 vbs en vbf vss nmos_rvt nfin=2             $ gate switch (NMOS half): connects the held bias when en is high
 Ntg2 vbs enb vbf vdd pmos_rvt nfin=2            $ gate switch (PMOS half)
 Noff vbs en vdd vdd pmos_rvt nfin=1             $ holds the source's gate at vdd (off) when en is low

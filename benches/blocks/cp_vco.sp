@@ -3,8 +3,12 @@ cp_vco leaf deck: tuning range and gain of the multiplier's VCO
 * (f_high_mhz, must be >= 550 MHz), the edges of the charge pump's compliance, and at 0.15, 0.20,
 * 0.25 V; the gain kv_mhz_per_v between 0.15 and 0.25 V (around the lock points); and the vdd power in
 * mW at 0.20 V. ibn comes from a copy of cp_pump's ib diode (8+8 fins) fed with 10 uA; clk drives
-* 10 fF. Each point is a 150 ns run with the ring kicked out of its DC state (.ic on a ring node);
-* frequency over the last 8 cycles of 100-150 ns. Conditions: the corner that signoff sets
+* 10 fF. Each point is a run with the ring kicked out of its DC state (.ic on a ring node); frequency
+* over the first 8 cycles after 100 ns; the first rising edge may come up to a period after 100 ns,
+* so a run must hold 9 periods after 100 ns. The runs at 0.15-0.50 V end at 150 ns (a ring down to
+* 180 MHz); the low point runs to 300 ns (a ring down to 45 MHz), so that f_low_mhz is measured, not
+* inferred from a failed window (docs/failures/102). A ring slower than that, or stopped,
+* leaves the measure empty and the run fails. Conditions: the corner that signoff sets
 * (signoff sim signoff/flaxlock.toml blk_cp_vco --corner C); cp_mult's deck measures the closed
 * loop. Row: none.
 .include ../../blocks/cp_vco.sp
@@ -23,7 +27,7 @@ cl clk 0 10f
 .control
 save v(clk) v(vdd) i(vdd)
 alter vc dc=0.10
-tran 1p 150n 0 50p
+tran 1p 300n 0 50p
 meas tran vdd_v find v(vdd) at=1n
 let vh = vdd_v/2
 meas tran tc1_s when v(clk)=$&vh rise=1 td=100e-9

@@ -168,3 +168,23 @@ The latch samples 11–16 ps after its clk, so q400 samples 56–61 ps after the
 The deck powers the divider up from 0 V with ref low, so it starts from whatever state the kit
 flip-flops fall into; a ripple divider of toggle flip-flops has no wrong cycle. Solver: KLU with
 chgtol 1e-19 (docs/failures/056-058). 3.4–4.8 minutes a corner on a loaded machine.
+
+## cp_vco (the multiplier's VCO): blk_cp_vco at each corner (commit f61dc73 with the fix of docs/failures/101)
+Open loop, vctrl from a source; each point a run with the frequency over the first 8 cycles after
+100 ns; the low point runs to 300 ns (docs/failures/102).
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| f at vctrl 0.10 V (MHz) | ≤ 300 | 205.6 | 216.0 | 194.4 | 232.8 | 204.2 |
+| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 326.2 / 445.8 / 552.2 | 308.9 / 400.1 / 483.8 | 309.3 / 422.5 / 523.6 | 348.0 / 461.9 / 564.6 | 344.2 / 481.2 / 597.8 |
+| f at 0.50 V (MHz) | ≥ 550 | 724.7 | 681.5 | 686.2 | 766.9 | 735.2 |
+| Kv 0.15–0.25 V (MHz/V) | — | 2260 | 1749 | 2143 | 2165 | 2537 |
+| power at 0.20 V (mW) | with cp_mult ≤ 0.8 | 0.565 | 0.526 | 0.503 | 0.652 | 0.613 |
+300–550 MHz is covered at every corner. The start-up replica of docs/failures/059 first leaked into
+the bias filter at 100 °C through its switch's PMOS half (15–17 % slower at ss_hot and ff_hot); the
+switch is now an NMOS alone, and the figures are back within 0.1 % of the VCO before the replica
+(docs/failures/101). With en low the replica draws 16 × ib (about 0.17 mW: pending).
+
+## cp_mult: blk_cp_mult
+The closed loop's cold start (lock time, clk frequency, the lock port's rise, power) is not measured
+yet: the deck runs since docs/failures/057–059 and 100 (over an hour a run), and no run has reached
+lock (signoff/pending, budget-mult-lock).

@@ -1,8 +1,9 @@
 # flaxlock: the project's review table
 
-One row per finding of the design review of the plan (R1–R13, the flaxlock design review) and of the
-second review of the plan (C1–C5, from the project's issue "Cases from a second review of the plan"),
-with the test or run that covers it here and its state. "Closed" means the run named was made and
+One row per finding of the design review of the plan (R1–R13, the flaxlock design review), of the
+second review of the plan (C1–C5, from the project's issue "Cases from a second review of the plan")
+and of the review of the first transistor loop (W1–W11), with the test or run that covers it here
+and its state. "Closed" means the run named was made and
 shows the fix; "open" names the part that will close it. Runs are named as bench and corner; the
 block decks run as `signoff sim signoff/flaxlock.toml blk_NAME --corner C`, the sign-off benches as
 part of `make test` (`signoff run signoff/flaxlock.toml`).
@@ -14,15 +15,15 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 | R2 | loop-gain spread cannot stay in ±30 % | tuning prints Kv/f0 and S over the channel bands and vctrl at every corner: Kv/f0 spread ±4.8 to ±12.2 %, S ±7.4 to ±15.2 % (tuning, five corners); varactor segments switched with b4 and b3 keep Kv/f0 within about ±15 % over all 32 bands; gm_pump's nsel table holds Gm·N within 0.7 % | closed as a test: the tuning bench prints the spreads at every corner. The spreads miss the plan's ±9 % at ss_cold (Kv/f0 ±12.2 %; S ±15.2 %), and Kv/f0 over vctrl is ±20–24 % (no split bias-offset varactor yet: docs/failures/016); the model's bandwidth sweep, which judges the sum, is pending |
 | R3 | supply-ripple budget fails | blk_ldo at tt, ss_hot, ss_cold: PSRR 1–100 MHz against the Kvdd·\|PSR\| mask with the real cgm_bias on the rippled supply: least margin 14.5 / 9.5 / 12.1 dB; ss_pulser's sampling instant −0.026 to −0.076 ps/mV, out_buffer's clock edge 0.05–0.15 ps/mV (≤ 0.2) | closed for the blocks (blk_ldo, blk_ss_pulser, blk_out_buffer, five corners); the ripple_jitter row's model sweep is pending |
 | R4 | a band step while locked loses lock | the ring's trk cells ramp over 9–15 µs (5.9–7.0 µs at ff), steps 19–37 MHz (blk_ring) | open: the model's largest trk step at every corner (model, pending) |
-| R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor) | open: the logic (drift_trk) and the model's 0 → 100 → 0 °C ramp (pending) |
-| R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blk_cp_mult) | see the cp_mult row of docs/blocks.md |
-| R7 | wake from standby has no way to lock | — | open: the logic's WAKE state and the standby mode (pending) |
+| R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor); rtl bench, cases drift_up and drift_down: trk steps one way from mid-travel to its end, no lol, no fail, then the exhausted status bit | closed for the logic (rtl); open: the model's 0 → 100 → 0 °C ramp (pending) |
+| R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blocks/cp_lock.sp); rtl bench, cases cold_n12_late375, cold_n13_late425, cold_n14_late_both, mult_never_locks: no decode starts before both lock ports | closed for the logic (rtl); open: the multiplier's cold lock on transistors (blk_cp_mult; its deck runs since docs/failures/057-059 and 100, no complete lock yet: pending) |
+| R7 | wake from standby has no way to lock | rtl bench, cases standby_wake, wake_toggle_then_quiet, wake_keeps_toggling: b and trk held, wake relocks by the detector alone, a wake that keeps toggling gives lol after the 2 µs mask and re-acquires | closed for the logic (rtl); open: standby on transistors and the model's standby_relock (pending) |
 | R8 | handover errors exceed the lock-in range | the smp tap's v(Δt) over ±90 ps at every corner, peak over slope 1.56–1.63 rad (blk_out_buffer, five corners); the sampler keeps it, 0.97–1.01 rad for a 5.6 GHz sine (blk_ss_sampler) | v(Δt) part closed; lock-in per corner, standby_relock and cold_start are the model's (pending). The ring's temperature coefficient (−510 to −600 ppm/°C, docs/failures/010) is over the 150 ppm/°C that the wake error allows |
 | R9 | ring-to-buffer levels make a dead zone | blk_out_buffer at every corner: AC-coupled self-biased first stage, ckp/ckn duty 49.4–50.2 %, v(Δt) of the smp tap without a dead zone (−15 ps: −70 to −80 mV, +15 ps: +66 to +74 mV) | closed |
 | R10 | ftlread does not fit CI | tuning and loop print sim_time_ns and sim_steps at every corner; the CI time of `.ci/run` is in the README | closed for the benches built (tuning, loop); ftlread is pending |
 | R11 | LDO noise line understated | blk_ldo: 2.27–2.38 nV/√Hz mean over 1–200 MHz (≤ 5) at five corners | open: the model's jitter by source (pending) |
 | R12 | LDO headroom at the low supply | blk_ldo at ss_hot and ss_cold: vreg 0.5354 / 0.5254 V, dropout 53.5 / 43.1 mV at 6 mA (≥ the ring's 3.6 mA there, 5.9 mA at most anywhere), PSRR 44.2 / 46.8 dB at 10 MHz | closed |
-| R13 | direction bits near a fold mislead the decoder | — | open: the logic's decoder and ftlread (pending); see also C3 |
+| R13 | direction bits near a fold mislead the decoder | rtl bench, case decode_folds: 138 of 138 frequencies within 9 MHz of the folds read within 8 MHz; no direction bit decides (C3) | closed for the decoder (rtl); open: ftlread's fold cases on transistors (pending) |
 
 ## Second review of the plan (C1–C5)
 Each case was read against the plan; the ones that held are entered here in the project's words. The
@@ -31,8 +32,24 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 
 | id | case | held for the plan? | covered here by | state |
 |---|---|---|---|---|
-| C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | docs/logic.md C1: the sequencer centres vctrl through the assist currents, timing the ramp from vth_lo to vth_hi and coming back half-way (0.325 V whatever C and I); the model's cold start from 0 V and both rails | not built yet (logic, model): on the pending list |
+| C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | rtl bench, cases centre_from_0v, _low_rail, _high_rail, _vdd, _0v_8ua: vctrl at the first decode within 0.6–7.9 mV of 0.325 V; the count starts on a downward crossing so that I·R1 cancels (docs/failures/070, 074) | closed for the logic; open: the model's cold start from 0 V and both rails, and the sequence on the transistor pump, filter and monitor (pending) |
 | C2 | drift tracking runs out after three quarter-steps and never steps a band | held: 11 MHz of room plus 37 MHz of trk against 84 MHz of drift at 150 ppm/°C; the ring measured here drifts faster (−510 to −600 ppm/°C), which makes it worse | docs/logic.md C2: trk's starting value defined, band step with trk re-centred in one slew-limited exchange; the model's locked 0–100 °C sweep | not built yet (logic, model; the bank's own slew limit is a ring change that comes with them): on the pending list |
-| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | docs/logic.md C3: candidates scored against both windows' alias values; 6175/6575 and 2987.5/3387.5 MHz added to ftlread's cases | not built yet (logic, ftlread): on the pending list |
+| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 504 of 512 right, 8 refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock) is refused at 1 of 8 sample phases, a listed miss (docs/failures/071) | closed for the logic; open: ftlread's cases on transistors (pending) |
 | C4 | supply ripple and noise reach the ring through vref | held for the plan (cgm_bias's entries were "—") | blk_ldo with the real cgm_bias driving vref and ib from the same rippled supply: 5 mV at 5 MHz gives 14.7–29.9 µV on vreg (0.36 MHz at 12 GHz/V at worst), PSR mask met with 9.5 dB margin or more, noise 2.3–2.4 nV/√Hz with the bias's noise included (blk_ldo, five corners) | fixed: cgm_bias filters vref (50 µs), and the ldo's deck measures PSR and noise this way |
-| C5 | lock declared after 80 ns cannot tell a captured loop from a slow beat | held: a ring 5 MHz off toggles q400 only every 40 cycles | docs/logic.md C5: lock after about 400 quiet cycles (1 µs) with the detector on; the model asserts ±10 ps whenever lock rises | not built yet (logic, model): on the pending list |
+| C5 | lock declared after 80 ns cannot tell a captured loop from a slow beat | held: a ring 5 MHz off toggles q400 only every 40 cycles | rtl bench, cases beat_40_cycles, beat_67_cycles, wake_beat_40_cycles, wake_beat_67_cycles: no lock; planted fault lock_quiet_32 fails logic_bench | closed for the logic; open: the model's check of the phase whenever lock rises (pending) |
+
+## Review of the first transistor loop (W1–W11)
+| id | finding | covered here by | state |
+|---|---|---|---|
+| W1 | the lock test reads the sampler's own offset as phase error | loop bench at five corners: the phase error from the switch's actual opening (a replica sampler in the same run), the static offset printed apart: −4.5 to −10.0 ps; phase error −2.1 to +3.8 ps, locked at every corner; the loop's own sampler agrees within 0.7 ps (`python3 benches/loop.py --corner C`, commit 7a15d5c) | closed at 1x wire; the doubled-wire run is not made (pending) |
+| W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term (+0.29 to +0.40 mV/°C); tuning at five corners: ring + ldo + cgm_bias −195 to +195 ppm/°C on the channel bands (was −230 to −580), drift for 5 °C up to 5.6 MHz | open: met at tt, ss_hot, ff_cold; ss_cold and ff_hot over 150 ppm/°C; one process-independent slope cannot serve both (docs/failures/090; pending) |
+| W3 | the gain spread over vctrl breaks the bandwidth row | — | open: the model's bandwidth over the drift window (pending) |
+| W4 | three trk cells cannot hold a locked drift | the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); trk's count is a parameter | open: the ring still has three cells (blk_ring: 19–37 MHz steps); with the measured drift (up to ±195 ppm/°C, about 110 MHz over 100 °C at 5.6 GHz) it needs about six a side and a spare (pending) |
+| W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; cp_mult's deck runs since docs/failures/057–059, 100; the README's results table from the sign-off run | open until blk_cp_mult shows the cold lock (pending) |
+| W6 | CI will outgrow its time | each bench prints its simulated time and steps; the loop bench 11.5–14.1 core-minutes a corner (budget 15); CI time in the README | open: the model, ftlread and the doubled-wire run are not built |
+| W7 | the gain budget left out the window | — | open: the tuning bench's gain product per band, channel and vctrl step (pending) |
+| W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
+| W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at ss_cold: 0 V to vc_hi in 2.86 µs | closed for the pump; the sequence on transistors rests I·R1 low with the earlier count (docs/failures/081), which the logic has changed (074) but no transistor run has shown (pending) |
+| W10 | trk still ramps after the band is chosen | the logic drives trk_fast high through acquisition (rtl) | open: the ring has no trk_fast pin yet (pending) |
+| W11 | lock after wake, and the leakage share | the wake's quiet count is a parameter (WAKEQ, 400) of the logic; gm_pump's leakage at the hold point 1.5–3 pA | open: the model's relock and the least safe quiet count; the ring's and vc_monitor's leakage at ff_hot against 0.15 nA (pending) |
+
