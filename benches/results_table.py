@@ -76,9 +76,12 @@ def main():
     if unknown:
         sys.exit(f"results_table: rows in {values_csv} that the limits do not hold: {', '.join(unknown)}")
     pending = pending_reasons(ROOT / "signoff" / "pending")
+    # the run's file as the project names it (a clone's build/ folder), not the machine's path
+    parts = values_csv.resolve().parts
+    shown = "/".join(parts[parts.index("build"):]) if "build" in parts else str(values_csv)
 
     lines = [BEGIN,
-             f"Generated from `{values_csv}` of {args.run}. Worst: the figure nearest its limit over the",
+             f"Generated from `{shown}` of {args.run}. Worst: the figure nearest its limit over the",
              "corners that the row is judged at. Stretch rows gate nothing.",
              "",
              "| row | limit | measured worst | corner | state |",
