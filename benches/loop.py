@@ -5,11 +5,12 @@ Run by hand, `--n 12` or `--n 13` locks at 4.8 or 5.2 GHz instead (nsel follows 
 
 Holds every main-loop block (cgm_bias, ldo, ring, out_buffer, ss_pulser, ss_sampler, gm_pump,
 loop_filter) with the tracking loop off: no latches, multipliers or logic, fll_up = fll_dn = 0,
-boost low, nsel for N = 14, trk at 0. The band and the control voltage are preset within the
-lock-in range of 5.6 GHz, and the reference starts with a phase error of 30 ps or more. Conditions:
-the corner's vdd, temperature, rfac and cfac; ckp and ckn each drive 20 fF, the latch tap 3 fF a
-side (three sa_latch inputs, 0.47 fF each by blk_sa_latch, and wire), lat400 3 fF (the q400 latch's
-clk pin, 0.77 fF, and its wire). sa_latch is simulated in a run of its own (step 4).
+boost low, nsel for N = 14, trk at mid-travel (trk0..trk5 high), trk_fast low. The band and the
+control voltage are preset within the lock-in range of 5.6 GHz, and the reference starts with a
+phase error of 30 ps or more. Conditions: the corner's vdd, temperature, rfac and cfac; ckp and
+ckn each drive 20 fF, the latch tap 3 fF a side (three sa_latch inputs, 0.47 fF each by
+blk_sa_latch, and wire), lat400 3 fF (the q400 latch's clk pin, 0.77 fF, and its wire). sa_latch
+is simulated in a run of its own (step 4).
 
 Two probes (design review W1 and W8):
   - a replica ss_sampler in the loop's netlist (same cell, 0.65 fF of pump input and the local wire
@@ -128,7 +129,9 @@ Vb3 b3 0 {{{b3}*vdd}}
 Vb2 b2 0 {{{b2}*vdd}}
 Vb1 b1 0 {{{b1}*vdd}}
 Vb0 b0 0 {{{b0}*vdd}}
-Vtrk trk 0 0
+Vtrkh trkh 0 {{vdd}}
+Vtrkl trkl 0 0
+Vtrkf trk_fast 0 0
 xbias en ib_pump ib_sspd ib_ldo ib_buf ib_mult ib_lat vref vth_lo vth_hi vdd 0 cgm_bias
 Rbuf ib_buf 0 30k
 Rmult ib_mult 0 30k
@@ -136,7 +139,7 @@ Rlat ib_lat 0 30k
 Rvlo vth_lo 0 10meg
 Rvhi vth_hi 0 10meg
 xldo en vref ib_ldo vreg vdd 0 ldo
-xring en vctrl b4 b3 b2 b1 b0 trk trk trk outp outn vreg 0 ring
+xring en vctrl b4 b3 b2 b1 b0 trkl trkl trkl trkl trkl trkl trkh trkh trkh trkh trkh trkh trk_fast outp outn vreg 0 ring
 xbuf en outp outn ckp ckn smp smn latp latn vdd 0 out_buffer
 Cckp ckp 0 20f
 Cckn ckn 0 20f

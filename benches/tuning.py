@@ -9,7 +9,9 @@ its simulated time and steps).
 Holds the ring on the real ldo, fed by the real cgm_bias, on the corner's {vdd}; the ring drives the
 real out_buffer, whose ckp and ckn carry 20 fF each and smp, smn, latp, latn 3 fF each. The unused
 bias outputs end in 30 kohm (as the loop bench). Conditions: the corner's process, vdd, temperature,
-rfac and cfac; trk at 0; vctrl from an ideal source.
+rfac and cfac; vctrl from an ideal source; trk at mid-travel (trk0..trk5 high, trk6..trk11 low, where
+acquisition puts it) and trk_fast low: the range rows (f_low_ghz, f_high_ghz, overlap_min_pct) and
+every other figure here are taken there.
 
 Five transients, each from the operating point (the ldo settles once, at its start):
   1. range: the band code steps through 0..31 and, inside each band, vctrl between 0.150 and
@@ -130,8 +132,10 @@ def deck_body(setup, points, start, dwell):
         "Rvlo vth_lo 0 10meg",
         "Rvhi vth_hi 0 10meg",
         "xldo en vref ib_ldo vreg vdd 0 ldo",
-        "Vtrk trk 0 0",
-        "xring en vctrl b4 b3 b2 b1 b0 trk trk trk outp outn vreg 0 ring",
+        "Vtrkh trkh 0 {vdd}",
+        "Vtrkl trkl 0 0",
+        "Vtrkf trk_fast 0 0",
+        "xring en vctrl b4 b3 b2 b1 b0 trkl trkl trkl trkl trkl trkl trkh trkh trkh trkh trkh trkh trk_fast outp outn vreg 0 ring",
         "xbuf en outp outn ckp ckn smp smn latp latn vdd 0 out_buffer",
         "Cckp ckp 0 20f",
         "Cckn ckn 0 20f",

@@ -2,7 +2,7 @@ out_buffer block bench: clock duty, sampler tap characteristic and slope, latch 
 * Measures blocks/out_buffer.sp at the corner that signoff sets (models, temperature, vdd, rfac,
 * cfac). Design review R8, R9 (duty and the sampler characteristic v(dt) at each corner); the
 * flaxlock architecture, Main loop (out_buffer budget). Block deck: no row reads it.
-* Input: the real ring (blocks/ring.sp) on an ideal vreg of 0.53 V, vctrl 0.325 V, trk 0. A 3 ns
+* Input: the real ring (blocks/ring.sp) on an ideal vreg of 0.53 V, vctrl 0.325 V, trk 0 (all twelve cells and trk_fast low). A 3 ns
 * run at band 19 measures the ring's frequency; the band is then set to bring it near 5.6 GHz
 * (about 2 % a band) before the main run. S is proportional to f by design, so s_5g6_v_per_ns
 * scales S to 5.6 GHz for comparing corners.
@@ -44,7 +44,7 @@ Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 Vtk tk 0 dc 0
-X0 enr vctrl b4 b3 b2 b1 b0 tk tk tk outp outn vreg 0 ring
+X0 enr vctrl b4 b3 b2 b1 b0 tk tk tk tk tk tk tk tk tk tk tk tk tk outp outn vreg 0 ring   $ trk11..0 and trk_fast at 0
 Vmp outp inp dc 0
 Vmn outn inn dc 0 ac 1
 Vdd vdd 0 pwl(0 {vdd} 18n {vdd} 18.02n {vdd+0.01} 30n {vdd+0.01})

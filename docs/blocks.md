@@ -43,32 +43,46 @@ Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the cro
 69–80° from scratch loop-gain decks that are not committed (the deck shows no output-impedance
 peaking at any corner).
 
-## ring (58 devices): blk_ring at each corner (ideal vreg 0.53 V); tuning (real ldo, cgm_bias with the PTAT vref, out_buffer)
-The tuning figures are from `signoff sim signoff/flaxlock.toml tuning --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold` on the blocks of commit 4d66973; the blk_ring figures from the
-ring of commit 89321f5 (unchanged since) with an ideal vreg.
+## ring (91 devices, 12 trk cells): blk_ring at each corner (ideal vreg 0.53 V, trk at mid-travel); tuning (real ldo, cgm_bias with the PTAT vref, out_buffer; trk at mid-travel)
+Runs: blk_ring `build/trk/ring5h` (tt, ss_hot, ss_cold) and `build/trk/ring5hff` (ff_hot, ff_cold); tuning
+`build/trk/tuning5h` (five corners); all on the twelve-cell ring of this commit (W4, W10).
+
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 3.983 | 3.570 | 3.587 | 4.287 | 4.326 |
-| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.529 | 6.522 | 6.324 | 9.024 | 8.799 |
-| least band overlap (%), tuning | ≥ 30 | 52.1 | 47.2 | 56.5 | 38.3 | 50.3 |
-| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 10/15/19 | 18/22/25 | 18/23/26 | 5/10/13 | 5/9/13 |
-| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.141–0.164 (±7.5 %) | 0.110–0.142 (±12.4 %) | 0.131–0.167 (±12.0 %) | 0.123–0.149 (±9.5 %) | 0.140–0.176 (±11.6 %) |
-| Kv at 5.6 GHz over 0.15–0.50 V (GHz/V), tuning | ~0.5–0.8 (design) | 0.841 | 0.672 | 0.792 | 0.769 | 0.895 |
-| drift of ring + ldo + cgm_bias at 4.8/5.2/5.6 GHz (ppm/°C), tuning | ≤ 150, aim 100 (W2) | −37/+22/+89 | +50/+85/+114 | +72/+148/**+195** | **−195**/−128/−127 | −115/−85/−41 |
-| drift for ±5 °C, worst channel (MHz), tuning | ≤ 4.2 (5 °C at 150 ppm/°C) | 2.52 | 3.31 | **5.60** | **4.78** | 2.82 |
-| vreg and its slope (V; mV/°C), tuning | 0.53 ± 3 % at 25 °C; about +0.3 | 0.5295; 0.398 | 0.5592; 0.345 | 0.5202; 0.408 | 0.5564; 0.322 | 0.5190; 0.398 |
-| Kv/f0 in 50 mV steps (/V), blk_ring | ±5 % over vctrl (R2) | 0.116–0.172 | 0.108–0.151 | 0.101–0.157 | 0.119–0.177 | 0.112–0.183 |
-| Kvdd (GHz/V), blk_ring | ≤ 12 | 10.4 | 11.1 | **12.5** | 7.9 | 9.1 |
-| power at 5.6 GHz (mW), blk_ring | 2.8 at tt | 2.43 | 1.92 | 1.93 | 3.10 | 3.11 |
-| trk steps (MHz), blk_ring | ≈ ¼ band step | 37/29/22 | 37/29/23 | 37/29/23 | 33/26/20 | 33/25/19 |
-| trk ramp 10–90 % (µs), blk_ring | ≥ 5 | 9.2–10.8 | 13.1–15.2 | 13.1–15.3 | 5.9–7.0 | 5.9–7.0 |
-| hold leakage into vctrl at 0.15 / 0.50 V (pA), blk_ring | share of 0.28 nA | +260 / −10 | +419 / −15 | +171 / −55 | **+526** / +2 | +230 / −14 |
-Whole range 3.57–9.02 GHz, inside the decoder's 1.5–12 GHz. Missed: the drift at ss_cold and ff_hot
-(one process-independent PTAT slope in vref cannot serve both process extremes: docs/failures/090);
-Kvdd at ss_cold (4 % over; the ldo's PSR margin covers it in the supply budget); Kv/f0 flatness over
-vctrl (the split bias-offset varactor is not done: docs/failures/016); hold leakage at vctrl = 0.15 V
-at 100 °C. Not measured: phase noise and FoM (the model bench's).
+| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 4.127 | 3.695 | 3.707 | 4.458 | 4.491 |
+| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.321 | 6.361 | 6.178 | 8.707 | 8.502 |
+| least band overlap (%), tuning | ≥ 30 | 56.8 | 55.7 | 62.3 | 44.1 | 53.8 |
+| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 9/14/19 | 17/22/26 | 18/23/27 | 3/8/12 | 2/8/12 |
+| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.143–0.174 (±10.0 %) | 0.124–0.149 (±8.9 %) | 0.135–0.176 (±13.2 %) | 0.133–0.157 (±8.4 %) | 0.143–0.189 (±14.0 %) |
+| Kv at 5.6 GHz (GHz/V), tuning | ~0.5–0.8 (design) | 0.911 | 0.778 | 0.860 | 0.812 | 0.930 |
+| S over the channel bands (V/ns), tuning | S·τp ±9 % | 4.26–4.96 (±7.6 %) | 3.74–4.72 (±11.6 %) | 3.48–4.67 (±14.6 %) | 4.41–5.20 (±8.2 %) | 4.36–5.22 (±9.0 %) |
+| drift of ring + ldo + cgm_bias at 4.8/5.2/5.6 GHz (ppm/°C), tuning | ≤ 150, aim 100 (W2) | −25/+14/+109 | +21/+65/+140 | +97/+145/**+227** | **−201**/**−167**/−142 | −135/−69/−42 |
+| drift for ±5 °C, worst channel (MHz), tuning | ≤ 4.2 (5 °C at 150 ppm/°C) | 3.08 | 4.11 | **6.43** | **4.81** | 3.34 |
+| vreg and its slope (V; mV/°C), tuning | 0.53 ± 3 % at 25 °C; about +0.3 | 0.5295; 0.397 | 0.5592; 0.345 | 0.5203; 0.408 | 0.5564; 0.322 | 0.5190; 0.398 |
+| Kv/f0 in 50 mV steps (/V), blk_ring | ±5 % over vctrl (R2) | 0.114–0.185 | 0.110–0.162 | 0.110–0.176 | 0.126–0.189 | 0.117–0.206 |
+| Kvdd (GHz/V), blk_ring | ≤ 12 | 10.06 | 10.84 | **12.64** | 7.65 | 8.89 |
+| power at 5.6 GHz (mW), blk_ring | 2.8 at tt | 2.43 | 1.93 | 1.93 | 3.10 | 3.11 |
+| trk steps at 5.6 GHz, cells 1–12 (MHz), blk_ring | ≈ ¼ band step | 24.3–28.4 | 29.3–35.0 | 25.5–29.9 | 27.5–32.9 | 24.5–28.7 |
+| mean trk step (% of the band step), blk_ring | ≈ 25 | 27.5 | 27.5 | 28.0 | 30.3 | 37.6 |
+| trk steps at 4.8 GHz, first / mean (MHz), blk_ring | — | 19.0/20.4 | 21.5/23.3 | 19.1/20.4 | 20.9/22.5 | 18.6/19.9 |
+| trk ramp 10–90 %, up / down (µs), blk_ring | ≥ 5 (locked) | 9.8/31.7 | 18.3/43.6 | 14.9/48.9 | 6.9/17.2 | 5.6/20.2 |
+| trk settled within 1 MHz, up / down (µs), blk_ring | — | 13.6/51.9 | 27.9/70.7 | 21.5/79.6 | 10.1/28.3 | 7.9/33.9 |
+| trk_fast, 0 to mid-travel: error at 0.2 / 2.5 / 12 µs (MHz), blk_ring | settled within 0.2 µs (W10) | −0.11/−0.11/+0.02 | −0.02/+0.19/+0.42 | −0.17/−0.14/+0.01 | +0.04/+0.04/+0.11 | +0.02/+0.02/+0.03 |
+| hold leakage into vctrl at 0.15 / 0.325 / 0.50 V (pA), blk_ring | share of 0.28 nA | +261 / +2 / −9 | +431 / +14 / −15 | +173 / −10 / −56 | **+540** / +33 / +5 | +231 / +6 / −14 |
+
+Whole range 3.70–8.71 GHz, inside the decoder's 1.5–12 GHz. trk: twelve cells (K = 12; ring.sp's
+header holds the arithmetic): from mid-travel, five cells each way hold the measured 0–100 °C drift
+(+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz: scratch runs of the tuning sweep at 0 and 100 °C
+on this ring, build/trk/scratch, not committed) with one to spare each way; the margin at ss, 5.6 GHz
+is about 4 %. The trk_fast figures come from the cell lines' waveforms of a ring-stopped transient
+forced into short ring runs (blk_ring's header), not from one 12 µs transient with the ring running.
+Missed: the drift at ss_cold and ff_hot (one process-independent PTAT slope in vref cannot serve both
+process extremes, and an off cell keeps about half its capacitance, which puts the channels in higher
+bands: docs/failures/090, 122); Kvdd at ss_cold (5 % over; the ldo's PSR margin covers it in the
+supply budget); Kv/f0 flatness over vctrl (the split bias-offset varactor is not done:
+docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C. A down step settles within 1 MHz only
+after up to 80 µs (ss_cold), longer than drift_trk's hold. Not measured: phase noise and FoM (the
+model bench's).
 
 ## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring at about 5.6 GHz
 | figure | budget | tt | over the five corners |

@@ -24,8 +24,10 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
 
 ## Main loop
 - ring: `b[4:0]` binary band code, higher code = higher frequency (a bit at 1 switches its capacitors
-  out). `trk[2:0]` three unary cells, each about a quarter of a band step, a bit at 1 raising the
-  frequency, each ramping over 5 µs or more. `vctrl` up = frequency up (Kv > 0); usable 0.15–0.50 V.
+  out). `trk[11:0]` twelve unary cells, each about a quarter of a band step (24-35 MHz at
+  5.6 GHz, blk_ring), a bit at 1 raising the frequency, each ramping over 5 µs or more; mid-travel is
+  trk[5:0] high. `trk_fast` high bypasses the cells' slew limit (settled within 0.2 µs: acquisition,
+  detector off); low while locked. `vctrl` up = frequency up (Kv > 0); usable 0.15–0.50 V.
   `outp`/`outn` are the two phases, swinging 0 to vreg. `en` low stops the ring.
 - out_buffer: `inp`/`inn` from the ring. `ckp`/`ckn` 0 to vdd, duty 50 ± 3 %, each driving 20 fF.
   `smp`/`smn`: the sampler tap, sine-like by the plan's measure (peak over slope ≥ 0.8 rad): a

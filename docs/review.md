@@ -44,12 +44,12 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W1 | the lock test reads the sampler's own offset as phase error | loop bench at five corners: the phase error from the switch's actual opening (a replica sampler in the same run), the static offset printed apart: −4.5 to −10.0 ps; phase error −2.1 to +3.8 ps, locked at every corner; the loop's own sampler agrees within 0.7 ps (`python3 benches/loop.py --corner C`, commit 7a15d5c) | closed at 1x wire; the doubled-wire run is not made (pending) |
 | W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term (+0.29 to +0.40 mV/°C); tuning at five corners: ring + ldo + cgm_bias −195 to +195 ppm/°C on the channel bands (was −230 to −580), drift for 5 °C up to 5.6 MHz | open: met at tt, ss_hot, ff_cold; ss_cold and ff_hot over 150 ppm/°C; one process-independent slope cannot serve both (docs/failures/090; pending) |
 | W3 | the gain spread over vctrl breaks the bandwidth row | — | open: the model's bandwidth over the drift window (pending) |
-| W4 | three trk cells cannot hold a locked drift | the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); trk's count is a parameter | open: the ring still has three cells (blk_ring: 19–37 MHz steps); with the measured drift (up to ±195 ppm/°C, about 110 MHz over 100 °C at 5.6 GHz) it needs about six a side and a spare (pending) |
+| W4 | three trk cells cannot hold a locked drift | blk_ring at five corners: twelve trk cells, 24–35 MHz each at 5.6 GHz (27.5–37.6 % of a band step); the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); K = 12 from the measured 0–100 °C drift (+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz; scratch runs of the tuning sweep, ring.sp's header) with one cell to spare each way | open: the margin at ss is about 4 %; the model's locked 0 → 100 → 0 °C sweep is not built (pending: review-W4) |
 | W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; cp_mult's deck runs since docs/failures/057–059, 100; the README's results table from the sign-off run | open until blk_cp_mult shows the cold lock (pending) |
 | W6 | CI will outgrow its time | each bench prints its simulated time and steps; the loop bench 11.5–14.1 core-minutes a corner (budget 15); CI time in the README | open: the model, ftlread and the doubled-wire run are not built |
 | W7 | the gain budget left out the window | — | open: the tuning bench's gain product per band, channel and vctrl step (pending) |
 | W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
 | W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at ss_cold: 0 V to vc_hi in 2.86 µs | closed for the pump; the sequence on transistors rests I·R1 low with the earlier count (docs/failures/081), which the logic has changed (074) but no transistor run has shown (pending) |
-| W10 | trk still ramps after the band is chosen | the logic drives trk_fast high through acquisition (rtl) | open: the ring has no trk_fast pin yet (pending) |
+| W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
 | W11 | lock after wake, and the leakage share | the wake's quiet count is a parameter (WAKEQ, 400) of the logic; gm_pump's leakage at the hold point 1.5–3 pA | open: the model's relock and the least safe quiet count; the ring's and vc_monitor's leakage at ff_hot against 0.15 nA (pending) |
 
