@@ -25,16 +25,24 @@ Prints:
   sim_time_us       simulated time over all cases; sim_cycles: clk_ref cycles
   and each case's figures (tests/rtl/tb_main.cpp), among them:
   lock_us_n12_m6, lock_us_n13_m6, lock_us_n14_m0, lock_us_n14_m4
-                    channel write to lock in the cold-start cases (the plant's assist 3 uA into 22 pF;
-                    the later multiplier locking after 6, 6, 0.5 and 4 us)
+                    channel write to lock in the cold-start cases (the plant at tt: gm_pump's assist
+                    5.56 uA up, 5.74 uA down into 22.3 pF; the later multiplier locking after 6, 6,
+                    0.5 and 4 us)
+  step_mhz_C, assist_cyc_C, tup_cycles_C, centre_err_mv_C, lock_us_C
+                    the decode's assist step (from the plant), its length and T_up, the centring's
+                    error and the time to lock on the pump, filter, monitor and Kv of corner C (tt,
+                    ss_hot, ss_cold, ff_hot, ff_cold; ss_hot_kv110 and ff_cold_kv176 at the extremes
+                    of Kv where the decodes run), from vctrl = 0 V; every case's first step must
+                    fall in 12.5-37.5 MHz (the decoder's 9.4-40.6 MHz less a count each side)
   wake_lock_us_2mhz, wake_lock_us_4p5mhz
                     wake to lock after standby with a 2 / 4.5 MHz drift (the flag's rise, W11)
   dec_sweep_read / dec_sweep_vectors, dec_fold_read / dec_fold_vectors
                     decoder vectors read within 8 MHz with ideal latches
   pairs_all_right, pairs_all_refused, pairs_all_wrong
                     the C3 pairs under all 64 sign patterns of +-5 MHz alias errors
-  centre_err_mv_v0, _v150, _v500, _v700   vctrl at the first decode minus 0.325 V, by start vctrl
-Run: python3 benches/rtl.py [--jobs 1] [--only CASE ...]
+  centre_err_mv_v0, _v150, _v500, _v700   vctrl at the first decode minus the window's middle, by start vctrl
+Run: python3 benches/rtl.py [--jobs 1] [--k K] [--only CASE ...]
+(--k: the ring's trk cell count, flaxlock_ctrl's parameter K, 3-16; default 12, the ring as built)
 """
 
 import argparse
@@ -60,6 +68,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=1, help="make jobs for the Verilator build")
     ap.add_argument("--only", nargs="*", help="run only these cases")
+    ap.add_argument("--k", type=int, default=12, help="trk cells (flaxlock_ctrl's K, 3-16)")
     args = ap.parse_args()
 
     work = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "rtl"
@@ -84,7 +93,11 @@ def main():
 
     # 2. lint
     cases += 1
-    rc, out = run(["verilator", "--lint-only", "-Wall", "--top-module", "flaxlock_ctrl"] + RTL)
+    if not 3 <= args.k <= 16:
+        print("rtl: --k must be 3-16", file=sys.stderr)
+        return 2
+    kpar = [f"-GK={args.k}"]
+    rc, out = run(["verilator", "--lint-only", "-Wall", "--top-module", "flaxlock_ctrl"] + kpar + RTL)
     lint_warn = len(re.findall(r"^%(Warning|Error)", out, re.M))
     if rc != 0 and lint_warn == 0:
         lint_warn = 1                       # verilator failed without a message: not a pass
@@ -97,7 +110,7 @@ def main():
     obj = work / "obj"
     cmd = ["verilator", "--cc", "--exe", "--build", "-j", str(args.jobs), "--public-flat-rw",
            "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "flaxlock_ctrl",
-           "-Mdir", str(obj), "-CFLAGS", "-O1 -std=c++17", "-o", "tb"] + RTL + [str(TB)]
+           "-Mdir", str(obj), "-CFLAGS", f"-O1 -std=c++17 -DTB_K={args.k}", "-o", "tb"] + kpar + RTL + [str(TB)]
     rc, out = run(cmd, timeout=1200)
     tb = obj / "tb"
     if rc != 0 or not tb.exists():
@@ -165,6 +178,7 @@ def main():
 
     for name, ok, why in verdicts:
         print(f"case {name}: {'pass' if ok else 'MISS'}{(' - ' + why) if (why and not ok) else ''}")
+    print(f"trk_cells = {args.k}")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"misses = {misses}")

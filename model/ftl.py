@@ -8,6 +8,8 @@ decision by decision against it on recorded traces. One function a block, names 
   sns_decode    the candidate scoring of rtl/sns_decode.sv on the table rtl/sns_table_pkg.sv
                 (read from that generated file, so the model and the RTL share one table)
   BandSet       rtl/band_set.sv: nominal first step, then the secant on the last two decodes
+  assist_len    rtl/seq.sv's decode step length from the centring's T_up (register ASSIST's
+                fraction assist_k)
   fll_pulse     rtl/fll.sv's assist pulse for a frequency error
   fll_eval      rtl/fll.sv's decision after a measurement on the continuous counters
 Units as in the RTL: alias counts in 3.125/m MHz over 8 x 40 ns x m windows; frequencies in FQ
@@ -19,6 +21,10 @@ Use:
       repeats) and prints the frequency read; then runs the band set for channel N on the logic
       bench's model ring (the nominal band table of tests/rtl/tb_main.cpp) started from band 16, and
       prints the band chosen.
+  python3 model/ftl.py --assist-table [--assist-k 31]
+      prints the decode's assist step at the five corners from the block figures (ASSIST_CORNERS
+      below): T_up as the logic counts it, the step's length, dV and the step at the corner's Kv
+      where the decodes run; the table of docs/logic.md ("The decode's assist step")
   python3 model/ftl.py --check TRACE [TRACE ...]
       replays the logic bench's traces (tests/rtl/tb_main.cpp --trace) through the functions
       above and prints `ftl_decisions = N` and `ftl_differences = M` (every decision that differs).
@@ -42,6 +48,7 @@ RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
 RMAX = 1023
 S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
 MAX_ITER, MAX_PULSE = 12, 1023                          # fll
+ASSIST_K = 31                   # regs: reset of ASSIST, the decode's step as T_up x 31/256
 EXP375 = (3, 2, 1)              # alias counts a 40 ns window at lock, N = 12, 13, 14
 EXP425 = (5, 4, 3)
 T_REF_U = 510                   # clk_ref period, harness units
@@ -185,6 +192,66 @@ class BandSet:
         return 0, 0, b_est, 0
 
 
+# ------------------------------------------------------------------------------ seq
+def assist_len(t_up, k=ASSIST_K):
+    """The decode's assist step in clk_ref cycles: floor(T_up x k / 256), held within 1-255."""
+    q = (t_up * k) >> 8
+    return 255 if q > 255 else 1 if q == 0 else q
+
+
+# The decode's assist step at the five corners, from the block figures: vth_lo, vth_hi (blk_cgm_bias
+# with the PTAT vref); gm_pump's up current at vctrl 0.185, 0.325 and 0.465 V and its down current at
+# 0.185 V (blk_gm_pump, commit 7a15d5c; uA); rfac = cfac (the corner's); Kv/f0's least and largest
+# over the channel bands (tuning, blocks of commit 4d66973; /V); the lowest and highest frequency a
+# decode runs at (GHz: 4.8, or band 16's middle if lower, the first decode being on band 16; 5.6,
+# or band 16's middle if higher; tuning).
+ASSIST_CORNERS = {
+    "tt":      (0.18503, 0.46508, 5.6505, 5.5635, 5.3357, 5.4968, 1.0, 0.141035, 0.163998, 4.80, 5.60),
+    "ss_hot":  (0.19473, 0.48946, 5.7254, 5.6196, 5.2787, 5.5010, 1.2, 0.110430, 0.141652, 4.66, 5.60),
+    "ss_cold": (0.18185, 0.45707, 4.1454, 4.0911, 3.9210, 4.0234, 1.2, 0.130891, 0.166664, 4.62, 5.60),
+    "ff_hot":  (0.19388, 0.48731, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 5.90),
+    "ff_cold": (0.18144, 0.45606, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 5.88),
+}
+LF_R1, LF_C1, LF_C2 = 5e3, 21e-12, 1.3e-12   # loop_filter, times rfac and cfac
+T_CLK = 2.5e-9                               # clk_ref
+
+
+def assist_step_at(corner, k=ASSIST_K):
+    """(T_up, ASSIST, dV in V, step in MHz) at the corner's ends: the monitor's lags move T_up by
+    -65 to +15 ns around C1's span over the mean up current (failure note 130), and the step runs
+    at the corner's least Kv with the shortest T_up and its largest with the longest."""
+    vl, vh, u185, u325, u465, d185, fac, kf_lo, kf_hi, f_lo, f_hi = ASSIST_CORNERS[corner]
+    c1, c2, r1 = LF_C1 * fac, LF_C2 * fac, LF_R1 * fac
+    ct = c1 + c2
+    span = (vh - vl) - r1 * c1 / ct * (u465 + d185) * 1e-6     # C1 between the two crossings
+    slope = (u185 + u325 + u465) / 3 * 1e-6 / ct
+    out = []
+    for lag, kv in ((-65e-9, kf_lo * f_lo), (15e-9, kf_hi * f_hi)):
+        t_up = int((span / slope + lag) / T_CLK)
+        n = assist_len(t_up, k)
+        dv = u325 * 1e-6 * n * T_CLK / ct
+        out.append((t_up, n, dv, kv * dv * 1e3))
+    return span, out
+
+
+def assist_table(k=ASSIST_K):
+    lines = ["| corner | vth_hi - vth_lo (V) | C1 span counted (V) | T_up (cycles) | ASSIST (cycles) "
+             "| dV (mV) | Kv where decodes run (GHz/V) | step (MHz) |",
+             "|---|---|---|---|---|---|---|---|"]
+    lo, hi = 1e9, 0.0
+    for c in ASSIST_CORNERS:
+        vl, vh = ASSIST_CORNERS[c][:2]
+        kf_lo, kf_hi, f_lo, f_hi = ASSIST_CORNERS[c][7:]
+        span, ((t0, n0, dv0, s0), (t1, n1, dv1, s1)) = assist_step_at(c, k)
+        lo, hi = min(lo, s0), max(hi, s1)
+        lines.append(f"| {c} | {vh - vl:.3f} | {span:.3f} | {t0}-{t1} | {n0}-{n1} | {dv0 * 1e3:.1f}-"
+                     f"{dv1 * 1e3:.1f} | {kf_lo * f_lo:.2f}-{kf_hi * f_hi:.2f} | {s0:.1f}-{s1:.1f} |")
+    lines.append(f"over the corners: {lo:.1f}-{hi:.1f} MHz against {DELTA_LO * 3.125:.1f}-"
+                 f"{DELTA_HI * 3.125:.1f} MHz (x{lo / (DELTA_LO * 3.125):.2f} and "
+                 f"x{DELTA_HI * 3.125 / hi:.2f} inside), ASSIST_K = {k}")
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------ fll
 def fll_pulse(delta_q, dstep_q, assist_cyc):
     """Assist pulse (cycles, before the MAX_PULSE clamp) for an error f_t - f of delta_q."""
@@ -243,8 +310,8 @@ def decode_ideal(f_mhz, step_mhz=20.0):
 
 def model_ring_band_mhz(b):
     """The logic bench's ring (tests/rtl/tb_main.cpp) at vctrl 0.325 V with trk at mid-travel: band
-    b at 4.05 GHz + steps growing 45 -> 100 MHz, plus one trk cell of a quarter of the band's step."""
-    f = 4050.0
+    b at 4.08 GHz (tt) + steps growing 45 -> 100 MHz, plus one trk cell of a quarter of the band's step."""
+    f = 4080.0
     for i in range(b):
         f += 45.0 + 55.0 * i / 31.0
     return f + (45.0 + 55.0 * min(b, 30) / 31.0) / 4.0
@@ -276,6 +343,7 @@ def check_traces(paths):
         bs = BandSet()
         wins = []
         fll_delta = 0
+        cent_len = None
         with open(path) as fh:
             lines = fh.read().splitlines()
         i = 0
@@ -314,11 +382,20 @@ def check_traces(paths):
                 # f_sel is meaningful only when settled
                 if (mod[0], mod[1], mod[2]) != rtl[:3] or (mod[0] and mod[3] != rtl[3]):
                     diffs.append(f"{name}: band set {v[:4]}: model {mod}, RTL {rtl}")
+            elif kind == "CENT":
+                t_up, k, length = (int(x) for x in tok[1:4])
+                cent_len = length
+                decisions += 1
+                if assist_len(t_up, k) != length:
+                    diffs.append(f"{name}: assist length T_up={t_up} k={k}: model {assist_len(t_up, k)}, RTL {length}")
             elif kind == "FLLS":
                 fll_delta = int(tok[1])
+                decisions += 1
+                if cent_len is None or int(tok[3]) != cent_len:
+                    diffs.append(f"{name}: the FLL's step length {tok[3]} is not the last centring's {cent_len}")
             elif kind == "FLLP":
                 delta, dstep, assist, quo = (int(x) for x in tok[1:5])
-                mod = fll_pulse(delta, dstep, assist)
+                mod = fll_pulse(delta, dstep, cent_len if cent_len is not None else assist)
                 decisions += 1
                 if mod != quo:
                     diffs.append(f"{name}: fll pulse delta={delta}: model {mod}, RTL {quo}")
@@ -340,7 +417,12 @@ def main():
     ap.add_argument("--n", type=int, default=None, help="band chosen for channel N (default: for the frequency read)")
     ap.add_argument("--step-mhz", type=float, default=20.0, help="assist step between the windows")
     ap.add_argument("--check", nargs="+", metavar="TRACE", help="compare logic-bench traces")
+    ap.add_argument("--assist-table", action="store_true", help="the decode's assist step at five corners")
+    ap.add_argument("--assist-k", type=int, default=ASSIST_K, help="ASSIST's fraction of T_up, /256")
     args = ap.parse_args()
+    if args.assist_table:
+        print(assist_table(args.assist_k))
+        return 0
     if args.check:
         missing = [p for p in args.check if not os.path.isfile(p)]
         if missing:

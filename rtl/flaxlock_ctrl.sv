@@ -7,7 +7,7 @@
 // latch clocked by lat400, which the ref edge makes 25 ps after the sampling instant: clk_ref domain.
 // Pins and senses: docs/interfaces.md; registers: docs/registers.md; states: docs/logic.md.
 module flaxlock_ctrl #(
-  parameter int K     = 3,    // ring trk cells (first cut 3; the review's W4 raises it)
+  parameter int K     = 12,   // ring trk cells, 3-16: twelve in the ring (five each way from mid-travel and a spare, blocks/ring.sp, W4)
   parameter int CNT_W = 10    // alias counters (see alias_cnt)
 ) (
   input  logic         clk_ref,
@@ -97,7 +97,9 @@ module flaxlock_ctrl #(
   // ------------------------------------------------------------ registers
   logic        run, stby_req, start_req, meas_req, chan_bad;
   logic [1:0]  ch;
-  logic [7:0]  assist_cyc;
+  logic [7:0]  assist_k;      // ASSIST register: the decode's step as a fraction of T_up (/256)
+  logic [7:0]  assist_cyc;    // seq: the step's length from the last centring (cycles)
+  logic [12:0] t_up;          // seq: the last centring's T_up (cycles)
   logic [9:0]  quiet_wake;
   logic        trk_exh;
   logic        harm_ok;      // lock_det: the aliases prove the harmonic now (multipliers on)
@@ -115,9 +117,9 @@ module flaxlock_ctrl #(
   regs #(.K(K)) u_regs (
     .clk(clk_ref), .rst_n(rstref_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .nsel, .assist_cyc, .quiet_wake,
+    .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .nsel, .assist_k, .quiet_wake,
     .lock, .lol, .fail, .fail_cause, .trk_exh, .harm_ok(harm_conf), .state, .fread, .dstep, .b, .trk,
-    .dec_r, .dec_margin, .dec_msh, .dec_ok, .acq_time, .enables, .step_up, .step_dn
+    .dec_r, .dec_margin, .dec_msh, .dec_ok, .acq_time, .assist_cyc, .t_up, .enables, .step_up, .step_dn
   );
 
   // ------------------------------------------------------------ decoder, band set, FLL
@@ -164,7 +166,7 @@ module flaxlock_ctrl #(
   // ------------------------------------------------------------ sequencer
   seq u_seq (
     .clk(clk_ref), .rst_n(rstref_n),
-    .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .assist_cyc, .quiet_wake,
+    .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .assist_k, .quiet_wake,
     .tick, .lock375(lock375_s), .lock425(lock425_s), .vc_lo(vc_lo_s), .vc_hi(vc_hi_s),
     .c375, .c400, .c425,
     .dec_start, .dec_msh, .n1_375, .n1_400, .n1_425, .n2_375, .n2_400, .n2_425,
@@ -175,7 +177,7 @@ module flaxlock_ctrl #(
     .trk_load_mid, .drift_en,
     .bias_en, .ldo_en, .ring_en, .buf_en, .pulser_en, .pump_en, .mult_en, .trk_fast, .boost,
     .fll_up, .fll_dn, .b,
-    .lock, .lol, .fail, .fail_cause, .state, .fread, .dstep, .acq_time, .harm_conf
+    .lock, .lol, .fail, .fail_cause, .state, .fread, .dstep, .acq_time, .harm_conf, .assist_cyc, .t_up
   );
 
   always_comb begin

@@ -3,9 +3,10 @@
 // in docs/logic.md ("flaxlock_ctrl as built"). In short:
 //   OFF -> BIAS (cgm_bias, ldo: T_BIAS) -> MULT (ring, buffer, pulser and both cp_mult on; trk to
 //   mid-travel in fast mode; vctrl centred meanwhile by the assist: down to vc_lo, up to vc_hi
-//   counting T_up, down for T_up/2; leaves only when the centring is done AND both multipliers
+//   counting T_up, down for T_up/2 + BACK_EXTRA; leaves only when the centring is done AND both multipliers
 //   report lock, R6) -> DEC (two windows of 8 x 40 ns x m across an assist step of assist_cyc
-//   cycles up, stepped back down while sns_decode scans; m = 1, 2, 4 while the read is ambiguous)
+//   cycles up, assist_cyc = T_up x assist_k / 256 from the last centring (below), stepped back
+//   down while sns_decode scans; m = 1, 2, 4 while the read is ambiguous)
 //   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
 //   DEC again) -> FLL (to |df| <= 3 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
 //   lock when q400 has been quiet QUIET_ACQ cycles and the 375/425 aliases prove the harmonic)
@@ -33,6 +34,12 @@ module seq
                                      // a vc_lo sooner than this in C_DN was not made by the down ramp
   parameter int PRE_EXTRA   = 240,   // cycles: 600 ns up past vth_lo: > 2 R1 (C1 + C2) at the slowest corner
                                      // (6 kohm x 26.4 pF = 158 ns) + the monitor's latency, with room for D_MIN
+  parameter int BACK_EXTRA  = 8,     // cycles added to C_BACK's T_up/2 (20 ns): the down ramp starts 7.5 ns
+                                     // after the ref25 edge that saw vc_hi, and T_up starts 40 ns after the edge
+                                     // that saw vc_lo (32.5 ns into the up ramp), so with the monitor's lags L_lo,
+                                     // L_hi (0-40 ns each) T_up/2 leaves C1 (20 ns + (L_hi - L_lo)/2) x I/C above
+                                     // the middle; 20 ns of down current more leave +-20 ns x I/C
+                                     // (failure note 130)
   parameter int MAX_RETRY   = 2      // re-acquisitions after a failed handover before fail
 ) (
   input  logic             clk,
@@ -44,7 +51,7 @@ module seq
   input  logic             meas_req,
   input  logic             chan_bad,
   input  logic [1:0]       ch,
-  input  logic [7:0]       assist_cyc,
+  input  logic [7:0]       assist_k,     // the decode's step as a fraction of T_up, units of 1/256
   input  logic [9:0]       quiet_wake,
   // timing and monitors
   input  logic             tick,
@@ -104,8 +111,31 @@ module seq
   output logic [15:0]      fread,
   output logic [15:0]      dstep,
   output logic [15:0]      acq_time,
-  output logic             harm_conf   // harmonic proven at the last acquisition (kept through standby)
+  output logic             harm_conf,  // harmonic proven at the last acquisition (kept through standby)
+  output logic [7:0]       assist_cyc, // the decode's assist step (cycles), from the last centring
+  output logic [12:0]      t_up        // T_up of the last centring (cycles)
 );
+  // The decode's assist step (flaxlock architecture, Frequency plan: two windows across a
+  // known-sign step whose spread the decoder carries, 9.4-40.6 MHz: sns_decode's DELTA_LO and
+  // DELTA_HI). A step of fixed length moves vctrl by I x length / C, which spreads 2.2:1 over the
+  // corners with gm_pump's assist (4.1-9.0 uA, blk_gm_pump) into 17.8-26.8 pF (loop_filter). T_up
+  // is C / I over the window that the centring measures, with the same up current, so a step of
+  // length T_up x assist_k / 256 moves C1 by
+  //     dV = (assist_k / 256) x (vth_hi - vth_lo - (I_dn + I_up) x R1 x C1 / (C1 + C2))
+  // whatever C and I: the count spans the window less the two I x R1 offsets at its ends (failure
+  // note 074), and I x R1 (ib x rfac, 24-36 mV over the corners) moves with temperature only, so
+  // the bracket is 0.226-0.234 V at the five corners (vth from blk_cgm_bias). What is left is Kv's
+  // spread where the decodes run and the monitor's 40 ns sampling at both ends of T_up. The
+  // register ASSIST holds assist_k (reset ASSIST_K in regs.sv: 31, dV about 27 mV; the reason and
+  // the per-corner step are in docs/logic.md). The length is taken when vc_hi ends the count and
+  // kept until the next centring: the FLL's pulses scale by it with the step the decode measured.
+  function automatic logic [7:0] assist_len(input logic [12:0] n, input logic [7:0] k);
+    logic [12:0] q;
+    q = 13'((21'(n) * 21'(k)) >> 8);       // floor(n x k / 256)
+    if (q > 13'd255) return 8'd255;         // T_up above 2105 cycles (5.3 us) at assist_k = 31
+    if (q == 13'd0)  return 8'd1;
+    return q[7:0];
+  endfunction
   state_t st;
   always_comb state = st;
 
@@ -242,6 +272,8 @@ module seq
       fread        <= '0;
       dstep        <= '0;
       acq_time     <= '0;
+      assist_cyc   <= '0;           // 0 until the first centring; no decode comes before one
+      t_up         <= '0;
     end else begin
       dec_start    <= 1'b0;
       bs_start     <= 1'b0;
@@ -321,8 +353,10 @@ module seq
               C_UP: begin
                 if (!vc_lo) tup <= tup + 1'b1;   // T_up: from vth_lo to vth_hi only
                 if (vc_hi) begin
-                  cph   <= C_BACK;
-                  timer <= tup >> 1;
+                  cph        <= C_BACK;
+                  timer      <= (tup >> 1) + 13'(BACK_EXTRA);
+                  t_up       <= tup;
+                  assist_cyc <= assist_len(tup, assist_k);
                 end else if (tup == 13'(T_CENT_MAX) || timer == 13'd1) begin
                   to_fail(FC_CENTRE);
                 end

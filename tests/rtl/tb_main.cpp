@@ -5,12 +5,15 @@
 //
 // The plant, one update a clk_ref cycle (2.5 ns):
 //  - ring: f = fb(b) + trk cells + Kv (vctrl - 0.325 V) + drift + detector's proportional part.
-//    fb: a band table with growing steps (45 MHz at b=0 to 100 MHz at b=31 apart, 4.05 GHz at
-//    b=0), overlapping like the measured ring (docs/blocks.md, ring); Kv = 0.8 GHz/V x fb/5.6 GHz;
-//    trk cells a quarter of the band's step each, settling with tau 40 ns in fast mode and ramping
-//    over 8 us while slow. Or a fixed frequency (decoder vectors) plus Kv (vctrl - v at the start).
-//  - vctrl: the assist currents (3 uA up, 3 uA x (1 - mismatch) down) into 22 pF through R1 = 5 kohm
-//    (vc_monitor and the ring see C1's voltage + I x R1 while an assist flows); the detector,
+//    fb: a band table with growing steps (45 MHz at b=0 to 100 MHz at b=31 apart, f0 at b=0: 4.05
+//    GHz at tt), overlapping like the measured ring (docs/blocks.md, ring); Kv = Kv/f0 x fb (0.150
+//    /V at tt: Kv at 5.6 GHz 0.841 GHz/V, tuning); trk cells a quarter of the band's step each,
+//    settling with tau 40 ns in fast mode and ramping over 8 us while slow. Or a fixed frequency
+//    (decoder vectors) plus 0.8 GHz/V x (vctrl - vctrl when the decode begins).
+//  - vctrl: gm_pump's assist currents into C1 + C2 (at tt 5.56 uA up, 5.74 uA down into 22.3 pF:
+//    blk_gm_pump, loop_filter; the corner cases take the other corners' figures, Corner below);
+//    vc_monitor and the ring see C1's voltage + I x R1 x C1/(C1 + C2) while an assist flows, and
+//    vc_monitor compares with the corner's vth_lo and vth_hi (blk_cgm_bias); the detector,
 //    when enabled and captured (|f - N 400 MHz| < 6 MHz; lost beyond 12 MHz), a type-II sampled
 //    loop with a sine characteristic: proportional 6.4 MHz x sin(2 pi theta) (x2 in boost) and an
 //    integral step onto vctrl; lock-in about 6 MHz. Clamped to 0-0.7 V.
@@ -19,6 +22,7 @@
 //    lowers) that latch's alias by the given MHz, switched between two sets at each assist step.
 //  - multipliers: clocks run while enabled, phase-locked to ref25; lock rises a chosen delay after
 //    enable (or never). vc_monitor: vc_lo/vc_hi from vctrl at each ref25 edge.
+// K (trk cells) is the RTL's parameter: the bench builds with -GK=N -DTB_K=N (benches/rtl.py --k).
 // Time unit: 40 ns / 8160 (4.90 ps), so that 400/375/425 MHz half periods are 255/272/240 units.
 #include "Vflaxlock_ctrl.h"
 #include "Vflaxlock_ctrl___024root.h"
@@ -43,18 +47,45 @@ static const int64_t T25 = 8160, OFF25 = 3000;               // ref25 (vc_monito
 static const double U_S = 40e-9 / 8160.0;                    // seconds a unit
 static const double F_REF = 400e6;
 
+#ifndef TB_K
+#define TB_K 3
+#endif
+
 static double frac(double x) { return x - std::floor(x); }
+
+// The plant at a corner: gm_pump's assist at vctrl 0.325 V (blk_gm_pump, commit 7a15d5c), the
+// filter's C1 + C2 and R1 (loop_filter x cfac, rfac), vth_lo and vth_hi (blk_cgm_bias with the
+// PTAT vref), Kv/f0 over the channel bands (tuning, blocks of commit 4d66973: the middle of each
+// corner's range) and band 0's middle (tuning: f band 0 at 0.15 V + 0.175 V x Kv).
+struct Corner {
+  const char *name;
+  double i_up, i_dn;      // A
+  double c_f, r1;         // F (C1 + C2), ohm
+  double vth_lo, vth_hi;  // V
+  double kvf0;            // /V
+  double f0;              // Hz, band 0 at the window's middle
+};
+static const Corner CORNERS[] = {
+  {"tt",      5.56e-6, 5.74e-6, 22.30e-12, 5.0e3, 0.1850, 0.4651, 0.1525, 4.08e9},
+  {"ss_hot",  5.62e-6, 5.79e-6, 26.76e-12, 6.0e3, 0.1947, 0.4895, 0.1260, 3.65e9},
+  {"ss_cold", 4.09e-6, 4.18e-6, 26.76e-12, 6.0e3, 0.1819, 0.4571, 0.1488, 3.68e9},
+  {"ff_hot",  9.02e-6, 9.38e-6, 17.84e-12, 4.0e3, 0.1939, 0.4873, 0.1362, 4.38e9},
+  {"ff_cold", 6.62e-6, 6.87e-6, 17.84e-12, 4.0e3, 0.1814, 0.4561, 0.1580, 4.45e9},
+};
+static const double C1_FRAC = 21.0 / 22.3;   // C1 / (C1 + C2): the share of an assist through R1
 static double wrap(double x) { return x - std::floor(x + 0.5); }
 
 struct Plant {
   // configuration
   int N = 14;
   double vctrl = 0.325;
-  double i_up = 3e-6, i_dn = 3e-6, c_f = 22e-12;
-  double r1 = 5e3;                              // loop filter's R1: vctrl = C1's voltage + I x R1
+  double i_up = 5.56e-6, i_dn = 5.74e-6, c_f = 22.3e-12;
+  double r1 = 5e3;                              // loop filter's R1: vctrl = C1's voltage + I x R1 x C1_FRAC
+  double vth_lo = 0.1850, vth_hi = 0.4651;      // vc_monitor's thresholds
   double i_net = 0;                             // assist current flowing this cycle
-  double f0 = 4.05e9, s0 = 45e6, s1 = 100e6;   // band table
-  double kv_nom = 0.8e9;
+  double f0 = 4.08e9, s0 = 45e6, s1 = 100e6;   // band table
+  double kvf0 = 0.1525;                         // Kv / f
+  double kv_nom = 0.8e9;                        // the fixed-frequency source's Kv
   double f_fix = 0;                             // >0: fixed-frequency ring (decoder vectors)
   double v_fix = 0.325;
   double drift = 0, drift_rate = 0;             // Hz, Hz/s (temperature)
@@ -82,7 +113,12 @@ struct Plant {
     return fb;
   }
   double step_f(int b) const { return s0 + (s1 - s0) * (b < 31 ? b : 30) / 31.0; }
-  double kv(int b) const { return kv_nom * band_f(b) / 5.6e9; }
+  double kv(int b) const { return kvf0 * band_f(b); }
+  double v_mid() const { return (vth_lo + vth_hi) / 2; }
+  void set_corner(const Corner &c) {
+    i_up = c.i_up; i_dn = c.i_dn; c_f = c.c_f; r1 = c.r1;
+    vth_lo = c.vth_lo; vth_hi = c.vth_hi; kvf0 = c.kvf0; f0 = c.f0;
+  }
   double phase_at(int64_t t) const { return phase + f * (t - t_ph) * U_S; }
 };
 
@@ -90,7 +126,7 @@ struct Sim {
   Vflaxlock_ctrl *top;
   VerilatedContext *ctx;
   Plant p;
-  int K = 3;
+  int K = TB_K;
   int64_t t = 0;
   int64_t n_ref = 0;                 // clk_ref rising edges so far
   int64_t nx_ref_r = 0, nx_ref_f = 255;
@@ -110,6 +146,10 @@ struct Sim {
   int dec_count = 0;
   double vctrl_at_first_dec = -1;
   int64_t first_dec_ref = -1;
+  double v_before_step = 0;            // C1's voltage when the first decode's window 1 ends
+  double step_true_hz = 0;             // the first decode's assist step, from the plant: f after - f before
+  int step_phase = 0;                  // 0 before, 1 in the step, 2 measured
+  int last_cph = 0;
   int64_t both_lock_ref = -1;
   int max_state = 0;
   int n_dec_entries = 0, viol_lock = 0, viol_centre = 0;
@@ -135,7 +175,7 @@ struct Sim {
 
   // ring frequency without the detector's proportional part
   // vctrl as the ring and vc_monitor see it: C1's voltage plus the assist current through R1
-  double v_seen() const { return p.vctrl + p.i_net * p.r1; }
+  double v_seen() const { return p.vctrl + p.i_net * p.r1 * C1_FRAC; }
 
   double f_nop() {
     if (p.f_fix > 0) return p.f_fix + p.kv_nom * (v_seen() - p.v_fix) + p.drift + p.kick;
@@ -239,6 +279,12 @@ struct Sim {
     if (!tr) return;
     int st = SIG(u_seq__DOT__st);
     int dph = SIG(u_seq__DOT__dph);
+    // the centring's T_up and the decode step's length taken from it (C_UP -> C_BACK)
+    int cph = SIG(u_seq__DOT__cph);
+    if (st == 2 && cph == 3 && last_cph == 2)
+      std::fprintf(tr, "CENT %d %d %d\n", SIG(u_seq__DOT__t_up), SIG(u_regs__DOT__assist_k),
+                   SIG(u_seq__DOT__assist_cyc));
+    last_cph = cph;
     if (st == 3) {
       // windows: dph 0 D_ALIGN, 1 D_W1, 2 D_STEP, 3 D_SETTLE, 4 D_ALIGN2, 5 D_W2, 6 D_SCAN
       if ((dph == 1 && last_dph == 0) || (dph == 5 && last_dph == 4)) w_ts = t;
@@ -317,12 +363,29 @@ struct Sim {
       first_dec_ref = n_ref;
       vctrl_at_first_dec = p.vctrl;
     }
+    // the first decode's step as the plant makes it: C1's voltage when window 1 ends (less the
+    // first step cycle's charge) and when window 2 starts (dph 1 -> 2 and 4 -> 5), through Kv
+    {
+      int dph = SIG(u_seq__DOT__dph);
+      double kvv = p.f_fix > 0 ? p.kv_nom : p.kv(top->b);
+      if (first_dec_ref >= 0 && st == 3 && step_phase == 0 && dph == 2) {
+        v_before_step = p.vctrl - p.i_net * (T_REF * U_S) / p.c_f;
+        step_phase = 1;
+      }
+      if (step_phase == 1 && st == 3 && dph == 5) {
+        step_true_hz = kvv * (p.vctrl - v_before_step);
+        step_phase = 2;
+      }
+    }
     if (top->lock375 && top->lock425 && both_lock_ref < 0) both_lock_ref = n_ref;
     // every path into a decode from MULT: both multipliers locked (R6) and vctrl centred (C1)
     if (st == 3 && last_st == 2) {
+      // a fixed-frequency source is at f_fix when the decode begins, wherever the centring left
+      // vctrl (the centring moves it by up to about 12 mV: 10 MHz at 0.8 GHz/V)
+      if (p.f_fix > 0) p.v_fix = p.vctrl;
       n_dec_entries++;
       if (!(top->lock375 && top->lock425)) viol_lock++;
-      if (std::fabs(p.vctrl - 0.325) > 0.02) viol_centre++;
+      if (std::fabs(p.vctrl - p.v_mid()) > 0.02) viol_centre++;
     }
     last_st = st;
   }
@@ -395,8 +458,8 @@ struct Sim {
       nx425 += per / 2;
     }
     if (t == nx25) {
-      top->vc_lo = v_seen() < 0.185;
-      top->vc_hi = v_seen() > 0.465;
+      top->vc_lo = v_seen() < p.vth_lo;
+      top->vc_hi = v_seen() > p.vth_hi;
       top->eval();
       nx25 += T25;
     }
@@ -454,7 +517,7 @@ static std::map<std::string, double> figs;
 enum { ST_OFF = 0, ST_BIAS, ST_MULT, ST_DEC, ST_BAND, ST_FLL, ST_DET, ST_LOCKED, ST_STBY, ST_WAKE,
        ST_FAIL, ST_MDONE };
 enum { R_CTRL = 0, R_CHAN = 1, R_STAT = 2, R_NSEL = 3, R_FREAD = 4, R_BAND = 5, R_DSTEP = 6,
-       R_ASSIST = 7, R_WAKEQ = 8, R_DECST = 9, R_ACQT = 10, R_EN = 11, R_DRIFT = 12, R_SCR = 14,
+       R_ASSIST = 7, R_WAKEQ = 8, R_DECST = 9, R_ACQT = 10, R_EN = 11, R_DRIFT = 12, R_TUP = 13, R_SCR = 14,
        R_ID = 15 };
 
 static double fq_mhz(int fq) { return fq * 0.390625; }
@@ -488,10 +551,10 @@ static Result case_cold(Sim &s, int n, double d375, double d425, double v0) {
   double t_both = s.both_lock_ref >= 0 ? (s.both_lock_ref - 8) / 400.0 : 1e9;
   double t_dec = s.first_dec_ref >= 0 ? (s.first_dec_ref - 8) / 400.0 : -1;
   r.check(t_dec >= t_both, "decode began before both multipliers locked");
-  r.check(std::fabs(s.vctrl_at_first_dec - 0.325) < 0.02,
+  r.check(std::fabs(s.vctrl_at_first_dec - s.p.v_mid()) < 0.02,
           "vctrl not centred at the first decode: " + std::to_string(s.vctrl_at_first_dec));
   r.check((s.top->mult_en) == 0, "multipliers still on in lock");
-  r.check(s.p.vctrl > 0.185 && s.p.vctrl < 0.465, "locked vctrl outside the drift window");
+  r.check(s.p.vctrl > s.p.vth_lo && s.p.vctrl < s.p.vth_hi, "locked vctrl outside the drift window");
   figs["lock_us_n" + std::to_string(n) + "_m" + std::to_string((int)std::max(d375, d425))] = tl;
   return r;
 }
@@ -508,8 +571,9 @@ static Result case_mult_never(Sim &s) {
   return r;
 }
 
-// C1: the decode waits for the centring; from 0 V and both rails
-static Result case_centre(Sim &s, double v0, double mism, double i_ua = 3.0) {
+// C1: the decode waits for the centring; from 0 V and both rails. i_ua: the up current (tt's
+// 5.56 uA unless given), the down current (1 - mism) of it
+static Result case_centre(Sim &s, double v0, double mism, double i_ua = 5.56) {
   Result r;
   s.p.vctrl = v0;
   s.p.i_up = i_ua * 1e-6;
@@ -520,14 +584,51 @@ static Result case_centre(Sim &s, double v0, double mism, double i_ua = 3.0) {
   s.apb_write(R_CHAN, 13);
   s.run_until([&] { return s.first_dec_ref >= 0 || s.top->fail; }, 30);
   r.check(s.first_dec_ref >= 0, "no decode");
-  // the window's middle within 12 mV: the monitor's latency (up to 45 ns a crossing) and a 5 %
-  // mismatch of the assist currents (7 mV) allow no more
-  r.check(std::fabs(s.vctrl_at_first_dec - 0.325) < 0.012,
+  // the window's middle within 12 mV: the monitor's 40 ns sampling at both ends of T_up (half of
+  // it in T_up/2: up to 5 mV at 5.6 uA into 22 pF) and a 5 % mismatch of the assist currents
+  // (6 mV) allow no more
+  r.check(std::fabs(s.vctrl_at_first_dec - s.p.v_mid()) < 0.012,
           "vctrl at the first decode " + std::to_string(s.vctrl_at_first_dec) + " V");
-  figs["centre_err_mv_v" + std::to_string((int)(v0 * 1000)) + (i_ua > 3.0 ? "_8ua" : "")] =
-      (s.vctrl_at_first_dec - 0.325) * 1e3;
+  figs["centre_err_mv_v" + std::to_string((int)(v0 * 1000)) + (i_ua == 7.5 ? "_8ua" : "")] =
+      (s.vctrl_at_first_dec - s.p.v_mid()) * 1e3;
   s.run_until([&] { return s.top->lock || s.top->fail; }, 40);
   r.check(s.top->lock && ring_on_channel(s, 13), "no lock on N = 13 after centring");
+  return r;
+}
+
+// The decode's assist step on gm_pump, the filter and the monitor of a corner (Corner above): a
+// cold start from vctrl = 0 V. The step (T_up x ASSIST / 256 cycles of fll_up) must fall inside the
+// decoder's window (9.4-40.6 MHz: sns_decode's DELTA_LO, DELTA_HI) with a count (3.1 MHz) to spare
+// each side; the decode accepted at the shortest window; lock on the channel. kvf0 and f0, when
+// given, replace the corner's (the extremes of Kv where the decodes run).
+static Result case_assist_corner(Sim &s, int ci, int n, double kvf0 = 0, double f0 = 0) {
+  Result r;
+  const Corner &c = CORNERS[ci];
+  s.p.set_corner(c);
+  if (kvf0 > 0) s.p.kvf0 = kvf0;
+  if (f0 > 0) s.p.f0 = f0;
+  s.p.vctrl = 0.0;
+  s.p.mult_delay[0] = s.p.mult_delay[1] = 1e-6;
+  s.reset();
+  double tl = acquire(s, n, 40);
+  r.check(tl > 0, "no lock within 40 us (state " + std::to_string(s.state()) + ")");
+  r.check(!s.fail_seen, "fail raised");
+  r.check(ring_on_channel(s, n), "locked off the channel: f = " + std::to_string(s.p.f / 1e6) + " MHz");
+  r.check(std::fabs(s.vctrl_at_first_dec - s.p.v_mid()) < 0.012,
+          "vctrl at the first decode " + std::to_string(s.vctrl_at_first_dec) + " V");
+  r.check(s.step_phase == 2, "no assist step measured");
+  double st_mhz = s.step_true_hz / 1e6;
+  int ds = s.apb_read(R_DSTEP);
+  if (ds & 0x8000) ds -= 0x10000;
+  int as = s.apb_read(R_ASSIST);
+  int tup = s.apb_read(R_TUP);
+  std::string tag = std::string(c.name) + (kvf0 > 0 ? "_kv" + std::to_string((int)std::lround(kvf0 * 1000)) : "");
+  figs["step_mhz_" + tag] = st_mhz;
+  figs["assist_cyc_" + tag] = (as >> 8) & 255;
+  figs["tup_cycles_" + tag] = tup;
+  figs["centre_err_mv_" + tag] = (s.vctrl_at_first_dec - s.p.v_mid()) * 1e3;
+  figs["lock_us_" + tag] = tl;
+  (void)ds;
   return r;
 }
 
@@ -735,9 +836,14 @@ static Result case_drift(Sim &s, double sign) {
   r.check(tl > 0, "no lock");
   s.run_us(2);
   s.lol_seen = false;
-  s.p.drift_rate = -sign * 2e6 / 1e-6;   // ring slows (sign +1): vctrl rises: trk steps up
+  // ring slows (sign +1): vctrl rises: trk steps up. 2 MHz/us with 3 cells; with more cells slower
+  // (x 3/K), so that the drift over a step's hold (20 us) stays below a cell (a quarter band step)
+  // and the loop holds lock until trk runs out
+  double rate = 2e6 * std::min(1.0, 3.0 / s.K);
+  s.p.drift_rate = -sign * rate / 1e-6;
   int steps_up = 0, steps_dn = 0;
-  int64_t end = s.n_ref + 160 * 400;
+  double span_us = 200e6 / rate + 25.0 * (s.K / 2 + 2) + 40.0;   // to the window's edge, the steps, the end
+  int64_t end = s.n_ref + (int64_t)(std::max(160.0, span_us) * 400);
   bool exh = false;
   int64_t exh_ref = -1;
   while (s.n_ref < end) {
@@ -864,7 +970,7 @@ static Result case_chan_change(Sim &s) {
 static Result case_regs(Sim &s) {
   Result r;
   s.reset();
-  r.check(s.apb_read(R_ID) == 0xF1C1, "ID");
+  r.check(s.apb_read(R_ID) == 0xF1C2, "ID");
   s.apb_write(R_SCR, 0xA5C3);
   r.check(s.apb_read(R_SCR) == 0xA5C3, "scratch");
   r.check(s.apb_read(R_NSEL) == 0x24, "nsel table reset value");
@@ -873,10 +979,13 @@ static Result case_regs(Sim &s) {
   r.check(s.apb_read(R_NSEL) == 0x12, "nsel table write");
   r.check(s.top->nsel == 1, "nsel pin does not follow the table (N = 14 -> 1)");
   s.apb_write(R_NSEL, 0x24);
-  r.check(s.apb_read(R_ASSIST) == 72, "assist reset value");
-  s.apb_write(R_ASSIST, 90);
-  r.check(s.apb_read(R_ASSIST) == 90, "assist write");
-  s.apb_write(R_ASSIST, 72);
+  r.check(s.apb_read(R_ASSIST) == 31, "assist reset value (fraction 31, no length before a centring)");
+  s.apb_write(R_ASSIST, 0x1234);
+  r.check(s.apb_read(R_ASSIST) == 0x34, "assist write (the length field is read-only)");
+  s.apb_write(R_ASSIST, 0);
+  r.check(s.apb_read(R_ASSIST) == 1, "assist 0 not taken as 1");
+  s.apb_write(R_ASSIST, 31);
+  r.check(s.apb_read(R_TUP) == 0, "T_up reset value");
   r.check(s.apb_read(R_WAKEQ) == 400, "wake quiet reset value");
   s.apb_write(R_WAKEQ, 50);
   r.check(s.apb_read(R_WAKEQ) == 200, "wake quiet not held at >= 200");
@@ -890,7 +999,13 @@ static Result case_regs(Sim &s) {
   r.check((s.apb_read(R_CTRL) & 1) == 1, "run not set by the channel write");
   r.check((s.apb_read(R_CHAN) & 15) == 13, "channel readback");
   int bd = s.apb_read(R_BAND);
-  r.check((bd & 31) == s.top->b && ((bd >> 8) & 7) == s.top->trk, "band register");
+  int ntrk = 0;
+  for (int i = 0; i < s.K; i++) ntrk += (s.top->trk >> i) & 1;
+  r.check((bd & 31) == s.top->b && ((bd >> 8) & 31) == ntrk, "band register");
+  // the decode's step length from the centring's T_up: floor(T_up x 31 / 256)
+  int tup = s.apb_read(R_TUP), asr = s.apb_read(R_ASSIST);
+  r.check(tup > 0 && ((asr >> 8) & 255) == std::max(1, std::min(255, tup * 31 / 256)),
+          "assist length not T_up x 31/256: T_up " + std::to_string(tup) + ", ASSIST " + std::to_string(asr));
   r.check(std::fabs(fq_mhz(s.apb_read(R_FREAD)) - 5200) < 60, "frequency read far from 5.2 GHz");
   int en = s.apb_read(R_EN);
   r.check((en & 0x3F) == 0x3F && ((en >> 6) & 3) == 0, "enables in lock");
@@ -920,6 +1035,16 @@ int main(int argc, char **argv) {
     {"centre_from_low_rail", [](Sim &s) { return case_centre(s, 0.15, 0.0); }},
     {"centre_from_high_rail", [](Sim &s) { return case_centre(s, 0.50, 0.0); }},
     {"centre_from_0v_8ua", [](Sim &s) { return case_centre(s, 0.0, 0.0, 7.5); }},   // I x R1 = 37.5 mV
+    // the decode's assist step at the five corners' pump, filter, monitor and Kv, from 0 V
+    {"assist_tt", [](Sim &s) { return case_assist_corner(s, 0, 13); }},
+    {"assist_ss_hot", [](Sim &s) { return case_assist_corner(s, 1, 13); }},
+    {"assist_ss_cold", [](Sim &s) { return case_assist_corner(s, 2, 13); }},
+    {"assist_ff_hot", [](Sim &s) { return case_assist_corner(s, 3, 13); }},
+    {"assist_ff_cold", [](Sim &s) { return case_assist_corner(s, 4, 13); }},
+    // the extremes of Kv where the decodes run: ss_hot's least Kv/f0 (0.110 /V) on band 16 near
+    // 4.6 GHz; ff_cold's largest (0.176 /V) with band 16 at 5.88 GHz as in the ring (tuning)
+    {"assist_kv_low", [](Sim &s) { return case_assist_corner(s, 1, 12, 0.1104); }},
+    {"assist_kv_high", [](Sim &s) { return case_assist_corner(s, 4, 14, 0.1764, 4.93e9); }},
     {"decode_sweep", case_dec_sweep},
     {"decode_folds", case_dec_folds},
     {"pair_5575_6425", [](Sim &s) { return case_dec_pairs(s, 0); }},
@@ -960,6 +1085,11 @@ int main(int argc, char **argv) {
   Result r = it->second(s);
   r.check(s.viol_lock == 0, std::to_string(s.viol_lock) + " decodes began before both multipliers locked");
   r.check(s.viol_centre == 0, std::to_string(s.viol_centre) + " decodes began with vctrl off centre");
+  // every case's first decode: the assist step inside the decoder's window (9.4-40.6 MHz) with a
+  // count (3.125 MHz) to spare each side
+  if (s.step_phase == 2)
+    r.check(s.step_true_hz >= 12.5e6 && s.step_true_hz <= 37.5e6,
+            "assist step " + std::to_string(s.step_true_hz / 1e6) + " MHz outside 12.5-37.5 MHz");
   for (auto &n : s.notes) std::printf("note %s: %s\n", name.c_str(), n.c_str());
   for (auto &f : figs) std::printf("fig %s %.4g\n", f.first.c_str(), f.second);
   std::printf("sim_us %s %.2f\n", name.c_str(), s.n_ref / 400.0);

@@ -140,13 +140,33 @@ mirrors, each switch parked beyond vctrl while off (design review W9).
 | power with its ib (µW) | (detector 0.6 mW) | 113 | 77–201 |
 The deck sets gmin = 1e-13 (30 fA a junction): without it the nsel = 2 sweep found no operating
 point at ss_cold (docs/failures/084). Leakage at 0.15 V doubled (129 pA at ff_hot, from 64) with the
-parked down switch; inside the drift window it fell. The assist's 2.2:1 spread over corners sets the
-step of the decoder's two windows (flaxlock_ctrl's DELTA range: docs/logic.md).
+parked down switch; inside the drift window it fell. The assist's 2.2:1 spread over corners would set the
+step of the decoder's two windows; the decode's step follows T_up instead (docs/logic.md, The decode's assist step).
 
-## centring: blk_centring by hand at ss_cold (cgm_bias, gm_pump, loop_filter, vc_monitor; ideal controller)
-From vctrl = 0 V to vc_hi in 2.86 µs (review W9: ≤ 3.7 µs), mean up current 4.07 µA; the earlier
-sequence it runs rests at 0.2974 V against a middle of 0.3195 V (−22.1 mV = I·R1, docs/failures/081),
-which flaxlock_ctrl's sequence now avoids (docs/failures/074; not run on transistors yet).
+## centring: blk_centring at five corners (cgm_bias, gm_pump, loop_filter, vc_monitor; flaxlock_ctrl's sequence in an ideal controller)
+Run: `signoff sim signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`
+on the blocks of this commit. The controller follows seq.sv cycle by cycle (the 3-cycle synchroniser,
+the 60 ns check and 600 ns detour when the start is below vth_lo, T_up counted on ref25 edges, the
+down phase T_up/2 + 8 cycles, the decode's step and step-back). Each cell: start at 0 V / start at
+the upper rail.
+
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| centring done after MULT starts (µs) | within the multipliers' 4 µs (W9) | 3.26 / 3.42 | 3.66 / 3.94 | **4.48 / 5.40** | 2.26 / 1.78 | 2.58 / 2.42 |
+| MULT start to vc_hi (µs) | ≤ 3.7 (W9) | 2.75 / 2.91 | 3.03 / 3.31 | 3.67 / 4.59 | 1.99 / 1.51 | 2.23 / 2.07 |
+| T_up (clk_ref cycles) | — | 384 | 480 | 624 | 192 | 256 |
+| centring error against the window's middle (mV) | ±10 (the logic bench's) | −5.3 / −4.9 | −8.1 / −8.5 | −3.1 / −6.7 | −7.4 / **−14.9** | −8.4 / −9.5 |
+| assist step length, T_up × 31/256 (cycles) | — | 46 | 58 | 75 | 23 | 31 |
+| assist step on vctrl (mV) | — | 28.5 | 30.2 | 28.5 | 28.7 | 28.6 |
+| assist step at Kv at 5.6 GHz (MHz; Kv GHz/V) | 9.4–40.6 (decoder window) | 24.0 (0.841) | 20.3 (0.672) | 22.6 (0.792) | 22.1 (0.769) | 25.6 (0.895) |
+| assist step over Kv where decodes run (MHz) | 9.4–40.6 | 19.3–26.2 | 15.5–24.0 | 17.2–26.6 | 17.0–25.3 | 19.2–29.7 |
+| error after the step-back (mV) | — | −1.0 | −1.1 | −0.7 | −1.4 | −1.0 |
+
+Kv: the tuning bench at five corners on the three-cell ring (commit 4d66973's blocks); the twelve-cell
+ring's Kv at 5.6 GHz is 0.78–0.93 GHz/V (tuning, this commit), which moves the step by −8 to +8 %.
+The error is negative because gm_pump's down current exceeds its up current by 2–4 % at 0.325 V and
+8–11 % at 0.465 V, which the logic cannot see; the rest is the monitor's 40 ns sampling. At ss_cold
+the centring ends after 4 µs, so there it sets the cold start, not the multipliers.
 
 ## loop_filter: blk_loop_filter at tt
 R1 5 kΩ·rfac, C1 20.87 pF·cfac, C2 1.305 pF·cfac: |Z| 8.54 kΩ at 1 MHz, 4.72 kΩ at 6.1 MHz, 1.19 kΩ

@@ -1,9 +1,10 @@
 # flaxlock_ctrl and the model: rules that the parts still to be built must follow
 
-The logic (`rtl/`, flaxlock_ctrl) and the edge-by-edge model (`model/`) are not built yet; they stand
-on `signoff/pending`. The flaxlock architecture (Logic, Model) describes them. This page adds the
-rules that the second review of the plan (C1–C5 in `docs/review.md`) showed the plan to lack, so that
-the parts are built with them. Each rule names the check that must show it.
+The logic (`rtl/`, flaxlock_ctrl) is built (below, "flaxlock_ctrl as built"); the edge-by-edge model
+(`model/`) is not built yet and stands on `signoff/pending`. The flaxlock architecture (Logic, Model)
+describes them. This page adds the rules that the second review of the plan (C1–C5 in
+`docs/review.md`) showed the plan to lack, so that the parts are built with them. Each rule names the
+check that must show it.
 
 ## C1. Centre vctrl before every coarse decode
 At power-up the filter is discharged (vctrl = 0 V), and after trk is exhausted vctrl sits near a rail;
@@ -52,8 +53,11 @@ bench, q400 toggling every 40 and 67 cycles must not raise lock.
 `rtl/`, one module a file; top `flaxlock_ctrl`. Registers: `docs/registers.md`. Bench: `benches/rtl.py`
 (row logic_bench), with the Verilator harness and plant in `tests/rtl/tb_main.cpp` and the Python
 mirror `model/ftl.py`. Figures below name their case of that bench (`python3 benches/rtl.py`, the
-logic bench's plant: band table 4.05 GHz + 45-100 MHz steps, Kv 0.8 GHz/V x f/5.6 GHz, assist 3 uA
-into 22 pF through R1 = 5 kohm, detector lock-in about 6 MHz, ideal latches).
+logic bench's plant at tt unless a case names a corner: band table 4.08 GHz + 45-100 MHz steps,
+Kv/f0 0.1525 /V, gm_pump's assist 5.56 uA up and 5.74 uA down into 22.3 pF through R1 = 5 kohm
+(vctrl = C1 + I R1 C1/(C1 + C2) while it flows), vc_monitor at 0.1850/0.4651 V; the other corners'
+pump, filter, thresholds, Kv/f0 and band 0 from the block figures; detector lock-in about 6 MHz,
+ideal latches).
 
 Modules. `flaxlock_pkg` (state and fail codes, expected aliases a channel), `sync_2ff` (levels:
 lock375, lock425, vc_lo, vc_hi into clk_ref), `sync_rst` (reset release in clk375 and clk425),
@@ -68,8 +72,8 @@ States and timing (`seq`; parameters in the file, with their reasons):
 |---|---|---|
 | OFF | all enables low | channel write (12-14), run rising, or the measure command |
 | BIAS | cgm_bias, ldo: 120 cycles (0.3 us) | timer |
-| MULT | ring, out_buffer, ss_pulser, both cp_mult on; trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 600 ns more, then down again), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074) | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
-| DEC | window 1 (8 x 40 ns x m), fll_up for ASSIST cycles (72, 180 ns), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back | accepted: to BAND; refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
+| MULT | ring, out_buffer, ss_pulser, both cp_mult on; trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 600 ns more, then down again), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
+| DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 31: 18-74 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back | accepted: to BAND; refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
 | BAND | band_set: first step by the nominal 72 MHz band step (settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
 | FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4 or 16 windows of 40 ns | |f - N 400 MHz| <= 2.3 MHz (|e| <= 1 count over 640 ns); after 12 readings a new acquisition (twice), then fail FLL |
 | DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases within a count of the channel's over 25 windows; lol (armed after 2 us) or 20 us: a new acquisition (twice), then fail ACQ |
@@ -98,21 +102,77 @@ Decisions and their reasons:
   window.
 - drift_trk (R5, W4): vc_hi (vc_lo) for 8 ticks in a row -> one trk cell on (off), then nothing for
   8000 cycles (20 us, the cell's 5.9-15.3 us ramp); at the end of travel a status bit, no fail; b
-  never changes while locked. K = 3 cells, start at mid-travel (1 cell on).
+  never changes while locked. K cells, a parameter of flaxlock_ctrl (3-16; 3 in the ring as built;
+  the logic bench builds with `--k K`; at K = 3, 8 and 16 it is lint-clean with the mirror at 0
+  differences and the one listed miss, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
+  (K/2 cells on); the register BAND shows how many are on.
 
-Figures on the logic bench's plant: channel write to lock 10.4 us (N = 14, multipliers locked at
-0.5 us: case cold_n14_early), 11.6 and 12.6 us with a multiplier locking at 6 us (cold_n12_late375,
-cold_n13_late425), 13.7 us from vctrl = 0.7 V with both at 4 us (cold_n14_late_both: the centring
-from the rail takes 6.9 us); vctrl at the first decode within 0.6-7.9 mV of 0.325 V from 0, 0.15,
-0.50 and 0.70 V (centre_from_*; +7 mV of it is the 5 % assist mismatch where set); wake to lock
-1.0 us after a 2 or 4.5 MHz drift (standby_wake, wake_toggle_then_quiet); decoder vectors 201 of
-201 (52.5 MHz steps over 1.5-12 GHz) and 138 of 138 (within 9 MHz of folds) read within 8 MHz;
-C3 pairs with +-5 MHz errors: 504 of 512 sign patterns right, 8 refused, 0 wrong; 2650 MHz with all
-six aliases 5 MHz high at 8 sample phases: 7 right, 1 refused (case pair_2650_phases, a listed miss:
-9037.5 MHz aliases only 12.5 MHz from it at every clock, failure note 071). These are logic
-figures on a behavioural plant, not the cold_start or standby_relock rows, which the model judges.
+Figures on the logic bench's plant (bench rtl, K = 3, build/assist/rtl): channel write to lock 8.6 us
+(N = 14, multipliers locked at 0.5 us: case cold_n14_early), 11.5 and 12.2 us with a multiplier
+locking at 6 us (cold_n12_late375, cold_n13_late425), 10.7 us from vctrl = 0.7 V with both at 4 us
+(cold_n14_late_both); 7.5-11.2 us from 0 V with the multipliers at 1 us on the five corners' pump,
+filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +8.1 mV from the window's middle
+from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +8.1 and +5.0 mV where the down current is 5 % weaker),
+-6.3 to +0.3 mV on the corners (assist_*); wake to lock 1.0 us after a 2 or 4.5 MHz drift
+(standby_wake, wake_toggle_then_quiet); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
+and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 507 of 512
+sign patterns right, 5 refused, 0 wrong; 2650 MHz with all six aliases 5 MHz high at 8 sample
+phases: 7 right, 1 refused (case pair_2650_phases, a listed miss: 9037.5 MHz aliases only 12.5 MHz
+from it at every clock, failure note 071). The decode's assist step on the corners: 14.3-27.8 MHz
+(assist_*: figures step_mhz_*, from the plant's C1 through its Kv). These are logic figures on a
+behavioural plant, not the cold_start or standby_relock rows, which the model judges.
+
+The centring on transistors (blk_centring at five corners: cgm_bias, gm_pump, loop_filter and
+vc_monitor with the sequence of seq.sv in an ideal controller, from vctrl = 0 V and from vdd): done
+2.3-4.5 us after MULT's start from 0 V and 1.8-5.4 us from the rail (ss_cold the longest: 4.5 and
+5.4 us, past the multipliers' 4 us budget, so the centring sets the cold start there; 0 V to vc_hi
+3.67 us against design review W9's 3.7 us), resting -3.1 to -9.5 mV from the window's middle, and
+-14.9 mV at ff_hot from the rail. The error is mostly gm_pump's: its down current exceeds the up
+current by 2-4 % at 0.325 V and 8-11 % at 0.465 V (blk_gm_pump: up 5.6 -> 5.3 uA, down 5.7 -> 5.9 uA
+at tt), so T_up/2 of down current travels more than half the window, which the logic cannot see; the rest is
+the monitor's +-20 ns sampling (+-10 mV at ff_hot's 0.5 mV/ns). The step back after the decode's
+step leaves -0.7 to -1.4 mV (the same mismatch over one step).
 The mirror's comparison was itself checked by hand: with model/ftl.py's alias_count moved one clk_ref
 cycle later, the same traces gave 851 differences in 3256 decisions (an earlier build of the bench).
+
+## The decode's assist step
+The decode's two windows sit across fll_up for ASSIST cycles; sns_decode fits window 2 with a step
+of 9.4-40.6 MHz (its DELTA_LO and DELTA_HI), and the FLL scales its pulses by the step it measured
+over the same length. A length fixed in cycles moves vctrl by I x length / C, and gm_pump's assist
+(4.1-9.0 uA, blk_gm_pump) into C1 + C2 (17.8-26.8 pF) spreads that 2.2:1 over the corners, the
+same way as C at ff: the former 72 cycles gave 17-80 MHz (failure note 132). So the length follows
+the centring's T_up, counted with the same up current over the known window just before:
+    ASSIST cycles = floor(T_up x ASSIST_K / 256), ASSIST_K = 31 (register ASSIST, rtl/seq.sv)
+    dV on C1 = (ASSIST_K / 256) x (vth_hi - vth_lo - (I_up + I_dn) R1 C1 / (C1 + C2))
+whatever I and C; I x R1 is ib x rfac, which moves with temperature only (24-36 mV), so the bracket
+is 0.226-0.234 V at the five corners. What is left is Kv where the decodes run and the monitor's
+40 ns sampling at both ends of T_up (-65 to +15 ns, failure note 130). Each corner's own figures,
+combined per corner (vth: blk_cgm_bias; the assist at 0.185, 0.325, 0.465 V: blk_gm_pump; C1, C2, R1:
+loop_filter x cfac, rfac; Kv/f0's least and largest over the channel bands: tuning, times the lowest
+and highest decode frequency, 4.8 GHz or band 16's middle if lower and 5.6 GHz or band 16's middle
+if higher, the first decode being on band 16), printed by `python3 model/ftl.py --assist-table`:
+
+| corner | vth_hi - vth_lo (V) | C1 span counted (V) | T_up (cycles) | ASSIST (cycles) | dV (mV) | Kv where decodes run (GHz/V) | step (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.280 | 0.229 | 344-376 | 41-45 | 25.6-28.1 | 0.68-0.92 | 17.3-25.8 |
+| ss_hot | 0.295 | 0.234 | 425-457 | 51-55 | 26.8-28.9 | 0.51-0.79 | 13.8-22.9 |
+| ss_cold | 0.275 | 0.230 | 582-614 | 70-74 | 26.8-28.3 | 0.60-0.93 | 16.2-26.4 |
+| ff_hot | 0.293 | 0.227 | 155-187 | 18-22 | 22.8-27.8 | 0.59-0.88 | 13.5-24.5 |
+| ff_cold | 0.275 | 0.226 | 219-251 | 26-30 | 24.1-27.9 | 0.67-1.04 | 16.2-28.9 |
+
+Over the five corners 13.5-28.9 MHz: x1.44 above 9.4 MHz and x1.41 below 40.6 MHz. ASSIST_K = 31
+puts the range in the window's geometric middle (29 gave 12.7-27.0 MHz); the low side matters more
+for C3, whose separations are worst at small steps (failure note 071). The logic bench runs the
+step at the five corners and at the two ends of Kv (cases assist_*: 14.3-27.8 MHz), and blk_centring
+runs it on the transistor pump, filter and monitor after the logic's centring (`signoff sim
+signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`): T_up 192-624
+cycles, ASSIST 23-75 cycles, dV 28.5-30.2 mV at every corner and from both starts, 15.5-29.7 MHz at
+each corner's Kv where the decodes run (x1.66 and x1.37 inside the window), 20.3-25.6 MHz at the
+corner's Kv at 5.6 GHz. The table above is the arithmetic's; the transistors' T_up runs 4-12 % longer
+than its estimate, so their dV is a little larger. Not covered: Kv's spread over vctrl beyond the channel bands' Kv/f0 (the bell of
+design review W3: the decodes run at the window's middle, where the tuning bench's two half-window
+secants bracket it), and decodes at bands far from band 16 and the channel (band_set probes only
+between them).
 
 Not built here: C2's band-and-trk exchange while locked (it needs a slew-limited bank in the ring);
 trk exhaustion is a status bit, and lol re-acquires once the phase slips. pump_en (gm_pump's en)

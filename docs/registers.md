@@ -16,16 +16,17 @@ so that N × 400 MHz = N × 1024.
 | 0x2 | STATUS | ro, [5] w1c | 0x0000 | [0] lock. [1] lol (high from a loss of lock until lock rises again). [2] fail. [3] trk_exhausted (drift tracking wanted a trk cell past the end; cleared by the next acquisition). [4] harmonic: the 375/425 MHz aliases proved the harmonic at the last acquisition (kept through standby). [5] lol_seen: sticky, set at each rise of lol; write 1 to clear. [6] decode_ok of the last decode. [11:8] state (below). [14:12] fail cause (below) |
 | 0x3 | NSEL | rw | 0x0024 | the nsel table: [1:0] nsel for N = 12, [3:2] for N = 13, [5:4] for N = 14 (gm_pump's design table: 0, 1, 2). The nsel pins follow the entry of the current channel at once |
 | 0x4 | FREAD | ro | 0x0000 | the last decode's frequency (window 1, before the assist step), FQ units |
-| 0x5 | BAND | ro | 0x0010 + trk | [4:0] b, the ring's band code; [15:8] trk, the trk cells as driven (unary, bit i = cell i; K = 3 cells in this build) |
+| 0x5 | BAND | ro | 0x0110 (K = 3) | [4:0] b, the ring's band code; [12:8] the number of trk cells on (trk is a thermometer code, cells 0 .. n-1 on, so the count is the whole code; K cells, a parameter of 3-16, 3 in this build; mid-travel K/2 after reset and at each acquisition) |
 | 0x6 | DSTEP | ro | 0x0000 | the assist step that the last decode measured (window 2 − window 1), FQ units, two's complement |
-| 0x7 | ASSIST | rw | 72 | [7:0] length of the decode's assist step in clk_ref cycles (72 = 180 ns: about +20 MHz at 3 µA into 22 pF and 0.8 GHz/V); 0 is taken as 1. The FLL scales its pulses by DSTEP over this length |
+| 0x7 | ASSIST | rw; [15:8] ro | 0x001F | [7:0] ASSIST_K, the decode's assist step as a fraction of the last centring's T_up, in 1/256 (reset 31: the step is 13.5-28.9 MHz over the five corners, inside the decoder's 9.4-40.6 MHz; docs/logic.md, "The decode's assist step"); 0 is taken as 1. [15:8] the step's length in clk_ref cycles, floor(T_up x ASSIST_K / 256) held within 1-255, taken when the centring's count ends (0 until the first centring; a write of ASSIST_K acts at the next centring). The FLL scales its pulses by DSTEP over this length |
 | 0x8 | WAKEQ | rw | 400 | [9:0] quiet q400 cycles for lock after wake (W11: the least that the model shows safe, 400 until it does); writes below 200 are taken as 200 |
 | 0x9 | DECSTAT | ro | 0x0000 | the last decode: [5:0] score of the winner, [11:6] margin over the best rival (both in units of 3.125/m MHz, saturated at 63), [13:12] log2 m of the window length (0, 1, 2 = 320, 640, 1280 ns), [14] accepted |
 | 0xA | ACQT | ro | 0x0000 | time from the last acquisition's start (channel write, run rise, or lol) to lock, in 40 ns units, saturating |
 | 0xB | ENABLES | ro | 0x0000 | the analog controls as driven: [0] bias_en, [1] ldo_en, [2] ring_en, [3] buf_en, [4] pulser_en, [5] pump_en, [7:6] mult_en (x15, x17), [8] trk_fast, [9] boost, [10] fll_up, [11] fll_dn |
 | 0xC | DRIFT | ro | 0x0000 | [7:0] trk steps up, [15:8] trk steps down, since the last acquisition started (saturating) |
+| 0xD | TUP | ro | 0x0000 | [12:0] T_up of the last centring: clk_ref cycles of up assist from vth_lo to vth_hi as vc_monitor saw them ((C1 + C2) over the up current, the window less the two I x R1 offsets; failure notes 074, 130) |
 | 0xE | SCRATCH | rw | 0x0000 | no function: bus check |
-| 0xF | ID | ro | 0xF1C1 | flaxlock_ctrl, register map version 1 |
+| 0xF | ID | ro | 0xF1C2 | flaxlock_ctrl, register map version 2 (version 1: ASSIST held the step's length, BAND the trk cells unary in [15:8], no TUP) |
 
 States (STATUS[11:8]): 0 OFF, 1 BIAS, 2 MULT (multipliers locking, vctrl centred), 3 DEC (decode),
 4 BAND (band set), 5 FLL, 6 DET (detector on, waiting for lock), 7 LOCKED, 8 STBY, 9 WAKE, 10 FAIL,
@@ -40,5 +41,6 @@ a rise of run, or a measure command; in FAIL the loop is held: b, trk and vctrl 
 assist off), the multipliers are off.
 
 The logic bench (`benches/rtl.py`, case `registers`) writes and reads these registers: ID, SCRATCH,
-the reset values, the NSEL table and the nsel pins, ASSIST, the WAKEQ floor, CHANNEL and STATUS in
-lock, BAND, FREAD, ENABLES, ACQT, and run = 0 powering down.
+the reset values, the NSEL table and the nsel pins, ASSIST (its fraction, the read-only length, 0
+taken as 1), TUP, the WAKEQ floor, CHANNEL and STATUS in lock, BAND, ASSIST's length against TUP
+after the acquisition, FREAD, ENABLES, ACQT, and run = 0 powering down.
