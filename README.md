@@ -26,7 +26,7 @@ raises `fail` for a request outside 12-14 or a target no band reaches. Its state
  ref 400M ─► ss_pulser ─smp_pulse─► ss_sampler ─vsp/vsn─► gm_pump ─► loop_filter ─vctrl──┬───────┐
                │ pump_pulse (τp, 2τp in boost) ───────────────┘  ▲ fll_up/dn, nsel      │   vc_monitor
                │ lat400 (sampling + 29 ps)                       │                      │
- vdd ► cgm_bias ► ldo ─vreg─► ring (3-stage pseudo-diff; b[4:0], trk[2:0], varactor) ◄──┘
+ vdd ► cgm_bias ► ldo ─vreg─► ring (3-stage; b[4:0], trk[11:0], trk_fast, varactor)  ◄──┘
                                  └─► out_buffer ─► ckp/ckn (PHY); smp tap (sine-like); latch tap
  ref ► ref_div16 ─25M─► cp_mult ×15 ─375M,lock─┐
                     └─► cp_mult ×17 ─425M,lock─┼─► sa_latch ×3 ─► q375 q400 q425 ─► flaxlock_ctrl (SV)

@@ -84,17 +84,20 @@ docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C. A down step settl
 after up to 80 µs (ss_cold), longer than drift_trk's hold. Not measured: phase noise and FoM (the
 model bench's).
 
-## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring at about 5.6 GHz
+## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring (twelve trk cells at 0) at about 5.6 GHz
+Run: `signoff sim signoff/flaxlock.toml blk_out_buffer` at tt and at ss_hot, ss_cold, ff_hot, ff_cold
+(-j 2), on the blocks of this commit.
+
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
-| duty of ckp / ckn (%) | 50 ± 3 | 50.11 / 50.09 | 49.37–50.21 |
-| sampler tap v(Δt) at −90/−60/−30/−15/+15/+30/+60/+90 ps (mV) | sine-like | 12/−126/−156/−75/71/138/156/3 | shape alike at every corner |
-| peak over slope (rad) | ≥ 0.8 (R8) | 1.63 | 1.56–1.63 |
-| S at 5.6 GHz (V/ns) | steady (S·τp ±9 %) | 4.73 | 4.54–5.14 (±6 %) |
-| tap differential peak / common mode (mV) | 150–250 / 250–350 | 217 / 311 | 197–231 / 268–340 |
-| clock edge supply sensitivity (ps/mV) | ≤ 0.2 | 0.107 | 0.052–0.148 |
-| power (mW) | 1.5 at tt | 0.226 | 0.204–0.251 |
-| first stage jitter (fs) | 300 (whole buffer) | 71 | 49–141 |
+| duty of ckp / ckn (%) | 50 ± 3 | 50.23 / 50.21 | 49.33–50.23 |
+| sampler tap v(Δt) at −90/−60/−30/−15/+15/+30/+60/+90 ps (mV) | sine-like | 8/−128/−154/−75/70/136/159/8 | shape alike at every corner |
+| peak over slope (rad) | ≥ 0.8 (R8) | 1.59 | 1.57–1.60 |
+| S at 5.6 GHz (V/ns) | steady (S·τp ±9 %) | 4.86 | 4.54–5.14 (±6 %) |
+| tap differential peak / common mode (mV) | 150–250 / 250–350 | 217 / 310 | 200–231 / 268–339 |
+| clock edge supply sensitivity, fast / slow (ps/mV) | ≤ 0.2 | 0.105 / 0.074 | 0.074–0.150 / 0.051–0.106 |
+| power (mW) | 1.5 at tt | 0.224 | 0.197–0.250 |
+| first stage jitter (fs) | 300 (whole buffer) | 73 | 47–129 |
 The tap is a triangle whose slope is referenced to the ring's period (S ∝ f0), lagging inp − inn by a
 quarter period plus 18–30 ps. Not measured: the jitter of the stages after the first.
 

@@ -22,7 +22,7 @@ bench, a decode that waits for the centring.
 
 ## C2. Drift tracking must outlast 0–100 °C while locked
 With a 50 MHz band step and 30 % overlap a band spans 71 MHz; locked half a step off centre, 11 MHz
-is left before the 90 % threshold, and three quarter-step trk cells add 37 MHz only if all start on
+is left before the 90 % threshold, and the first cut's three quarter-step trk cells added 37 MHz only if all started on
 the useful side, against 84 MHz of drift at 150 ppm/°C over 100 °C. Rules: trk's starting value is
 defined at every acquisition (the middle of its travel, or the end away from the side where vctrl
 sits); when trk is exhausted while locked, the controller steps b by one band and re-centres trk in
