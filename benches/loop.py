@@ -326,6 +326,10 @@ Cw_rvn rvn 0 {{cw}}
 * 1000 operating-point iterations (ngspice's default is 100): with the replica sampler and gm_pump's
 * assist stacks the whole loop's operating point at ss_cold failed now and then (failure note 086)
 .options itl1=1000
+* the replica's hold nodes float while its switch is open, which leaves the operating point undefined
+* there: at ss_cold it failed on the twelve-cell ring (NaN from the first iteration, failure note
+* 126). The .ic holds them at 0.3 V for the operating point only; the first sample overwrites them
+.ic v(rvp)=0.3 v(rvn)=0.3
 """ + start_ring(setup)
 
 

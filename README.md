@@ -8,13 +8,16 @@ an RC filter; a PMOS regulator feeds a three-stage inverter ring with a 5-bit ca
 MOS varactor; a differential buffer delivers the clock. Acquisition uses a frequency-tracking loop
 of three sense-amplifier latches at 375, 400 and 425 MHz and a symmetrical-number-system decoder.
 The latches, the two charge-pump multipliers that clock them, the reference divider and the logic
-are built; the frequency read on transistors (ftlread), the edge-by-edge model, standby on
-transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are not yet (see
-`signoff/pending`).
+are built; the multipliers lock from cold at tt (blk_cp_mult: 2.50 and 2.42 µs after en, `docs/blocks.md`).
+The frequency read on transistors has its bench (`benches/ftlread.py`) but no figure yet: a corner
+costs about 8 core-hours, so it is not in the sign-off set. The edge-by-edge model, standby on
+transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are not built yet
+(see `signoff/pending`).
 
 The logic, `flaxlock_ctrl` (`rtl/`, SystemVerilog), starts the loop from cold (bias, both
 multipliers' lock ports, vctrl centred by the assist currents), reads the ring's frequency by
-counting each latch's alias over two windows across a known assist step and scoring the candidates
+counting each latch's alias over two windows across an assist step whose length follows the measured
+centring time T_up and scoring the candidates
 of a generated table (`rtl/gen_sns_table.py`), sets the band by secant, closes a frequency loop on
 the continuous alias counters to within about 2 MHz, hands over to the detector with boost, and
 raises lock after 400 quiet q400 cycles with the harmonic proven by the 375/425 MHz aliases. Locked,
@@ -113,7 +116,7 @@ README's test command and what CI runs (`.ci/run`, which first installs what is 
 | `rtl/` | flaxlock_ctrl, one module a file, and the generator of its decoder table |
 
 Other targets: `make channels` (the loop at 4.8 and 5.2 GHz, tt), `make logic` (the logic bench),
-`make blocks` (every block deck at tt; the multiplier's cold lock alone takes over an hour), `make
+`make blocks` (every block deck at tt; the multiplier's cold lock alone takes about three hours a ratio), `make
 behav`, `make plots` (tuning curves at ss_hot, tt and ff_cold, and the drift plot).
 
 ## CI

@@ -221,7 +221,22 @@ the bias filter at 100 °C through its switch's PMOS half (15–17 % slower at s
 switch is now an NMOS alone, and the figures are back within 0.1 % of the VCO before the replica
 (docs/failures/101). With en low the replica draws 16 × ib (about 0.17 mW: pending).
 
-## cp_mult: blk_cp_mult
-The closed loop's cold start (lock time, clk frequency, the lock port's rise, power) is not measured
-yet: the deck runs since docs/failures/057–059 and 100 (over an hour a run), and no run has reached
-lock (signoff/pending, budget-mult-lock).
+## cp_mult: blk_cp_mult at tt (cold start, both ratios)
+Run: `signoff sim signoff/flaxlock.toml blk_cp_mult --corner tt --at ratio17=0,1 -j 2` on the cp_*
+leaves of commit ddf695c (unchanged since): vdd from 0 V with en low, en at 0.3 µs, ref25 from
+0.32 µs, 4.3 µs in all; about 3 h 10 min of CPU a run.
+
+| figure | budget | ×15 (375 MHz) | ×17 (425 MHz) |
+|---|---|---|---|
+| lock port's rise after en (µs) | ≤ 4 | 2.50 | 2.42 |
+| settled (last PFD pulse wider than reset delay + 50 ps) after en (µs) | — | 1.26 | 1.14 |
+| clk frequency over 3.9–4.3 µs (MHz) | 375 / 425 | 374.98 | 425.01 |
+| the same against N × 25 MHz (ppm) | — | −47 | +33 |
+| ref25 to div at the last ref25 edge (ps) | — | −2 | −16 |
+| power, vdd, over 3.9–4.3 µs (mW) | ≤ 0.8 | 0.575 | 0.570 |
+
+The frequency window holds 140 clk cycles, 9.3 and 8.2 reference periods, so the ripple within a
+reference period is left in the ppm figure; the phase at the last edge (−2 and −16 ps) shows the
+loop locked. The lock port rose once and stayed high to 4.3 µs. Not run: ss_hot, ss_cold, ff_hot,
+ff_cold (over 3 h a run: signoff/pending, budget-mult-lock); jitter (≤ 3 ps rms), the model's.
+From a preset filter, ftlread's stage 3 at tt locked in 1.97 µs (×15) and 1.88 µs (×17) after en.

@@ -16,7 +16,7 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 | R3 | supply-ripple budget fails | blk_ldo at tt, ss_hot, ss_cold: PSRR 1–100 MHz against the Kvdd·\|PSR\| mask with the real cgm_bias on the rippled supply: least margin 14.5 / 9.5 / 12.1 dB; ss_pulser's sampling instant −0.026 to −0.076 ps/mV, out_buffer's clock edge 0.05–0.15 ps/mV (≤ 0.2) | closed for the blocks (blk_ldo, blk_ss_pulser, blk_out_buffer, five corners); the ripple_jitter row's model sweep is pending |
 | R4 | a band step while locked loses lock | the ring's trk cells ramp over 9–15 µs (5.9–7.0 µs at ff), steps 19–37 MHz (blk_ring) | open: the model's largest trk step at every corner (model, pending) |
 | R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor); rtl bench, cases drift_up and drift_down: trk steps one way from mid-travel to its end, no lol, no fail, then the exhausted status bit | closed for the logic (rtl); open: the model's 0 → 100 → 0 °C ramp (pending) |
-| R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blocks/cp_lock.sp); rtl bench, cases cold_n12_late375, cold_n13_late425, cold_n14_late_both, mult_never_locks: no decode starts before both lock ports | closed for the logic (rtl); open: the multiplier's cold lock on transistors (blk_cp_mult; its deck runs since docs/failures/057-059 and 100, no complete lock yet: pending) |
+| R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blocks/cp_lock.sp); blk_cp_mult at tt from cold: settled 1.26 / 1.14 µs after en, lock port up at 2.50 / 2.42 µs (×15 / ×17) and high to the run's end; rtl bench, cases cold_n12_late375, cold_n13_late425, cold_n14_late_both, mult_never_locks: no decode starts before both lock ports | closed at tt; open: the other four corners (pending: budget-mult-lock) |
 | R7 | wake from standby has no way to lock | rtl bench, cases standby_wake, wake_toggle_then_quiet, wake_keeps_toggling: b and trk held, wake relocks by the detector alone, a wake that keeps toggling gives lol after the 2 µs mask and re-acquires | closed for the logic (rtl); open: standby on transistors and the model's standby_relock (pending) |
 | R8 | handover errors exceed the lock-in range | the smp tap's v(Δt) over ±90 ps at every corner, peak over slope 1.56–1.63 rad (blk_out_buffer, five corners); the sampler keeps it, 0.97–1.01 rad for a 5.6 GHz sine (blk_ss_sampler) | v(Δt) part closed; lock-in per corner, standby_relock and cold_start are the model's (pending). The ring's temperature coefficient (−510 to −600 ppm/°C, docs/failures/010) is over the 150 ppm/°C that the wake error allows |
 | R9 | ring-to-buffer levels make a dead zone | blk_out_buffer at every corner: AC-coupled self-biased first stage, ckp/ckn duty 49.4–50.2 %, v(Δt) of the smp tap without a dead zone (−15 ps: −70 to −80 mV, +15 ps: +66 to +74 mV) | closed |
@@ -45,7 +45,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term (+0.29 to +0.40 mV/°C); tuning at five corners: ring + ldo + cgm_bias −195 to +195 ppm/°C on the channel bands (was −230 to −580), drift for 5 °C up to 5.6 MHz | open: met at tt, ss_hot, ff_cold; ss_cold and ff_hot over 150 ppm/°C; one process-independent slope cannot serve both (docs/failures/090; pending) |
 | W3 | the gain spread over vctrl breaks the bandwidth row | — | open: the model's bandwidth over the drift window (pending) |
 | W4 | three trk cells cannot hold a locked drift | blk_ring at five corners: twelve trk cells, 24–35 MHz each at 5.6 GHz (27.5–37.6 % of a band step); the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); K = 12 from the measured 0–100 °C drift (+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz; scratch runs of the tuning sweep, ring.sp's header) with one cell to spare each way | open: the margin at ss is about 4 %; the model's locked 0 → 100 → 0 °C sweep is not built (pending: review-W4) |
-| W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; cp_mult's deck runs since docs/failures/057–059, 100; the README's results table from the sign-off run | open until blk_cp_mult shows the cold lock (pending) |
+| W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; blk_cp_mult at tt from cold: lock port up 2.50 µs (×15) and 2.42 µs (×17) after en, 374.98 / 425.01 MHz, 0.575 / 0.570 mW; the README's results table from the sign-off run | closed at tt; open: cp_mult's cold lock at the other four corners (over 3 h a run; pending: budget-mult-lock) |
 | W6 | CI will outgrow its time | each bench prints its simulated time and steps; the loop bench 11.5–14.1 core-minutes a corner (budget 15); CI time in the README | open: the model, ftlread and the doubled-wire run are not built |
 | W7 | the gain budget left out the window | — | open: the tuning bench's gain product per band, channel and vctrl step (pending) |
 | W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
