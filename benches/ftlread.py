@@ -3,12 +3,13 @@
 
 Holds on transistors ref_div16, both cp_mult multipliers (x15 and x17, preset near lock) and
 sa_latch (three a test frequency, and parallel copies with threshold mismatch); the decoder is the
-product's RTL (alias_cnt, gray_sync, sync_2ff, sync_rst, sns_decode) in Verilator, fed the latches'
+product's RTL (ftl_front, the module flaxlock_ctrl holds, and sns_decode) in Verilator, fed the latches'
 decisions and the multipliers' clock edges and lock ports from the same bench run. The ring is an
 ideal source per case (the latch tap: complementary 0/vdd trapezoids with 25 ps 10-90 % edges, as
 out_buffer's latn/latp, flaxlock blocks table), off until both lock ports have risen, stepping
-between the two decode windows by the assist step (a linear frequency ramp over the step's 72
-reference cycles, as the assist current ramps vctrl). One window pair at m = 1 (two 320 ns windows),
+between the two decode windows by the assist step (a linear frequency ramp over the step's
+T_up x 31/256 reference cycles, as the assist current ramps vctrl; T_up of the corner from
+blk_centring). One window pair at m = 1 (two 320 ns windows),
 as the flaxlock architecture's coarse decode; a refusal (the decoder would ask for longer windows)
 counts as a read error as much as a wrong read.
 
@@ -90,7 +91,8 @@ import pll   # noqa: E402
 import loop  # noqa: E402  (the q400 latch's sampling point: loop.latch_run)
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["sns_table_pkg.sv", "sync_rst.sv", "sync_2ff.sv", "alias_cnt.sv", "gray_sync.sv", "sns_decode.sv"]
+RTL = ["sns_table_pkg.sv", "sync_rst.sv", "sync_2ff.sv", "alias_cnt.sv", "gray_sync.sv", "ftl_front.sv",
+       "sns_decode.sv"]
 HARNESS = ROOT / "tests" / "ftlread"
 
 F_REF = 400e6
@@ -110,7 +112,10 @@ LOCK_ALLOW = 800e-9       # the lock port may rise this much later than 32 cycle
                           # mult375 at tt rose 0.60 us later (build/ftlread/tt_mult), 150 ns was too short
 PAIR_SPAN = 960e-9        # lock to the end of window 2: sync, align, 320 + 240 + 320 ns, margin
 MULT_STEP = 50e-12        # as blk_cp_mult
-ASSIST_CYC = 72           # regs' reset value: 180 ns of assist
+# the decode's assist step, T_up x ASSIST / 256 clk_ref cycles (seq; ASSIST's reset value 31), with the
+# centring's T_up at each corner from blk_centring (docs/blocks.md, gm_pump and the centring)
+T_UP = {"tt": 384, "ss_hot": 480, "ss_cold": 624, "ff_hot": 192, "ff_cold": 256}
+ASSIST_K = 31
 READ_TOL_MHZ = 8.0        # a read within 8 MHz is right (the logic bench's decoder vectors)
 TAP_EDGE = 25e-12 / 0.8   # ring (latch tap) edges, 0-100 % (25 ps 10-90 %)
 LAT400_EDGE = 20e-12      # lat400 ramp, 0-100 %
@@ -432,10 +437,10 @@ def ref_edges(stop):
     return REF_T0 + REF_EDGE / 2 + np.arange(n) * T_REF
 
 
-def harness(tb, path, refs, mults, q=None):
+def harness(tb, path, refs, mults, assist, q=None):
     """Write one case's input and run the harness; return (phases {P: t}, result tuple)."""
     q = q or {}
-    lines = [f"ref {refs[0]:.12e} {T_REF:.12e} {len(refs)}", f"assist {ASSIST_CYC}",
+    lines = [f"ref {refs[0]:.12e} {T_REF:.12e} {len(refs)}", f"assist {assist}",
              f"lock375 {mults[15]['t_lock']:.12e}", f"lock425 {mults[17]['t_lock']:.12e}"]
     for key, n in (("clk375", 15), ("clk425", 17)):
         edges = mults[n]["edges"]
@@ -665,7 +670,9 @@ def reads(run, setup, cases, seeds, mults):
     tb = build_harness(setup)
     end = min(mults[15]["end"], mults[17]["end"])
     refs = ref_edges(end + 1.2e-6)   # clk_ref runs on through the candidate scan
-    phases, _ = harness(tb, setup.dir / "timing.txt", refs, mults)
+    assist = T_UP[setup.corner] * ASSIST_K // 256
+    print(f"# assist step {assist} clk_ref cycles (T_up {T_UP[setup.corner]} x {ASSIST_K} / 256)")
+    phases, _ = harness(tb, setup.dir / "timing.txt", refs, mults, assist)
     need = (1, 2, 3, 4, 6, 7)
     if any(p not in phases for p in need):
         raise pll.BenchError(f"the harness's sequencer did not reach window 2's end within the runs: phases {sorted(phases)}")
@@ -732,7 +739,7 @@ def reads(run, setup, cases, seeds, mults):
             if name.startswith("lock_"):
                 w1 = [b for (t, b) in q400 if timing["w1"] < t < timing["w1_end"]]
                 toggles += int(np.sum(np.abs(np.diff(w1)))) if len(w1) > 1 else 0
-            _, res = harness(tb, setup.dir / f"case_{name}_s{s}.txt", refs, mults, q)
+            _, res = harness(tb, setup.dir / f"case_{name}_s{s}.txt", refs, mults, assist, q)
             ok, fq, dq, r, mg = res[:5]
             n1, n2 = res[5:8], res[8:11]
             f_read = fq * 0.390625

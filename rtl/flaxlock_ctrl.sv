@@ -52,47 +52,19 @@ module flaxlock_ctrl #(
 );
   import flaxlock_pkg::*;
 
-  // ------------------------------------------------------------ resets and level synchronisers
-  logic rstref_n, rst375_n, rst425_n;   // rst_n released on each domain's own clock
-  sync_rst u_rstref (.clk(clk_ref), .rst_n, .rst_n_sync(rstref_n));
-  sync_rst u_rst375 (.clk(clk375),  .rst_n, .rst_n_sync(rst375_n));
-  sync_rst u_rst425 (.clk(clk425),  .rst_n, .rst_n_sync(rst425_n));
+  // ------------------------------------------------------------ front logic and level synchronisers
+  // resets, lock ports, q400's register, the 40 ns tick and the alias counters: ftl_front (the ftlread
+  // bench's harness holds the same module)
+  logic rstref_n, lock375_s, lock425_s, q400_r, tick;
+  logic [CNT_W-1:0] c375, c400, c425;
+  ftl_front #(.CNT_W(CNT_W)) u_front (
+    .clk_ref, .clk375, .clk425, .rst_n, .q375, .q400, .q425, .lock375, .lock425,
+    .rstref_n, .lock375_s, .lock425_s, .q400_r, .tick, .c375, .c400, .c425
+  );
 
-  logic lock375_s, lock425_s, vc_lo_s, vc_hi_s;
-  sync_2ff u_sync_lock375 (.clk(clk_ref), .rst_n(rstref_n), .d(lock375), .q(lock375_s));
-  sync_2ff u_sync_lock425 (.clk(clk_ref), .rst_n(rstref_n), .d(lock425), .q(lock425_s));
+  logic vc_lo_s, vc_hi_s;
   sync_2ff u_sync_vc_lo   (.clk(clk_ref), .rst_n(rstref_n), .d(vc_lo),   .q(vc_lo_s));
   sync_2ff u_sync_vc_hi   (.clk(clk_ref), .rst_n(rstref_n), .d(vc_hi),   .q(vc_hi_s));
-
-  // q400 arrives shortly after lat400, itself 25 ps after the ref edge: one register in clk_ref
-  logic q400_r;
-  always_ff @(posedge clk_ref or negedge rstref_n) begin
-    if (!rstref_n) q400_r <= 1'b0;
-    else        q400_r <= q400;
-  end
-
-  // ------------------------------------------------------------ 40 ns window tick
-  logic [3:0] ph16;
-  logic       tick;
-  always_ff @(posedge clk_ref or negedge rstref_n) begin
-    if (!rstref_n) ph16 <= '0;
-    else        ph16 <= ph16 + 1'b1;
-  end
-  always_comb tick = (ph16 == 4'd15);
-
-  // ------------------------------------------------------------ alias counters
-  logic [CNT_W-1:0] g375, g425, g400;
-  logic [CNT_W-1:0] c375, c400, c425;
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt375 (.clk(clk375),  .rst_n(rst375_n), .q(q375),   .gray(g375));
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt425 (.clk(clk425),  .rst_n(rst425_n), .q(q425),   .gray(g425));
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt400 (.clk(clk_ref), .rst_n(rstref_n), .q(q400_r), .gray(g400));
-  gray_sync #(.CNT_W(CNT_W)) u_gs375 (.clk(clk_ref), .rst_n(rstref_n), .gray_in(g375), .bin_out(c375));
-  gray_sync #(.CNT_W(CNT_W)) u_gs425 (.clk(clk_ref), .rst_n(rstref_n), .gray_in(g425), .bin_out(c425));
-  // q400's counter is already in clk_ref: Gray back to binary, no crossing
-  always_comb begin
-    c400[CNT_W-1] = g400[CNT_W-1];
-    for (int i = CNT_W - 2; i >= 0; i--) c400[i] = c400[i + 1] ^ g400[i];
-  end
 
   // ------------------------------------------------------------ registers
   logic        run, stby_req, start_req, meas_req, chan_bad;

@@ -1,7 +1,7 @@
 // ftlread_top: the ftlread bench's harness around the product's tracking-loop front logic.
-// It holds the product's modules as flaxlock_ctrl wires them (rtl/flaxlock_ctrl.sv): sync_rst per
-// clock domain, sync_2ff on both multiplier lock ports, the q400 input register, alias_cnt x3 in
-// their own clocks, gray_sync x2 into clk_ref, the 40 ns tick, and sns_decode. Only the sequencer
+// It holds the product's front logic as flaxlock_ctrl does, the same module (rtl/ftl_front.sv:
+// reset release per clock domain, the lock ports' synchronisers, q400's register, the 40 ns tick,
+// alias_cnt x3 in their own clocks, gray_sync x2 into clk_ref), and sns_decode. Only the sequencer
 // is the harness's own: it copies the DEC phases of rtl/seq.sv for one window pair at m = 1 (align
 // on a tick, window 1 of 8 ticks, the assist step of assist_cyc cycles, one tick to settle, align,
 // window 2 of 8 ticks, then the candidate scan), started when both synchronised lock ports are
@@ -15,7 +15,7 @@ module ftlread_top (
   input  logic        rst_n,       // asynchronous, released before the first clock edge
   input  logic        q375, q400, q425,   // latch outputs
   input  logic        lock375, lock425,   // multiplier lock ports
-  input  logic [7:0]  assist_cyc,  // the assist step's length, clk_ref cycles (regs: 72)
+  input  logic [7:0]  assist_cyc,  // the assist step's length, clk_ref cycles (seq: T_up x ASSIST / 256)
   output logic [3:0]  dph,         // sequencer phase (D_* below)
   output logic        done,        // decode finished (stays high)
   output logic        ok,
@@ -31,40 +31,13 @@ module ftlread_top (
                          D_SETTLE = 4'd4, D_ALIGN2 = 4'd5, D_W2 = 4'd6, D_SCAN = 4'd7,
                          D_DONE = 4'd8;
 
-  logic rstref_n, rst375_n, rst425_n;
-  sync_rst u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rstref_n));
-  sync_rst u_rst_375 (.clk(clk375),  .rst_n(rst_n), .rst_n_sync(rst375_n));
-  sync_rst u_rst_425 (.clk(clk425),  .rst_n(rst_n), .rst_n_sync(rst425_n));
-
-  logic lock375_s, lock425_s;
-  sync_2ff u_sync_lock375 (.clk(clk_ref), .rst_n(rstref_n), .d(lock375), .q(lock375_s));
-  sync_2ff u_sync_lock425 (.clk(clk_ref), .rst_n(rstref_n), .d(lock425), .q(lock425_s));
-
-  logic q400_r;
-  always_ff @(posedge clk_ref or negedge rstref_n) begin
-    if (!rstref_n) q400_r <= 1'b0;
-    else           q400_r <= q400;
-  end
-
-  logic [3:0] ph16;
-  logic       tick;
-  always_ff @(posedge clk_ref or negedge rstref_n) begin
-    if (!rstref_n) ph16 <= '0;
-    else           ph16 <= ph16 + 1'b1;
-  end
-  always_comb tick = (ph16 == 4'd15);
-
-  logic [CNT_W-1:0] g375, g425, g400;
+  // the product's front logic, as flaxlock_ctrl holds it
+  logic rstref_n, lock375_s, lock425_s, tick;
   logic [CNT_W-1:0] c375, c400, c425;
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt375 (.clk(clk375),  .rst_n(rst375_n), .q(q375),   .gray(g375));
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt425 (.clk(clk425),  .rst_n(rst425_n), .q(q425),   .gray(g425));
-  alias_cnt #(.CNT_W(CNT_W)) u_cnt400 (.clk(clk_ref), .rst_n(rstref_n), .q(q400_r), .gray(g400));
-  gray_sync #(.CNT_W(CNT_W)) u_gs375 (.clk(clk_ref), .rst_n(rstref_n), .gray_in(g375), .bin_out(c375));
-  gray_sync #(.CNT_W(CNT_W)) u_gs425 (.clk(clk_ref), .rst_n(rstref_n), .gray_in(g425), .bin_out(c425));
-  always_comb begin
-    c400[CNT_W-1] = g400[CNT_W-1];
-    for (int i = CNT_W - 2; i >= 0; i--) c400[i] = c400[i + 1] ^ g400[i];
-  end
+  ftl_front #(.CNT_W(CNT_W)) u_front (
+    .clk_ref, .clk375, .clk425, .rst_n, .q375, .q400, .q425, .lock375, .lock425,
+    .rstref_n, .lock375_s, .lock425_s, .q400_r(), .tick, .c375, .c400, .c425
+  );
 
   // the DEC phases of seq, one window pair at m = 1
   logic [CNT_W-1:0] s375, s400, s425;
