@@ -38,8 +38,14 @@ Prints:
                     wake to lock after standby with a 2 / 4.5 MHz drift (the flag's rise, W11)
   dec_sweep_read / dec_sweep_vectors, dec_fold_read / dec_fold_vectors
                     decoder vectors read within 8 MHz with ideal latches
-  pairs_all_right, pairs_all_refused, pairs_all_wrong
-                    the C3 pairs under all 64 sign patterns of +-5 MHz alias errors
+  pairs_all_right, pairs_all_refused, pairs_all_wrong, pairs_all_third
+                    the C3 pairs under all 64 sign patterns of +-5 MHz alias errors (_third: reads
+                    that the third window made, after the two-window read was refused)
+  pair_2650_phases_right, _refused, _wrong, _third
+                    2650 MHz with all six aliases read 5 MHz high, at 8 sample phases
+  drift_steps_up, drift_steps_dn, drift_past_mv_up, drift_past_mv_dn, drift_rate_mhz_us_up/_dn
+                    drift tracking at design review R5's fastest drift (one cell per 100 us): the
+                    steps, and how far vctrl ran past the window's edge before trk ran out
   centre_err_mv_v0, _v150, _v500, _v700   vctrl at the first decode minus the window's middle, by start vctrl
 Run: python3 benches/rtl.py [--jobs 1] [--k K] [--only CASE ...]
 (--k: the ring's trk cell count, flaxlock_ctrl's parameter K, 3-16; default 12, the ring as built)

@@ -5,8 +5,11 @@ The flaxlock architecture (Model) asks for the FTL as a bit-true mirror of the R
 decision by decision against it on recorded traces. One function a block, names as in the RTL:
   alias_count   alias_cnt + gray_sync: rising edges of a latch's sample stream inside a window
                 whose ends are clk_ref snapshots, with the crossing's latency
-  sns_decode    the candidate scoring of rtl/sns_decode.sv on the table rtl/sns_table_pkg.sv
-                (read from that generated file, so the model and the RTL share one table)
+  sns_decode    the candidate scoring of rtl/sns_decode.sv on the tables of rtl/sns_table_pkg.sv
+                (read from that generated file, so the model and the RTL share them): SNS_TABLE for
+                the two windows across the assist step, SNS_TABLE_B for the third window's decode
+                (seq: a window 4 assist steps down, read against window 1 when the two-window read
+                is refused; failure note 150)
   BandSet       rtl/band_set.sv: nominal first step, then the secant on the last two decodes
   assist_len    rtl/seq.sv's decode step length from the centring's T_up (register ASSIST's
                 fraction assist_k)
@@ -42,6 +45,8 @@ TABLE_SV = os.path.join(ROOT, "rtl", "sns_table_pkg.sv")
 # ---- parameters, as in the RTL (named there with their reasons)
 FS_U = (120, 128, 136)          # 375, 400, 425 MHz in units of 3.125 MHz
 DELTA_LO, DELTA_HI = 3, 13      # sns_decode: assist step 9.4-40.6 MHz
+DELTA_LO_B, DELTA_HI_B = 14, 40 # sns_decode, table B: the third window's step 43.75-125 MHz
+STEP3_MUL = 4                   # seq: the third window's step down, in assist steps
 NEAR = 4
 MARGIN_Q = 7
 RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
@@ -55,9 +60,11 @@ T_REF_U = 510                   # clk_ref period, harness units
 PERIOD_U = (544, 510, 480)      # latch clocks, harness units
 
 
-def load_table(path=TABLE_SV):
-    """Candidates from the generated package: per clock (k, s, x)."""
-    words = re.findall(r"24'h([0-9a-fA-F]{6})", open(path).read())
+def load_table(path=TABLE_SV, name="SNS_TABLE"):
+    """Candidates of one table of the generated package: per clock (k, s, x)."""
+    text = open(path).read()
+    m = re.search(r"\b" + name + r" \[\w+\] = '\{(.*?)\};", text, re.S)
+    words = re.findall(r"24'h([0-9a-fA-F]{6})", m.group(1)) if m else []
     table = []
     for w in words:
         v = int(w, 16)
@@ -67,6 +74,7 @@ def load_table(path=TABLE_SV):
 
 
 TABLE = load_table()
+TABLE_B = load_table(name="SNS_TABLE_B")
 
 
 # ------------------------------------------------------------------------------ alias_cnt
@@ -95,7 +103,7 @@ def _next_ks(k, s, x):
     return (k + 1, 0) if s else (k, 1)
 
 
-def candidate_score(entry, n1, n2, msh):
+def candidate_score(entry, n1, n2, msh, dlo=DELTA_LO, dhi=DELTA_HI):
     """R (twice the least worst-case residual) and the window sums of one candidate."""
     f1, f2 = [], []
     for c, (k, s, x) in enumerate(entry):
@@ -105,17 +113,18 @@ def candidate_score(entry, n1, n2, msh):
         base2 = (k2 * FS_U[c]) << msh
         f2.append(base2 + n2[c] if s2 else base2 - n2[c])
     mx1, mn1, mx2, mn2 = max(f1), min(f1), max(f2), min(f2)
-    r = max(mx1 - mn1, mx2 - mn2, mx2 - mn1 - (DELTA_HI << msh), mx1 - mn2 + (DELTA_LO << msh))
+    r = max(mx1 - mn1, mx2 - mn2, mx2 - mn1 - (dhi << msh), mx1 - mn2 + (dlo << msh))
     return min(r, RMAX), mx1 + mn1, mx2 + mn2
 
 
-def sns_decode(msh, n1, n2, table=TABLE):
-    """Bit-true decode: (ok, f_q, dstep_q (16-bit), r_best, margin)."""
+def sns_decode(msh, n1, n2, tsel=0):
+    """Bit-true decode: (ok, f_q, dstep_q (16-bit), r_best, margin); tsel: table B and its step range."""
+    table, dlo, dhi = (TABLE_B, DELTA_LO_B, DELTA_HI_B) if tsel else (TABLE, DELTA_LO, DELTA_HI)
     best_r, best_i, best_s1, best_s2 = RMAX, 0, 0, 0
     pre_riv = suf_riv = RMAX
     hist = []
     for c, entry in enumerate(table):
-        r, s1, s2 = candidate_score(entry, n1, n2, msh)
+        r, s1, s2 = candidate_score(entry, n1, n2, msh, dlo, dhi)
         prefmin = min(hist[: max(0, c - NEAR)], default=RMAX)   # candidates 0 .. c-NEAR-1
         hist.append(r)
         if r < best_r:
@@ -298,14 +307,21 @@ def ideal_counts(f_hz, msh, phase0=0.1234):
 
 
 def decode_ideal(f_mhz, step_mhz=20.0):
-    """The RTL's decode sequence with ideal latches: m = 1, 2, 4 until accepted."""
+    """The RTL's decode sequence with ideal latches: m = 1, 2, 4 until accepted; at each m the two
+    windows across the step, and if refused the third window STEP3_MUL steps down against window 1
+    (its read then is window 1's: f_q + dstep_q, and the step a STEP3_MUL-th of dstep_q)."""
     for msh in range(3):
         n1 = ideal_counts(f_mhz * 1e6, msh)
         n2 = ideal_counts((f_mhz + step_mhz) * 1e6, msh, phase0=0.61)
         res = sns_decode(msh, n1, n2)
         if res[0]:
-            return msh, n1, n2, res
-    return msh, n1, n2, res
+            return msh, n1, n2, res, None
+        n3 = ideal_counts((f_mhz - STEP3_MUL * step_mhz) * 1e6, msh, phase0=0.83)
+        ok, fq, dq, r, mg = sns_decode(msh, n3, n1, tsel=1)
+        if ok:
+            dqs = (dq ^ 0x8000) - 0x8000
+            return msh, n1, n2, (ok, (fq + dq) & 0xFFFF, (dqs >> 2) & 0xFFFF, r, mg), n3
+    return msh, n1, n2, res, n3
 
 
 def model_ring_band_mhz(b):
@@ -323,7 +339,7 @@ def band_set_ideal(f_target_mhz, b0=16):
     f_t = int(round(f_target_mhz / 0.390625))
     b, first = b0, True
     for _ in range(12):
-        _, _, _, (ok, fq, _, _, _) = decode_ideal(model_ring_band_mhz(b))
+        _, _, _, (ok, fq, _, _, _), _ = decode_ideal(model_ring_band_mhz(b))
         if not ok:
             return None, "decode ambiguous"
         settled, unreach, b_next, _ = bs.step(first, b, fq, f_t)
@@ -370,10 +386,11 @@ def check_traces(paths):
                 v = [int(x) for x in tok[1:]]
                 msh, n1, n2 = v[0], v[1:4], v[4:7]
                 rtl = (bool(v[7]), v[8], v[9], v[10], v[11])
-                mod = sns_decode(msh, n1, n2)
+                tsel = v[12] if len(v) > 12 else 0
+                mod = sns_decode(msh, n1, n2, tsel)
                 decisions += 1
                 if tuple(mod) != rtl:
-                    diffs.append(f"{name}: decode m={1 << msh} n1={n1} n2={n2}: model {mod}, RTL {rtl}")
+                    diffs.append(f"{name}: decode m={1 << msh} tsel={tsel} n1={n1} n2={n2}: model {mod}, RTL {rtl}")
             elif kind == "BAND":
                 v = [int(x) for x in tok[1:]]
                 mod = bs.step(v[0], v[1], v[2], v[3])
@@ -436,10 +453,13 @@ def main():
         return 0
     if args.freq_mhz is None:
         ap.error("give --freq-mhz F or --check TRACE")
-    msh, n1, n2, (ok, fq, dq, r, mg) = decode_ideal(args.freq_mhz, args.step_mhz)
+    msh, n1, n2, (ok, fq, dq, r, mg), n3 = decode_ideal(args.freq_mhz, args.step_mhz)
     print(f"freq_in_mhz = {args.freq_mhz:.3f}")
     print(f"counts_window1 = {n1[0]} {n1[1]} {n1[2]}   (375 400 425 MHz, m = {1 << msh})")
     print(f"counts_window2 = {n2[0]} {n2[1]} {n2[2]}")
+    if n3 is not None:
+        print(f"counts_window3 = {n3[0]} {n3[1]} {n3[2]}   (the third window, {STEP3_MUL} steps down; "
+              f"the read and the score below are its decode's)")
     print(f"decode_ok = {int(ok)}")
     print(f"freq_read_mhz = {fq * 0.390625:.3f}")
     print(f"step_read_mhz = {((dq ^ 0x8000) - 0x8000) * 0.390625:.3f}")

@@ -83,6 +83,7 @@ module flaxlock_ctrl #(
   logic [15:0] dec_f, dec_dstep;
   logic [9:0]  dec_r, dec_margin;
   logic [1:0]  dec_msh;
+  logic        dec_tsel;      // seq: the decode is the third window's (table B)
   logic [11:0] enables;
   logic        step_up, step_dn;   // drift_trk's steps, counted in regs
 
@@ -91,14 +92,14 @@ module flaxlock_ctrl #(
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .nsel, .assist_k, .quiet_wake,
     .lock, .lol, .fail, .fail_cause, .trk_exh, .harm_ok(harm_conf), .state, .fread, .dstep, .b, .trk,
-    .dec_r, .dec_margin, .dec_msh, .dec_ok, .acq_time, .assist_cyc, .t_up, .enables, .step_up, .step_dn
+    .dec_r, .dec_margin, .dec_msh, .dec_tsel, .dec_ok, .acq_time, .assist_cyc, .t_up, .enables, .step_up, .step_dn
   );
 
   // ------------------------------------------------------------ decoder, band set, FLL
   logic       dec_start;
   logic [8:0] n1_375, n1_400, n1_425, n2_375, n2_400, n2_425;
   sns_decode u_dec (
-    .clk(clk_ref), .rst_n(rstref_n), .start(dec_start), .msh(dec_msh),
+    .clk(clk_ref), .rst_n(rstref_n), .start(dec_start), .msh(dec_msh), .tsel(dec_tsel),
     .n1_375, .n1_400, .n1_425, .n2_375, .n2_400, .n2_425,
     .done(dec_done), .ok(dec_ok), .f_q(dec_f), .dstep_q(dec_dstep), .r_best(dec_r), .margin(dec_margin)
   );
@@ -141,7 +142,7 @@ module flaxlock_ctrl #(
     .run, .stby_req, .start_req, .meas_req, .chan_bad, .ch, .assist_k, .quiet_wake,
     .tick, .lock375(lock375_s), .lock425(lock425_s), .vc_lo(vc_lo_s), .vc_hi(vc_hi_s),
     .c375, .c400, .c425,
-    .dec_start, .dec_msh, .n1_375, .n1_400, .n1_425, .n2_375, .n2_400, .n2_425,
+    .dec_start, .dec_msh, .dec_tsel, .n1_375, .n1_400, .n1_425, .n2_375, .n2_400, .n2_425,
     .dec_done, .dec_ok, .dec_f, .dec_dstep,
     .bs_start, .bs_first, .bs_done, .bs_settled, .bs_unreach, .bs_b_next, .bs_f_sel,
     .fll_start, .fll_delta0, .fll_up_i, .fll_dn_i, .fll_done, .fll_err,

@@ -43,6 +43,7 @@ module regs #(
   input  logic [9:0]  dec_r,
   input  logic [9:0]  dec_margin,
   input  logic [1:0]  dec_msh,
+  input  logic        dec_tsel,     // the last decode was the third window's (seq, failure note 150)
   input  logic        dec_ok,
   input  logic [15:0] acq_time,
   input  logic [7:0]  assist_cyc,   // the step's length from the last centring (cycles)
@@ -156,7 +157,7 @@ module regs #(
       A_DSTEP:  prdata = dstep;
       A_ASSIST: prdata = {assist_cyc, assist_k};
       A_WAKEQ:  prdata = {6'd0, quiet_wake};
-      A_DECST:  prdata = {1'b0, dec_ok, dec_msh, sat6(dec_margin), sat6(dec_r)};
+      A_DECST:  prdata = {dec_tsel, dec_ok, dec_msh, sat6(dec_margin), sat6(dec_r)};
       A_ACQT:   prdata = acq_time;
       A_EN:     prdata = {4'd0, enables};
       A_DRIFT:  prdata = {n_dn, n_up};

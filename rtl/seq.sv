@@ -6,7 +6,9 @@
 //   counting T_up, down for T_up/2 + BACK_EXTRA; leaves only when the centring is done AND both multipliers
 //   report lock, R6) -> DEC (two windows of 8 x 40 ns x m across an assist step of assist_cyc
 //   cycles up, assist_cyc = T_up x assist_k / 256 from the last centring (below), stepped back
-//   down while sns_decode scans; m = 1, 2, 4 while the read is ambiguous)
+//   down while sns_decode scans; if that read is refused, a third window after a step down of
+//   STEP3_MUL x assist_cyc cycles, decoded against window 1 on table B and stepped back up while
+//   it scans; m = 1, 2, 4 while both reads are refused)
 //   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
 //   DEC again) -> FLL (to |df| <= 3 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
 //   lock when q400 has been quiet QUIET_ACQ cycles and the 375/425 aliases prove the harmonic)
@@ -32,15 +34,23 @@ module seq
   parameter int WAKE_MASK   = 800,   // cycles: 2 us of lol masking after wake (R7)
   parameter int D_MIN       = 24,    // cycles: 60 ns, a vc_monitor period (40 ns) + 2 sync flops + R1 C2 settling:
                                      // a vc_lo sooner than this in C_DN was not made by the down ramp
-  parameter int PRE_EXTRA   = 240,   // cycles: 600 ns up past vth_lo: > 2 R1 (C1 + C2) at the slowest corner
-                                     // (6 kohm x 26.4 pF = 158 ns) + the monitor's latency, with room for D_MIN
+  parameter int PRE_EXTRA   = 160,   // cycles: 400 ns up past vth_lo being seen clear. C1 must rise (I_up + I_dn) x
+                                     // R1 x C1 / (C1 + C2) past the crossing, so that the down ramp, not the current's
+                                     // reversal, crosses vth_lo: less than 2 R1 (C1 + C2) of up current, 321 ns at
+                                     // ss (loop_filter: 5 kohm x 1.2, (21 + 1.3) pF x 1.2); and the down ramp's
+                                     // crossing must be seen D_MIN (60 ns) or more into C_DN: 381 ns, less the two
+                                     // sightings' latency (7.5 ns or more each): 400 ns leaves 34 ns or more
   parameter int BACK_EXTRA  = 8,     // cycles added to C_BACK's T_up/2 (20 ns): the down ramp starts 7.5 ns
                                      // after the ref25 edge that saw vc_hi, and T_up starts 40 ns after the edge
                                      // that saw vc_lo (32.5 ns into the up ramp), so with the monitor's lags L_lo,
                                      // L_hi (0-40 ns each) T_up/2 leaves C1 (20 ns + (L_hi - L_lo)/2) x I/C above
                                      // the middle; 20 ns of down current more leave +-20 ns x I/C
                                      // (failure note 130)
-  parameter int MAX_RETRY   = 2      // re-acquisitions after a failed handover before fail
+  parameter int MAX_RETRY   = 2,     // re-acquisitions after a failed handover before fail
+  parameter int STEP3_MUL   = 4      // the third window's step down, in assist steps (a power of 2): 4 x 13.5-28.9 MHz = 54-116 MHz,
+                                     // inside sns_decode's table-B range (43.75-125 MHz); 42 MHz or more parts
+                                     // 2650 from 9037.5 MHz, whose aliases lie 12.5 MHz apart with the same slopes
+                                     // at all three clocks, by folds that only one of them crosses (failure note 150)
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -63,6 +73,7 @@ module seq
   // sns_decode
   output logic             dec_start,
   output logic [1:0]       dec_msh,
+  output logic             dec_tsel,     // the third window's decode: table B, window 1 = the third window
   output logic [8:0]       n1_375, n1_400, n1_425,
   output logic [8:0]       n2_375, n2_400, n2_425,
   input  logic             dec_done,
@@ -141,7 +152,8 @@ module seq
 
   // ------------------------------------------------------------------ sub-phases
   typedef enum logic [2:0] {C_DN, C_PRE, C_UP, C_BACK, C_DONE} cph_t;
-  typedef enum logic [2:0] {D_ALIGN, D_W1, D_STEP, D_SETTLE, D_ALIGN2, D_W2, D_SCAN} dph_t;
+  typedef enum logic [3:0] {D_ALIGN, D_W1, D_STEP, D_SETTLE, D_ALIGN2, D_W2, D_SCAN,
+                            D_WAITB, D_STEP3, D_SETTLE3, D_ALIGN3, D_W3} dph_t;
   cph_t cph;
   dph_t dph;
 
@@ -150,6 +162,9 @@ module seq
   logic [12:0]      tup;         // centring: cycles from vc_lo to vc_hi
   logic [8:0]       ccnt;        // centring: cycles in C_DN, or since vc_lo cleared in C_PRE
   logic [8:0]       back;        // DEC: step-back cycles left
+  logic [10:0]      fwd;         // DEC: cycles left of the step back up after the third window
+  logic             scan_hold;   // DEC: the decoder is done, the step back up is not
+  logic             dec_tsel_r;  // DEC: the scan running (or last run) is the third window's
   logic [5:0]       wcnt;        // DEC: windows counted
   logic [CNT_W-1:0] s375, s400, s425;
   logic             meas_mode;   // one-off decode (register command)
@@ -199,6 +214,7 @@ module seq
     lock      = (st == ST_LOCKED);
     boost     = (st == ST_DET || st == ST_WAKE) && (tdet < 14'(BOOST_CYC));
     dec_msh   = dec_msh_r;
+    dec_tsel  = dec_tsel_r;
   end
 
 
@@ -207,8 +223,8 @@ module seq
   always_comb begin
     cen_up = (st == ST_MULT) && (cph == C_PRE || cph == C_UP);
     cen_dn = (st == ST_MULT) && (cph == C_DN || cph == C_BACK);
-    dec_up = (st == ST_DEC) && (dph == D_STEP);
-    dec_dn = (st == ST_DEC) && (back != 9'd0);
+    dec_up = (st == ST_DEC) && (dph == D_STEP || fwd != 11'd0);
+    dec_dn = (st == ST_DEC) && (back != 9'd0 || dph == D_STEP3);
     fll_up = cen_up || dec_up || ((st == ST_FLL) && fll_up_i);
     fll_dn = cen_dn || dec_dn || ((st == ST_FLL) && fll_dn_i);
   end
@@ -244,6 +260,9 @@ module seq
       tup          <= '0;
       ccnt         <= '0;
       back         <= '0;
+      fwd          <= '0;
+      scan_hold    <= 1'b0;
+      dec_tsel_r   <= 1'b0;
       wcnt         <= '0;
       s375         <= '0;
       s400         <= '0;
@@ -281,6 +300,7 @@ module seq
       trk_load_mid <= 1'b0;
       if (timer != '0) timer <= timer - 1'b1;
       if (back != '0) back <= back - 1'b1;
+      if (fwd != '0) fwd <= fwd - 1'b1;
       if (acq_timing && tick && acq_time != 16'hffff) acq_time <= acq_time + 1'b1;
 
       if (!run && !(st == ST_OFF || st == ST_MDONE || (meas_mode && st != ST_FAIL))) begin
@@ -375,9 +395,10 @@ module seq
 
           ST_DEC: begin
             case (dph)
-              D_ALIGN: if (tick && back == '0) begin
+              D_ALIGN: if (tick && back == '0 && fwd == '0) begin
                 s375 <= c375; s400 <= c400; s425 <= c425;
                 wcnt <= '0;
+                dec_tsel_r <= 1'b0;
                 dph  <= D_W1;
               end
               D_W1: if (tick) begin
@@ -408,12 +429,48 @@ module seq
                   dph       <= D_SCAN;
                 end
               end
-              D_SCAN: if (dec_done) begin
-                fread <= dec_f;
-                dstep <= dec_dstep;
+              // the third window (failure note 150): down STEP3_MUL steps from the centre once the
+              // step back is done, a tick to settle, one window; the decoder then reads it as window 1
+              // and the decode's window 1 as window 2 (table B), while fwd steps back up
+              D_WAITB: if (back == '0) begin
+                timer <= 13'(assist_cyc) * 13'(STEP3_MUL);
+                dph   <= D_STEP3;
+              end
+              D_STEP3: if (timer <= 13'd1) dph <= D_SETTLE3;
+              D_SETTLE3: if (tick) dph <= D_ALIGN3;
+              D_ALIGN3: if (tick) begin
+                s375 <= c375; s400 <= c400; s425 <= c425;
+                wcnt <= '0;
+                dph  <= D_W3;
+              end
+              D_W3: if (tick) begin
+                wcnt <= wcnt + 1'b1;
+                if (wcnt + 1'b1 == win_len) begin
+                  n2_375     <= n1_375;                 // the decode's window 1, above by the step
+                  n2_400     <= n1_400;
+                  n2_425     <= n1_425;
+                  n1_375     <= 9'(c375 - s375);
+                  n1_400     <= 9'(c400 - s400);
+                  n1_425     <= 9'(c425 - s425);
+                  fwd        <= 11'(assist_cyc) * 11'(STEP3_MUL);   // back up to the centre while scanning
+                  dec_tsel_r <= 1'b1;
+                  dec_start  <= 1'b1;
+                  dph        <= D_SCAN;
+                end
+              end
+              D_SCAN: if ((dec_done || scan_hold) && fwd == '0) begin
+                // acted on once the step back up (if any) is done, so that the read is taken with
+                // vctrl at the centre
+                scan_hold <= 1'b0;
+                // the third window's read is 4 steps below window 1: window 1's frequency is its
+                // window 2's, and the assist step is a STEP3_MUL-th of the step it measured
+                fread <= dec_tsel_r ? dec_f + dec_dstep : dec_f;
+                dstep <= dec_tsel_r ? 16'($signed(dec_dstep) >>> $clog2(STEP3_MUL)) : dec_dstep;
                 if (!dec_ok) begin
-                  if (dec_msh_r != 2'd2) begin
-                    dec_msh_r <= dec_msh_r + 1'b1;   // repeat with windows twice as long
+                  if (!dec_tsel_r) begin
+                    dph <= D_WAITB;                      // refused: the third window
+                  end else if (dec_msh_r != 2'd2) begin
+                    dec_msh_r <= dec_msh_r + 1'b1;   // both refused: again with windows twice as long
                     dph       <= D_ALIGN;
                   end else if (meas_mode) begin
                     st <= ST_MDONE;
@@ -430,6 +487,8 @@ module seq
                   band_wait  <= 1'b0;
                   band_final <= 1'b0;
                 end
+              end else if (dec_done) begin
+                scan_hold <= 1'b1;
               end
               default: dph <= D_ALIGN;
             endcase

@@ -22,12 +22,18 @@
 // units of 0.78 MHz: 7 = 5.5 MHz); otherwise the sequencer repeats with longer windows.
 // Outputs: f_q = (max F1 + min F1) x 4/m (FQ units of 0.390625 MHz, window 1's frequency) and
 // dstep_q = the measured assist step, same units.
+// tsel selects table B (SNS_TABLE_B) and its step range DELTA_LO_B-DELTA_HI_B for the third window's
+// decode (seq: a window after a step down of 4 x the assist step, taken when the two-window read is
+// refused): window 1 is then the third window and window 2 the decode's window 1, so that the step
+// between them is again upwards; the scoring and the acceptance are the same (failure note 150).
 module sns_decode
   import sns_table_pkg::*;
 #(
   parameter int N_W      = 9,    // alias count width: 272 counts at most (1280 ns, 212.5 MHz)
   parameter int DELTA_LO = 3,    // assist step's least value, units of 3.125 MHz: 9.4 MHz (about +20 MHz, spread 10-40 MHz)
   parameter int DELTA_HI = 13,   // assist step's largest value: 40.6 MHz
+  parameter int DELTA_LO_B = 14, // table B: the third window's step, 4 x the assist step's 13.5-28.9 MHz (docs/logic.md)
+  parameter int DELTA_HI_B = 40, // = 54-116 MHz, Kv up to 20 % lower over the excursion: 43.75-125 MHz
   parameter int NEAR     = 4,    // entries either side of the winner that read the same frequency across a fold
   parameter int MARGIN_Q = 7,    // accepted margin over the rival, units of 0.78125 MHz: 5.5 MHz > the 5 MHz alias tolerance
   parameter int RTOL_Q1  = 21,   // largest accepted R_best at m = 1, units of 0.78125 MHz: 2 x (5 MHz + 1 count + rounding)
@@ -38,6 +44,8 @@ module sns_decode
   input  logic           rst_n,
   input  logic           start,     // one cycle; inputs must hold until done
   input  logic [1:0]     msh,       // log2 m: 0, 1, 2
+  input  logic           tsel = 1'b0, // table B and its step range (the third window's decode);
+                                      // table A when left open (the ftlread bench's harness decodes two windows)
   input  logic [N_W-1:0] n1_375, n1_400, n1_425,
   input  logic [N_W-1:0] n2_375, n2_400, n2_425,
   output logic           done,      // one cycle, with the results below valid until the next start
@@ -47,7 +55,8 @@ module sns_decode
   output logic [9:0]     r_best,    // score of the winner, units of 3.125/m MHz (saturated)
   output logic [9:0]     margin     // rival's score minus the winner's, same units (saturated)
 );
-  localparam int IDX_W = $clog2(NCAND + 2);
+  localparam int NMAX  = (NCAND > NCAND_B) ? NCAND : NCAND_B;
+  localparam int IDX_W = $clog2(NMAX + 2);
   localparam int FW    = 18;          // F values: 63 x 136 x 4 + 272 < 2^17, signed
   localparam int RW    = 10;          // saturated scores
   localparam logic [RW-1:0] RMAX = '1;
@@ -60,28 +69,33 @@ module sns_decode
   logic [L-1:0]     v0;
   logic [23:0]      ent0 [L];
   logic [IDX_W-1:0] idx0;
+  logic             tsel_r;           // the table of this scan, taken at start
+  logic [31:0]      ncand;
+  always_comb ncand = tsel_r ? 32'(NCAND_B) : 32'(NCAND);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy <= 1'b0;
-      idx  <= '0;
-      v0   <= '0;
-      idx0 <= '0;
+      busy   <= 1'b0;
+      idx    <= '0;
+      v0     <= '0;
+      idx0   <= '0;
+      tsel_r <= 1'b0;
       for (int l = 0; l < L; l++) ent0[l] <= '0;
     end else begin
       v0 <= '0;
       if (start) begin
-        busy <= 1'b1;
-        idx  <= '0;
+        busy   <= 1'b1;
+        idx    <= '0;
+        tsel_r <= tsel;
       end else if (busy) begin
         idx0 <= idx;
         for (int l = 0; l < L; l++) begin
-          if (32'(idx) + l < NCAND) begin
-            ent0[l] <= SNS_TABLE[32'(idx) + l];
+          if (32'(idx) + l < ncand) begin
+            ent0[l] <= tsel_r ? SNS_TABLE_B[32'(idx) + l] : SNS_TABLE[32'(idx) + l];
             v0[l]   <= 1'b1;
           end
         end
-        if (32'(idx) + L >= NCAND) busy <= 1'b0;
+        if (32'(idx) + L >= ncand) busy <= 1'b0;
         else idx <= idx + IDX_W'(L);
       end
     end
@@ -167,8 +181,8 @@ module sns_decode
   logic [RW-1:0]        r_now [L];
 
   always_comb begin
-    dlo_m = (FW+2)'(DELTA_LO) <<< msh;
-    dhi_m = (FW+2)'(DELTA_HI) <<< msh;
+    dlo_m = (FW+2)'(tsel_r ? DELTA_LO_B : DELTA_LO) <<< msh;
+    dhi_m = (FW+2)'(tsel_r ? DELTA_HI_B : DELTA_HI) <<< msh;
     for (int l = 0; l < L; l++) begin
       mx1[l] = f1[l][0]; mn1[l] = f1[l][0]; mx2[l] = f2[l][0]; mn2[l] = f2[l][0];
       for (int c = 1; c < 3; c++) begin
@@ -281,7 +295,7 @@ module sns_decode
       best_s2 <= '0;
       fin     <= 1'b0;
     end else begin
-      fin <= (v2 != '0) && (32'(idx2) + L >= NCAND);
+      fin <= (v2 != '0) && (32'(idx2) + L >= ncand);
       if (start) begin
         for (int i = 0; i <= NEAR; i++) dl[i] <= RMAX;
         prefmin <= RMAX;

@@ -19,8 +19,8 @@ centring deck: flaxlock_ctrl's centring sequence on the transistor assist, filte
 *    (sync_2ff's two flops, then seq's state register); fll_up and fll_dn follow the state at once
 *  - MULT starts 7.5 ns after the ref25 edge at 100 ns (the monitor has sampled vctrl three times)
 *  - C_DN: fll_dn until vc_lo is seen. Seen within D_MIN = 24 cycles (60 ns) of entering C_DN, the
-*    ramp began at or below vth_lo: C_PRE, fll_up until vc_lo is seen clear and PRE_EXTRA = 240
-*    cycles (600 ns) more, then C_DN again. Otherwise C_UP
+*    ramp began at or below vth_lo: C_PRE, fll_up until vc_lo is seen clear and PRE_EXTRA = 160
+*    cycles (400 ns) more, then C_DN again. Otherwise C_UP
 *  - C_UP: fll_up; T_up counts the cycles in which vc_lo is seen clear, until vc_hi is seen
 *  - C_BACK: fll_dn for T_up/2 + BACK_EXTRA cycles ((T_up >> 1) + 8: the monitor's mean lag, failure
 *    note 130); then the centring is done (the deck takes the multipliers as locked)
@@ -28,7 +28,8 @@ centring deck: flaxlock_ctrl's centring sequence on the transistor assist, filte
 *    two cycles after the centring, 8 ticks (320 ns); fll_up for ASSIST cycles, ASSIST =
 *    (T_up x ASSIST_K) >> 8 with ASSIST_K = 31 (rtl/seq.sv, the register ASSIST's reset value);
 *    window 2 from the second tick after the step, 8 ticks; then fll_dn for ASSIST cycles (the step
-*    back while the decoder scans); 400 ns more
+*    back while the decoder scans); 400 ns more. (seq's third window, 4 x ASSIST cycles down, comes
+*    only after a refused read, and is not run here)
 * Two starts: vctrl and C1 at 0 V (a cold start's discharged filter), then at vdd (the upper rail),
 * each from its operating point (.ic) with both assists off until MULT. A change of the monitor that
 * does not fall within 5 ns after a ref25 edge, a start that does not reach the end of the step back
@@ -39,6 +40,9 @@ centring deck: flaxlock_ctrl's centring sequence on the transistor assist, filte
 *  t_hi_us         MULT's start to the ref25 edge at which vc_hi rose (from 0 V this includes the
 *                  C_PRE pass and the down ramp to vth_lo; design review W9)
 *  n_pre           C_PRE passes (1 from below vth_lo, 0 from above)
+*  dn_cycles       the cycles of the C_DN pass that started the count, from its start to the cycle
+*                  that saw vc_lo (seq's ccnt): D_MIN (24) or more, or the count would not start;
+*                  after a C_PRE pass its excess over D_MIN is PRE_EXTRA's margin
 *  tup_cycles      T_up as the logic counts it (clk_ref cycles); t_up_us the same in us
 *  up_avg_ua       mean up current over T_up: (C1 + C2) x the rise of C1's voltage over T_up
 *  up_r1_mv        up_avg_ua x R1: vctrl's offset from C1 while the up current flows
@@ -117,7 +121,7 @@ let t25 = 40e-9
 let tr0 = 20e-9
 let lat = 3 * tck
 let dmin = 24
-let pre_extra = 240
+let pre_extra = 160
 let back_extra = 8
 let assist_k = 31
 let e0 = 100e-9 + lat
@@ -145,6 +149,7 @@ let tx = 0
 let tr = 0
 let tsee = 0
 let ccnt = 0
+let cdn = 0
 let vd = 0
 let vh = 0
 let lo0 = 0
@@ -360,6 +365,7 @@ while start < 2
             let ph = 5
           end
         else
+          let cdn = ccnt
           let ph = 2
         end
       end
@@ -394,6 +400,7 @@ while start < 2
   let x = (tr_hi - e0) * 1e6
   echo "t_hi_us$sfx = $&x"
   echo "n_pre$sfx = $&npre"
+  echo "dn_cycles$sfx = $&cdn"
   echo "tup_cycles$sfx = $&tup"
   let x = tup * tck * 1e6
   echo "t_up_us$sfx = $&x"

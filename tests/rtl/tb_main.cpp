@@ -8,7 +8,9 @@
 //    fb: a band table with growing steps (45 MHz at b=0 to 100 MHz at b=31 apart, f0 at b=0: 4.05
 //    GHz at tt), overlapping like the measured ring (docs/blocks.md, ring); Kv = Kv/f0 x fb (0.150
 //    /V at tt: Kv at 5.6 GHz 0.841 GHz/V, tuning); trk cells a quarter of the band's step each,
-//    settling with tau 40 ns in fast mode and ramping over 8 us while slow. Or a fixed frequency
+//    settling with tau 40 ns in fast mode; while slow, first-order with the twelve-cell ring's
+//    slowest settling: within 4 % (1 MHz of a 25 MHz cell) after 27.9 us up and 79.6 us down
+//    (blk_ring, ss_hot and ss_cold; tau 8.7 and 24.7 us). Or a fixed frequency
 //    (decoder vectors) plus 0.8 GHz/V x (vctrl - vctrl when the decode begins).
 //  - vctrl: gm_pump's assist currents into C1 + C2 (at tt 5.56 uA up, 5.74 uA down into 22.3 pF:
 //    blk_gm_pump, loop_filter; the corner cases take the other corners' figures, Corner below);
@@ -208,9 +210,8 @@ struct Sim {
       double tg = (top->trk >> i) & 1;
       if (top->trk_fast) p.trk_lvl[i] += (tg - p.trk_lvl[i]) * (1 - std::exp(-T / 40e-9));
       else {
-        double d = T / 8e-6;
-        if (p.trk_lvl[i] < tg) p.trk_lvl[i] = std::min(tg, p.trk_lvl[i] + d);
-        if (p.trk_lvl[i] > tg) p.trk_lvl[i] = std::max(tg, p.trk_lvl[i] - d);
+        double tau = (tg > p.trk_lvl[i] ? 27.9e-6 : 79.6e-6) / std::log(25.0);
+        p.trk_lvl[i] += (tg - p.trk_lvl[i]) * (1 - std::exp(-T / tau));
       }
     }
     // assist currents
@@ -286,13 +287,15 @@ struct Sim {
                    SIG(u_seq__DOT__assist_cyc));
     last_cph = cph;
     if (st == 3) {
-      // windows: dph 0 D_ALIGN, 1 D_W1, 2 D_STEP, 3 D_SETTLE, 4 D_ALIGN2, 5 D_W2, 6 D_SCAN
-      if ((dph == 1 && last_dph == 0) || (dph == 5 && last_dph == 4)) w_ts = t;
-      if ((dph == 2 && last_dph == 1) || (dph == 6 && last_dph == 5)) {
-        int w = dph == 2 ? 1 : 2;
-        int n0 = w == 1 ? SIG(u_seq__DOT__n1_375) : SIG(u_seq__DOT__n2_375);
-        int n1 = w == 1 ? SIG(u_seq__DOT__n1_400) : SIG(u_seq__DOT__n2_400);
-        int n2 = w == 1 ? SIG(u_seq__DOT__n1_425) : SIG(u_seq__DOT__n2_425);
+      // windows: dph 0 D_ALIGN, 1 D_W1, 2 D_STEP, 3 D_SETTLE, 4 D_ALIGN2, 5 D_W2, 6 D_SCAN,
+      // 7 D_WAITB, 8 D_STEP3, 9 D_SETTLE3, 10 D_ALIGN3, 11 D_W3 (the third window, whose counts
+      // seq moves into n1 when it ends)
+      if ((dph == 1 && last_dph == 0) || (dph == 5 && last_dph == 4) || (dph == 11 && last_dph == 10)) w_ts = t;
+      if ((dph == 2 && last_dph == 1) || (dph == 6 && last_dph == 5) || (dph == 6 && last_dph == 11)) {
+        int w = dph == 2 ? 1 : last_dph == 5 ? 2 : 3;
+        int n0 = w != 2 ? SIG(u_seq__DOT__n1_375) : SIG(u_seq__DOT__n2_375);
+        int n1 = w != 2 ? SIG(u_seq__DOT__n1_400) : SIG(u_seq__DOT__n2_400);
+        int n2 = w != 2 ? SIG(u_seq__DOT__n1_425) : SIG(u_seq__DOT__n2_425);
         std::fprintf(tr, "WIN %d %lld %lld %d %d %d\n", w, (long long)w_ts, (long long)t, n0, n1, n2);
         for (int d = 0; d < 3; d++) {
           // the samples from 12 periods before the start to the end
@@ -309,11 +312,11 @@ struct Sim {
     }
     last_dph = dph;
     if (SIG(u_dec__DOT__done)) {
-      std::fprintf(tr, "DEC %d %d %d %d %d %d %d %d %d %d %d %d\n", SIG(u_seq__DOT__dec_msh_r),
+      std::fprintf(tr, "DEC %d %d %d %d %d %d %d %d %d %d %d %d %d\n", SIG(u_seq__DOT__dec_msh_r),
                    SIG(u_seq__DOT__n1_375), SIG(u_seq__DOT__n1_400), SIG(u_seq__DOT__n1_425),
                    SIG(u_seq__DOT__n2_375), SIG(u_seq__DOT__n2_400), SIG(u_seq__DOT__n2_425),
                    SIG(u_dec__DOT__ok), SIG(u_dec__DOT__f_q), SIG(u_dec__DOT__dstep_q),
-                   SIG(u_dec__DOT__r_best), SIG(u_dec__DOT__margin));
+                   SIG(u_dec__DOT__r_best), SIG(u_dec__DOT__margin), SIG(u_dec__DOT__tsel_r));
     }
     if (SIG(u_band__DOT__start)) {
       band_in[0] = SIG(u_band__DOT__first); band_in[1] = top->b;
@@ -712,7 +715,7 @@ static Result case_pairs_all(Sim &s) {
   Result r;
   static const double F[8] = {5575, 6425, 2650, 4150, 6175, 6575, 2987.5, 3387.5};
   s.reset();
-  int right = 0, refused = 0, wrong = 0;
+  int right = 0, refused = 0, wrong = 0, third = 0;
   for (double f : F) {
     for (int pat = 0; pat < 64; pat++) {
       s.p.f_fix = f * 1e6;
@@ -725,8 +728,10 @@ static Result case_pairs_all(Sim &s) {
       s.cycles(4);
       s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 60);
       s.cycles(2);
-      bool ok = (s.apb_read(R_DECST) >> 14) & 1;
+      int dst = s.apb_read(R_DECST);
+      bool ok = (dst >> 14) & 1;
       double fm = fq_mhz(s.apb_read(R_FREAD));
+      if (ok && ((dst >> 15) & 1)) third++;
       if (!ok) refused++;
       else if (std::fabs(fm - f) <= 16) right++;
       else {
@@ -741,16 +746,19 @@ static Result case_pairs_all(Sim &s) {
   figs["pairs_all_right"] = right;
   figs["pairs_all_refused"] = refused;
   figs["pairs_all_wrong"] = wrong;
+  figs["pairs_all_third"] = third;
   return r;
 }
 
 // C3 at its closest: 2650 MHz and 9037.5 MHz alias 12.5 MHz apart at all three clocks with the same
 // slopes, so window 2 cannot part them. With all six aliases read 5 MHz high, the read is taken at
-// 8 sample phases (the ring's and the latches' phase shifted between reads): each must read right
+// 8 sample phases (the ring's and the latches' phase shifted between reads): each must read right.
+// (The third window, 4 assist steps down, parts them when the two-window read is refused: failure
+// note 150; the figure _third counts the reads it made.)
 static Result case_pair_2650_phases(Sim &s) {
   Result r;
   s.reset();
-  int right = 0, refused = 0, wrong = 0;
+  int right = 0, refused = 0, wrong = 0, third = 0;
   for (int k = 0; k < 8; k++) {
     s.p.f_fix = 2650e6;
     s.p.v_fix = s.p.vctrl;
@@ -761,12 +769,15 @@ static Result case_pair_2650_phases(Sim &s) {
     s.cycles(4);
     s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 60);
     s.cycles(2);
-    bool ok = (s.apb_read(R_DECST) >> 14) & 1;
+    int dst = s.apb_read(R_DECST);
+    bool ok = (dst >> 14) & 1;
     double fm = fq_mhz(s.apb_read(R_FREAD));
+    if (ok && ((dst >> 15) & 1)) third++;
     if (!ok) refused++;
     else if (std::fabs(fm - 2650) <= 16) right++;
     else wrong++;
   }
+  figs["pair_2650_phases_third"] = third;
   figs["pair_2650_phases_right"] = right;
   figs["pair_2650_phases_refused"] = refused;
   figs["pair_2650_phases_wrong"] = wrong;
@@ -836,24 +847,35 @@ static Result case_drift(Sim &s, double sign) {
   r.check(tl > 0, "no lock");
   s.run_us(2);
   s.lol_seen = false;
-  // ring slows (sign +1): vctrl rises: trk steps up. 2 MHz/us with 3 cells; with more cells slower
-  // (x 3/K), so that the drift over a step's hold (20 us) stays below a cell (a quarter band step)
-  // and the loop holds lock until trk runs out
-  double rate = 2e6 * std::min(1.0, 3.0 / s.K);
+  // ring slows (sign +1): vctrl rises: trk steps up. The rate is the fastest drift the plan states,
+  // design review R5's 0 -> 100 -> 0 C ramp over 1 ms, in cells: at ss, 5.6 GHz, +125.4 MHz in 0.5 ms
+  // against a first cell of 25.1 MHz (ring.sp's header) is one cell per 100 us; here one of the
+  // plant's cells (a quarter of the locked band's step) per 100 us. drift_trk's hold (90 us) must
+  // keep up with it: vctrl may pass the window's edge while a step ramps in, not run away
+  double cell = s.p.step_f(s.top->b) / 4.0;
+  double rate = cell / 100.0;                               // Hz a us
   s.p.drift_rate = -sign * rate / 1e-6;
   int steps_up = 0, steps_dn = 0;
-  double span_us = 200e6 / rate + 25.0 * (s.K / 2 + 2) + 40.0;   // to the window's edge, the steps, the end
+  double kvv = s.p.kv(s.top->b);
+  double span_us = 0.16 * kvv / rate + 100.0 * (s.K / 2 + 2) + 40.0;   // to the window's edge, the steps, the end
   int64_t end = s.n_ref + (int64_t)(std::max(160.0, span_us) * 400);
   bool exh = false;
   int64_t exh_ref = -1;
+  double past = 0;                                          // furthest past the edge before trk ran out (V)
   while (s.n_ref < end) {
     s.cycles(1);
     if (SIG2(s, u_drift__DOT__step_up)) steps_up++;
     if (SIG2(s, u_drift__DOT__step_dn)) steps_dn++;
     if (s.top->lol && !exh) { r.check(false, "lol before trk ran out"); break; }
     if (SIG2(s, u_drift__DOT__exhausted) && !exh) { exh = true; exh_ref = s.n_ref; }
+    if (!exh) past = std::max(past, sign > 0 ? s.p.vctrl - s.p.vth_hi : s.p.vth_lo - s.p.vctrl);
     if (exh && s.n_ref > exh_ref + 40 * 400) break;
   }
+  // the loop's usable vctrl is 0.15-0.50 V: the excursion past the edge must stay inside it
+  r.check(sign > 0 ? s.p.vth_hi + past < 0.50 : s.p.vth_lo - past > 0.15,
+          "vctrl ran " + std::to_string(past * 1e3) + " mV past the window's edge while trk still had cells");
+  figs[sign > 0 ? "drift_past_mv_up" : "drift_past_mv_dn"] = past * 1e3;
+  figs[sign > 0 ? "drift_rate_mhz_us_up" : "drift_rate_mhz_us_dn"] = rate / 1e6;
   r.check(!s.fail_seen, "fail raised on a locked loop");
   int want = sign > 0 ? s.K - s.K / 2 : s.K / 2;
   r.check(sign > 0 ? (steps_up == want && steps_dn == 0) : (steps_dn == want && steps_up == 0),

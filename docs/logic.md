@@ -72,8 +72,8 @@ States and timing (`seq`; parameters in the file, with their reasons):
 |---|---|---|
 | OFF | all enables low | channel write (12-14), run rising, or the measure command |
 | BIAS | cgm_bias, ldo: 120 cycles (0.3 us) | timer |
-| MULT | ring, out_buffer, ss_pulser, both cp_mult on; trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 600 ns more, then down again), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
-| DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 31: 18-74 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back | accepted: to BAND; refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
+| MULT | ring, out_buffer, ss_pulser, both cp_mult on; trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 400 ns more, then down again: failure note 152), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
+| DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 31: 18-74 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back; if refused, fll_dn for 4 x ASSIST cycles, one tick, a third window, sns_decode on table B (0.55 us) while fll_up steps back up (failure note 150) | accepted: to BAND; both refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
 | BAND | band_set: first step by the nominal 72 MHz band step (settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
 | FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4 or 16 windows of 40 ns | |f - N 400 MHz| <= 2.3 MHz (|e| <= 1 count over 640 ns); after 12 readings a new acquisition (twice), then fail FLL |
 | DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases within a count of the channel's over 25 windows; lol (armed after 2 us) or 20 us: a new acquisition (twice), then fail ACQ |
@@ -91,7 +91,13 @@ Decisions and their reasons:
   the least worst-case residual of a fit f, f + delta (delta 9.4-40.6 MHz) to the six closed-form
   estimates; accepted when R_best is within 2 x (5 MHz + a count) and R_rival - R_best >= 5.5 MHz,
   a rival being more than 4 entries from the winner (failure note 071). No direction bit is
-  thresholded anywhere.
+  thresholded anywhere. When the two windows' read is refused, a third window 4 assist steps down
+  (54-116 MHz over the corners) is read against window 1 on a second table (SNS_TABLE_B, 438
+  candidates, step 43.75-125 MHz) with the same scoring and acceptance; the read is window 1's. It
+  parts frequencies whose aliases differ by 12.5 MHz with the same slopes at all three clocks, such
+  as 2650 and 9037.5 MHz, by the folds that one of them crosses within the step and the other does
+  not (failure note 150). Open: with an assist step of 9.5-16 MHz and one +-5 MHz error pattern the
+  two windows read 9575 MHz (outside the ring's reach) as 3170 MHz and accept it (failure note 153).
 - band_set: the band whose middle is nearest the target, by secant (failure note 072 for the
   nominal first step and the one-band settle).
 - fll: e = (n425 - M E425) - (n375 - M E375) counts over M windows, 2 (f - f_t) M 40 ns; valid
@@ -101,33 +107,44 @@ Decisions and their reasons:
   after wake; the harmonic proof only while the multipliers run; lol at 2 toggles in a 400-cycle
   window.
 - drift_trk (R5, W4): vc_hi (vc_lo) for 8 ticks in a row -> one trk cell on (off), then nothing for
-  8000 cycles (20 us, the cell's 5.9-15.3 us ramp); at the end of travel a status bit, no fail; b
-  never changes while locked. K cells, a parameter of flaxlock_ctrl (3-16; 3 in the ring as built;
+  36000 cycles (90 us: a locked step settles within 1 MHz after up to 27.9 us up and 79.6 us down,
+  blk_ring; the hold follows design review R5's fastest drift, one cell per 100 us at ss, 5.6 GHz:
+  failure note 151); at the end of travel a status bit, no fail; b
+  never changes while locked. K cells, a parameter of flaxlock_ctrl (3-16; 12 in the ring as built;
   the logic bench builds with `--k K`; at K = 3, 8 and 16 it is lint-clean with the mirror at 0
-  differences and the one listed miss, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
+  differences and no failure, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
   (K/2 cells on); the register BAND shows how many are on.
 
-Figures on the logic bench's plant (bench rtl, K = 3, build/assist/rtl): channel write to lock 8.6 us
-(N = 14, multipliers locked at 0.5 us: case cold_n14_early), 11.5 and 12.2 us with a multiplier
-locking at 6 us (cold_n12_late375, cold_n13_late425), 10.7 us from vctrl = 0.7 V with both at 4 us
-(cold_n14_late_both); 7.5-11.2 us from 0 V with the multipliers at 1 us on the five corners' pump,
-filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +8.1 mV from the window's middle
-from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +8.1 and +5.0 mV where the down current is 5 % weaker),
--6.3 to +0.3 mV on the corners (assist_*); wake to lock 1.0 us after a 2 or 4.5 MHz drift
+Figures on the logic bench's plant (bench rtl, K = 12, build/logic2/final): failures 0 of 42 cases,
+the mirror at 0 differences in 8152 decisions; channel write to lock 7.8 us (N = 14, multipliers
+locked at 0.5 us: case cold_n14_early), 12.4 and 11.4 us with a multiplier locking at 6 us
+(cold_n12_late375, cold_n13_late425), 9.9 us from vctrl = 0.7 V with both at 4 us
+(cold_n14_late_both); 7.8-10.0 us from 0 V with the multipliers at 1 us on the five corners' pump,
+filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +5.6 mV from the window's middle
+from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +5.6 and +5.0 mV where the down current is 5 % weaker),
+-5.2 to +1.1 mV on the corners (assist_*); wake to lock 1.0 us after a 2 or 4.5 MHz drift
 (standby_wake, wake_toggle_then_quiet); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
-and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 507 of 512
-sign patterns right, 5 refused, 0 wrong; 2650 MHz with all six aliases 5 MHz high at 8 sample
-phases: 7 right, 1 refused (case pair_2650_phases, a listed miss: 9037.5 MHz aliases only 12.5 MHz
-from it at every clock, failure note 071). The decode's assist step on the corners: 14.3-27.8 MHz
-(assist_*: figures step_mhz_*, from the plant's C1 through its Kv). These are logic figures on a
+and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 512 of 512
+sign patterns right, 0 refused, 0 wrong (13 of them read by the third window); 2650 MHz with all six
+aliases 5 MHz high at 8 sample phases: 8 right (6 by the third window; case pair_2650_phases, a listed
+miss until failure note 150: 9037.5 MHz aliases only 12.5 MHz from it at every clock). Drift at design
+review R5's fastest rate (one cell per 100 us) steps 6 cells one way and none back, vctrl at most
+0.09 mV past the window's edge (drift_up, drift_down). The decode's assist step on the corners:
+14.3-29.7 MHz (assist_*: figures step_mhz_*, from the plant's C1 through its Kv). At K = 3, 8 and 16
+the bench also passes with 0 failures (build/logic2/k3, k8, k16). These are logic figures on a
 behavioural plant, not the cold_start or standby_relock rows, which the model judges.
 
 The centring on transistors (blk_centring at five corners: cgm_bias, gm_pump, loop_filter and
-vc_monitor with the sequence of seq.sv in an ideal controller, from vctrl = 0 V and from vdd): done
-2.3-4.5 us after MULT's start from 0 V and 1.8-5.4 us from the rail (ss_cold the longest: 4.5 and
-5.4 us, past the multipliers' 4 us budget, so the centring sets the cold start there; 0 V to vc_hi
-3.67 us against design review W9's 3.7 us), resting -3.1 to -9.5 mV from the window's middle, and
--14.9 mV at ff_hot from the rail. The error is mostly gm_pump's: its down current exceeds the up
+vc_monitor with the sequence of seq.sv in an ideal controller, from vctrl = 0 V and from vdd), with
+the 600 ns detour of the first build: done 2.3-4.5 us after MULT's start from 0 V and 1.8-5.4 us from
+the rail (ss_cold the longest: 4.5 and 5.4 us, past the multipliers' 4 us budget, so the centring sets
+the cold start there; 0 V to vc_hi 3.67 us against design review W9's 3.7 us), resting -3.1 to
+-9.5 mV from the window's middle, and -14.9 mV at ff_hot from the rail. With the detour at 400 ns
+(failure note 152, its table; build/logic2/cent_ss_cold, cent_tt, cent_3c): from 0 V 1.90-4.08 us
+(ss_cold 4.08 us, 0 V to vc_hi 3.27 us), from the rail unchanged (1.78-5.40 us); resting -3.5 to
+-9.5 mV from the middle, -14.9 mV at ff_hot from the rail and -17.0 mV there from 0 V (the monitor's
+sampling at another phase). ss_cold stays past the multipliers' 4 us, by 0.08 us from 0 V and 1.40 us
+from the rail. The error is mostly gm_pump's: its down current exceeds the up
 current by 2-4 % at 0.325 V and 8-11 % at 0.465 V (blk_gm_pump: up 5.6 -> 5.3 uA, down 5.7 -> 5.9 uA
 at tt), so T_up/2 of down current travels more than half the window, which the logic cannot see; the rest is
 the monitor's +-20 ns sampling (+-10 mV at ff_hot's 0.5 mV/ns). The step back after the decode's

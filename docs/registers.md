@@ -15,12 +15,12 @@ so that N × 400 MHz = N × 1024.
 | 0x1 | CHANNEL | rw | 14 | [3:0] N, the harmonic: 12, 13 or 14 (4.8, 5.2, 5.6 GHz). A write of 12–14 stores N, sets run and starts an acquisition (re-acquisition if one is running or locked). Any other value is not stored: it raises STATUS.fail with cause RANGE and leaves the loop as it is (a locked loop stays locked) |
 | 0x2 | STATUS | ro, [5] w1c | 0x0000 | [0] lock. [1] lol (high from a loss of lock until lock rises again). [2] fail. [3] trk_exhausted (drift tracking wanted a trk cell past the end; cleared by the next acquisition). [4] harmonic: the 375/425 MHz aliases proved the harmonic at the last acquisition (kept through standby). [5] lol_seen: sticky, set at each rise of lol; write 1 to clear. [6] decode_ok of the last decode. [11:8] state (below). [14:12] fail cause (below) |
 | 0x3 | NSEL | rw | 0x0024 | the nsel table: [1:0] nsel for N = 12, [3:2] for N = 13, [5:4] for N = 14 (gm_pump's design table: 0, 1, 2). The nsel pins follow the entry of the current channel at once |
-| 0x4 | FREAD | ro | 0x0000 | the last decode's frequency (window 1, before the assist step), FQ units |
-| 0x5 | BAND | ro | 0x0110 (K = 3) | [4:0] b, the ring's band code; [12:8] the number of trk cells on (trk is a thermometer code, cells 0 .. n-1 on, so the count is the whole code; K cells, a parameter of 3-16, 3 in this build; mid-travel K/2 after reset and at each acquisition) |
-| 0x6 | DSTEP | ro | 0x0000 | the assist step that the last decode measured (window 2 − window 1), FQ units, two's complement |
+| 0x4 | FREAD | ro | 0x0000 | the last decode's frequency (window 1, before the assist step; after a third window's decode, its read plus the step it measured: window 1's again), FQ units |
+| 0x5 | BAND | ro | 0x0610 (K = 12) | [4:0] b, the ring's band code; [12:8] the number of trk cells on (trk is a thermometer code, cells 0 .. n-1 on, so the count is the whole code; K cells, a parameter of 3-16, 12 in this build; mid-travel K/2 after reset and at each acquisition) |
+| 0x6 | DSTEP | ro | 0x0000 | the assist step that the last decode measured (window 2 − window 1), FQ units, two's complement; after a third window's decode, a quarter of the step it measured (its step is 4 assist steps) |
 | 0x7 | ASSIST | rw; [15:8] ro | 0x001F | [7:0] ASSIST_K, the decode's assist step as a fraction of the last centring's T_up, in 1/256 (reset 31: the step is 13.5-28.9 MHz over the five corners, inside the decoder's 9.4-40.6 MHz; docs/logic.md, "The decode's assist step"); 0 is taken as 1. [15:8] the step's length in clk_ref cycles, floor(T_up x ASSIST_K / 256) held within 1-255, taken when the centring's count ends (0 until the first centring; a write of ASSIST_K acts at the next centring). The FLL scales its pulses by DSTEP over this length |
 | 0x8 | WAKEQ | rw | 400 | [9:0] quiet q400 cycles for lock after wake (W11: the least that the model shows safe, 400 until it does); writes below 200 are taken as 200 |
-| 0x9 | DECSTAT | ro | 0x0000 | the last decode: [5:0] score of the winner, [11:6] margin over the best rival (both in units of 3.125/m MHz, saturated at 63), [13:12] log2 m of the window length (0, 1, 2 = 320, 640, 1280 ns), [14] accepted |
+| 0x9 | DECSTAT | ro | 0x0000 | the last decode: [5:0] score of the winner, [11:6] margin over the best rival (both in units of 3.125/m MHz, saturated at 63), [13:12] log2 m of the window length (0, 1, 2 = 320, 640, 1280 ns), [14] accepted, [15] the decode was the third window's (a window 4 assist steps down, read against window 1 on table B after the two-window read was refused; docs/logic.md) |
 | 0xA | ACQT | ro | 0x0000 | time from the last acquisition's start (channel write, run rise, or lol) to lock, in 40 ns units, saturating |
 | 0xB | ENABLES | ro | 0x0000 | the analog controls as driven: [0] bias_en, [1] ldo_en, [2] ring_en, [3] buf_en, [4] pulser_en, [5] pump_en, [7:6] mult_en (x15, x17), [8] trk_fast, [9] boost, [10] fll_up, [11] fll_dn |
 | 0xC | DRIFT | ro | 0x0000 | [7:0] trk steps up, [15:8] trk steps down, since the last acquisition started (saturating) |
