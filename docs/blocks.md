@@ -81,7 +81,7 @@ process extremes, and an off cell keeps about half its capacitance, which puts t
 bands: docs/failures/090, 122); Kvdd at ss_cold (5 % over; the ldo's PSR margin covers it in the
 supply budget); Kv/f0 flatness over vctrl (the split bias-offset varactor is not done:
 docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C. A down step settles within 1 MHz only
-after up to 80 µs (ss_cold), longer than drift_trk's hold. Not measured: phase noise and FoM (the
+after up to 80 µs (ss_cold); drift_trk holds 90 µs after each step (docs/failures/151). Not measured: phase noise and FoM (the
 model bench's).
 
 ## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring (twelve trk cells at 0) at about 5.6 GHz
@@ -148,28 +148,32 @@ step of the decoder's two windows; the decode's step follows T_up instead (docs/
 
 ## centring: blk_centring at five corners (cgm_bias, gm_pump, loop_filter, vc_monitor; flaxlock_ctrl's sequence in an ideal controller)
 Run: `signoff sim signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`
-on the blocks of this commit. The controller follows seq.sv cycle by cycle (the 3-cycle synchroniser,
-the 60 ns check and 600 ns detour when the start is below vth_lo, T_up counted on ref25 edges, the
-down phase T_up/2 + 8 cycles, the decode's step and step-back). Each cell: start at 0 V / start at
+on the blocks of commit 45084b5 (build/logic2/cent_tt, cent_3c, cent_ss_cold). The controller follows
+seq.sv cycle by cycle (the 3-cycle synchroniser, the 60 ns check and 400 ns detour (PRE_EXTRA 160
+cycles, docs/failures/152) when the start is below vth_lo, T_up counted on ref25 edges, the down
+phase T_up/2 + 8 cycles, the decode's step and step-back). Each cell: start at 0 V / start at
 the upper rail.
 
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| centring done after MULT starts (µs) | within the multipliers' 4 µs (W9) | 3.26 / 3.42 | 3.66 / 3.94 | **4.48 / 5.40** | 2.26 / 1.78 | 2.58 / 2.42 |
-| MULT start to vc_hi (µs) | ≤ 3.7 (W9) | 2.75 / 2.91 | 3.03 / 3.31 | 3.67 / 4.59 | 1.99 / 1.51 | 2.23 / 2.07 |
+| centring done after MULT starts (µs) | within the multipliers' 4 µs (W9) | 2.86 / 3.42 | 3.26 / 3.94 | **4.08 / 5.40** | 1.90 / 1.78 | 2.18 / 2.42 |
+| MULT start to vc_hi (µs) | ≤ 3.7 (W9) | 2.35 / 2.91 | 2.63 / 3.31 | 3.27 / **4.59** | 1.63 / 1.51 | 1.83 / 2.07 |
 | T_up (clk_ref cycles) | — | 384 | 480 | 624 | 192 | 256 |
-| centring error against the window's middle (mV) | ±10 (the logic bench's) | −5.3 / −4.9 | −8.1 / −8.5 | −3.1 / −6.7 | −7.4 / **−14.9** | −8.4 / −9.5 |
+| centring error against the window's middle (mV) | ±10 (the logic bench's) | −4.5 / −4.9 | −7.9 / −8.5 | −3.5 / −6.7 | **−17.0 / −14.9** | −5.1 / −9.5 |
 | assist step length, T_up × 31/256 (cycles) | — | 46 | 58 | 75 | 23 | 31 |
 | assist step on vctrl (mV) | — | 28.5 | 30.2 | 28.5 | 28.7 | 28.6 |
 | assist step at Kv at 5.6 GHz (MHz; Kv GHz/V) | 9.4–40.6 (decoder window) | 24.0 (0.841) | 20.3 (0.672) | 22.6 (0.792) | 22.1 (0.769) | 25.6 (0.895) |
 | assist step over Kv where decodes run (MHz) | 9.4–40.6 | 19.3–26.2 | 15.5–24.0 | 17.2–26.6 | 17.0–25.3 | 19.2–29.7 |
-| error after the step-back (mV) | — | −1.0 | −1.1 | −0.7 | −1.4 | −1.0 |
+| error after the step-back (mV) | — | −1.0 / −1.0 | −1.1 / −1.1 | −0.7 / −0.7 | −1.3 / −1.3 | −1.1 / −1.0 |
 
 Kv: the tuning bench at five corners on the three-cell ring (commit 4d66973's blocks); the twelve-cell
 ring's Kv at 5.6 GHz is 0.78–0.93 GHz/V (tuning, this commit), which moves the step by −8 to +8 %.
 The error is negative because gm_pump's down current exceeds its up current by 2–4 % at 0.325 V and
 8–11 % at 0.465 V, which the logic cannot see; the rest is the monitor's 40 ns sampling. At ss_cold
-the centring ends after 4 µs, so there it sets the cold start, not the multipliers.
+the centring ends after 4 µs, so there it sets the cold start, not the multipliers; the 400 ns detour
+took 0.4 µs off every start from 0 V, and the rest is the assist ramps. At ff_hot from 0 V the error
+moved from −7.4 to −17.0 mV with the shorter detour (T_up unchanged): the monitor's 40 ns sampling
+lands at another phase on top of the pump's mismatch.
 
 ## loop_filter: blk_loop_filter at tt
 R1 5 kΩ·rfac, C1 20.87 pF·cfac, C2 1.305 pF·cfac: |Z| 8.54 kΩ at 1 MHz, 4.72 kΩ at 6.1 MHz, 1.19 kΩ

@@ -15,7 +15,7 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 | R2 | loop-gain spread cannot stay in ±30 % | tuning prints Kv/f0 and S over the channel bands and vctrl at every corner: Kv/f0 spread ±4.8 to ±12.2 %, S ±7.4 to ±15.2 % (tuning, five corners); varactor segments switched with b4 and b3 keep Kv/f0 within about ±15 % over all 32 bands; gm_pump's nsel table holds Gm·N within 0.7 % | closed as a test: the tuning bench prints the spreads at every corner. The spreads miss the plan's ±9 % at ss_cold (Kv/f0 ±12.2 %; S ±15.2 %), and Kv/f0 over vctrl is ±20–24 % (no split bias-offset varactor yet: docs/failures/016); the model's bandwidth sweep, which judges the sum, is pending |
 | R3 | supply-ripple budget fails | blk_ldo at tt, ss_hot, ss_cold: PSRR 1–100 MHz against the Kvdd·\|PSR\| mask with the real cgm_bias on the rippled supply: least margin 14.5 / 9.5 / 12.1 dB; ss_pulser's sampling instant −0.026 to −0.076 ps/mV, out_buffer's clock edge 0.05–0.15 ps/mV (≤ 0.2) | closed for the blocks (blk_ldo, blk_ss_pulser, blk_out_buffer, five corners); the ripple_jitter row's model sweep is pending |
 | R4 | a band step while locked loses lock | the ring's trk cells ramp over 9–15 µs (5.9–7.0 µs at ff), steps 19–37 MHz (blk_ring) | open: the model's largest trk step at every corner (model, pending) |
-| R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor); rtl bench, cases drift_up and drift_down: trk steps one way from mid-travel to its end, no lol, no fail, then the exhausted status bit | closed for the logic (rtl); open: the model's 0 → 100 → 0 °C ramp (pending) |
+| R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor); rtl bench, cases drift_up and drift_down: trk steps one way from mid-travel to its end at the review's 0 → 100 °C in 1 ms rate, with first-order trk ramps of the measured settling (up to 80 µs) and drift_trk's 90 µs hold: no step back, no lol, no fail, then the exhausted status bit | closed for the logic (rtl); open: the model's 0 → 100 → 0 °C ramp (pending) |
 | R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blocks/cp_lock.sp); blk_cp_mult at tt from cold: settled 1.26 / 1.14 µs after en, lock port up at 2.50 / 2.42 µs (×15 / ×17) and high to the run's end; rtl bench, cases cold_n12_late375, cold_n13_late425, cold_n14_late_both, mult_never_locks: no decode starts before both lock ports | closed at tt; open: the other four corners (pending: budget-mult-lock) |
 | R7 | wake from standby has no way to lock | rtl bench, cases standby_wake, wake_toggle_then_quiet, wake_keeps_toggling: b and trk held, wake relocks by the detector alone, a wake that keeps toggling gives lol after the 2 µs mask and re-acquires | closed for the logic (rtl); open: standby on transistors and the model's standby_relock (pending) |
 | R8 | handover errors exceed the lock-in range | the smp tap's v(Δt) over ±90 ps at every corner, peak over slope 1.56–1.63 rad (blk_out_buffer, five corners); the sampler keeps it, 0.97–1.01 rad for a 5.6 GHz sine (blk_ss_sampler) | v(Δt) part closed; lock-in per corner, standby_relock and cold_start are the model's (pending). The ring's temperature coefficient (−510 to −600 ppm/°C, docs/failures/010) is over the 150 ppm/°C that the wake error allows |
@@ -34,7 +34,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 |---|---|---|---|---|
 | C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | rtl bench, centring cases from 0 V, both rails and vdd, and at each corner's pump: vctrl at the first decode within −6.3 to +8.1 mV of the middle; blk_centring at five corners runs the same sequence on the transistor cgm_bias, gm_pump, loop_filter and vc_monitor from 0 V and the upper rail: −3.1 to −14.9 mV from the middle (docs/failures/070, 074, 130) | closed for the logic and the transistor centring; open: the model's cold start from 0 V and both rails (pending: cold_start) |
 | C2 | drift tracking runs out after three quarter-steps and never steps a band | held: 11 MHz of room plus 37 MHz of trk against 84 MHz of drift at 150 ppm/°C; the ring measured here drifts faster (−510 to −600 ppm/°C), which makes it worse | docs/logic.md C2: trk's starting value defined, band step with trk re-centred in one slew-limited exchange; the model's locked 0–100 °C sweep | not built yet (logic, model; the bank's own slew limit is a ring change that comes with them): on the pending list |
-| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 504 of 512 right, 8 refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock) is refused at 1 of 8 sample phases, a listed miss (docs/failures/071) | closed for the logic; open: ftlread's cases on transistors (pending) |
+| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 512 of 512 right, none refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock, same slopes) is read at all 8 sample phases with a third window 4 assist steps down, taken after a refused read (docs/failures/071, 150); a wrong read of 9575 MHz (outside the ring's reach) with a small step is open (docs/failures/153, pending) | closed for the logic; open: ftlread's cases on transistors (pending) |
 | C4 | supply ripple and noise reach the ring through vref | held for the plan (cgm_bias's entries were "—") | blk_ldo with the real cgm_bias driving vref and ib from the same rippled supply: 5 mV at 5 MHz gives 14.7–29.9 µV on vreg (0.36 MHz at 12 GHz/V at worst), PSR mask met with 9.5 dB margin or more, noise 2.3–2.4 nV/√Hz with the bias's noise included (blk_ldo, five corners) | fixed: cgm_bias filters vref (50 µs), and the ldo's deck measures PSR and noise this way |
 | C5 | lock declared after 80 ns cannot tell a captured loop from a slow beat | held: a ring 5 MHz off toggles q400 only every 40 cycles | rtl bench, cases beat_40_cycles, beat_67_cycles, wake_beat_40_cycles, wake_beat_67_cycles: no lock; planted fault lock_quiet_32 fails logic_bench | closed for the logic; open: the model's check of the phase whenever lock rises (pending) |
 
@@ -49,7 +49,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W6 | CI will outgrow its time | each bench prints its simulated time and steps; the loop bench 11.5–14.1 core-minutes a corner (budget 15); CI time in the README | open: the model, ftlread and the doubled-wire run are not built |
 | W7 | the gain budget left out the window | — | open: the tuning bench's gain product per band, channel and vctrl step (pending) |
 | W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
-| W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at five corners with the logic's sequence: 0 V to vc_hi in 1.99–3.67 µs, centring done in 2.26–4.48 µs from 0 V (5.40 µs from the rail at ss_cold); the decode's assist step now follows T_up (15.5–29.7 MHz over the corners against the decoder's 9.4–40.6 MHz) | open: at ss_cold the centring ends 0.5–1.4 µs after the multipliers' 4 µs (pending: centring-time) |
+| W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at five corners with the logic's sequence (400 ns detour, docs/failures/152): 0 V to vc_hi in 1.63–3.27 µs, centring done in 1.90–4.08 µs from 0 V (5.40 µs from the rail at ss_cold); the decode's assist step now follows T_up (15.5–29.7 MHz over the corners against the decoder's 9.4–40.6 MHz) | open: at ss_cold the centring ends 0.1–1.4 µs after the multipliers' 4 µs (pending: centring-time) |
 | W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
 | W11 | lock after wake, and the leakage share | the wake's quiet count is a parameter (WAKEQ, 400) of the logic; gm_pump's leakage at the hold point 1.5–3 pA | open: the model's relock and the least safe quiet count; the ring's and vc_monitor's leakage at ff_hot against 0.15 nA (pending) |
 
