@@ -10,20 +10,22 @@
 *   ib_buf    out  10 uA at tt, for out_buffer
 *   ib_mult   out  10 uA at tt, for cp_mult
 *   ib_lat    out  10 uA at tt, for sa_latch / vc_monitor
-*   vref      out  0.53 V at 25 C with a PTAT slope of about +0.3 mV/C (blk_cgm_bias: 0.529-0.531 V
-*                  at 25 C at each process, +0.29 to +0.39 mV/C, 0.520-0.558 V at the five
+*   vref      out  0.53 V at 25 C with a positive slope that follows the process (blk_cgm_bias:
+*                  0.528-0.534 V at 25 C at each process; +0.33 mV/C at ss_cold, +0.24 at ss_hot,
+*                  +0.39 at tt, +0.43 at ff_hot, +0.39 at ff_cold; 0.518-0.562 V at the five
 *                  corners), filtered: high impedance (5 Mohm), to be loaded by MOS gates only (the
 *                  ldo's input pair)
 *   vth_lo    out  0.185 V = 0.349 vref at tt, vc_monitor low threshold (10 % of 0.15-0.50 V), 0.5 pF
 *   vth_hi    out  0.465 V = 0.877 vref at tt, vc_monitor high threshold (90 %), 0.5 pF. Both are
-*                  fractions of vref, so they move with its PTAT term (about +0.13 and +0.32 mV/C), as
+*                  fractions of vref, so they move with its slope (about +0.08 to +0.38 mV/C), as
 *                  the ring's varactor bias (about vreg) moves the Kv bell whose edges they mark
 *   vdd vss        supply 0.665-0.735 V, ground
 * Budget (flaxlock architecture, Main loop and budget table): Gm*R1 within +-3 %, so gm*Rb of the
 * reference device is held here (measured 1.890-1.905 over the five corners); vref 0.53 V within
-* +-3 % at 25 C, with the PTAT term that cancels the ring's drift (Main loop: Temperature; design
-* review W2: ring + ldo + cgm_bias <= 150 ppm/C on the channel bands, aim 100); cgm_bias +
-* vc_monitor + logic 0.7 mW, this block <= 0.2 mW (with its six output currents).
+* +-3 % at 25 C, with the slope that cancels the ring's drift (Main loop: Temperature; design
+* review W2: ring + ldo + cgm_bias <= 150 ppm/C on the channel bands, aim 100; the tuning bench
+* measures -112 to +78 ppm/C over the five corners); cgm_bias + vc_monitor + logic 0.7 mW, this
+* block <= 0.2 mW with its six output currents (measured 84-183 uW).
 * Bench: blk_cgm_bias (block deck); blk_ldo runs it as the ldo's source; in the loop: tuning, loop.
 *
 * What the pump must copy (constant-gm contract): the reference device is Nn1, an nmos_rvt at
@@ -44,33 +46,58 @@
 *   Start-up: while nd2 is low (core off or creeping), Nsd is off, sg follows en through Rsg and
 *   Nsu pulls the PMOS gate line down; once the core runs, Nsd holds sg near 0 V and Nsu is off.
 * - Reference: vref is a threshold difference plus a PTAT term, not a bandgap (the kit has no
-*   bipolar device). Two PMOS of different threshold flavour (sram and slvt) at equal current
-*   density form the input pair of a two-stage amplifier; the loop holds the slvt gate (fb) at
-*   dVth = Vsg(sram) - Vsg(slvt) = 0.157 V above the sram gate. That difference is set by the gate
-*   work functions and moves +-1 % over process and 0-100 C (both flavours shift alike; about
-*   +0.03 mV/C at 0-25 C, flat at 100 C). The sram gate sits on a tap of Rb (Rbt of Rba + Rbt),
-*   at K * n*UT*ln 8 (K = 0.61: 35 mV at tt, +0.11 mV/C): the core's PTAT voltage, taken with no
-*   mirror, so the term carries only the core's own offset. The divider Rd1/Rd2 multiplies the sum
-*   by A = 2.76: vref = A*(dVth + K*n*UT*ln 8), 0.43 V from dVth and about 0.10 V PTAT at tt.
-*   Both factors are ratios of resistors, so rfac cancels. Why this slope (the tuning bench's
-*   drift, trial runs in the failure note on the single PTAT slope): on a nearly flat vref the slvt
-*   ring drifts -230 to -580 ppm/C on the channel bands and its Kvdd/f0 is 1.4-2.2 /V, so vreg
-*   needs about +0.27 mV/C at ss to +0.5 at ff; one process-independent slope of 0.32-0.41 mV/C
-*   at vreg (this vref plus the ldo's +0.01-0.03) is the best balance found, and leaves about
-*   +-200 ppm/C at ss_cold and ff_hot against the 150 allowed (tuning bench). A separate divider
-*   from the same node gives the two thresholds (separate so that their filter capacitors stay
-*   out of the amplifier's loop).
+*   bipolar device), plus a slope term whose size follows the process. Two PMOS of different
+*   threshold flavour (sram and slvt) at equal current density form the input pair of a two-stage
+*   amplifier; the loop holds the slvt gate (fb) at dVth = Vsg(sram) - Vsg(slvt) = 0.157 V above the
+*   sram gate. That difference is set by the gate work functions and moves +-1 % over process and
+*   0-100 C (both flavours shift alike; about +0.03 mV/C at 0-25 C, flat at 100 C). The sram gate
+*   sits on a tap of Rb (Rbt of Rba + Rbt), at K * n*UT*ln 8 (K = 0.041: 2.3 mV at tt): the core's
+*   PTAT voltage, taken with no mirror. The divider Rd1/Rd2 multiplies the sum by A = 3.37. Both are
+*   ratios of resistors, so rfac cancels: A*(dVth + K*n*UT*ln 8) = 0.537 V at tt, +0.12 mV/C at
+*   0 C and +0.03 at 100 C (the threshold difference's own curvature).
+* - Slope that follows the process (design review W2). The slvt ring needs a steeper vreg at ff than
+*   at ss (its Kvdd/f0 is 1.4-1.6 /V at ff, 2.0-2.3 /V at ss, for the same drift at a flat vreg), and
+*   one process-independent PTAT slope left +-200 ppm/C at ss_cold and ff_hot (failure note on the
+*   single PTAT slope). A small transconductor draws Io = It*tanh((va - fb)/(2 n UT)) out of fb, so
+*   vraw = A*fb + Rd1*Io. va is a PTAT node (a copy of the core current in Rsa + Rsb) that crosses
+*   fb near 40 C at every process (0.154 V at 25 C, 6 mV below fb), so the term is small at 25 C
+*   (-2.5 to -5.5 mV by hand; vref keeps its level) and its slope is Rd1*It/(2 n UT) times d(va - fb)/dT
+*   (+0.36 mV/C). It, the tail, is a process sensor:
+*   Nms, an slvt NMOS in weak inversion with its gate on a tap of vraw (0.806 vraw, process-flat) and
+*   its source on a PTAT node (xs), carries a current that goes as exp(-Vth/(n UT)): 167 / 276 /
+*   419 nA at ss / tt / ff at 25 C (scratch operating points). Its gate-source voltage falls about as
+*   fast as the slvt threshold (xs, 0.362 V at tt, rises 1.22 mV/C, the tap 0.19-0.35), so It
+*   grows only 31-46 % from 25 to 100 C; Rdeg compresses that growth where It is largest (ff_hot).
+*   Rd1 follows rfac, which the corners pair with the transistors (1.2 at ss, 0.8 at ff), so the
+*   term's slope is 1.35x (0 C) to 2.1x (100 C) larger at ff than at ss, not the 2.5x of It
+*   itself. The term adds +0.19-0.20 mV/C at ss, +0.27 at tt (25 C), +0.27 at ff_cold and +0.41 at
+*   ff_hot (scratch operating points with and without it). Under resistors that do not follow the
+*   transistors (ss with rfac 0.8, ff with 1.2; not a corner of the specification) the slope
+*   moves with rfac: +0.18 mV/C at ss at 100 C, +0.58 at ff at 100 C (scratch).
+*   The tap that feeds Nms's gate is a positive feedback (vraw up, It up, more drawn from fb when
+*   va > fb, vraw up): its loop gain is small and Rdeg bounds It, so the block has one operating
+*   point (its loop gain -0.20 at ff_cold to +0.21 at ff_hot; the same vref from nodesets of vraw
+*   at 0.05 and 0.7 V at the four extreme corners; scratch operating points).
+*   The transconductor is rvt (pair and mirror): with slvt devices their off leakage into fb at
+*   100 C added +0.3 to +0.7 mV/C with the tail off (failure note on the slope term's leakage).
+*   A separate divider from vraw gives the two thresholds (separate so that their filter capacitors
+*   stay out of the amplifier's loop); it also holds Nms's gate tap (Rt2a/Rt2b split Rt2, so
+*   vth_lo and vth_hi keep their fractions of vref).
 *   Random mismatch is not in the block deck: 20 mV/sqrt(nfin) on the two 80-fin inputs is 3.2 mV
-*   sigma at fb, 8.7 mV at vref (the 80-fin slvt mirror adds less); the core's Nn1/Nn2 offset
-*   (3.4 mV sigma) reaches vref as A*K*3.4 = 5.6 mV: 10.4 mV (2.0 %) sigma in all, by hand. Both
-*   are offsets: the slope keeps.
+*   sigma at fb, 10.8 mV at vref (A = 3.37; the 80-fin slvt mirror adds less); the core's Nn1/Nn2
+*   offset (3.4 mV sigma) reaches vref as A*K*3.4 = 0.5 mV; the slope term's pair (16 fins, 5 mV
+*   sigma) moves vref by 2.6-4.3 mV: about 11.4 mV (2.2 %) sigma in all, by hand. The slope term's
+*   two offsets also move the slope (scratch operating points with the offsets as sources): the
+*   pair's 5 mV by 0.017-0.036 mV/C at 0 C, Nms's threshold (51 fins, 2.8 mV sigma) by 0.011-0.015
+*   mV/C; about 0.02-0.04 mV/C sigma together, several tens of ppm/C of drift at ss_cold.
 * - Filter: Rf*Cf = 50 us (corner 3 kHz) takes the amplifier's noise and its supply ripple off
-*   vref: supply to vref -70 dB or less at 1 MHz in blk_ldo (-33 to -62 dB before the filter).
+*   vref: supply to vref -67 to -74 dB at 1 MHz in blk_ldo (-20 to -45 dB before the filter, 8-28 dB
+*   less than without the slope term; its path from vdd was not traced further).
 *   A PMOS (Nbp) shorts Rf for about 1 us after en rises (en delayed by Rde*Cde), so vref is
 *   within 1 % 0.1-0.33 us after the supply has ramped, not after 5 tau.
 *
 .param cgm_rb=5.67k     $ gm-setting resistor: 10 uA at tt with ln(8) across it (R1's type)
-.param cgm_ktap=0.61    $ Rb tap for vref's PTAT term: with Rd1/Rd2, about +0.3 mV/C at vref (see Reference)
+.param cgm_ktap=0.041   $ Rb tap for vref's process-free PTAT part: +0.03 mV/C at vref with A = 3.37 (see Reference)
 .param cgm_rsg=10meg    $ start-up sense pull-up: Nsd holds sg near 0 V once the core runs
 .param cgm_rf=5meg      $ reference filter resistor: with cgm_cf, 3.2 kHz corner (0.9 nV/rtHz at 1 MHz)
 .param cgm_cf=10p       $ reference filter capacitor, charged through the bypass at start-up
@@ -109,14 +136,27 @@ Nvm1 xd xd vss vss nmos_slvt nfin=80      $ mirror diode (slvt: xo near 0.13 V k
 Nvm2 xo xd vss vss nmos_slvt nfin=80      $ mirror output; first-stage output xo
 Nvcs vraw xo vss vss nmos_slvt nfin=225   $ second stage, same density as the mirror at 45 uA
 Nvl vraw pg vdd vdd pmos_rvt nfin=50      $ second-stage load 50 uA: charges Cf+C1 in 0.2 us
-C1 vraw vss {6p*cfac}                     $ dominant pole at vraw: crossover 75-293 MHz, PM >= 61 deg (A = 2.76; loop broken at Nva, scratch)
-Rd1 vraw fb {135.57k*rfac}                $ feedback divider: A = vraw/fb = 1 + Rd1/Rd2 = 2.76
-Rd2 fb vss {77.03k*rfac}                  $ 2.5 uA in the divider (fb about 0.19 V at tt)
+C1 vraw vss {6p*cfac}                     $ dominant pole at vraw: crossover 65-298 MHz, PM 56 deg (ff_cold) to 88 (loop broken at Nva, scratch)
+Rd1 vraw fb {149.51k*rfac}                $ feedback divider: A = vraw/fb = 1 + Rd1/Rd2 = 3.37; Rd1*It sets the slope term
+Rd2 fb vss {63.09k*rfac}                  $ 2.5 uA in the divider (fb about 0.159 V at tt)
 Rt1 vraw vth_hi {26.0k*rfac}              $ threshold divider: vth_hi = 0.8774 vref
-Rt2 vth_hi vth_lo {112.0k*rfac}           $ vth_lo = 0.3491 vref
+Rt2a vth_hi xg {15.13k*rfac}              $ Rt2a + Rt2b = the 112 kohm between the thresholds
+Rt2b xg vth_lo {96.87k*rfac}              $ xg = 0.806 vraw (0.43 V): Nms's gate; vth_lo = 0.3491 vref
 Rt3 vth_lo vss {74.0k*rfac}               $ 2.5 uA; kept out of the amplifier's feedback path
 Cth1 vth_hi vss {0.5p*cfac}               $ holds the threshold against comparator kickback
 Cth2 vth_lo vss {0.5p*cfac}               $ holds the threshold against comparator kickback
+* --- slope that follows the process: tail It from a weak-inversion sensor, Io = It*tanh((va-fb)/2nUT) out of fb
+No7 xs pg vdd vdd pmos_rvt nfin=10        $ copy of the core current (10 uA at tt) into the PTAT string: xs, xa follow n*UT*ln 8
+Rsa xs xa {21.34k*rfac}                   $ xs = 0.362 V at tt, +1.22 mV/C: Nms's gate-source falls about as fast as its threshold
+Rsb xa vss {15.72k*rfac}                  $ va = 0.154 V at tt: crosses fb near 40 C at each process, so the term is small at 25 C
+Nms xm xg xsd vss nmos_slvt nfin=51       $ process sensor: weak inversion, 3-12 nA/fin, It ~ exp(-Vth/nUT); 51 fins: 2.8 mV sigma
+Rdeg xsd xs {66k*rfac}                    $ degeneration: compresses It where it is largest (ff_hot) and bounds it (one operating point)
+Npd xm xm vdd vdd pmos_rvt nfin=4         $ mirror of the sensor current to the tail
+Nptl xt xm vdd vdd pmos_rvt nfin=4        $ tail It: 167/276/419 nA at ss/tt/ff, 25 C
+Npp1 xq fb xt vdd pmos_rvt nfin=16        $ pair, fb side; rvt: slvt's off leakage into fb at 100 C was worse than the term
+Npp2 fb xa xt vdd pmos_rvt nfin=16        $ pair, va side: drains into fb; 16 fins: 5 mV sigma offset
+Nq1 xq xq vss vss nmos_rvt nfin=8         $ mirror diode of the fb side's current
+Nq2 fb xq vss vss nmos_rvt nfin=8         $ mirror output: fb gets Io = I(Npp2) - I(Npp1)
 * --- reference filter and its start-up bypass
 Rf vraw vref {cgm_rf*rfac}                $ filter resistor, 50 us with Cf
 Cf vref vss {cgm_cf*cfac}                 $ filter capacitor
@@ -138,4 +178,11 @@ Cw_vraw vraw vss {cw}                     $ local wire load
 Cw_fb fb vss {cw}                         $ local wire load
 Cw_end end vss {cw}                       $ local wire load
 Cw_sg sg vss {cw}                         $ local wire load
+Cw_xs xs vss {cw}                         $ local wire load
+Cw_xa xa vss {cw}                         $ local wire load
+Cw_xsd xsd vss {cw}                       $ local wire load
+Cw_xm xm vss {cw}                         $ local wire load
+Cw_xt xt vss {cw}                         $ local wire load
+Cw_xq xq vss {cw}                         $ local wire load
+Cw_xg xg vss {cw}                         $ local wire load
 .ends cgm_bias

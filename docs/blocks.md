@@ -7,58 +7,62 @@ Budgets are the flaxlock architecture's (Main loop budget table, Blocks) and the
 findings where they add one. "tt" is the typical corner; a range is over the corners run.
 Figures a deck does not measure are said to be not measured.
 
-## cgm_bias (26 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (commit 4d66973)
-vref carries a PTAT term (design review W2): a tap of Rb (cgm_ktap = 0.61) on the reference input's
-gate and a gain of 2.76, both resistor ratios, so rfac cancels.
+## cgm_bias (34 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (build/w2/final_cgm, on the netlist of this commit)
+vref carries a PTAT term whose slope follows the process (design review W2): a small tap of Rb
+(cgm_ktap = 0.041) on the reference input's gate, a gain of 3.37, and a weak-inversion transconductor
+whose tail comes from an slvt sensor (exp(−Vth/nUT): 167 / 276 / 419 nA at ss / tt / ff, 25 °C), so
+the ff corners get more slope than the ss corners (cgm_bias's header; docs/failures/090, 160-162).
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.905 | 1.890–1.905 |
-| vref at the corner (V) | 0.53 ± 3 % at 25 °C, with the slope | 0.5301 | 0.5198–0.5579 |
-| vref at 25 °C, the corner's process and vdd (V) | 0.53 ± 3 % | 0.5301 | 0.5294–0.5308 |
-| vref slope (mV/°C) | about +0.3 (W2) | 0.383 | 0.294–0.395 |
-| PTAT part of vref (mV) | — | 95.6 | 87.7–119.3 |
+| vref at the corner (V) | 0.53 ± 3 % at 25 °C, with the slope | 0.5310 | 0.5179–0.5619 |
+| vref at 25 °C, the corner's process and vdd (V) | 0.53 ± 3 % | 0.5310 | 0.5281–0.5338 |
+| vref slope (mV/°C) | about +0.3, following the process (W2) | 0.388 | 0.240 (ss_hot)–0.427 (ff_hot) |
 | ib_pump slope (%/°C) | — | 0.327 | 0.255–0.359 |
-| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1850 / 0.4651 | 0.1814–0.1947 / 0.4561–0.4895 |
-| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | — | 79–172 |
-| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | — | 0.20–0.43 |
-Not measured: mismatch (about 10.4 mV σ on vref by hand: 8.7 from the input pair, 5.6 from the
-core's offset through the PTAT tap; ±3 % is not held at 3σ). The reference amplifier's loop
-(crossover 75–293 MHz, phase margin ≥ 61°) is from a scratch loop-break deck that is not committed.
-The ring + ldo + cgm_bias drift is in the ring's table (tuning): one slope cannot hold 150 ppm/°C at
-both process extremes (docs/failures/090).
+| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1854 / 0.4659 | 0.1808–0.1961 / 0.4544–0.4930 |
+| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 84–183 |
+| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.21–0.43 |
+The deck's ptat_mv now prints only the Rb tap's part (7.0–10.1 mV), not the whole slope term. Not
+measured: mismatch (about 11.4 mV σ on vref by hand: the input pair 10.8 at a gain of 3.37, the slope
+term's pair 2.6–4.3, the core's offset 0.5; ±3 % is not held at 3σ); the slope term's offsets move
+the slope by about 0.02–0.04 mV/°C σ (by hand, scratch operating points), several tens of ppm/°C at
+ss_cold, not simulated. Part of the slope's process dependence comes from Rd1 following rfac, which
+the corners pair with the transistors. The reference amplifier's loop (crossover 65–298 MHz, phase
+margin ≥ 56° at ff_cold) is from a scratch loop-break deck that is not committed.
 
-## ldo (9 devices): blk_ldo at five corners (commit 4d66973, with the PTAT vref)
+## ldo (9 devices): blk_ldo at five corners (build/w2/final_ldo, with the cgm_bias of this commit)
 With the real cgm_bias on the same supply; load: 4 mA plus a 5.6 GHz pulse train (0.7 pC a cycle),
 the dropout copy 6 mA (the ring draws 3.6 mA at ss, 4.6 mA at tt, 5.9 mA at ff_cold: blk_ring).
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| vreg (V) | 0.53 ± 3 % at 25 °C, with vref's slope | 0.5303 | 0.5590 | 0.5195 | 0.5601 | 0.5206 |
-| dropout at 6 mA (mV) | ≤ 90 | 40.1 | 50.7 | 43.5 | 37.6 | 33.2 |
-| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 40.1/40.0/39.5/39.0/37.9/36.5 | 47.8/47.1/45.6/43.8/40.8/36.5 | 53.4/52.1/49.5/47.1/43.7/39.3 | 48.9/48.4/47.3/45.8/43.0/38.1 |
-| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 5.3 | 12.4 | 17.4 | 13.7 |
+| vreg (V) | 0.53 ± 3 % at 25 °C, with vref's slope | 0.5312 | 0.5569 | 0.5241 | 0.5666 | 0.5186 |
+| dropout at 6 mA (mV) | ≤ 90 | 40.0 | 51.0 | 43.2 | 37.2 | 33.3 |
+| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 40.6/40.4/40.0/39.3/38.1/36.7 | 47.5/46.9/45.4/43.7/40.7/36.4 | 54.4/52.9/49.9/47.3/43.7/39.3 | 48.9/48.4/47.2/45.8/43.0/38.1 |
+| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 5.7 | 12.2 | 18.2 | 13.7 |
 | output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.27–2.38 over the five | | | | |
-| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.0 | 49.7 | 20.8 | 11.1 | 18.1 |
-| quiescent (µW) | 500 | 241 | 239 | 173 | 400 | 288 |
+| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.0 | 46.9 | 21.4 | 9.8 | 18.2 |
+| quiescent (µW) | 500 | 241 | 239 | 174 | 402 | 287 |
 Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the crossover; phase margin
 69–80° from scratch loop-gain decks that are not committed (the deck shows no output-impedance
 peaking at any corner).
 
 ## ring (91 devices, 12 trk cells): blk_ring at each corner (ideal vreg 0.53 V, trk at mid-travel); tuning (real ldo, cgm_bias with the PTAT vref, out_buffer; trk at mid-travel)
-Runs: blk_ring `build/trk/ring5h` (tt, ss_hot, ss_cold) and `build/trk/ring5hff` (ff_hot, ff_cold); tuning
-`build/trk/tuning5h` (five corners); all on the twelve-cell ring of this commit (W4, W10).
+Runs: blk_ring `build/trk/ring5h` (tt, ss_hot, ss_cold) and `build/trk/ring5hff` (ff_hot, ff_cold), on the
+twelve-cell ring of this commit (W4, W10); tuning `build/w2/final_tuning` (five corners), on the ring,
+ldo and the cgm_bias (slope that follows the process) of this commit.
 
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 4.127 | 3.695 | 3.707 | 4.458 | 4.491 |
-| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.321 | 6.361 | 6.178 | 8.707 | 8.502 |
-| least band overlap (%), tuning | ≥ 30 | 56.8 | 55.7 | 62.3 | 44.1 | 53.8 |
-| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 9/14/19 | 17/22/26 | 18/23/27 | 3/8/12 | 2/8/12 |
-| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.143–0.174 (±10.0 %) | 0.124–0.149 (±8.9 %) | 0.135–0.176 (±13.2 %) | 0.133–0.157 (±8.4 %) | 0.143–0.189 (±14.0 %) |
-| Kv at 5.6 GHz (GHz/V), tuning | ~0.5–0.8 (design) | 0.911 | 0.778 | 0.860 | 0.812 | 0.930 |
-| S over the channel bands (V/ns), tuning | S·τp ±9 % | 4.26–4.96 (±7.6 %) | 3.74–4.72 (±11.6 %) | 3.48–4.67 (±14.6 %) | 4.41–5.20 (±8.2 %) | 4.36–5.22 (±9.0 %) |
-| drift of ring + ldo + cgm_bias at 4.8/5.2/5.6 GHz (ppm/°C), tuning | ≤ 150, aim 100 (W2) | −25/+14/+109 | +21/+65/+140 | +97/+145/**+227** | **−201**/**−167**/−142 | −135/−69/−42 |
-| drift for ±5 °C, worst channel (MHz), tuning | ≤ 4.2 (5 °C at 150 ppm/°C) | 3.08 | 4.11 | **6.43** | **4.81** | 3.34 |
-| vreg and its slope (V; mV/°C), tuning | 0.53 ± 3 % at 25 °C; about +0.3 | 0.5295; 0.397 | 0.5592; 0.345 | 0.5203; 0.408 | 0.5564; 0.322 | 0.5190; 0.398 |
+| f band 0 at 0.15 V (GHz), tuning | ≤ 4.8 | 4.133 | 3.684 | 3.739 | 4.487 | 4.479 |
+| f band 31 at 0.50 V (GHz), tuning | ≥ 5.6 | 7.337 | 6.335 | 6.252 | 8.792 | 8.467 |
+| least band overlap (%), tuning | ≥ 30 | 56.3 | 55.9 | 61.8 | 43.2 | 53.8 |
+| bands for 4.8 / 5.2 / 5.6 GHz, tuning | — | 9/14/18 | 17/22/26 | 17/22/26 | 3/8/12 | 3/8/13 |
+| Kv/f0 over the channel bands (/V), tuning | ±9 % (R2) | 0.143–0.174 (±9.7 %) | 0.126–0.149 (±8.4 %) | 0.130–0.172 (±13.7 %) | 0.129–0.157 (±9.8 %) | 0.142–0.193 (±15.3 %) |
+| Kv at 5.6 GHz (GHz/V), tuning | ~0.5–0.8 (design) | 0.884 | 0.778 | 0.840 | 0.810 | 0.959 |
+| S over the channel bands (V/ns), tuning | S·τp ±9 % | 4.26–4.90 (±6.9 %) | 3.74–4.70 (±11.3 %) | 3.44–4.65 (±15.0 %) | 4.44–5.21 (±8.0 %) | 4.40–5.30 (±9.3 %) |
+| drift of ring + ldo + cgm_bias at 4.8/5.2/5.6 GHz (ppm/°C), tuning | ≤ 150, aim 100 (W2) | −34/+6/+78 | −83/−45/+23 | −112/−74/−7 | −85/−39/−22 | −104/−65/−9 |
+| drift for ±5 °C, worst channel (MHz), tuning | ≤ 4.2 (5 °C at 150 ppm/°C) | 2.21 | 2.12 | 2.78 | 2.27 | 2.64 |
+| vreg and its slope (V; mV/°C), tuning | 0.53 ± 3 % at 25 °C; about +0.3 | 0.5305; 0.394 | 0.5569; 0.270 | 0.5250; 0.336 | 0.5624; 0.445 | 0.5173; 0.395 |
 | Kv/f0 in 50 mV steps (/V), blk_ring | ±5 % over vctrl (R2) | 0.114–0.185 | 0.110–0.162 | 0.110–0.176 | 0.126–0.189 | 0.117–0.206 |
 | Kvdd (GHz/V), blk_ring | ≤ 12 | 10.06 | 10.84 | **12.64** | 7.65 | 8.89 |
 | power at 5.6 GHz (mW), blk_ring | 2.8 at tt | 2.43 | 1.93 | 1.93 | 3.10 | 3.11 |
@@ -70,15 +74,17 @@ Runs: blk_ring `build/trk/ring5h` (tt, ss_hot, ss_cold) and `build/trk/ring5hff`
 | trk_fast, 0 to mid-travel: error at 0.2 / 2.5 / 12 µs (MHz), blk_ring | settled within 0.2 µs (W10) | −0.11/−0.11/+0.02 | −0.02/+0.19/+0.42 | −0.17/−0.14/+0.01 | +0.04/+0.04/+0.11 | +0.02/+0.02/+0.03 |
 | hold leakage into vctrl at 0.15 / 0.325 / 0.50 V (pA), blk_ring | share of 0.28 nA | +261 / +2 / −9 | +431 / +14 / −15 | +173 / −10 / −56 | **+540** / +33 / +5 | +231 / +6 / −14 |
 
-Whole range 3.70–8.71 GHz, inside the decoder's 1.5–12 GHz. trk: twelve cells (K = 12; ring.sp's
+Whole range 3.68–8.79 GHz (tuning, build/w2/final_tuning), inside the decoder's 1.5–12 GHz. trk: twelve cells (K = 12; ring.sp's
 header holds the arithmetic): from mid-travel, five cells each way hold the measured 0–100 °C drift
 (+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz: scratch runs of the tuning sweep at 0 and 100 °C
-on this ring, build/trk/scratch, not committed) with one to spare each way; the margin at ss, 5.6 GHz
-is about 4 %. The trk_fast figures come from the cell lines' waveforms of a ring-stopped transient
+on this ring with the earlier, process-independent vref slope, build/trk/scratch, not committed)
+with one to spare each way; the margin at ss, 5.6 GHz was about 4 %. With vref's slope that follows
+the process the drift is lower (at most 112 ppm/°C against 227), so the cells hold more; the 0–100 °C
+sweep was not rerun. The trk_fast figures come from the cell lines' waveforms of a ring-stopped transient
 forced into short ring runs (blk_ring's header), not from one 12 µs transient with the ring running.
-Missed: the drift at ss_cold and ff_hot (one process-independent PTAT slope in vref cannot serve both
-process extremes, and an off cell keeps about half its capacitance, which puts the channels in higher
-bands: docs/failures/090, 122); Kvdd at ss_cold (5 % over; the ldo's PSR margin covers it in the
+The drift holds W2's 150 ppm/°C at every corner with vref's slope that follows the process
+(docs/failures/090); the aim of 100 is missed at ss_cold (−112 at 4.8 GHz) and ff_cold (−104).
+Missed: Kvdd at ss_cold (5 % over; the ldo's PSR margin covers it in the
 supply budget); Kv/f0 flatness over vctrl (the split bias-offset varactor is not done:
 docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C. A down step settles within 1 MHz only
 after up to 80 µs (ss_cold); drift_trk holds 90 µs after each step (docs/failures/151). Not measured: phase noise and FoM (the

@@ -42,7 +42,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | id | finding | covered here by | state |
 |---|---|---|---|
 | W1 | the lock test reads the sampler's own offset as phase error | loop bench at five corners: the phase error from the switch's actual opening (a replica sampler in the same run), the static offset printed apart: −4.5 to −10.0 ps; phase error −2.1 to +3.8 ps, locked at every corner; the loop's own sampler agrees within 0.7 ps (`python3 benches/loop.py --corner C`, commit 7a15d5c) | closed at 1x wire; the doubled-wire run is not made (pending) |
-| W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term (+0.29 to +0.40 mV/°C); tuning at five corners: ring + ldo + cgm_bias −195 to +195 ppm/°C on the channel bands (was −230 to −580), drift for 5 °C up to 5.6 MHz | open: met at tt, ss_hot, ff_cold; ss_cold and ff_hot over 150 ppm/°C; one process-independent slope cannot serve both (docs/failures/090; pending) |
+| W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term whose slope follows the process through a weak-inversion slvt sensor (+0.24 mV/°C at ss_hot to +0.43 at ff_hot; blk_cgm_bias, five corners); tuning at five corners on the twelve-cell ring: ring + ldo + cgm_bias −112 to +78 ppm/°C on the channel bands (was −201 to +227 with one slope), drift for 5 °C at most 2.78 MHz (ss_cold); blk_ldo at five corners: dropout ≤ 51 mV, PSR mask margin ≥ 5.7 dB (ss_hot) | closed for the 150 ppm/°C at every corner; the aim of 100 is missed at ss_cold and ff_cold, and the slope's mismatch is not simulated (docs/failures/090, 160–162; pending budget-ring-tempco) |
 | W3 | the gain spread over vctrl breaks the bandwidth row | — | open: the model's bandwidth over the drift window (pending) |
 | W4 | three trk cells cannot hold a locked drift | blk_ring at five corners: twelve trk cells, 24–35 MHz each at 5.6 GHz (27.5–37.6 % of a band step); the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); K = 12 from the measured 0–100 °C drift (+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz; scratch runs of the tuning sweep, ring.sp's header) with one cell to spare each way | open: the margin at ss is about 4 %; the model's locked 0 → 100 → 0 °C sweep is not built (pending: review-W4) |
 | W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; blk_cp_mult at tt from cold: lock port up 2.50 µs (×15) and 2.42 µs (×17) after en, 374.98 / 425.01 MHz, 0.575 / 0.570 mW; the README's results table from the sign-off run | closed at tt; open: cp_mult's cold lock at the other four corners (over 3 h a run; pending: budget-mult-lock) |
