@@ -43,6 +43,9 @@ Prints:
                     that the third window made, after the two-window read was refused)
   pair_2650_phases_right, _refused, _wrong, _third
                     2650 MHz with all six aliases read 5 MHz high, at 8 sample phases
+  dec9575_right, _refused, _wrong, _third, _reads, _step_lo_mhz, _step_hi_mhz
+                    9575 MHz with failure note 153's alias errors at assist steps of 13.5-16 MHz,
+                    3 sample phases each (case decode_9575_small_step; the steps as the plant made them)
   drift_steps_up, drift_steps_dn, drift_past_mv_up, drift_past_mv_dn, drift_rate_mhz_us_up/_dn
                     drift tracking at design review R5's fastest drift (one cell per 100 us): the
                     steps, and how far vctrl ran past the window's edge before trk ran out

@@ -135,7 +135,9 @@ def sns_decode(msh, n1, n2, tsel=0):
     riv = min(pre_riv, suf_riv)
     mg = (riv - best_r) & 1023
     sh = 2 - msh
-    ok = ((best_r << sh) <= RTOL_Q[msh]) and ((mg << sh) >= MARGIN_Q)
+    # accepted: the winner fits within the tolerance, its margin over the rival exceeds it, and (table
+    # A only) the rival does not itself fit within it (failure note 154)
+    ok = ((best_r << sh) <= RTOL_Q[msh]) and ((mg << sh) >= MARGIN_Q) and (bool(tsel) or (riv << sh) > RTOL_Q[msh])
     fq = best_s1 << sh
     fq = 0 if fq < 0 else 65535 if fq > 65535 else fq
     dq = ((best_s2 - best_s1) << sh) & 0xFFFF

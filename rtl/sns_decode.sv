@@ -17,9 +17,15 @@
 // candidate a clk_ref cycle (NCAND cycles, about 0.9 us), keeping the best and the best rival, a
 // rival being any candidate more than NEAR entries from the winner in the table (the table is
 // sorted by frequency, so near entries are the same frequency read across a fold). The read is
-// accepted when the best fits within the tolerance (R_best x 4/m <= RTOL_Q[m]) and its margin over
+// accepted when the best fits within the tolerance (R_best x 4/m <= RTOL_Q[m]), its margin over
 // the rival exceeds the +-5 MHz alias tolerance ((R_rival - R_best) x 4/m >= MARGIN_Q, in quarter
-// units of 0.78 MHz: 7 = 5.5 MHz); otherwise the sequencer repeats with longer windows.
+// units of 0.78 MHz: 7 = 5.5 MHz), and, on table A, the rival does not itself fit within the
+// tolerance (R_rival x 4/m > RTOL_Q[m]): a rival that fits as the truth may is another reading of
+// the same counts, and the better fit can be the wrong one (9575 MHz with some +-5 MHz alias errors
+// fits 3180 MHz with R = 2 MHz and itself with 10 MHz: failure note 154); otherwise the sequencer
+// takes the third window, then repeats with longer windows. Table B's decode (the third window's,
+// a step of 4 assist steps that parts such rivals by their folds) keeps the first two tests: the
+// third also there refused about half again as many reads and removed no wrong one (note 154).
 // Outputs: f_q = (max F1 + min F1) x 4/m (FQ units of 0.390625 MHz, window 1's frequency) and
 // dstep_q = the measured assist step, same units.
 // tsel selects table B (SNS_TABLE_B) and its step range DELTA_LO_B-DELTA_HI_B for the third window's
@@ -324,7 +330,7 @@ module sns_decode
   // ---------------- result
   logic [RW-1:0]      riv;
   logic [RW-1:0]      mg;
-  logic [RW+1:0]      r_q, mg_q;
+  logic [RW+1:0]      r_q, mg_q, riv_q;
   logic [RW+1:0]      rtol;
   logic signed [FW+3:0] fq_w;
   logic [15:0]          dq_w;
@@ -334,6 +340,7 @@ module sns_decode
     mg   = riv - best_r;                         // riv >= best_r by construction
     r_q  = {2'b00, best_r} << (2'd2 - msh);
     mg_q = {2'b00, mg} << (2'd2 - msh);
+    riv_q = {2'b00, riv} << (2'd2 - msh);
     case (msh)
       2'd0:    rtol = (RW+2)'(RTOL_Q1);
       2'd1:    rtol = (RW+2)'(RTOL_Q2);
@@ -354,7 +361,7 @@ module sns_decode
     end else begin
       done <= fin;
       if (fin) begin
-        ok      <= (r_q <= rtol) && (mg_q >= (RW+2)'(MARGIN_Q));
+        ok      <= (r_q <= rtol) && (mg_q >= (RW+2)'(MARGIN_Q)) && (tsel_r || riv_q > rtol);
         f_q     <= (fq_w < 0) ? 16'd0 : (fq_w > 22'sd65535) ? 16'hffff : fq_w[15:0];
         dstep_q <= dq_w;
         r_best  <= best_r;

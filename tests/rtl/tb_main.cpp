@@ -786,6 +786,71 @@ static Result case_pair_2650_phases(Sim &s) {
   return r;
 }
 
+// A wrong read that the two windows made by themselves (failure note 153): 9575 MHz with the alias
+// errors -5, +5, -5 MHz in window 1 and +5, -5, +5 MHz in window 2 (375, 400, 425 MHz), at assist
+// steps of 13.5-16 MHz (inside the corners' 13.5-28.9 MHz, docs/logic.md, the decode's assist step),
+// three sample phases each, was read as 3170 MHz: 3170 MHz's aliases lie 5 MHz from 9575 MHz's, and
+// its window 2 fits a step of about 38 MHz. The fixed source's Kv is set at each decode's start so
+// that the step of that decode's assist length is the one asked. Every read must be right: a wrong
+// read or a refusal is a miss. (The third window, taken after a refusal, sees window 1's errors.
+// Since failure note 154 the two windows refuse this read, the 3170 MHz rival and the truth both
+// fitting within the tolerance, and the third window reads it.)
+static Result case_dec_9575_small_step(Sim &s) {
+  Result r;
+  static const double STEPS[4] = {13.5, 14.5, 15.5, 16.0};
+  s.reset();
+  int right = 0, refused = 0, wrong = 0, third = 0, n = 0;
+  double st_lo = 1e9, st_hi = 0;
+  for (double st : STEPS) {
+    for (int k = 0; k < 3; k++) {
+      s.p.f_fix = 9575e6;
+      s.p.v_fix = s.p.vctrl;
+      const double e1[3] = {-5, 5, -5}, e2[3] = {5, -5, 5};
+      for (int i = 0; i < 3; i++) { s.p.err[0][i] = e1[i] * 1e6; s.p.err[1][i] = e2[i] * 1e6; }
+      s.p.phase += 1.0 / 3.0;
+      for (int i = 0; i < 3; i++) s.p.errph[i] += 0.37 * (i + 1);
+      s.step_phase = 0;                          // the plant measures this read's step
+      s.apb_write(R_CTRL, 4);
+      s.cycles(4);
+      s.run_until([&] { return s.state() == ST_DEC || s.state() == ST_FAIL; }, 40);
+      // the assist length is known once the centring is done: Kv for a step of st MHz over it
+      int len = SIG2(s, u_seq__DOT__assist_cyc);
+      double dv = s.p.i_up * len * (T_REF * U_S) / s.p.c_f;
+      s.p.kv_nom = (len > 0 ? st * 1e6 / dv : 0.8e9);
+      s.run_until([&] { return s.state() == ST_MDONE || s.state() == ST_FAIL; }, 60);
+      s.cycles(2);
+      n++;
+      if (s.step_phase == 2) {
+        st_lo = std::min(st_lo, s.step_true_hz / 1e6);
+        st_hi = std::max(st_hi, s.step_true_hz / 1e6);
+      }
+      int dst = s.apb_read(R_DECST);
+      bool ok = (dst >> 14) & 1;
+      double fm = fq_mhz(s.apb_read(R_FREAD));
+      if (ok && ((dst >> 15) & 1)) third++;
+      if (!ok) refused++;
+      else if (std::fabs(fm - 9575) <= 16) right++;
+      else {
+        wrong++;
+        char b[160];
+        std::snprintf(b, sizeof b, "9575 MHz at a %.1f MHz step read %.2f (phase %d)", st, fm, k);
+        s.notes.push_back(b);
+      }
+    }
+  }
+  s.p.kv_nom = 0.8e9;
+  figs["dec9575_reads"] = n;
+  figs["dec9575_right"] = right;
+  figs["dec9575_refused"] = refused;
+  figs["dec9575_wrong"] = wrong;
+  figs["dec9575_third"] = third;
+  figs["dec9575_step_lo_mhz"] = st_lo;
+  figs["dec9575_step_hi_mhz"] = st_hi;
+  r.check(wrong == 0, std::to_string(wrong) + " of " + std::to_string(n) + " read wrong");
+  r.check(right == n, std::to_string(refused) + " of " + std::to_string(n) + " refused");
+  return r;
+}
+
 // C5: a q400 beat every 40 (5 MHz) or 67 (3 MHz) cycles never raises lock
 static Result case_beat(Sim &s, double beat_mhz) {
   Result r;
@@ -1075,6 +1140,7 @@ int main(int argc, char **argv) {
     {"pair_2987_3387", [](Sim &s) { return case_dec_pairs(s, 3); }},
     {"pairs_all_error_patterns", case_pairs_all},
     {"pair_2650_phases", case_pair_2650_phases},
+    {"decode_9575_small_step", case_dec_9575_small_step},
     {"beat_40_cycles", [](Sim &s) { return case_beat(s, 5.0); }},
     {"beat_67_cycles", [](Sim &s) { return case_beat(s, 3.0); }},
     {"wake_beat_40_cycles", [](Sim &s) { return case_wake_beat(s, 5.0); }},

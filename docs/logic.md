@@ -89,15 +89,21 @@ Decisions and their reasons:
 - sns_decode (C3): 350 candidates (148 segments between the folds of the three clocks over
   1.5-12 GHz, each with the window-2 segments that a 5-45 MHz step reaches); the score R is twice
   the least worst-case residual of a fit f, f + delta (delta 9.4-40.6 MHz) to the six closed-form
-  estimates; accepted when R_best is within 2 x (5 MHz + a count) and R_rival - R_best >= 5.5 MHz,
-  a rival being more than 4 entries from the winner (failure note 071). No direction bit is
+  estimates; accepted when R_best is within 2 x (5 MHz + a count), R_rival - R_best >= 5.5 MHz,
+  and the rival does not itself fit within 2 x (5 MHz + a count), a rival being more than 4 entries
+  from the winner (failure notes 071, 154: a rival that fits as well as the truth may is another
+  reading of the same counts, so the read goes to the third window). No direction bit is
   thresholded anywhere. When the two windows' read is refused, a third window 4 assist steps down
   (54-116 MHz over the corners) is read against window 1 on a second table (SNS_TABLE_B, 438
-  candidates, step 43.75-125 MHz) with the same scoring and acceptance; the read is window 1's. It
-  parts frequencies whose aliases differ by 12.5 MHz with the same slopes at all three clocks, such
-  as 2650 and 9037.5 MHz, by the folds that one of them crosses within the step and the other does
-  not (failure note 150). Open: with an assist step of 9.5-16 MHz and one +-5 MHz error pattern the
-  two windows read 9575 MHz (outside the ring's reach) as 3170 MHz and accept it (failure note 153).
+  candidates, step 43.75-125 MHz) with the same scoring and the first two tests of the acceptance
+  (the rival-fit test there refused more reads and removed no wrong one: failure note 154); the
+  read is window 1's. It parts frequencies whose aliases differ by 12.5 MHz with the same slopes at
+  all three clocks, such as 2650 and 9037.5 MHz, by the folds that one of them crosses within the
+  step and the other does not (failure note 150). With an assist step of 13.5-16 MHz and some
+  +-5 MHz error patterns the two windows read 9575 MHz (outside the ring's reach) as 3170 or 3180 MHz,
+  whose aliases fit the counts better than the truth's (failure note 153); the rival-fit test above
+  refuses that read and the third window reads it right (failure note 154, case
+  decode_9575_small_step).
 - band_set: the band whose middle is nearest the target, by secant (failure note 072 for the
   nominal first step and the one-band settle).
 - fll: e = (n425 - M E425) - (n375 - M E375) counts over M windows, 2 (f - f_t) M 40 ns; valid
@@ -115,9 +121,9 @@ Decisions and their reasons:
   differences and no failure, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
   (K/2 cells on); the register BAND shows how many are on.
 
-Figures on the logic bench's plant (bench rtl, K = 12, build/logic2/final): failures 0 of 42 cases,
-the mirror at 0 differences in 8152 decisions; channel write to lock 7.8 us (N = 14, multipliers
-locked at 0.5 us: case cold_n14_early), 12.4 and 11.4 us with a multiplier locking at 6 us
+Figures on the logic bench's plant (bench rtl, K = 12, build/dec9575/fix3, with failure note 154's
+acceptance): failures 0 of 43 cases, the mirror at 0 differences in 8292 decisions; channel write to
+lock 7.8 us (N = 14, multipliers locked at 0.5 us: case cold_n14_early), 12.4 and 11.4 us with a multiplier locking at 6 us
 (cold_n12_late375, cold_n13_late425), 9.9 us from vctrl = 0.7 V with both at 4 us
 (cold_n14_late_both); 7.8-10.0 us from 0 V with the multipliers at 1 us on the five corners' pump,
 filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +5.6 mV from the window's middle
@@ -125,14 +131,17 @@ from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +5.6 and +5.0 mV where the down cu
 -5.2 to +1.1 mV on the corners (assist_*); wake to lock 1.0 us after a 2 or 4.5 MHz drift
 (standby_wake, wake_toggle_then_quiet); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
 and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 512 of 512
-sign patterns right, 0 refused, 0 wrong (13 of them read by the third window); 2650 MHz with all six
+sign patterns right, 0 refused, 0 wrong (11 of them read by the third window); 2650 MHz with all six
 aliases 5 MHz high at 8 sample phases: 8 right (6 by the third window; case pair_2650_phases, a listed
-miss until failure note 150: 9037.5 MHz aliases only 12.5 MHz from it at every clock). Drift at design
-review R5's fastest rate (one cell per 100 us) steps 6 cells one way and none back, vctrl at most
-0.09 mV past the window's edge (drift_up, drift_down). The decode's assist step on the corners:
-14.3-29.7 MHz (assist_*: figures step_mhz_*, from the plant's C1 through its Kv). At K = 3, 8 and 16
-the bench also passes with 0 failures (build/logic2/k3, k8, k16). These are logic figures on a
-behavioural plant, not the cold_start or standby_relock rows, which the model judges.
+miss until failure note 150: 9037.5 MHz aliases only 12.5 MHz from it at every clock); 9575 MHz with
+failure note 153's errors at assist steps of 13.5, 14.5, 15.5 and 16 MHz, 3 sample phases each: 12 of
+12 right, all by the third window (decode_9575_small_step; 7 of 12 read as 3170 MHz before note 154,
+build/dec9575/base). Drift at design review R5's fastest rate (one cell per 100 us) steps 6 cells one
+way and none back, vctrl at most 0.09 mV past the window's edge (drift_up, drift_down). The decode's
+assist step on the corners: 14.3-29.7 MHz (assist_*: figures step_mhz_*, from the plant's C1 through
+its Kv). At K = 3, 8 and 16 the bench also passes with 0 failures (build/dec9575/k3, k8, k16, with
+failure note 154's acceptance). These are logic figures on a behavioural plant, not the cold_start or
+standby_relock rows, which the model judges.
 
 The centring on transistors (blk_centring at five corners: cgm_bias, gm_pump, loop_filter and
 vc_monitor with the sequence of seq.sv in an ideal controller, from vctrl = 0 V and from vdd), with
@@ -180,7 +189,7 @@ if higher, the first decode being on band 16), printed by `python3 model/ftl.py 
 Over the five corners 13.5-28.9 MHz: x1.44 above 9.4 MHz and x1.41 below 40.6 MHz. ASSIST_K = 31
 puts the range in the window's geometric middle (29 gave 12.7-27.0 MHz); the low side matters more
 for C3, whose separations are worst at small steps (failure note 071). The logic bench runs the
-step at the five corners and at the two ends of Kv (cases assist_*: 14.3-27.8 MHz), and blk_centring
+step at the five corners and at the two ends of Kv (cases assist_*: 14.3-29.7 MHz), and blk_centring
 runs it on the transistor pump, filter and monitor after the logic's centring (`signoff sim
 signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`): T_up 192-624
 cycles, ASSIST 23-75 cycles, dV 28.5-30.2 mV at every corner and from both starts, 15.5-29.7 MHz at

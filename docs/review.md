@@ -34,7 +34,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 |---|---|---|---|---|
 | C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | rtl bench, centring cases from 0 V, both rails and vdd, and at each corner's pump: vctrl at the first decode within −6.3 to +8.1 mV of the middle; blk_centring at five corners runs the same sequence on the transistor cgm_bias, gm_pump, loop_filter and vc_monitor from 0 V and the upper rail: −3.1 to −14.9 mV from the middle (docs/failures/070, 074, 130) | closed for the logic and the transistor centring; open: the model's cold start from 0 V and both rails (pending: cold_start) |
 | C2 | drift tracking runs out after three quarter-steps and never steps a band | held: 11 MHz of room plus 37 MHz of trk against 84 MHz of drift at 150 ppm/°C; the ring measured here drifts faster (−510 to −600 ppm/°C), which makes it worse | docs/logic.md C2: trk's starting value defined, band step with trk re-centred in one slew-limited exchange; the model's locked 0–100 °C sweep | not built yet (logic, model; the bank's own slew limit is a ring change that comes with them): on the pending list |
-| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 512 of 512 right, none refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock, same slopes) is read at all 8 sample phases with a third window 4 assist steps down, taken after a refused read (docs/failures/071, 150); a wrong read of 9575 MHz (outside the ring's reach) with a small step is open (docs/failures/153, pending) | closed for the logic; open: ftlread's cases on transistors (pending) |
+| C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 512 of 512 right, none refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock, same slopes) is read at all 8 sample phases with a third window 4 assist steps down, taken after a refused read (docs/failures/071, 150); a wrong read of 9575 MHz as 3170 MHz with a 13.5–16 MHz step (docs/failures/153) is closed: the two-window read is refused when the best rival also fits within the tolerance, and the third window decides (case decode_9575_small_step, 12 of 12 right; docs/failures/154) | closed for the logic; open: ftlread's cases on transistors (pending) |
 | C4 | supply ripple and noise reach the ring through vref | held for the plan (cgm_bias's entries were "—") | blk_ldo with the real cgm_bias driving vref and ib from the same rippled supply: 5 mV at 5 MHz gives 14.7–29.9 µV on vreg (0.36 MHz at 12 GHz/V at worst), PSR mask met with 9.5 dB margin or more, noise 2.3–2.4 nV/√Hz with the bias's noise included (blk_ldo, five corners) | fixed: cgm_bias filters vref (50 µs), and the ldo's deck measures PSR and noise this way |
 | C5 | lock declared after 80 ns cannot tell a captured loop from a slow beat | held: a ring 5 MHz off toggles q400 only every 40 cycles | rtl bench, cases beat_40_cycles, beat_67_cycles, wake_beat_40_cycles, wake_beat_67_cycles: no lock; planted fault lock_quiet_32 fails logic_bench | closed for the logic; open: the model's check of the phase whenever lock rises (pending) |
 
