@@ -22,40 +22,79 @@ Stages, each a transistor run at the corner that signoff sets ($SIGNOFF_HEADER, 
   2. ref_div16: 400 MHz ideal reference (0/vdd, 20 ps edges), vdd from 0 (as blk_ref_div16); ref25's
      edge times, rise and fall times and width; the multipliers get ref25 as measured there (a
      pulse source of those edges, 40 ns apart: the divider's output is periodic once running)
-  3. mult375, mult425, one ngspice run each, side by side (the bench uses two cores at once):
-     cp_mult from a cold supply with en low for T_PRE (the VCO's bias filter charges, the
-     cold-start plan's 0.3 us), its loop filter (vctrl
-     and C1's node) held at the lock voltage of stage 1 by an ideal switch (preset, design review
-     R10) until the first ref25 edge that meets the divider's first full-length cycle; en rises so
-     that this happens (the divider state of stage 1). Each run lasts until the lock port could
-     have risen (32 reference cycles after the aligned edge, cp_lock) plus LOCK_ALLOW, plus the
-     window pair (docs/failures/111 for why the filter is held past en). Prints each lock port's
-     rise after en (lock375_us, lock425_us); a port that has not risen, or falls afterwards, ends
-     the bench with an error
+  3. trim375, trim425, then mult375, mult425; each pair one ngspice run each, side by side (the bench
+     uses two cores at once). Each cp_mult runs from a cold supply with en low for T_PRE (the VCO's
+     bias filter charges, the cold-start plan's 0.3 us), its loop filter (vctrl and C1's node)
+     held at the lock voltage by an ideal switch (preset, design review R10).
+     trim: en as stage 1's divider start would align it, the PFD's reference input driven by the
+     multiplier's own divider (an ideal buffer) all the run, so that the pump makes only lock's
+     narrow, balanced pulses (docs/failures/142), and the filter held at stage 1's voltage until
+     1.5 times stage 1's divider start after en, then free: the divider's first full-length cycle's
+     time after en, and the clock's frequency over TRIM_MEASURE from TRIM_SETTLE after the release,
+     as the VCO runs in lock (held, it runs about 4000 ppm slower at the same mean vctrl:
+     docs/failures/144). The preset is corrected once by cp_vco's local slope (stage 1's cubic),
+     en's lead by the clock periods it spans at the corrected rate.
+     mult: the corrected preset, held until HOLD_AFTER past the ref25 edge that meets the
+     divider's first full-length cycle (en rises so that this happens); the PFD's reference input
+     the divider itself, as in the trim run, until REF_FROM before that edge, then ref25 (bench-only
+     ideal switches, inside ref25's low half), so that the divider's short cycles make no wide PFD
+     pulse whose pump current would kick the VCO (docs/failures/143); cp_lock's ripple counter
+     held at LOCK_PRESET of its 32 (bench-only ideal switches on each TSPC stage's q, a and b,
+     released COUNT_REL after that edge, between two PFD events; blocks/ unchanged), so the lock
+     port rises on its own after 32 - LOCK_PRESET more narrow PFD events of the released loop, and
+     any wide one clears the count to 0 (docs/failures/111 and 113 for why the filter is held past
+     en and why the preset must be the multiplier's own). ngspice runs through its pipe: each run
+     stops when its lock port rises (at most 32 reference cycles after the aligned edge plus
+     LOCK_ALLOW plus PAIR_SPAN), then both go on to the end of window 2 for those lock times (the
+     harness on ideal clocks: the windows follow clk_ref and the synchronised lock ports) plus
+     SPAN_AFTER and 10 ns. Prints each lock port's rise after en (lock375_us, lock425_us); a port
+     that has not risen, or falls afterwards, ends the bench with an error
   4. the decode's timing: the RTL harness on the recorded clocks and lock ports (latch outputs 0)
      gives the clk_ref edges of window 1, the assist step and window 2; the ring sources' frequency
      steps there. The latch sampling point (one sa_latch, loop bench's latch sweep) for q400's margin
-  5. latches: every decision that can reach a window count (each window's clock edges from 20 ns
-     before it to 5 ns after it, about 290 a clock), on transistors, one decision a slot of 200 ps:
-     each slot holds one rising edge of each latch clock (an ideal ramp with the median 10-90 % rise
-     time of that multiplier's recorded edges after lock; lat400 an ideal 20 ps ramp) and, from 30
-     ps before to 50 ps after it, the ring of that case exactly as it is around that real clock edge
+  5. latches: the decisions that can reach a window count are each window's clock edges from 20 ns
+     before it to 5 ns after it (about 290 a clock). First a sampling sweep: one sa_latch without
+     mismatch a clock, in the slots below, its input one ring-like edge a slot crossing -20 to +40
+     ps from the clock's vdd/2 rise in 0.5 ps steps, rising then falling: each clock's sampling
+     point for a rising and for a falling input (their half difference must stay within NEAR_W / 2).
+     A decision whose sampling point (the clock's vdd/2 edge plus the mean of the two) lies within
+     NEAR_W = 8 ps of a ring crossing runs on transistors; every other decision is taken by the rule,
+     the ring's level at that sampling point. 8 ps holds: the sweep's rising/falling spread; the
+     mismatch's input offset (the input pair's 20 fins give 4.5 mV a device, the other decision
+     devices 10-14 mV at 2-4 fins; even 60 mV is under 3 ps of the ring's 0.56 V in 25 ps edge); the
+     aperture (<= 5 ps, blk_sa_latch); the slots of docs/failures/110 differed from an ideal sign
+     sampler only within 0.5 ps of a crossing. To keep that premise honest, a fixed, seeded one in
+     FAR_EVERY of the far decisions runs on transistors too (numpy default_rng(FAR_SEED + case index x
+     10 + clock index) picks the first, then every FAR_EVERY-th): one that differs from the rule ends
+     the bench with an error. On transistors, one decision a slot of at least 200 ps (longer for
+     slow clock edges: 360 ps on the multipliers' 84 ps 10-90 % edges at tt): each slot holds one
+     rising edge of each latch clock (an ideal ramp with the median 10-90 % rise time of that
+     multiplier's recorded edges after lock; lat400 an ideal 20 ps ramp) and, from 30 ps before to
+     50 ps after it, the ring of that case exactly as it is around that real clock edge
      (piecewise-linear sources); between two slots the input makes at most one ring-like edge. The
      StrongARM precharges in every slot, so its decision depends on the clock edge and the input
      around it, which the slot holds; what the slots leave out is the idle time between decisions,
      which in real time made the run cost about 40 core-minutes a case (docs/failures/110). Copies:
      seed 0 without mismatch, and each seed of SEEDS with delvtrand on the decision devices of
      sa_latch (its sal_dvt_* parameters), 20 mV/sqrt(nfin) times a standard normal from numpy's
-     default_rng(seed x 1000 + latch index), each value printed in the log. Solver as the loop
-     bench's latch run: trap, ngspice's default tolerances, 1 ps maximum step (docs/failures/080).
-     The cases are split over two ngspice runs side by side
+     default_rng(seed x 1000 + latch index), each value printed in the log; every copy of a latch
+     decides in the same slots. Solver: trap, 1 ps maximum step (as the loop bench's latch run,
+     docs/failures/080), chgtol 1e-19 (docs/failures/057, 140); the sampling sweep the same. The
+     cases are split over two ngspice runs side by side; each decision that differs from the rule
+     is listed in the log ('# differs')
   6. the RTL harness per case and seed on those decisions: read (f_q), accepted or refused, scores
 Prints (rows: ftl_read reads read_errors):
   read_errors     read_wrong + read_refused over every case and seed
   read_wrong      accepted reads more than READ_TOL_MHZ from window 1's true frequency
   read_refused    refused decodes (not decisive in one window pair)
   cases, seeds    test frequencies, and latch copies of each (seed 0 = no mismatch, then SEEDS)
-  unresolved      latch decisions whose q was not within 20 % of a rail at the end of its slot
+  unresolved      transistor decisions whose q was not within 20 % of a rail at the end of its slot
+  decisions_spice, decisions_rule   latch decisions (every case, clock and seed) run on transistors,
+                  and taken by the rule
+  far_checked, far_differ   far decisions run on transistors as the rule's check, and those of them
+                  that differ from it (any: the bench fails)
+  near_differ, differ_max_ps   near decisions whose transistor result differs from the rule, and the
+                  largest distance from a ring crossing of any decision that differs
   lock375_us, lock425_us   lock port's rise after en, each multiplier (preset near lock)
   fclk375_err_ppm, fclk425_err_ppm   mean clock frequency over the window pair against 15 and
                   17 x 25 MHz
@@ -65,15 +104,20 @@ Prints (rows: ftl_read reads read_errors):
                   lat400 (the architecture's lat400 about 25 ps after the sampling instant, W8);
                   q400_toggles: q400's changes there (0 in lock)
   sim_time_ns, sim_steps   simulated time and accepted time points over every transient (the latch
-                  runs count their slots' time, 200 ps a decision)
-  cpu_s           CPU seconds of every child process (ngspice, Verilator build, harness); the log
-                  has each stage's share (lines '# cpu')
+                  runs count their slots' time, 200 ps or more a decision)
+  cpu_s           CPU seconds of every child process (ngspice, Verilator build, harness); each
+                  stage's share: cpu_vco_s, cpu_div_s, cpu_trim_s, cpu_mult_s, cpu_timing_s (the
+                  Verilator build, the timing and q400's latch sweep), cpu_latch_s, cpu_harness_s
+                  (the log has each run's share, lines '# cpu')
 Every case and seed's counts, read, true value and verdict go to the log (stdout, lines '# case').
 Conditions: the corner's vdd, temperature and models; ideal supplies; 10 uA ideal ib per
 multiplier; clk of each multiplier loaded by 10 fF (as blk_cp_mult); ref25 by 4 fF (as
 blk_ref_div16); each latch q by 1 fF (as blk_sa_latch).
 Run: signoff sim signoff/flaxlock.toml ftlread --corner C. By hand (development only):
-  --cases NAME,... --seeds 0,1 restrict the set, and the run exits 1 (not a measurement of the row).
+  --cases NAME,... --seeds 0,1 restrict the set, --stop-after vco|div|trim|mult ends early, and
+  --mult-from DIR takes stages 1-3 from an earlier run's folder (plans.json, mult375.dat,
+  mult425.dat); each such run exits 1 (not a measurement of the row). --latch-jobs N splits stage
+  5's cases over N ngspice runs instead of LATCH_JOBS (the same slots; N cores at once).
 """
 
 import json
@@ -106,7 +150,16 @@ VCO_SCAN_STOP = 60e-9
 VCO_START_EN = 2e-9
 VCO_START_STOP = 75e-9   # the slower VCO's clock starts 27 ns after en at tt; its 4th divider edge at 48 ns
 DIV_STOP = 130e-9
-HOLD_AFTER = 5e-9         # the preset switch opens this long after the first aligned ref25 edge
+HOLD_AFTER = 1e-9         # the preset switch opens this long after the first aligned ref25 edge (its PFD event is
+                          # over in 0.13 ns; the VCO runs about 4000 ppm slow while held: docs/failures/144)
+TRIM_MEASURE = 60e-9      # the trim run measures the free multiplier's clock over this long,
+TRIM_SETTLE = 15e-9       # from this long after the filter's release
+LOCK_PRESET = 24          # cp_lock's count held at 24 of 32 until COUNT_REL after the aligned edge: the
+                          # lock port then rises after 8 more narrow PFD events of the released loop
+COUNT_REL = 20e-9         # half a ref25 period: between two PFD events
+REF_FROM = 2e-9           # the PFD's reference input turns from the divider to ref25 this long before the
+                          # aligned edge: after the divider's short cycles (5.3 ns apart at 375 MHz, 4.7 at
+                          # 425), inside ref25's low half
 LOCK_CYCLES = 32          # cp_lock's count
 LOCK_ALLOW = 800e-9       # the lock port may rise this much later than 32 cycles after alignment:
                           # mult375 at tt rose 0.60 us later (build/ftlread/tt_mult), 150 ns was too short
@@ -129,7 +182,14 @@ WIN_BEFORE = 30e-12       # ring as it is from this long before the clock's vdd/
 WIN_AFTER = 50e-12        # to this long after (sampling point 11-16 ps, aperture <= 5 ps)
 Q_READ = 190e-12          # q read this far into the slot
 LATCH_STEP = 1e-12        # as the loop bench's latch run (docs/failures/080)
+LATCH_OPTIONS = "method=trap rshunt=1e12 chgtol=1e-19"   # chgtol: docs/failures/140 (slots of slow clocks)
 LATCH_JOBS = 2
+NEAR_W = 8e-12            # a decision runs on transistors when its sampling point lies within this of a
+                          # ring crossing (the sampling sweep's rising/falling spread, the mismatch's
+                          # offset over the ring's 22 mV/ps and the aperture: see sampling_stage)
+FAR_EVERY = 20            # and one in this many of the others (a fixed, seeded sample): the rule's check
+FAR_SEED = 4242           # numpy default_rng(FAR_SEED + case index x 10 + clock index) picks the sample
+SWEEP = (-20e-12, 0.5e-12, 121)   # sampling sweep: input crossing -20 to +40 ps from the clock's vdd/2 rise
 SEEDS = (1, 2)            # mismatch seeds; seed 0 is the latch without mismatch
 # sa_latch's decision devices and fins, in the order of its sal_dvt_* parameters
 DVT_PARAMS = [("in1", 20), ("in2", 20), ("xn1", 4), ("xn2", 4), ("xp1", 4), ("xp2", 4),
@@ -154,6 +214,9 @@ CASES = [
     ("lock_4800", 4800.0, 20.0), ("lock_5200", 5200.0, 20.0), ("lock_5600", 5600.0, 20.0),
 ]
 CLOCKS = (375, 400, 425)
+# the stages as the CPU figures name them (cpu_KEY_s): 1 vco, 2 div, 3 trim and mult, 4 timing,
+# 5 latch, 6 harness
+STAGES = ("vco", "div", "trim", "mult", "timing", "latch", "harness")
 
 
 class Run:
@@ -164,6 +227,15 @@ class Run:
         self.stats = []
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu = usage.ru_utime + usage.ru_stime
+        self.stage = "vco"        # the stage that the CPU of the next ended children is booked to
+        self.stage_cpu = {}
+
+    def book(self, name):
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = now.ru_utime + now.ru_stime
+        print(f"# cpu {name}: {cpu - self.cpu:.1f} s")
+        self.stage_cpu[self.stage] = self.stage_cpu.get(self.stage, 0.0) + cpu - self.cpu
+        self.cpu = cpu
 
     def deck(self, name, body, options, save, tran, data_vectors):
         deck = self.setup.dir / f"{name}.sp"
@@ -189,10 +261,7 @@ class Run:
 
     def finish(self, deck, proc, log, sim_s):
         proc.wait()
-        now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = now.ru_utime + now.ru_stime
-        print(f"# cpu {deck.stem}: {cpu - self.cpu:.1f} s")
-        self.cpu = cpu
+        self.book(deck.stem)
         log.close()
         text = deck.with_suffix(".log").read_text(errors="replace")
         bad = [line for line in text.split("\n")
@@ -215,10 +284,7 @@ class Run:
 
     def mark(self, name):
         """CPU of the children ended since the last mark or run (Verilator, the harness, a sweep)."""
-        now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = now.ru_utime + now.ru_stime
-        print(f"# cpu {name}: {cpu - self.cpu:.1f} s")
-        self.cpu = cpu
+        self.book(name)
 
     def run(self, deck, sim_s):
         proc, log = self.start(deck)
@@ -313,6 +379,7 @@ x17 en k17 d17 vdd vdcell vc={volts[17]:.6f} r17=1
         out[n] = {"v_pre": v_pre, "offset": div[3] - t_en, "f_start": f_meas}
         print(f"# vco start /{n}: {volts[n]:.5f} V gave {f_meas / 1e6:.3f} MHz, preset {v_pre:.5f} V; "
               f"divider's first full cycle {1e9 * (div[3] - t_en):.3f} ns after en")
+    out["poly"] = poly
     return out
 
 
@@ -346,60 +413,266 @@ cl ref25 0 4f
 
 
 # ------------------------------------------------------------------------------------ stage 3
-def mult_decks(run, setup, vco, r25):
-    plans = {}
-    for n in (15, 17):
-        p = vco[n]
-        # the first ref25 rise that the divider's first full cycle can meet, after T_PRE
-        k = int(np.ceil((T_PRE + p["offset"] - r25["first"]) * F25))
-        t_align = r25["first"] + k / F25
-        t_en = t_align - p["offset"]
-        t_rel = t_align + HOLD_AFTER
-        stop = t_align + (LOCK_CYCLES + 1) / F25 + LOCK_ALLOW + PAIR_SPAN
-        td = r25["first"] - r25["rise"] / 2
-        body = setup.netlist + cp_mult_top() + f"""Vdd vdd 0 exp(0 {{vdd}} 0 0.5n 1 1)   $ supply from 0 V (docs/failures/058)
+def mult_body(setup, n, r25, v_pre, t_en, t_rel, count_rel=None, ref_from=None):
+    """One cp_mult from a cold supply, its filter held at v_pre until t_rel; with count_rel, cp_lock's
+    counter held at LOCK_PRESET until then (bench-only ideal switches on its TSPC nodes). The PFD's
+    reference input is the multiplier's own divider output (an ideal buffer) until ref_from (all
+    the run if None), then ref25 (ideal switches, while ref25 is low): both PFD inputs switch
+    together, so the pump makes only lock's narrow pulses while the cleared divider's short cycles
+    pass (docs/failures/143)."""
+    td = r25["first"] - r25["rise"] / 2
+    src = (f"pulse(0 {{vdd}} {td:.12g} {r25['rise']:.6g} {r25['fall']:.6g} "
+           f"{r25['width'] - (r25['rise'] + r25['fall']) / 2:.12g} {1 / F25:.12g})")
+    if ref_from is None:
+        ref = "Eref ref25 0 x1.div 0 1   $ the PFD sees its own divider on both inputs\n"
+    else:
+        # two ideal switches: a behavioural crossfade had not finished 560 ns after 40 CPU minutes, against 14 with
+        # the switches (build/ftl2/scr/diag, b.sp and c.sp)
+        ref = (f"Vrs refs 0 {src}\n"
+               "Erd refd 0 x1.div 0 1\n"
+               f"Vrw refw 0 pwl(0 0 {ref_from:.12g} 0 {ref_from + 200e-12:.12g} 1)\n"
+               f"Vrv refv 0 pwl(0 1 {ref_from:.12g} 1 {ref_from + 200e-12:.12g} 0)\n"
+               "Srs ref25 refs refw 0 swref   $ ref25 from ref_from on\n"
+               "Srd ref25 refd refv 0 swref   $ the divider before\n"
+               ".model swref sw vt=0.5 vh=0.1 ron=1 roff=1e12\n")
+    body = setup.netlist + cp_mult_top() + f"""Vdd vdd 0 exp(0 {{vdd}} 0 0.5n 1 1)   $ supply from 0 V (docs/failures/058)
 Vib vibs 0 {{vdd}}
 Iib vibs ib 10u
 Ven en 0 pwl(0 0 {t_en - 10e-12:.12g} 0 {t_en + 10e-12:.12g} {{vdd}})
-Vref ref25 0 pulse(0 {{vdd}} {td:.12g} {r25['rise']:.6g} {r25['fall']:.6g} {r25['width'] - (r25['rise'] + r25['fall']) / 2:.12g} {1 / F25:.12g})
-Vr r17 0 exp(0 {{{1 if n == 17 else 0}*vdd}} 0 0.5n 1 1)
+{ref}Vr r17 0 exp(0 {{{1 if n == 17 else 0}*vdd}} 0 0.5n 1 1)
 x1 en ref25 r17 ib clk lock vdd 0 cp_mult
 Cl clk 0 10f
-* preset (design review R10): the loop filter held at the lock voltage until t_rel
-Vpre vpre 0 {p['v_pre']:.6f}
+* preset (design review R10): the loop filter, vctrl and C1's node, held at the lock voltage until t_rel
+Vpre vpre 0 {v_pre:.6f}
 Vhold hold 0 pwl(0 1 {t_rel:.12g} 1 {t_rel + 100e-12:.12g} 0)
 Spre1 x1.vctrl vpre hold 0 swpre
 Spre2 x1.xlf.nz vpre hold 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e15
 """
-        deck = run.deck(f"mult{n * 25}", body, MULT_OPTIONS, ["v(clk)", "v(lock)", "v(x1.vctrl)"],
-                        f"tran 1p {stop:.12g} 0 {MULT_STEP:.6g}", ["v(clk)", "v(lock)", "v(x1.vctrl)"])
-        plans[n] = {"deck": deck, "t_en": t_en, "t_align": t_align, "t_rel": t_rel, "stop": stop}
+    if count_rel is not None:
+        body += (f"* preset: cp_lock's ripple counter held at {LOCK_PRESET} (of {LOCK_CYCLES}) until {count_rel * 1e9:.3f} ns, "
+                 "between two PFD events; each TSPC stage's q, a and b as that count leaves them\n"
+                 f"Vchold chold 0 pwl(0 1 {count_rel:.12g} 1 {count_rel + 100e-12:.12g} 0)\n"
+                 ".model swcnt sw vt=0.5 vh=0.1 ron=10 roff=1e15\n")
+        for i, (q, a, b) in enumerate(count_states(LOCK_PRESET)):
+            for tag, node, level in (("q", f"x1.xlock.q{i}", q), ("a", f"x1.xlock.x{i}.a", a), ("b", f"x1.xlock.x{i}.b", b)):
+                body += f"Scnt{i}{tag} {node} {'vdd' if level else '0'} chold 0 swcnt\n"
+    return body
+
+
+def count_states(count):
+    """(q, a, b) of cp_lock's five cpl_tff stages holding count, between PFD events (k0 high): stage
+    i's clock is k0 (i = 0) or stage i-1's qb; with its clock high a is low and b = not q (b
+    discharged when q rose), with it low a = not q and b precharged."""
+    states = []
+    for i in range(5):
+        q = (count >> i) & 1
+        clk = 1 if i == 0 else 1 - ((count >> (i - 1)) & 1)
+        states.append((q, 0, 1 - q) if clk else (q, 1 - q, 1))
+    return states
+
+
+def align_plan(vco, r25, n):
+    """en's time so that the divider's first full-length cycle meets a ref25 rise after T_PRE."""
+    offset = vco[n]["offset"]
+    k = int(np.ceil((T_PRE + offset - r25["first"]) * F25))
+    t_align = r25["first"] + k / F25
+    return t_align, t_align - offset
+
+
+def trim_stage(run, setup, vco, r25):
+    """The multipliers themselves, en as stage 1's divider start would align it, the PFD fed its own
+    divider on both inputs all the run (so the pump makes only lock's narrow pulses), the filter held
+    at stage 1's preset until 1.5 times stage 1's divider start after en (past the divider's first
+    full-length cycle) and then free: that cycle's time after en, and the clock's frequency over
+    TRIM_MEASURE after TRIM_SETTLE past the release (free, the loop filter rides the VCO's ripple as
+    in lock: docs/failures/144). The main run's preset is corrected once by cp_vco's local slope
+    (stage 1's cubic), en's lead by the clock periods it spans at the corrected rate."""
+    decks = {}
+    for n in (15, 17):
+        t_align, t_en = align_plan(vco, r25, n)
+        t_hold = t_en + 1.5 * vco[n]["offset"] + 5e-9
+        stop = t_hold + TRIM_SETTLE + TRIM_MEASURE + 2e-9
+        body = mult_body(setup, n, r25, vco[n]["v_pre"], t_en, t_hold)
+        save = ["v(clk)", "v(x1.div)", "v(x1.vctrl)"]
+        deck = run.deck(f"trim{n * 25}", body, MULT_OPTIONS, save, f"tran 1p {stop:.12g} 0 {MULT_STEP:.6g}", save)
+        decks[n] = (deck, t_en, t_hold, stop, run.start(deck))
+    out = {}
+    for n, (deck, t_en, t_hold, stop, (proc, log)) in decks.items():
+        d = run.finish(deck, proc, log, stop)
+        t, vdd = d["time"], setup.vdd
+        clk = rising(t, d["v(clk)"], vdd / 2)
+        clk = clk[clk > t_en]
+        div = rising(t, d["v(x1.div)"], vdd / 2)
+        div = div[div > t_en]
+        if len(clk) < 20 or len(div) < 3:
+            raise pll.BenchError(f"trim/{n}: {len(clk)} clk and {len(div)} divider edges after en")
+        per = np.median(np.diff(clk[-20:]))
+        full = [i for i in range(len(div) - 1) if div[i + 1] - div[i] > (n - 1) * per]
+        if not full or div[full[0]] > t_hold - 1e-9:
+            raise pll.BenchError(f"trim/{n}: the divider's first full-length cycle did not start while the filter "
+                                 f"was held (to {1e9 * (t_hold - t_en):.1f} ns after en)")
+        t_div = div[full[0]]
+        held = clk[(clk > t_div) & (clk < t_hold)]
+        f_held = (len(held) - 1) / (held[-1] - held[0])
+        free = clk[clk > t_hold + TRIM_SETTLE]
+        f_meas = (len(free) - 1) / (free[-1] - free[0])
+        v_free = float(np.mean(d["v(x1.vctrl)"][t > t_hold + TRIM_SETTLE]))
+        slope = np.polyval(np.polyder(vco["poly"]), vco[n]["v_pre"])
+        v_pre = vco[n]["v_pre"] + (n * F25 - f_meas) / slope
+        offset = (clk[0] - t_en) + (t_div - clk[0]) * f_held / (n * F25 + f_held - f_meas)
+        out[n] = {"v_pre": v_pre, "offset": offset}
+        print(f"# trim /{n}: at {vco[n]['v_pre']:.5f} V the multiplier ran at {f_held / 1e6:.4f} MHz with its filter "
+              f"held, {f_meas / 1e6:.4f} MHz free (vctrl's mean {v_free:.5f} V); divider's first full cycle "
+              f"{1e9 * (t_div - t_en):.3f} ns after en; preset {v_pre:.5f} V, en {1e9 * offset:.3f} ns before the aligned edge")
+    return out
+
+
+def mult_decks(run, setup, vco, r25, trim):
+    plans = {}
+    for n in (15, 17):
+        t_align, _ = align_plan(vco, r25, n)
+        t_en = t_align - trim[n]["offset"]
+        t_rel = t_align + HOLD_AFTER
+        count_rel = t_align + COUNT_REL
+        stop = t_align + (LOCK_CYCLES + 1) / F25 + LOCK_ALLOW + PAIR_SPAN
+        body = mult_body(setup, n, r25, trim[n]["v_pre"], t_en, t_rel, count_rel, ref_from=t_align - REF_FROM)
+        deck = setup.dir / f"mult{n * 25}.sp"
+        deck.write_text(f"* ftlread mult{n * 25} at {setup.corner}: run through ngspice's pipe by the bench "
+                        f"(stop at lock, then at window 2's end)\n{setup.header}{body}\n.options {MULT_OPTIONS}\n.end\n")
+        plans[n] = {"deck": deck, "t_en": t_en, "t_align": t_align, "t_rel": t_rel, "count_rel": count_rel,
+                    "stop": stop, "v_pre": trim[n]["v_pre"]}
         print(f"# mult/{n}: en at {t_en * 1e9:.3f} ns, aligned ref25 edge {t_align * 1e9:.3f} ns, "
-              f"preset {p['v_pre']:.5f} V released at {t_rel * 1e9:.3f} ns, run to {stop * 1e9:.1f} ns")
+              f"preset {trim[n]['v_pre']:.5f} V released at {t_rel * 1e9:.3f} ns, cp_lock's count {LOCK_PRESET} "
+              f"released at {count_rel * 1e9:.3f} ns; runs until both lock ports rise (at most {stop * 1e9:.1f} ns), "
+              "then to window 2's end")
     return plans
 
 
-def mult_stage(run, setup, plans, resume=None):
+class Piped:
+    """One ngspice in pipe mode (-p): commands in, the transcript to the deck's log."""
+
+    def __init__(self, setup, deck):
+        self.deck = deck
+        self.log = open(deck.with_suffix(".log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=setup.dir, env=setup.env, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+
+    def cmd(self, *lines):
+        self.marks += 1
+        mark = f"@@ftlread{self.marks}"
+        for line in lines:
+            self.proc.stdin.write(line + "\n")
+        self.proc.stdin.write(f"echo {mark}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.flush()
+                return "".join(out)
+            out.append(line)
+        self.log.flush()
+        raise pll.BenchError(f"ngspice ended during '{lines[-1]}' on {self.deck}")
+
+    def now(self):
+        found = re.search(r"^tnow\s*=\s*(\S+)", self.cmd("let tnow = time[length(time)-1]", "print tnow"), re.M)
+        if not found:
+            raise pll.BenchError(f"ngspice gave no time on {self.deck}")
+        return float(found[1])
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.proc.stdout:
+            self.log.write(line)
+        self.proc.wait()
+        self.log.close()
+
+
+def mult_stage(run, setup, plans, tb, assist, resume=None):
+    """Both multipliers side by side, each until its lock port rises (or its longest run), then both
+    on to window 2's end for those lock times (the harness on ideal clocks: the windows' timing
+    follows clk_ref and the lock ports alone) plus SPAN_AFTER and 10 ns."""
+    import threading
+    data = {}
     if resume is None:
-        started = {n: run.start(plans[n]["deck"]) for n in (15, 17)}
+        pipes = {n: Piped(setup, plans[n]["deck"]) for n in (15, 17)}
+        vectors = "v(clk) v(lock) v(x1.vctrl) v(x1.xlock.rst)"   # rst: cp_lock's clear (a wide PFD pulse, or en low)
+        first = {}
+
+        def to_lock(n):
+            try:
+                pipes[n].cmd(f"save {vectors}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                             f"stop when v(lock) > {setup.vdd / 2:.4f}",
+                             f"tran 1p {plans[n]['stop']:.12g} 0 {MULT_STEP:.6g}")
+                first[n] = pipes[n].now()
+            except (pll.BenchError, OSError, ValueError) as error:
+                first[n] = pll.BenchError(str(error))
+
+        threads = [threading.Thread(target=to_lock, args=(n,)) for n in (15, 17)]
+        for th in threads:
+            th.start()
+        for th in threads:
+            th.join()
+        t_end = None
+        if all(isinstance(first[n], float) and first[n] < plans[n]["stop"] - 1e-12 for n in (15, 17)):
+            t_end = pair_end(tb, first[15], first[17], assist) + SPAN_AFTER + 10e-9
+            print(f"# mult: lock ports up near {first[15] * 1e9:.2f} and {first[17] * 1e9:.2f} ns; window 2 ends at "
+                  f"{(t_end - SPAN_AFTER - 10e-9) * 1e9:.2f} ns: both run to {t_end * 1e9:.2f} ns")
+
+        def to_end(n):
+            try:
+                if t_end is not None and t_end > first[n]:
+                    pipes[n].cmd("delete all", f"stop when time > {t_end:.12g}", "resume")
+                pipes[n].cmd(f"wrdata mult{n * 25}.dat {vectors}", "rusage totiter traniter tranpoints trancuriters")
+            except pll.BenchError:
+                pass
+
+        threads = [threading.Thread(target=to_end, args=(n,)) for n in (15, 17) if not isinstance(first[n], Exception)]
+        for th in threads:
+            th.start()
+        for th in threads:
+            th.join()
+        for n in (15, 17):
+            pipes[n].close()
+            run.book(f"mult{n * 25}")
+            text = plans[n]["deck"].with_suffix(".log").read_text(errors="replace")
+            bad = [line for line in text.split("\n")
+                   if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                                r"is not a valid|Unable to open|Too (few|many) parameters|non-increasing", line)]
+            if isinstance(first[n], Exception) or bad:
+                raise pll.BenchError(f"ngspice failed in {plans[n]['deck']}: {(bad or [str(first[n])])[0].strip()}")
+            path = setup.dir / f"mult{n * 25}.dat"
+            if not path.exists():
+                raise pll.BenchError(f"ngspice wrote no data for {plans[n]['deck']}")
+            points = re.findall(r"(?i)Transient timepoints\s*=\s*(\d+)", text)
+            if not points:
+                raise pll.BenchError(f"no time point count in {plans[n]['deck'].with_suffix('.log')}")
+            names = path.read_text().split("\n", 1)[0].split()
+            table = np.loadtxt(path, skiprows=1)
+            data[n] = {key: table[:, index] for index, key in enumerate(names)}
+            run.stats.append({"points": int(points[-1]), "sim_ns": float(table[-1, 0]) * 1e9})
+    else:
+        for n in (15, 17):
+            path = Path(resume) / f"mult{n * 25}.dat"
+            names = path.read_text().split("\n", 1)[0].split()
+            table = np.loadtxt(path, skiprows=1)
+            data[n] = {key: table[:, index] for index, key in enumerate(names)}
+            print(f"# mult/{n}: taken from {path} (development run by hand)")
     out = {}
     for n in (15, 17):
-        if resume is None:
-            proc, log = started[n]
-            d = run.finish(plans[n]["deck"], proc, log, plans[n]["stop"])
-        else:
-            data = Path(resume) / f"mult{n * 25}.dat"
-            names = data.read_text().split("\n", 1)[0].split()
-            table = np.loadtxt(data, skiprows=1)
-            d = {key: table[:, index] for index, key in enumerate(names)}
-            print(f"# mult/{n}: taken from {data} (development run by hand)")
+        d = data[n]
         t, vdd = d["time"], setup.vdd
         lock_up = rising(t, d["v(lock)"], vdd / 2)
         lock_dn = falling(t, d["v(lock)"], vdd / 2)
         lock_up = lock_up[lock_up > plans[n]["t_en"]]
         if len(lock_up) == 0:
-            raise pll.BenchError(f"mult/{n}: lock did not rise within {1e6 * (plans[n]['stop'] - plans[n]['t_en']):.2f} us of en "
+            raise pll.BenchError(f"mult/{n}: lock did not rise within {1e6 * (t[-1] - plans[n]['t_en']):.2f} us of en "
                                  f"(vctrl {d['v(x1.vctrl)'][-1]:.4f} V at the end)")
         t_lock = float(lock_up[0])
         if np.any(lock_dn > t_lock):
@@ -409,11 +682,32 @@ def mult_stage(run, setup, plans, resume=None):
         late = e10 > t_lock
         m = min(np.sum(late), np.sum(e90 > t_lock))
         rise = float(np.median(e90[e90 > t_lock][:m] - e10[late][:m])) / 0.8
+        ref = plans[n].get("count_rel", plans[n]["t_align"])
+        events = (t_lock - plans[n]["t_align"]) * F25
+        if "v(x1.xlock.rst)" in d:
+            clears = rising(t, d["v(x1.xlock.rst)"], vdd / 2)
+            clears = clears[clears > ref]
+            print(f"# mult/{n}: cp_lock's count cleared {len(clears)} times after its release (wide PFD pulses)"
+                  + (f", the last at {clears[-1] * 1e9:.2f} ns" if len(clears) else ""))
         out[n] = {"t_lock": t_lock, "edges": edges[edges > plans[n]["t_en"]], "rise": rise,
                   "end": float(t[-1]), "t_en": plans[n]["t_en"]}
-        print(f"# mult/{n}: lock rose at {t_lock * 1e9:.2f} ns ({1e6 * (t_lock - plans[n]['t_en']):.3f} us after en); "
-              f"clk edges 10-90 % {rise * 0.8e12:.1f} ps")
+        print(f"# mult/{n}: lock rose at {t_lock * 1e9:.2f} ns ({1e6 * (t_lock - plans[n]['t_en']):.3f} us after en, "
+              f"{events:.2f} reference cycles after the aligned edge"
+              + (f", {1e9 * (t_lock - ref):.1f} ns after the count's release); " if "count_rel" in plans[n] else "); ")
+              + f"clk edges 10-90 % {rise * 0.8e12:.1f} ps; run to {t[-1] * 1e9:.1f} ns")
     return out
+
+
+def pair_end(tb, t_lock15, t_lock17, assist):
+    """clk_ref's edge that ends window 2 when the lock ports rise at these times."""
+    top = max(t_lock15, t_lock17) + PAIR_SPAN + 1e-6
+    refs = ref_edges(top)
+    fake = {n: {"t_lock": t, "edges": np.arange(int(top * n * F25)) / (n * F25) + 0.1e-9}
+            for n, t in ((15, t_lock15), (17, t_lock17))}
+    phases, _ = harness(tb, tb.parent.parent / "pair_end.txt", refs, fake, assist)
+    if 7 not in phases:
+        raise pll.BenchError(f"the harness on ideal clocks did not reach window 2's end: phases {sorted(phases)}")
+    return phases[7]
 
 
 # ------------------------------------------------------------------------------------ harness
@@ -570,20 +864,21 @@ def dvt_values(seed, latch_index):
     return [SIGMA_1FIN / np.sqrt(fins) * rng.standard_normal() for _, fins in DVT_PARAMS]
 
 
-def latch_stage(run, setup, cases, seeds, rings, edges, rises):
-    """All latch decisions in slots; returns {(case, clock, seed): array of q bits per edge}."""
-    n_slots = max(len(edges[c]) for c in CLOCKS)
+def latch_stage(run, setup, cases, seeds, rings, edges, rises, chosen):
+    """The chosen latch decisions in slots; returns ({(case, clock, seed): q bits of chosen[(case,
+    clock)]}, unresolved). Slot j of a latch holds its j-th chosen decision."""
     geometry = slot_geometry(rises)
     slot, rise_at, high, q_read = geometry
-    stop = n_slots * slot + slot
-    print(f"# latch slots: {n_slots} of {slot * 1e12:.0f} ps, clocks' vdd/2 rise at {rise_at * 1e12:.1f} ps, "
-          f"high {high * 1e12:.0f} ps, q read at {q_read * 1e12:.0f} ps")
     vdd = setup.vdd
-    groups = [cases[i::LATCH_JOBS] for i in range(LATCH_JOBS)]
+    groups = [cases[i::run.latch_jobs] for i in range(run.latch_jobs)]
     jobs = []
     for g, group in enumerate(groups):
         if not group:
             continue
+        n_slots = max(max(len(chosen[(case[0], c)]) for c in CLOCKS) for case in group)
+        stop = n_slots * slot + slot
+        print(f"# latch slots, run {g}: {n_slots} of {slot * 1e12:.0f} ps, clocks' vdd/2 rise at {rise_at * 1e12:.1f} ps, "
+              f"high {high * 1e12:.0f} ps, q read at {q_read * 1e12:.0f} ps")
         body = [setup.netlist, "Vdd vdd 0 {vdd}\n"]
         for c in CLOCKS:
             tr = rises[c]
@@ -593,7 +888,7 @@ def latch_stage(run, setup, cases, seeds, rings, edges, rises):
         for case in group:
             ci = cases.index(case)
             for c in CLOCKS:
-                pts = slot_pwl(rings[case[0]], edges[c], n_slots, vdd, geometry)
+                pts = slot_pwl(rings[case[0]], edges[c][chosen[(case[0], c)]], n_slots, vdd, geometry)
                 body.append(pwl_line(f"Vp{ci}_{c}", f"p{ci}_{c}", pts, vdd))
                 body.append(pwl_line(f"Vn{ci}_{c}", f"n{ci}_{c}", pts, vdd, invert=True))
                 for s in seeds:
@@ -607,19 +902,95 @@ def latch_stage(run, setup, cases, seeds, rings, edges, rises):
                     names.append((case[0], c, s))
                     if s != 0:
                         print(f"# dvt {case[0]} {c} seed {s}: " + " ".join(f"{p} {x * 1e3:.2f} mV" for (p, _), x in zip(DVT_PARAMS, dv)))
-        deck = run.deck(f"latches{g}", "".join(body), "method=trap rshunt=1e12", save,
+        deck = run.deck(f"latches{g}", "".join(body), LATCH_OPTIONS, save,
                         f"tran {LATCH_STEP:.4g} {stop:.6g} 0 {LATCH_STEP:.4g}", save)
-        jobs.append((deck, names, run.start(deck)))
+        jobs.append((deck, names, stop, run.start(deck)))
     out, unresolved = {}, 0
-    for deck, names, (proc, log) in jobs:
+    for deck, names, stop, (proc, log) in jobs:
         d = run.finish(deck, proc, log, stop)
         t = d["time"]
         for name, c, s in names:
             v = d[f"v(q{[x[0] for x in cases].index(name)}_{c}_{s})"]
-            reads = np.interp(np.arange(len(edges[c])) * slot + q_read, t, v)
+            reads = np.interp(np.arange(len(chosen[(name, c)])) * slot + q_read, t, v)
             unresolved += int(np.sum(np.abs(reads - vdd / 2) < 0.3 * vdd))
             out[(name, c, s)] = (reads > vdd / 2).astype(int)
     return out, unresolved
+
+
+def sampling_stage(run, setup, rises):
+    """Each latch clock's sampling point in the slots of stage 5 (one sa_latch without mismatch a clock,
+    its clock the same ideal ramp): slot j holds one ring-like input edge (TAP_EDGE) crossing
+    SWEEP's j-th delay after the clock's vdd/2 rise, rising edges over the sweep, then falling ones.
+    Returns {clock: (point for a rising input, point for a falling input)} in s after the vdd/2 rise."""
+    geometry = slot_geometry(rises)
+    slot, rise_at, high, q_read = geometry
+    first, step, count = SWEEP
+    delays = first + step * np.arange(count)
+    vdd = setup.vdd
+    body = [setup.netlist, "Vdd vdd 0 {vdd}\n"]
+    save = []
+    pts = [(0.0, -1.0)]
+    level = -1.0
+    for j in range(2 * count):
+        base = j * slot + rise_at
+        before = -1.0 if j < count else 1.0
+        cross = base + delays[j % count]
+        if before != level:    # one edge in the idle time before the slot
+            mid = base - slot / 2
+            pts += [(mid - TAP_EDGE / 2, level), (mid + TAP_EDGE / 2, before)]
+        pts += [(cross - TAP_EDGE / 2, before), (cross + TAP_EDGE / 2, -before)]
+        level = -before
+    pts = [(t, vdd / 2 * (1 + v)) for t, v in pts]
+    stop = 2 * count * slot + slot
+    for c in CLOCKS:
+        tr = rises[c]
+        body.append(f"Vclk{c} clk{c} 0 pulse(0 {{vdd}} {rise_at - tr / 2:.6g} {tr:.6g} {tr:.6g} "
+                    f"{high - tr:.6g} {slot:.6g})\n")
+        body.append(f"xs{c} clk{c} sp sn qs{c} vdd 0 sa_latch\nCqs{c} qs{c} 0 1f\n")
+        save.append(f"v(qs{c})")
+    body.append(pwl_line("Vsp", "sp", pts, vdd))
+    body.append(pwl_line("Vsn", "sn", pts, vdd, invert=True))
+    deck = run.deck("sampling", "".join(body), LATCH_OPTIONS, save,
+                    f"tran {LATCH_STEP:.4g} {stop:.6g} 0 {LATCH_STEP:.4g}", save)
+    d = run.run(deck, stop)
+    out = {}
+    for c in CLOCKS:
+        q = np.interp(np.arange(2 * count) * slot + q_read, d["time"], d[f"v(qs{c})"]) > vdd / 2
+        points = []
+        for part, early in ((q[:count], True), (q[count:], False)):
+            # a rising input crossing before the sampling point reads 1, after it 0; a falling one the reverse
+            turns = np.nonzero(part[:-1] != part[1:])[0]
+            if len(turns) != 1 or part[0] != early:
+                raise pll.BenchError(f"the sampling sweep of clk{c} ({'rising' if early else 'falling'} input) "
+                                     f"has no single turn over {delays[0] * 1e12:.0f}-{delays[-1] * 1e12:.0f} ps: "
+                                     + "".join(str(int(b)) for b in part))
+            points.append(float(delays[turns[0]] + delays[turns[0] + 1]) / 2)
+        out[c] = tuple(points)
+        print(f"# sampling point clk{c} (clock edge {rises[c] * 0.8e12:.1f} ps 10-90 %): {points[0] * 1e12:.2f} ps "
+              f"for a rising input, {points[1] * 1e12:.2f} ps for a falling one, after the clock's vdd/2 rise")
+    return out
+
+
+def split_decisions(cases, rings, edges, points):
+    """Which decisions run on transistors: those whose sampling point lies within NEAR_W of a ring
+    crossing, and a fixed, seeded one in FAR_EVERY of the others. Returns (chosen, near, checked,
+    rule, distance), each keyed by (case, clock): indices into edges[clock], and the rule's bits (the
+    ring's level at the sampling point) and each decision's distance to the nearest crossing."""
+    chosen, near, checked, rule, distance = {}, {}, {}, {}, {}
+    for ci, case in enumerate(cases):
+        ring = rings[case[0]]
+        for c in CLOCKS:
+            ts = edges[c] + sum(points[c]) / 2
+            dist = np.array([min(abs(tc - t) for tc, _ in ring.crossings(t - 0.3e-9, t + 0.3e-9)) for t in ts])
+            key = (case[0], c)
+            near[key] = np.nonzero(dist < NEAR_W)[0]
+            far = np.nonzero(dist >= NEAR_W)[0]
+            rng = np.random.default_rng(FAR_SEED + ci * 10 + CLOCKS.index(c))
+            checked[key] = far[int(rng.integers(FAR_EVERY))::FAR_EVERY]
+            chosen[key] = np.union1d(near[key], checked[key]).astype(int)
+            rule[key] = ((ring.phase(ts) % 1.0) < 0.5).astype(int)
+            distance[key] = dist
+    return chosen, near, checked, rule, distance
 
 
 # ------------------------------------------------------------------------------------ main
@@ -629,8 +1000,10 @@ def main():
     extra = argparse.ArgumentParser()
     extra.add_argument("--cases", default="", help="development only: a comma-separated subset of the cases")
     extra.add_argument("--seeds", default="", help="development only: latch seeds, e.g. 0,1")
-    extra.add_argument("--stop-after", default="", help="development only: vco, div, mult")
+    extra.add_argument("--stop-after", default="", help="development only: vco, div, trim, mult")
     extra.add_argument("--mult-from", default="", help="development only: take stages 1-3 from this run folder")
+    extra.add_argument("--latch-jobs", type=int, default=LATCH_JOBS,
+                       help="development only: ngspice runs side by side in stage 5")
     opts = extra.parse_args(setup.extra)
     if not setup.signoff:
         raise pll.BenchError("ftlread needs signoff's netlist (the kit's cells): run it through signoff sim")
@@ -640,38 +1013,51 @@ def main():
     if not cases:
         raise pll.BenchError("no case selected")
     run = Run(setup)
+    run.latch_jobs = max(1, opts.latch_jobs)
     print(f"# ftlread at {setup.corner}: {len(cases)} cases, latch seeds {', '.join(map(str, seeds))} "
           "(0: no mismatch; others: numpy default_rng(seed x 1000 + latch index))")
-
+    assist = T_UP[setup.corner] * ASSIST_K // 256
+    print(f"# assist step {assist} clk_ref cycles (T_up {T_UP[setup.corner]} x {ASSIST_K} / 256)")
     if opts.mult_from:
+        run.stage = "timing"
+        tb = build_harness(setup)
+        run.mark("harness build")
         plans = {int(k): v for k, v in json.loads((Path(opts.mult_from) / "plans.json").read_text()).items()}
-        mults = mult_stage(run, setup, plans, resume=opts.mult_from)
+        run.stage = "mult"
+        mults = mult_stage(run, setup, plans, tb, assist, resume=opts.mult_from)
     else:
         vco = vco_stage(run, setup)
         if opts.stop_after == "vco":
             return finish(run, partial)
+        run.stage = "div"
         r25 = div_stage(run, setup)
         if opts.stop_after == "div":
             return finish(run, partial)
-        plans = mult_decks(run, setup, vco, r25)
+        run.stage = "trim"
+        trim = trim_stage(run, setup, vco, r25)
+        if opts.stop_after == "trim":
+            return finish(run, partial)
+        run.stage = "timing"
+        tb = build_harness(setup)
+        run.mark("harness build")
+        run.stage = "mult"
+        plans = mult_decks(run, setup, vco, r25, trim)
         (setup.dir / "plans.json").write_text(json.dumps(
             {n: {k: v for k, v in p.items() if k != "deck"} for n, p in plans.items()}))
-        mults = mult_stage(run, setup, plans)
+        mults = mult_stage(run, setup, plans, tb, assist)
     for n, key in ((15, "lock375_us"), (17, "lock425_us")):
         pll.figure(key, (mults[n]["t_lock"] - mults[n]["t_en"]) * 1e6)
     if opts.stop_after == "mult":
         return finish(run, partial)
-    reads(run, setup, cases, seeds, mults)
+    reads(run, setup, cases, seeds, mults, tb, assist)
     return finish(run, partial)
 
 
-def reads(run, setup, cases, seeds, mults):
+def reads(run, setup, cases, seeds, mults, tb, assist):
     """Stages 4-6 on the multipliers' clocks and lock ports; prints the read figures."""
-    tb = build_harness(setup)
+    run.stage = "timing"
     end = min(mults[15]["end"], mults[17]["end"])
     refs = ref_edges(end + 1.2e-6)   # clk_ref runs on through the candidate scan
-    assist = T_UP[setup.corner] * ASSIST_K // 256
-    print(f"# assist step {assist} clk_ref cycles (T_up {T_UP[setup.corner]} x {ASSIST_K} / 256)")
     phases, _ = harness(tb, setup.dir / "timing.txt", refs, mults, assist)
     need = (1, 2, 3, 4, 6, 7)
     if any(p not in phases for p in need):
@@ -699,9 +1085,47 @@ def reads(run, setup, cases, seeds, mults):
     # q400's sampling point after lat400's vdd/2 rise: the loop bench's latch sweep
     t_sample, _, _ = loop.latch_run(setup, {"lat_clk_rise": LAT400_EDGE * 0.8, "lat_rise": TAP_EDGE * 0.8}, run.stats)
     print(f"# latch sampling point {t_sample * 1e12:.2f} ps after its clock's vdd/2 rise")
-    run.mark("harness build, timing and latch sweep")
+    run.mark("timing and the q400 latch sweep")
 
-    bits, unresolved = latch_stage(run, setup, cases, seeds, rings, edges, rises)
+    run.stage = "latch"
+    points = sampling_stage(run, setup, rises)
+    spread = max(abs(a - b) / 2 for a, b in points.values())
+    if spread > NEAR_W / 2:
+        raise pll.BenchError(f"the sampling point of a rising and a falling input differ by {2 * spread * 1e12:.1f} ps: "
+                             f"NEAR_W ({NEAR_W * 1e12:.0f} ps) does not hold it with room for mismatch and aperture")
+    chosen, near, checked, rule, distance = split_decisions(cases, rings, edges, points)
+    n_spice = sum(len(v) for v in chosen.values()) * len(seeds)
+    n_all = sum(len(edges[c]) for c in CLOCKS) * len(cases) * len(seeds)
+    print(f"# decisions: {n_all} in all; on transistors {n_spice} (within {NEAR_W * 1e12:.0f} ps of a ring crossing: "
+          f"{sum(len(v) for v in near.values()) * len(seeds)}, and the seeded one in {FAR_EVERY} of the others: "
+          f"{sum(len(v) for v in checked.values()) * len(seeds)}); the others by the rule (the ring's level at the "
+          "clock's sampling point, the mean of its rising and falling points)")
+    spice, unresolved = latch_stage(run, setup, cases, seeds, rings, edges, rises, chosen)
+    bits, far_differ, near_differ, worst = {}, 0, 0, 0.0
+    for (name, c, s), q in spice.items():
+        key = (name, c)
+        full = rule[key].copy()
+        full[chosen[key]] = q
+        bits[(name, c, s)] = full
+        for i in np.nonzero(full != rule[key])[0]:
+            far = distance[key][i] >= NEAR_W
+            far_differ += int(far)
+            near_differ += int(not far)
+            worst = max(worst, distance[key][i])
+            print(f"# differs from the rule: {name} clk{c} seed {s} decision {i} at {edges[c][i] * 1e9:.4f} ns, "
+                  f"{distance[key][i] * 1e12:.2f} ps from a ring crossing ({'far: checked' if far else 'near'}); "
+                  f"latch {full[i]}, rule {rule[key][i]}")
+    run.mark("the latch stage, the rest")
+    pll.figure("decisions_spice", n_spice)
+    pll.figure("decisions_rule", n_all - n_spice)
+    pll.figure("far_checked", sum(len(v) for v in checked.values()) * len(seeds))
+    pll.figure("far_differ", far_differ)
+    pll.figure("near_differ", near_differ)
+    pll.figure("differ_max_ps", worst * 1e12)
+    if far_differ:
+        raise pll.BenchError(f"{far_differ} checked decisions at least {NEAR_W * 1e12:.0f} ps from a ring crossing differ "
+                             "from the ring's level at the sampling point: the rule for the far decisions does not hold")
+    run.stage = "harness"
 
     wrong = refused = 0
     margins, toggles = [], 0
@@ -767,6 +1191,10 @@ def reads(run, setup, cases, seeds, mults):
 
 
 def finish(run, partial):
+    run.mark("the rest")
+    for key in STAGES:
+        if key in run.stage_cpu:
+            pll.figure(f"cpu_{key}_s", run.stage_cpu[key])
     pll.simulation_figures(run.stats)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     pll.figure("cpu_s", usage.ru_utime + usage.ru_stime)
