@@ -9,16 +9,16 @@ MOS varactor; a differential buffer delivers the clock. Acquisition uses a frequ
 of three sense-amplifier latches at 375, 400 and 425 MHz and a symmetrical-number-system decoder.
 The latches, the two charge-pump multipliers that clock them, the reference divider and the logic
 are built; the multipliers lock from cold at tt (blk_cp_mult: 2.50 and 2.42 µs after en, `docs/blocks.md`).
-The frequency read on transistors has its bench (`benches/ftlread.py`) but no figure yet: a corner
-costs about 8 core-hours, so it is not in the sign-off set. The edge-by-edge model, standby on
+The frequency read on transistors has its bench (`benches/ftlread.py`), run by hand at tt only: a
+corner costs about 3.5 core-hours at best, so it is not in the sign-off set (`signoff/pending`). The edge-by-edge model, standby on
 transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are not built yet
 (see `signoff/pending`).
 
 The logic, `flaxlock_ctrl` (`rtl/`, SystemVerilog), starts the loop from cold (bias, both
 multipliers' lock ports, vctrl centred by the assist currents), reads the ring's frequency by
 counting each latch's alias over two windows across an assist step whose length follows the measured
-centring time T_up and scoring the candidates
-of a generated table (`rtl/gen_sns_table.py`), sets the band by secant, closes a frequency loop on
+centring time T_up and scoring the candidates of a generated table (`rtl/gen_sns_table.py`), with a
+third window four steps down when two candidates both fit, sets the band by secant, closes a frequency loop on
 the continuous alias counters to within about 2 MHz, hands over to the detector with boost, and
 raises lock after 400 quiet q400 cycles with the harmonic proven by the 375/425 MHz aliases. Locked,
 it steps trk against drift; it also handles channel changes, loss of lock, standby and wake, and
