@@ -330,6 +330,10 @@ Cw_rvn rvn 0 {{cw}}
 * there: at ss_cold it failed on the twelve-cell ring (NaN from the first iteration, failure note
 * 126). The .ic holds them at 0.3 V for the operating point only; the first sample overwrites them
 .ic v(rvp)=0.3 v(rvn)=0.3
+* the main sampler's hold nodes (vsp, vsn) float in the same way: with gm_pump's inputs swapped (the
+* planted fault swap_vsp_vsn) the operating point at tt failed with them free (failure note 127); the
+* pump is off until pen rises at 10 ns, and the samples before then overwrite them
+.ic v(vsp)=0.3 v(vsn)=0.3
 """ + start_ring(setup)
 
 
