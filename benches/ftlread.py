@@ -78,8 +78,9 @@ Stages, each a transistor run at the corner that signoff sets ($SIGNOFF_HEADER, 
      seed 0 without mismatch, and each seed of SEEDS with delvtrand on the decision devices of
      sa_latch (its sal_dvt_* parameters), 20 mV/sqrt(nfin) times a standard normal from numpy's
      default_rng(seed x 1000 + latch index), each value printed in the log; every copy of a latch
-     decides in the same slots. Solver: trap, 1 ps maximum step (as the loop bench's latch run,
-     docs/failures/080), chgtol 1e-19 (docs/failures/057, 140); the sampling sweep the same. The
+     decides in the same slots. Solver: gear with trtol 1 (trap stopped at 1.13 ns at tt:
+     docs/failures/146), 1 ps maximum step (docs/failures/080), chgtol 1e-19 (docs/failures/057,
+     140); the sampling sweep the same. The
      cases are split over two ngspice runs side by side; each decision that differs from the rule
      is listed in the log ('# differs')
   6. the RTL harness per case and seed on those decisions: read (f_q), accepted or refused, scores
@@ -182,7 +183,7 @@ WIN_BEFORE = 30e-12       # ring as it is from this long before the clock's vdd/
 WIN_AFTER = 50e-12        # to this long after (sampling point 11-16 ps, aperture <= 5 ps)
 Q_READ = 190e-12          # q read this far into the slot
 LATCH_STEP = 1e-12        # as the loop bench's latch run (docs/failures/080)
-LATCH_OPTIONS = "method=trap rshunt=1e12 chgtol=1e-19"   # chgtol: docs/failures/140 (slots of slow clocks)
+LATCH_OPTIONS = "method=gear rshunt=1e12 chgtol=1e-19 trtol=1"   # chgtol: docs/failures/140; gear: 146
 LATCH_JOBS = 2
 NEAR_W = 8e-12            # a decision runs on transistors when its sampling point lies within this of a
                           # ring crossing (the sampling sweep's rising/falling spread, the mismatch's
