@@ -20,7 +20,7 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 | R7 | wake from standby has no way to lock | rtl bench, cases standby_wake, wake_toggle_then_quiet, wake_keeps_toggling: b and trk held, wake relocks by the detector alone, a wake that keeps toggling gives lol after the 2 µs mask and re-acquires | closed for the logic (rtl); open: standby on transistors and the model's standby_relock (pending) |
 | R8 | handover errors exceed the lock-in range | the smp tap's v(Δt) over ±90 ps at every corner, peak over slope 1.56–1.63 rad (blk_out_buffer, five corners); the sampler keeps it, 0.97–1.01 rad for a 5.6 GHz sine (blk_ss_sampler) | v(Δt) part closed; lock-in per corner, standby_relock and cold_start are the model's (pending). The ring's temperature coefficient (−510 to −600 ppm/°C, docs/failures/010) is over the 150 ppm/°C that the wake error allows |
 | R9 | ring-to-buffer levels make a dead zone | blk_out_buffer at every corner: AC-coupled self-biased first stage, ckp/ckn duty 49.4–50.2 %, v(Δt) of the smp tap without a dead zone (−15 ps: −70 to −80 mV, +15 ps: +66 to +74 mV) | closed |
-| R10 | ftlread does not fit CI | tuning and loop print sim_time_ns and sim_steps at every corner; the CI time of `.ci/run` is in the README; benches/ftlread.py presets the multipliers and runs the latch decisions in 200 ps slots (docs/failures/110) | open: ftlread still costs about 8 core-hours a corner (two transistor cp_mult runs of about 145 CPU-minutes each, docs/failures/112), so it is not in the sign-off set (pending: ftl_read) |
+| R10 | ftlread does not fit CI | tuning and loop print sim_time_ns and sim_steps at every corner; the CI time of `.ci/run` is in the README; benches/ftlread.py presets and aligns the multipliers (trim runs of each multiplier, cp_lock's count preset through bench-only switches), runs on transistors only the latch decisions within 8 ps of a ring crossing plus a seeded 1-in-20 check of the rest, and prints each stage's CPU (docs/failures/110-113, 140-146) | open: a corner still costs about 3.5 core-hours at best: the preset multipliers lock 1.9 µs after en (docs/failures/145, open), and the two of them through the window pair alone need about 60 CPU-minutes; not in the sign-off set, no read figure yet (pending: ftl_read) |
 | R11 | LDO noise line understated | blk_ldo: 2.27–2.38 nV/√Hz mean over 1–200 MHz (≤ 5) at five corners | open: the model's jitter by source (pending) |
 | R12 | LDO headroom at the low supply | blk_ldo at ss_hot and ss_cold: vreg 0.5354 / 0.5254 V, dropout 53.5 / 43.1 mV at 6 mA (≥ the ring's 3.6 mA there, 5.9 mA at most anywhere), PSRR 44.2 / 46.8 dB at 10 MHz | closed |
 | R13 | direction bits near a fold mislead the decoder | rtl bench, case decode_folds: 138 of 138 frequencies within 9 MHz of the folds read within 8 MHz; no direction bit decides (C3) | closed for the decoder (rtl); open: ftlread's fold cases on transistors (pending) |
