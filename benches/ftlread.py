@@ -78,8 +78,8 @@ Stages, each a transistor run at the corner that signoff sets ($SIGNOFF_HEADER, 
      seed 0 without mismatch, and each seed of SEEDS with delvtrand on the decision devices of
      sa_latch (its sal_dvt_* parameters), 20 mV/sqrt(nfin) times a standard normal from numpy's
      default_rng(seed x 1000 + latch index), each value printed in the log; every copy of a latch
-     decides in the same slots. Solver: gear with trtol 1 (trap stopped at 1.13 ns at tt:
-     docs/failures/146), 1 ps maximum step (docs/failures/080), chgtol 1e-19 (docs/failures/057,
+     decides in the same slots. Solver: gear with trtol 1 (at tt both trap and gear stopped
+     the first latch deck at 1.13 ns: docs/failures/146, open), 1 ps maximum step (docs/failures/080), chgtol 1e-19 (docs/failures/057,
      140); the sampling sweep the same. The
      cases are split over two ngspice runs side by side; each decision that differs from the rule
      is listed in the log ('# differs')

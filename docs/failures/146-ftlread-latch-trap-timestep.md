@@ -1,4 +1,4 @@
-# 146 ftlread: the latch decks stopped at 1.13 ns under trap on the multipliers' clocks
+# 146 ftlread: the latch decks stopped at 1.13 ns on the multipliers' clocks (open)
 
 **What failed.** Stages 4-6 at tt on the multiplier clocks of build/ftlread/tt_mult2 (build/ftl2/tt46,
 all 23 cases, seeds 0, 1, 2, the near-crossing selection of docs/failures/140): the first latch
@@ -13,9 +13,15 @@ gear and trtol 1 (b.sp: 7057 time points to 1.6 ns). Trap's ringing on the Stron
 nodes, which gear damps, is the likely reason; the slot's 84 ps clock edge leaves the latch longer
 near its metastable point than the 20 ps edges of the loop bench's latch run.
 
-**Fix.** The latch decks and the sampling sweep run with gear and trtol 1 (LATCH_OPTIONS). The
-stage-4-6 run at tt was restarted on this change after the session's CI; its figure is not in this
-commit.
+**Fix.** Not found. The latch decks and the sampling sweep were moved to gear with trtol 1
+(LATCH_OPTIONS), but the rerun of stages 4-6 at tt on that change (build/ftl2/tt46b) stopped at the
+same instant, 1.1344 ns, with the same node, after 682 s of CPU: the cut copy that ran through
+differed only in its stop time (1.6 ns against 27.5 ns), which sets ngspice's first step and
+breakpoint handling, so the pass of b.sp was not a fix. gear stays (no run was worse with it). Ways
+not tried yet: case 22's 425 MHz slot alone, to find which latch copy and which input edge stall the
+step; a ring-source edge that is not placed within a picosecond of the clock's slow edge start; the
+loop bench's latch options (failure note 080) with a shorter slot.
 
-**Runs that show it.** build/ftl2/tt46/spec/ftl2_tt46/tt/latches0.log (the stop), build/lead/lt/a.log
-(trap, trtol 1: the same stop), b.log (gear: runs through).
+**Runs that show it.** build/ftl2/tt46/spec/ftl2_tt46/tt/latches0.log (trap: the stop),
+build/ftl2/tt46b/spec/ftl2_tt46/tt/latches0.log (gear: the same stop), build/lead/lt/a.log (trap,
+trtol 1, cut to 1.6 ns: the same stop), b.log (gear, cut to 1.6 ns: runs through).
