@@ -60,7 +60,7 @@ corners that the row is judged at. Stretch rows gate nothing.
 | cold_start | ≤ 12 us | not measured | — | pending: the model bench is not built: cold start from every band code with the multipliers' measured lock time |
 | wrong_harmonic | ≤ 0 | not measured | — | pending: the model bench is not built |
 | standby_relock | ≤ 1 us | not measured | — | pending: the model bench is not built, nor the standby mode; ring + ldo + cgm_bias drift -112 to +78 ppm/C on the channel bands (2.78 MHz for 5 C at ss_cold; tuning, build/w2/final_tuning), within the 150 ppm/C that this row's wake error allows |
-| ftl_read | ≤ 0 | not measured | — | pending: the ftlread bench (benches/ftlread.py, tests/ftlread/) is not in signoff/flaxlock.toml and has no read_errors figure at any corner yet: a corner costs about 3.5 core-hours at best against the architecture's 10 core-minutes and CI's 90 minutes (docs/failures/112). At tt, stages 1-3 of commit 1f00d7a ran whole (build/ftlread/tt_mult2: lock375 1.97 us, lock425 1.88 us after en, 5.4 core-hours); stages 4-6 on them (latch decisions within 8 ps of a ring crossing on transistors, a seeded 1-in-20 check of the rest) stopped at 1.13 ns of the first latch deck under trap (build/ftl2/tt46, docs/failures/146); the rerun under gear (build/ftl2/tt46b) had not ended when this commit was made. Three recorded attempts at the cost: slotted latch decisions (docs/failures/110), the preset and aligned multipliers (111, 113, 141-144), the near-crossing selection and cp_lock's count preset (140, 145); the multipliers still lock 1.9 us after en with the preset (145 open), and the two of them through the window pair alone need about 60 CPU-minutes a corner |
+| ftl_read | ≤ 0 | not measured | — | pending: the ftlread bench (benches/ftlread.py, tests/ftlread/) is not in signoff/flaxlock.toml and has no read_errors figure at any corner yet: a corner costs about 3.5 core-hours at best against the architecture's 10 core-minutes and CI's 90 minutes (docs/failures/112). At tt, stages 1-3 of commit 1f00d7a ran whole (build/ftlread/tt_mult2: lock375 1.97 us, lock425 1.88 us after en, 5.4 core-hours); stages 4-6 on them (latch decisions within 8 ps of a ring crossing on transistors, a seeded 1-in-20 check of the rest) stopped at 1.13 ns of the first latch deck under trap (build/ftl2/tt46), and so did the rerun under gear (build/ftl2/tt46b; docs/failures/146, open): the bench has not yet made a read on transistor clocks. Three recorded attempts at the cost: slotted latch decisions (docs/failures/110), the preset and aligned multipliers (111, 113, 141-144), the near-crossing selection and cp_lock's count preset (140, 145); the multipliers still lock 1.9 us after en with the preset (145 open), and the two of them through the window pair alone need about 60 CPU-minutes a corner |
 | logic_bench | ≤ 0 | 0  | tt (of tt) | met |
 | logic_setup | ≥ 0 ns | not measured | — | pending: the OpenROAD flow of the logic is not built |
 | logic_hold | ≥ 0 ns | not measured | — | pending: the OpenROAD flow of the logic is not built |
