@@ -73,11 +73,11 @@ Plots from the same run: `docs/plots/tuning.png` (the 32 bands over the usable v
 margin); `make plots` and `make lock` make them again from runs of their own.
 
 ### The other channels at tt (not rows)
-`make channels` (the loop bench by hand with `--n 12` and `--n 13`), on the blocks of commit b306660 (twelve trk cells at mid-travel):
+`make channels` (the loop bench by hand with `--n 12` and `--n 13`), on the blocks of commit 75a2c31 (twelve trk cells at mid-travel, vref's slope that follows the process; build/bench/loop-tt-n12, -n13):
 | channel | locked | band | lock after enabling (ns) | phase error (ps) | static offset (ps) | power (mW) | spur (dBc) | q400 margin (ps) |
 |---|---|---|---|---|---|---|---|---|
-| 4.8 GHz (N = 12) | 1 | 9 | 27.8 | −1.06 | −6.26 | 3.86 | −81.4 | 48.8 |
-| 5.2 GHz (N = 13) | 1 | 14 | 25.5 | −0.39 | −6.19 | 3.87 | −75.8 | 44.8 |
+| 4.8 GHz (N = 12) | 1 | 9 | 27.8 | −1.29 | −6.26 | 3.88 | −81.4 | 49.0 |
+| 5.2 GHz (N = 13) | 1 | 14 | 25.5 | −0.53 | −6.18 | 3.89 | −75.7 | 44.8 |
 
 ## Set-up on a fresh machine: two commands
 ```
