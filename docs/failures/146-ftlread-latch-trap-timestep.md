@@ -17,11 +17,13 @@ near its metastable point than the 20 ps edges of the loop bench's latch run.
 (LATCH_OPTIONS), but the rerun of stages 4-6 at tt on that change (build/ftl2/tt46b) stopped at the
 same instant, 1.1344 ns, with the same node, after 682 s of CPU: the cut copy that ran through
 differed only in its stop time (1.6 ns against 27.5 ns), which sets ngspice's first step and
-breakpoint handling, so the pass of b.sp was not a fix. gear stays (no run was worse with it). Ways
-not tried yet: case 22's 425 MHz slot alone, to find which latch copy and which input edge stall the
-step; a ring-source edge that is not placed within a picosecond of the clock's slow edge start; the
-loop bench's latch options (failure note 080) with a shorter slot.
+breakpoint handling, so the pass of b.sp was not a fix. gear stays (no run was worse with it). Case 22's
+425 MHz latches alone (their source, the three copies and the clocks cut out of the same deck,
+build/lead/lt/c22t.sp and c22g.sp, the whole 27.5 ns) ran through under both trap (37 500 time
+points) and gear (69 383): the stall is not in that slot by itself but in the step sequence that the
+whole deck's many latches make together. The next try is one latch deck a case (its three clocks and
+copies), run side by side, which also gives each deck fewer time points.
 
 **Runs that show it.** build/ftl2/tt46/spec/ftl2_tt46/tt/latches0.log (trap: the stop),
 build/ftl2/tt46b/spec/ftl2_tt46/tt/latches0.log (gear: the same stop), build/lead/lt/a.log (trap,
-trtol 1, cut to 1.6 ns: the same stop), b.log (gear, cut to 1.6 ns: runs through).
+trtol 1, cut to 1.6 ns: the same stop), b.log (gear, cut to 1.6 ns: runs through), c22t.log and c22g.log (case 22's 425 MHz latches alone: run through).
