@@ -6,12 +6,16 @@ What it runs, in order, and what counts as a failure:
   1. the SNS table is current: `rtl/gen_sns_table.py --check rtl/sns_table_pkg.sv` (case sns_table)
   2. `verilator --lint-only -Wall` on rtl/*.sv, top flaxlock_ctrl: every warning is a failure of the
      case lint (fixed in the RTL, never waived)
-  3. the Verilator bench tests/rtl/tb_main.cpp (a simple plant: band table, vctrl, detector, ideal
-     latches with an alias-error option, multipliers with a lock delay, vc_monitor) built with the
-     RTL, then every case it lists, one process a case; each prints `case NAME pass|miss ...`
+  3. the Verilator bench tests/rtl/tb_main.cpp (a simple plant: band table, vctrl with the pump's
+     and the varactor's saturation at 0.50 V, a detector that captures whichever harmonic of
+     400 MHz lies within its lock-in, a ring restarted at a seeded phase and delay, ideal latches
+     with alias-error and stray-edge options, multipliers with a lock delay, vc_monitor) built with
+     the RTL, then every case it lists, one process a case; each prints `case NAME pass|miss ...`
+     and, as notes, each ring restart's seed, phase and delay
   4. model/ftl.py --check on the traces the cases wrote: each decision of the RTL (alias counts of
-     every decode window, each decode, each band-set step, each FLL pulse and evaluation) recomputed
-     by the Python mirror; every difference is a failure
+     every decode window, each decode, each band-set step, each FLL pulse and evaluation, each tick
+     of the harmonic proof, each q400 toggle while lol is armed) recomputed by the Python mirror;
+     every difference is a failure
 It builds in $SIGNOFF_DIR when run by signoff, else in build/rtl/. A build that fails, a case that
 crashes, exits non-zero or prints no verdict, and a check that cannot run make the bench exit
 non-zero (and count as failures): none is a pass.
@@ -49,6 +53,20 @@ Prints:
   drift_steps_up, drift_steps_dn, drift_past_mv_up, drift_past_mv_dn, drift_rate_mhz_us_up/_dn
                     drift tracking at design review R5's fastest drift (one cell per 100 us): the
                     steps, and how far vctrl ran past the window's edge before trk ran out
+  drift_exh_to_lol_us, drift_vctrl_at_lol_mv, drift_df_at_lol_mhz, drift_relock_us, drift_relock_band_step
+                    drift_up after trk ran out, the drift going on (design review L2, L3): time to
+                    lol, vctrl and the ring's offset without the detector's part on the cycle before,
+                    the re-acquisition's time to lock and its band change
+  lol_us_beat_0p05mhz, _0p2mhz, _0p4mhz
+                    a locked ring forced to slip at 0.05, 0.2, 0.4 MHz: time to lol (one beat
+                    period at most: 20, 5, 2.5 us; L2)
+  nb_lock_us_plus, nb_lock_us_minus
+                    channel write to lock when the ring reaches the detector near (N +- 1) x 400 MHz
+                    (the proof refuses it, DET's 20 us ends in lol, the re-acquisition locks on N)
+  stray1_*, stray2_*  one and two stray 375 MHz latch edges during the proof: restarts after the
+                    first stray (0 to pass) and the time to lock (L4)
+  wake_random_lock_us_max, wake_random_restarts
+                    six wakes at seeded random phases and delays: the longest wake to lock
   centre_err_mv_v0, _v150, _v500, _v700   vctrl at the first decode minus the window's middle, by start vctrl
 Run: python3 benches/rtl.py [--jobs 1] [--k K] [--only CASE ...]
 (--k: the ring's trk cell count, flaxlock_ctrl's parameter K, 3-16; default 12, the ring as built)
@@ -159,7 +177,7 @@ def main():
         sm = re.search(r"^sim_us \S+ (\S+)$", out, re.M)
         if sm:
             sim_us += float(sm.group(1))
-        for note in re.findall(r"^note .*$", out, re.M)[:5]:
+        for note in re.findall(r"^note .*$", out, re.M)[:8]:
             print("# " + note.replace("=", ":"))
     failures += misses
 

@@ -15,6 +15,10 @@ decision by decision against it on recorded traces. One function a block, names 
                 fraction assist_k)
   fll_pulse     rtl/fll.sv's assist pulse for a frequency error
   fll_eval      rtl/fll.sv's decision after a measurement on the continuous counters
+  harm_step     rtl/lock_det.sv's harmonic proof at a window tick: the 375/425 MHz running counts
+                within HARM_TOL of the channel's, HARM_WIN windows in a row (design review L4)
+  LolRule       rtl/lock_det.sv's loss of lock: while locked one q400 toggle, otherwise (wake or
+                DET after its mask) two toggles LOL_WIN cycles or less apart (design review L2)
 Units as in the RTL: alias counts in 3.125/m MHz over 8 x 40 ns x m windows; frequencies in FQ
 units of 0.390625 MHz (N x 400 MHz = N x 1024 FQ); the harness's time unit is 40 ns / 8160.
 
@@ -54,6 +58,8 @@ RMAX = 1023
 S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
 MAX_ITER, MAX_PULSE = 12, 1023                          # fll
 ASSIST_K = 31                   # regs: reset of ASSIST, the decode's step as T_up x 31/256
+HARM_WIN, HARM_TOL = 25, 4      # lock_det: the proof's windows, its tolerance in counts (L4)
+LOL_WIN = 400                   # lock_det: two toggles this many cycles apart or less (wake, DET)
 EXP375 = (3, 2, 1)              # alias counts a 40 ns window at lock, N = 12, 13, 14
 EXP425 = (5, 4, 3)
 T_REF_U = 510                   # clk_ref period, harness units
@@ -288,6 +294,46 @@ def fll_eval(m, d375, d425, ch, it, delta_q):
     return 1, delta_new, m_new, 0, 0
 
 
+# ------------------------------------------------------------------------------ lock_det
+def harm_step(hrun, w, d375, d425, ch, harm_ok):
+    """The harmonic proof at a window tick (detector on, multipliers running): the running counts
+    d375, d425 since the proof's start (c - s, 10 bits) against (w + 1) windows of the channel's
+    aliases. Returns (hrun, w, harm_ok) after the tick."""
+    e375 = d375 - (w + 1) * EXP375[ch]
+    e425 = d425 - (w + 1) * EXP425[ch]
+    hfit = abs(e375) <= HARM_TOL and abs(e425) <= HARM_TOL
+    if not hrun or not hfit or w == HARM_WIN - 1:
+        if hrun and not hfit:
+            harm_ok = 0
+        elif hrun and w == HARM_WIN - 1:
+            harm_ok = 1
+        return 1, 0, harm_ok
+    return 1, w + 1, harm_ok
+
+
+class LolRule:
+    """Loss of lock, one clk_ref edge at a time, driven by events: arm(cycle, arm, one) when
+    lol_arm or lol_one change after that cycle's edge, toggle(cycle) for a q400 toggle that the
+    next edge sees while armed; toggle returns whether that edge raises lol_evt."""
+
+    def __init__(self):
+        self.arm, self.one = 0, 0
+        self.z = 0          # the edge at which `since` was last set to 0
+        self.seen = 0
+
+    def set_arm(self, cycle, arm, one):
+        if arm and not self.arm:
+            self.z, self.seen = cycle, 0     # edge `cycle` still saw lol_arm low: since = 0, seen = 0
+        self.arm, self.one = arm, one
+
+    def toggle(self, cycle):
+        edge = cycle + 1
+        since = min(LOL_WIN, (edge - 1) - self.z)
+        evt = bool(self.one or (self.seen and since < LOL_WIN))
+        self.z, self.seen = edge, 1
+        return evt
+
+
 # ------------------------------------------------------------------------------ ideal decode
 def ideal_stream(f_hz, fs_hz, n, phase0):
     return "".join("1" if ((phase0 + f_hz * i / fs_hz) % 1.0) < 0.5 else "0" for i in range(n))
@@ -362,6 +408,9 @@ def check_traces(paths):
         wins = []
         fll_delta = 0
         cent_len = None
+        lol = LolRule()
+        lol_want = set()         # edges at which the mirror raises lol_evt
+        lol_got = set()          # ... and the RTL (LEVT)
         with open(path) as fh:
             lines = fh.read().splitlines()
         i = 0
@@ -427,6 +476,26 @@ def check_traces(paths):
                 if mod != rtl:
                     diffs.append(f"{name}: fll eval m={m} d375={d375} d425={d425}: model {mod}, RTL {rtl}")
                 fll_delta = rtl[1]
+            elif kind == "HARM":
+                arrow = tok.index("->")
+                hrun, w, d375, d425, ch, hok = (int(x) for x in tok[1:arrow])
+                rtl = tuple(int(x) for x in tok[arrow + 1:arrow + 4])
+                mod = harm_step(hrun, w, d375, d425, ch, hok)
+                decisions += 1
+                if mod != rtl:
+                    diffs.append(f"{name}: harmonic proof w={w} d375={d375} d425={d425} ch={ch}: "
+                                 f"model {mod}, RTL {rtl}")
+            elif kind == "LARM":
+                lol.set_arm(int(tok[1]), int(tok[2]), int(tok[3]))
+            elif kind == "LTOG":
+                cyc = int(tok[1])
+                decisions += 1
+                if lol.toggle(cyc):
+                    lol_want.add(cyc + 1)
+            elif kind == "LEVT":
+                lol_got.add(int(tok[1]))
+        for e in sorted(lol_want ^ lol_got):
+            diffs.append(f"{name}: lol at edge {e}: model {int(e in lol_want)}, RTL {int(e in lol_got)}")
     return decisions, diffs
 
 

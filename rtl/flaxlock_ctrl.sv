@@ -123,10 +123,10 @@ module flaxlock_ctrl #(
   );
 
   // ------------------------------------------------------------ lock, drift
-  logic       quiet_ok, lol_evt, det_acq, lol_arm;
+  logic       quiet_ok, lol_evt, det_acq, lol_arm, lol_one;
   logic [9:0] quiet_target;
   lock_det #(.CNT_W(CNT_W)) u_lock (
-    .clk(clk_ref), .rst_n(rstref_n), .det_on(pump_en), .acq(det_acq), .lol_arm, .q400(q400_r),
+    .clk(clk_ref), .rst_n(rstref_n), .det_on(pump_en), .acq(det_acq), .lol_arm, .lol_one, .q400(q400_r),
     .quiet_target, .tick, .ch, .c375, .c425, .quiet_ok, .harm_ok, .lol_evt
   );
 
@@ -146,7 +146,7 @@ module flaxlock_ctrl #(
     .dec_done, .dec_ok, .dec_f, .dec_dstep,
     .bs_start, .bs_first, .bs_done, .bs_settled, .bs_unreach, .bs_b_next, .bs_f_sel,
     .fll_start, .fll_delta0, .fll_up_i, .fll_dn_i, .fll_done, .fll_err,
-    .quiet_ok, .harm_ok, .lol_evt, .det_acq, .lol_arm, .quiet_target,
+    .quiet_ok, .harm_ok, .lol_evt, .det_acq, .lol_arm, .lol_one, .quiet_target,
     .trk_load_mid, .drift_en,
     .bias_en, .ldo_en, .ring_en, .buf_en, .pulser_en, .pump_en, .mult_en, .trk_fast, .boost,
     .fll_up, .fll_dn, .b,

@@ -1,24 +1,37 @@
-// lock_det: lock and loss-of-lock detection (flaxlock architecture, Logic; rule C5 of the logic page).
+// lock_det: lock and loss-of-lock detection (flaxlock architecture, Logic; rule C5 of the logic page;
+// design review L2, L4).
 //  - quiet: q400 (the 400 MHz latch, clocked by lat400 a quarter period after the locked crossing)
 //    is constant in lock. quiet_ok rises after quiet_target cycles without a toggle with the
 //    detector on: 400 (1 us) after acquisition and on wake unless the model shows fewer safe
 //    (>= 200, W11). A ring 5 MHz off toggles q400 every 40 cycles, 3 MHz off every 67: neither
 //    passes.
-//  - harmonic proof: while the multipliers run, the 375 and 425 MHz aliases must read the channel's
-//    (E375, E425 counts a 40 ns window) within one count over HARM_WIN windows: a neighbouring
-//    harmonic is 400 MHz away and reads 16 counts a window off.
-//  - lol: LOL_TOG or more q400 toggles inside one LOL_WIN-cycle window, while lol_arm.
+//  - harmonic proof (L4): while the multipliers run, the 375 and 425 MHz aliases' running counts
+//    over the proof's windows must stay within HARM_TOL counts of the channel's (E375, E425 counts
+//    a 40 ns window, times the windows so far) at every window, for HARM_WIN windows in a row.
+//  - lol (L2): while lol_arm, with lol_one (locked) a single q400 toggle is a loss of lock; without
+//    it (wake after its mask, DET after its mask) two toggles LOL_WIN cycles or less apart.
 module lock_det #(
   parameter int HARM_WIN = 25,   // windows (1 us): the aliases hold for as long as lock needs quiet
-  parameter int LOL_WIN  = 400,  // cycles (1 us) a lol window
-  parameter int LOL_TOG  = 2,    // toggles in a window for lol: a slip toggles q400 twice a beat
+  parameter int HARM_TOL = 4,    // counts (L4): a neighbouring harmonic (N +- 1, 400 MHz away) reads
+                                 // 25 MHz more or less alias at both 375 and 425 MHz, one count a
+                                 // 40 ns window, so its running count leaves the channel's by one
+                                 // count a window, 25 over the proof: +-4 fails it within its first 6
+                                 // windows (the running count's own +-1 of edge quantisation counted);
+                                 // one stray latch edge (a chatter near a crossing: the 375 MHz latch
+                                 // steps 11.9 ps a sample at N = 14 on cp_mult's slow clock edges) adds
+                                 // one count and no longer restarts the proof
+  parameter int LOL_WIN  = 400,  // cycles (1 us): two toggles this close are a lol where one is not enough
+                                 // (wake after its mask, DET after its mask); a slip toggles q400 twice a beat
   parameter int CNT_W    = 10
 ) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             det_on,       // detector (pump) enabled
   input  logic             acq,          // multipliers running: harmonic check on
-  input  logic             lol_arm,      // lol detection enabled (locked, or wake after the mask)
+  input  logic             lol_arm,      // lol detection enabled (locked, or wake or DET after the mask)
+  input  logic             lol_one,      // locked: one q400 toggle is a lol (L2: q400 keeps >= 30 ps of
+                                         // margin in lock, more than the 25 ps p-p ripple row, a trk step's
+                                         // 10 ps and 15 sigma of jitter, so any toggle is a slip)
   input  logic             q400,         // registered in clk_ref
   input  logic [9:0]       quiet_target, // cycles
   input  logic             tick,
@@ -57,6 +70,7 @@ module lock_det #(
   logic [10:0]      x375, x425;
   logic signed [CNT_W+1:0] e375, e425;
   logic             hfit;
+  localparam logic signed [CNT_W+1:0] TOL = (CNT_W+2)'(HARM_TOL);
   always_comb begin
     d375 = c375 - s375;
     d425 = c425 - s425;
@@ -64,7 +78,7 @@ module lock_det #(
     x425 = (11'(w) + 11'd1) * 11'(exp425(ch));
     e375 = $signed({2'b00, d375}) - $signed({1'b0, x375});
     e425 = $signed({2'b00, d425}) - $signed({1'b0, x425});
-    hfit = (e375 >= -12'sd1) && (e375 <= 12'sd1) && (e425 >= -12'sd1) && (e425 <= 12'sd1);
+    hfit = (e375 >= -TOL) && (e375 <= TOL) && (e425 >= -TOL) && (e425 <= TOL);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -92,30 +106,27 @@ module lock_det #(
     end
   end
 
-  // loss of lock
-  logic [8:0] lw;
-  logic [1:0] ltog;
+  // loss of lock. since: cycles since the last toggle while armed (saturating at LOL_WIN); seen: a
+  // toggle has come since lol_arm rose. A second toggle with since < LOL_WIN is LOL_WIN cycles or
+  // less after the first: a sliding window, so no pair is split across a fixed window's boundary.
+  logic [9:0] since;
+  logic       seen;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lw      <= '0;
-      ltog    <= '0;
+      since   <= '0;
+      seen    <= 1'b0;
       lol_evt <= 1'b0;
     end else begin
       lol_evt <= 1'b0;
       if (!lol_arm) begin
-        lw   <= '0;
-        ltog <= '0;
-      end else begin
-        if (lw == 9'(LOL_WIN - 1)) begin
-          lw   <= '0;
-          ltog <= '0;
-        end else begin
-          lw <= lw + 1'b1;
-          if (tog) begin
-            if (ltog != 2'd3) ltog <= ltog + 1'b1;
-            if (32'(ltog) + 1 == LOL_TOG) lol_evt <= 1'b1;
-          end
-        end
+        since <= '0;
+        seen  <= 1'b0;
+      end else if (tog) begin
+        if (lol_one || (seen && since < 10'(LOL_WIN))) lol_evt <= 1'b1;
+        seen  <= 1'b1;
+        since <= '0;
+      end else if (since != 10'(LOL_WIN)) begin
+        since <= since + 1'b1;
       end
     end
   end

@@ -12,11 +12,12 @@
 //   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
 //   DEC again) -> FLL (to |df| <= 3 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
 //   lock when q400 has been quiet QUIET_ACQ cycles and the 375/425 aliases prove the harmonic)
-//   -> LOCKED (multipliers off; drift_trk on; lol -> re-acquire from MULT).
+//   -> LOCKED (multipliers off; drift_trk on; one q400 toggle is a lol -> re-acquire from MULT, L2).
 //   STBY from LOCKED on request: ring, buffer, pulser, pump, multipliers off; bias and ldo on; b,
 //   trk held, vctrl held by the pump's high impedance; drift and lol masked. WAKE: ring, pulser
 //   and pump on (on a clk_ref edge), boost, lol masked WAKE_MASK cycles; lock after quiet_wake quiet
-//   cycles with the harmonic proof from before standby; lol after the mask -> re-acquire.
+//   cycles with the harmonic proof from before standby; lol (two q400 toggles within 1 us) after the
+//   mask -> re-acquire.
 //   A channel write re-acquires (from BIAS if the bias is off, else from MULT); a request outside
 //   12-14 only raises fail. fail (FAIL state) holds the loop where it is with the FTL stopped.
 module seq
@@ -101,6 +102,7 @@ module seq
   input  logic             lol_evt,
   output logic             det_acq,
   output logic             lol_arm,
+  output logic             lol_one,      // locked: one q400 toggle is a lol (design review L2)
   output logic [9:0]       quiet_target,
   // drift_trk
   output logic             trk_load_mid,
@@ -210,6 +212,7 @@ module seq
     lol_arm   = (st == ST_LOCKED) ||
                 (st == ST_WAKE && tdet >= 14'(WAKE_MASK)) ||
                 (st == ST_DET && tdet >= 14'(DET_LOL_MASK));
+    lol_one   = (st == ST_LOCKED);    // L2: a slip of any beat rate toggles q400 at least once
     drift_en  = (st == ST_LOCKED);
     lock      = (st == ST_LOCKED);
     boost     = (st == ST_DET || st == ST_WAKE) && (tdet < 14'(BOOST_CYC));

@@ -50,8 +50,8 @@ module sns_decode
   input  logic           rst_n,
   input  logic           start,     // one cycle; inputs must hold until done
   input  logic [1:0]     msh,       // log2 m: 0, 1, 2
-  input  logic           tsel = 1'b0, // table B and its step range (the third window's decode);
-                                      // table A when left open (the ftlread bench's harness decodes two windows)
+  input  logic           tsel,      // table B and its step range (the third window's decode); 0: table A
+                                    // (every instance ties it: no port default, which a synthesis flow may not take)
   input  logic [N_W-1:0] n1_375, n1_400, n1_425,
   input  logic [N_W-1:0] n2_375, n2_400, n2_425,
   output logic           done,      // one cycle, with the results below valid until the next start

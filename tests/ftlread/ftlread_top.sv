@@ -85,7 +85,7 @@ module ftlread_top (
   end
 
   sns_decode u_dec (
-    .clk(clk_ref), .rst_n(rstref_n), .start(dec_start), .msh(2'd0),
+    .clk(clk_ref), .rst_n(rstref_n), .start(dec_start), .msh(2'd0), .tsel(1'b0),   // table A: two windows
     .n1_375, .n1_400, .n1_425, .n2_375, .n2_400, .n2_425,
     .done(dec_done), .ok, .f_q, .dstep_q, .r_best, .margin
   );

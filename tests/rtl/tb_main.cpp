@@ -16,9 +16,19 @@
 //    blk_gm_pump, loop_filter; the corner cases take the other corners' figures, Corner below);
 //    vc_monitor and the ring see C1's voltage + I x R1 x C1/(C1 + C2) while an assist flows, and
 //    vc_monitor compares with the corner's vth_lo and vth_hi (blk_cgm_bias); the detector,
-//    when enabled and captured (|f - N 400 MHz| < 6 MHz; lost beyond 12 MHz), a type-II sampled
-//    loop with a sine characteristic: proportional 6.4 MHz x sin(2 pi theta) (x2 in boost) and an
-//    integral step onto vctrl; lock-in about 6 MHz. Clamped to 0-0.7 V.
+//    when enabled and captured, a type-II sampled loop with a sine characteristic: proportional
+//    6.4 MHz x sin(2 pi theta) (x2 in boost) and an integral step onto vctrl. It captures the
+//    harmonic M x 400 MHz nearest the ring, whichever M (N +- 1 included: the sampler sees only the
+//    ring's phase at the reference edge, so every harmonic is a lock point), once the ring is within
+//    the lock-in (Plant::lockin, 6 MHz, inside the plan's 5-7.8 MHz) of it, and lets go beyond 12 MHz.
+//    The pump cannot raise vctrl past 0.50 V (its compliance; a filter charged higher, the cases
+//    from 0.7 V, only comes down), and the varactor saturates there: Kv falls linearly from its
+//    value at 0.47 V to 0 at 0.50 V and stays 0 above, so a locked loop whose trk has run out
+//    loses hold and slips (design review L3). vctrl >= 0 V.
+//  - ring restart: at each rise of ring_en (cold start, re-acquisition, wake) the ring starts at a
+//    seeded random phase after a seeded delay of 0-2 reference cycles (Plant::seed, fixed per case
+//    and printed with each restart as a note); the fixed-frequency source of the decoder vectors
+//    keeps the phase its case sets.
 //  - latches: ideal sign samplers of the ring's phase at their clocks (q400 at the ref edge + 25
 //    ps); an alias error option adds a frequency offset per latch of the sign that raises (or
 //    lowers) that latch's alias by the given MHz, switched between two sets at each assist step.
@@ -37,6 +47,7 @@
 #include <cstring>
 #include <functional>
 #include <map>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -92,6 +103,14 @@ struct Plant {
   double v_fix = 0.325;
   double drift = 0, drift_rate = 0;             // Hz, Hz/s (temperature)
   double kick = 0;                              // Hz, a sudden offset (lol case)
+  double fll_kick = 0;                          // Hz added when FLL is first entered, removed at the next
+                                                // MULT: the ring handed to the detector near N +- 1
+  bool fll_kicked = false;
+  int stray_dom = -1;                           // latch (0: 375, 2: 425) given stray edges
+  std::vector<int64_t> stray_at;                // ... one at its first clean low sample after each of these
+                                                // clk_ref cycles (in order)
+  int64_t stray_t = -1;                         // when the first was given
+  int strays = 0;                               // stray edges given
   double beat = 0;                              // Hz: ring forced N*400M+beat while detector on
   double mult_delay[2] = {1e-6, 1e-6};
   bool mult_never[2] = {false, false};
@@ -105,6 +124,15 @@ struct Plant {
   double f = 5.6e9;       // ring frequency for the current cycle
   double errph[3] = {0, 0, 0};
   bool captured = false;
+  int harm = 0;                                 // the harmonic captured (M of M x 400 MHz)
+  // pump and varactor saturation (L3)
+  double v_sat = 0.50, v_knee = 0.47;           // V: no pump current past v_sat; Kv 0 from v_sat
+  double lockin = 6e6, release = 12e6;          // Hz: capture and release distances
+  // ring restart (L3)
+  uint32_t seed = 1;
+  std::mt19937 rng{1};
+  bool ring_on = false;
+  int restarts = 0;
   double t_mult_on[2] = {-1, -1};
   bool mult_on[2] = {false, false};
   bool last_up = false, last_dn = false;
@@ -116,12 +144,20 @@ struct Plant {
   }
   double step_f(int b) const { return s0 + (s1 - s0) * (b < 31 ? b : 30) / 31.0; }
   double kv(int b) const { return kvf0 * band_f(b); }
+  // the varactor's tuning voltage from the window's middle: linear to v_knee, Kv falling linearly
+  // to 0 at v_sat, flat above
+  double v_tune(double v) const {
+    if (v <= v_knee) return v - 0.325;
+    double x = std::min(v, v_sat) - v_knee;
+    return (v_knee - 0.325) + x - x * x / (2 * (v_sat - v_knee));
+  }
   double v_mid() const { return (vth_lo + vth_hi) / 2; }
   void set_corner(const Corner &c) {
     i_up = c.i_up; i_dn = c.i_dn; c_f = c.c_f; r1 = c.r1;
     vth_lo = c.vth_lo; vth_hi = c.vth_hi; kvf0 = c.kvf0; f0 = c.f0;
   }
-  double phase_at(int64_t t) const { return phase + f * (t - t_ph) * U_S; }
+  // the ring's phase at t; before a restart's start (t_ph ahead of t) the ring stands still
+  double phase_at(int64_t t) const { return phase + f * (t > t_ph ? t - t_ph : 0) * U_S; }
 };
 
 struct Sim {
@@ -140,6 +176,11 @@ struct Sim {
   int last_dph = 0, last_st = 0;
   int64_t w_ts = 0;
   bool fll_eval_pend = false;
+  // lock_det's decisions: the proof's inputs at a tick (logged with its outputs a cycle later) and
+  // the lol rule's arming
+  bool hp_pend = false;
+  int hp[6] = {0, 0, 0, 0, 0, 0};
+  int larm = 0, lone = 0;
   bool band_pend = false;
   int band_in[4] = {0, 0, 0, 0};
   // case observations
@@ -186,7 +227,7 @@ struct Sim {
     double cell = p.step_f(b) / 4.0;
     double ft = 0;
     for (int i = 0; i < K; i++) ft += cell * p.trk_lvl[i];
-    return fb + ft + p.kv(b) * (v_seen() - 0.325) + p.drift + p.kick;
+    return fb + ft + p.kv(b) * p.v_tune(v_seen()) + p.drift + p.kick;
   }
 
   int sample(int dom, int64_t tt) {
@@ -198,9 +239,30 @@ struct Sim {
   // one clk_ref cycle of the plant, at the rising edge (after the DUT's edge)
   void plant_cycle() {
     const double T = T_REF * U_S;
-    // ring phase up to now
-    p.phase = top->ring_en ? p.phase_at(t) : p.phase;
-    p.t_ph = t;
+    // ring phase up to now; at a rise of ring_en the ring starts at a seeded phase after a seeded
+    // delay (0-2 clk_ref cycles), except the fixed-frequency source (decoder vectors)
+    bool on = top->ring_en;
+    if (on && !p.ring_on && p.f_fix == 0) {
+      std::uniform_real_distribution<double> u(0.0, 1.0);
+      double ph0 = u(p.rng), dl = u(p.rng);
+      p.phase = ph0;
+      p.t_ph = t + (int64_t)std::llround(dl * 2 * T_REF);
+      p.restarts++;
+      char b[160];
+      std::snprintf(b, sizeof b, "ring restart %d at %.3f us (seed %u): phase %.4f cycle, delay %.1f ps",
+                    p.restarts, n_ref / 400.0, p.seed, ph0, dl * 2 * T_REF * U_S * 1e12);
+      notes.push_back(b);
+    } else if (!on || t >= p.t_ph) {
+      p.phase = on ? p.phase_at(t) : p.phase;
+      p.t_ph = t;
+    }
+    p.ring_on = on;
+    // the neighbour-harmonic cases: the ring moved by fll_kick when FLL is first entered, back at MULT
+    {
+      int st = SIG(u_seq__DOT__st);
+      if (p.fll_kick != 0 && !p.fll_kicked && st == 5) { p.kick += p.fll_kick; p.fll_kicked = true; }
+      if (p.fll_kicked && st == 2 && p.kick != 0) p.kick -= p.fll_kick;
+    }
     // trk cells
     if (!p.trk_init) {
       for (int i = 0; i < K; i++) p.trk_lvl[i] = (top->trk >> i) & 1;
@@ -219,15 +281,19 @@ struct Sim {
     if (up && !p.last_up) p.err_set = 1;
     if (dn && !p.last_dn) p.err_set = 0;
     p.last_up = up; p.last_dn = dn;
-    p.i_net = (up ? p.i_up : 0) - (dn ? p.i_dn : 0);
+    // the pump's compliance: no up current at or past v_sat
+    double v_prev = p.vctrl;
+    p.i_net = (up && p.vctrl < p.v_sat ? p.i_up : 0) - (dn ? p.i_dn : 0);
     p.vctrl += p.i_net * T / p.c_f;
     p.drift += p.drift_rate * T;
     double fn = f_nop();
     double ftar = p.N * F_REF;
     double fprop = 0;
     if (top->pump_en && top->ring_en && p.beat == 0) {
-      if (!p.captured && std::fabs(fn - ftar) < 6e6) p.captured = true;
-      if (p.captured && std::fabs(fn - ftar) > 12e6) p.captured = false;
+      // any harmonic: the nearest one within the lock-in captures; released beyond `release`
+      int m = (int)std::lround(fn / F_REF);
+      if (!p.captured && std::fabs(fn - m * F_REF) < p.lockin) { p.captured = true; p.harm = m; }
+      if (p.captured && std::fabs(fn - p.harm * F_REF) > p.release) p.captured = false;
       if (p.captured) {
         double th = wrap(p.phase);               // ring phase at the sampling instant (lock at 0)
         double pd = std::sin(2 * M_PI * th);
@@ -242,7 +308,7 @@ struct Sim {
       p.captured = false;
     }
     if (p.vctrl < 0) p.vctrl = 0;
-    if (p.vctrl > 0.7) p.vctrl = 0.7;
+    if (p.vctrl > p.v_sat && p.vctrl > v_prev) p.vctrl = std::max(v_prev, p.v_sat);   // compliance
     fn = f_nop();
     p.f = fn + fprop;
     if (top->pump_en && p.beat != 0) p.f = ftar + p.beat;
@@ -267,6 +333,19 @@ struct Sim {
     }
     top->lock375 = p.mult_on[0] && !p.mult_never[0] && sec() - p.t_mult_on[0] >= p.mult_delay[0];
     top->lock425 = p.mult_on[1] && !p.mult_never[1] && sec() - p.t_mult_on[1] >= p.mult_delay[1];
+  }
+
+  // one stray edge (L4): a latch output high for one sample inside a low run (low before, low
+  // now and low at the next sample): one extra rising edge, one extra count
+  void stray(int dom, int prev, int64_t per) {
+    if (p.stray_dom != dom || p.strays >= (int)p.stray_at.size() || n_ref < p.stray_at[p.strays]) return;
+    uint8_t &q = dom == 0 ? top->q375 : top->q425;
+    if (prev == 0 && q == 0 && sample(dom, t + per) == 0) {
+      q = 1;
+      if (p.stray_t < 0) p.stray_t = t;
+      p.strays++;
+      top->eval();
+    }
   }
 
   int q400_sample() {
@@ -346,6 +425,31 @@ struct Sim {
       std::fprintf(tr, " %d %d %d %d %d\n", SIG(u_fll__DOT__st), dl, SIG(u_fll__DOT__m),
                    SIG(u_fll__DOT__done), SIG(u_fll__DOT__err));
       fll_eval_pend = false;
+    }
+    // lock_det (design review L2, L4): each tick of the harmonic proof (hrun, w, the running counts
+    // c - s at 375 and 425 MHz, ch, harm_ok -> hrun, w, harm_ok after the tick's edge); the lol
+    // rule's arming (LARM cycle arm one), each q400 toggle while armed (LTOG cycle: the toggle
+    // that the next edge sees) and each lol event (LEVT cycle)
+    {
+      int hrun = SIG(u_lock__DOT__hrun), w = SIG(u_lock__DOT__w), hok = SIG(u_lock__DOT__harm_ok);
+      if (hp_pend)
+        std::fprintf(tr, "HARM %d %d %d %d %d %d -> %d %d %d\n", hp[0], hp[1], hp[2], hp[3], hp[4], hp[5],
+                     hrun, w, hok);
+      hp_pend = SIG(tick) && top->pump_en && SIG(det_acq);
+      if (hp_pend) {
+        hp[0] = hrun; hp[1] = w;
+        hp[2] = (SIG(c375) - SIG(u_lock__DOT__s375)) & 1023;
+        hp[3] = (SIG(c425) - SIG(u_lock__DOT__s425)) & 1023;
+        hp[4] = SIG(ch); hp[5] = hok;
+      }
+      int arm = SIG(lol_arm), one = SIG(lol_one);
+      int tog = SIG(q400_r) ^ SIG(u_lock__DOT__q400_d);
+      if (SIG(u_lock__DOT__lol_evt)) std::fprintf(tr, "LEVT %lld\n", (long long)n_ref);
+      if (arm != larm || one != lone) {
+        std::fprintf(tr, "LARM %lld %d %d\n", (long long)n_ref, arm, one);
+        larm = arm; lone = one;
+      }
+      if (arm && tog) std::fprintf(tr, "LTOG %lld\n", (long long)n_ref);
     }
     if (SIG(u_fll__DOT__st) == 5) {
       int d375 = (SIG(u_fll__DOT__c375) - SIG(u_fll__DOT__s375)) & 1023;
@@ -442,7 +546,9 @@ struct Sim {
       top->clk375 = rise;
       top->eval();
       if (rise) {
+        int prev = top->q375;
         top->q375 = top->ring_en ? sample(0, t) : top->q375;
+        stray(0, prev, T375);
         smp[0].push_back({t, top->q375});
         top->eval();
       }
@@ -454,7 +560,9 @@ struct Sim {
       top->clk425 = rise;
       top->eval();
       if (rise) {
+        int prev = top->q425;
         top->q425 = top->ring_en ? sample(2, t) : top->q425;
+        stray(2, prev, T425);
         smp[2].push_back({t, top->q425});
         top->eval();
       }
@@ -941,13 +1049,160 @@ static Result case_drift(Sim &s, double sign) {
           "vctrl ran " + std::to_string(past * 1e3) + " mV past the window's edge while trk still had cells");
   figs[sign > 0 ? "drift_past_mv_up" : "drift_past_mv_dn"] = past * 1e3;
   figs[sign > 0 ? "drift_rate_mhz_us_up" : "drift_rate_mhz_us_dn"] = rate / 1e6;
-  r.check(!s.fail_seen, "fail raised on a locked loop");
   int want = sign > 0 ? s.K - s.K / 2 : s.K / 2;
   r.check(sign > 0 ? (steps_up == want && steps_dn == 0) : (steps_dn == want && steps_up == 0),
           "steps up/down " + std::to_string(steps_up) + "/" + std::to_string(steps_dn));
   r.check(exh, "trk exhausted not reported");
   r.check(((s.apb_read(R_STAT) >> 3) & 1) == 1, "status bit trk_exhausted not readable");
   figs[sign > 0 ? "drift_steps_up" : "drift_steps_dn"] = sign > 0 ? steps_up : steps_dn;
+  // up (design review L2, L3): trk exhausted and the drift going on, vctrl runs into the pump's
+  // and the varactor's saturation at 0.50 V, where Kv is 0: the loop loses hold, the phase slips,
+  // the first q400 toggle is a lol and the loop re-acquires on another band. (Down, vctrl would
+  // fall the whole 0.185 V to 0 V first: about 0.8 ms more at this rate; the up case stands for both.)
+  if (sign > 0 && exh) {
+    // the ring's frequency without the detector's part, and vctrl, on the cycle before lol (after
+    // it the re-acquisition reloads trk at once)
+    double df = 0, v = 0;
+    int64_t end_l = s.n_ref + 400 * 400;
+    while (s.n_ref < end_l && !s.top->lol && !s.top->fail) {
+      df = s.f_nop() - 13 * F_REF;
+      v = s.p.vctrl;
+      s.cycles(1);
+    }
+    r.check(s.top->lol, "no lol within 400 us of trk running out, the drift going on");
+    figs["drift_exh_to_lol_us"] = (s.n_ref - exh_ref) / 400.0;
+    figs["drift_vctrl_at_lol_mv"] = v * 1e3;
+    figs["drift_df_at_lol_mhz"] = df / 1e6;
+    int b0 = s.top->b;
+    int64_t t_lol = s.n_ref;
+    s.run_until([&] { return s.top->lock || s.top->fail; }, 60);
+    r.check(s.top->lock && ring_on_channel(s, 13), "no relock on N = 13 after the lol");
+    figs["drift_relock_us"] = (s.n_ref - t_lol) / 400.0;
+    figs["drift_relock_band_step"] = s.top->b - b0;
+  }
+  r.check(!s.fail_seen, "fail raised on a locked loop");
+  return r;
+}
+
+// L2: while locked one q400 toggle is a lol. The ring is forced to slip at a beat of beat_mhz from
+// its locked phase (a loop that has lost hold at the pump's compliance slips this way); lol must
+// rise within one beat period (a slip toggles q400 twice a beat, the first within half a beat).
+// The beat then stops and the loop must lock again.
+static Result case_lol_beat(Sim &s, double beat_mhz) {
+  Result r;
+  s.reset();
+  r.check(acquire(s, 14, 40) > 0, "no lock");
+  s.run_us(2);
+  s.lol_seen = false;
+  s.p.beat = beat_mhz * 1e6;
+  int64_t t0 = s.n_ref;
+  double period_us = 1.0 / beat_mhz;
+  s.run_until([&] { return s.top->lol || s.top->fail; }, 2 * period_us);
+  double tl = (s.n_ref - t0) / 400.0;
+  r.check(s.top->lol && tl <= period_us,
+          "no lol within one beat period (" + std::to_string(period_us) + " us): " +
+          (s.top->lol ? std::to_string(tl) + " us" : "none in two"));
+  r.check(!s.top->lock, "lock still high with lol");
+  char tag[40];
+  std::snprintf(tag, sizeof tag, "lol_us_beat_%gmhz", beat_mhz);
+  for (char *c = tag; *c; c++) if (*c == '.') *c = 'p';
+  figs[tag] = tl;
+  s.p.beat = 0;
+  s.run_until([&] { return s.top->lock || s.top->fail; }, 40);
+  r.check(s.top->lock && ring_on_channel(s, 14), "no relock after the beat stopped");
+  return r;
+}
+
+// L3, L4: the ring handed to the detector on the neighbouring harmonic (the band or the FLL gone
+// wrong: the FLL's error e is 0 at N +- 1 too, so it settles there). The detector captures it and
+// q400 goes quiet; only the harmonic proof (the 375/425 aliases, one count a window off) can refuse
+// it: no lock there, DET's 20 us ends in lol and a re-acquisition, which (the offset gone) locks on N.
+static Result case_capture_neighbour(Sim &s, int sign) {
+  Result r;
+  const int n = 13;
+  s.p.fll_kick = sign * F_REF;
+  s.reset();
+  s.p.N = n;
+  int64_t t0 = s.n_ref;
+  s.apb_write(R_CHAN, n);
+  s.cycles(4);
+  bool lock_off = false, cap_nb = false;
+  int64_t end = s.n_ref + 90 * 400;
+  while (s.n_ref < end && !s.top->fail) {
+    s.cycles(1);
+    if (s.p.captured && s.p.harm == n + sign) cap_nb = true;
+    if (s.top->lock && std::fabs(s.p.f - n * F_REF) > 100e6) lock_off = true;
+    if (s.top->lock) break;
+  }
+  r.check(cap_nb, "the detector never captured N " + std::string(sign > 0 ? "+" : "-") + " 1 (the case tests nothing)");
+  r.check(!lock_off, "lock rose on the neighbouring harmonic (f = " + std::to_string(s.p.f / 1e6) + " MHz)");
+  r.check(s.lol_seen, "no lol (re-acquisition) after the neighbour");
+  r.check(s.top->lock && ring_on_channel(s, n), "no lock on N = 13 after the re-acquisition");
+  r.check(!s.fail_seen, "fail raised");
+  figs[sign > 0 ? "nb_lock_us_plus" : "nb_lock_us_minus"] = (s.n_ref - t0) / 400.0;
+  return r;
+}
+
+// L4: stray latch edges (one extra count each, at 375 MHz, 0.2 us apart) while the harmonic proof
+// runs: the proof must not restart (the running count stays within its tolerance) and the loop
+// locks. In this plant the locked aliases are exact, so the running count is otherwise exact: one
+// stray leaves it one count off, which the former +-1 passed too; two are 2 off, which it did not.
+static Result case_stray_edge(Sim &s, int n_stray) {
+  Result r;
+  const int n = 14;
+  s.reset();
+  s.p.N = n;
+  int64_t t0 = s.n_ref;
+  s.apb_write(R_CHAN, n);
+  s.cycles(4);
+  // into DET, then the stray 0.4 us later (after the boost, with the proof running)
+  s.run_until([&] { return s.state() == ST_DET || s.top->fail; }, 40);
+  s.p.stray_dom = 0;
+  for (int k = 0; k < n_stray; k++) s.p.stray_at.push_back(s.n_ref + 160 + 80 * k);
+  int restarts_after = 0;
+  bool seen_stray = false;
+  s.run_until([&] {
+    if (s.p.stray_t >= 0) seen_stray = true;
+    // a restart after the stray: a tick with the proof running and the counts out of its tolerance
+    if (seen_stray && SIG2(s, tick) && SIG2(s, u_lock__DOT__hrun) && !SIG2(s, u_lock__DOT__hfit) &&
+        SIG2(s, pump_en) && SIG2(s, u_lock__DOT__acq))
+      restarts_after++;
+    return s.top->lock || s.top->fail;
+  }, 40);
+  r.check(s.p.strays == n_stray, std::to_string(s.p.strays) + " of " + std::to_string(n_stray) +
+          " stray edges given before lock");
+  r.check(s.top->lock && ring_on_channel(s, n), "no lock after the stray edges");
+  r.check(restarts_after == 0, std::to_string(restarts_after) + " proof restarts after the first stray edge");
+  std::string tag = "stray" + std::to_string(n_stray);
+  figs[tag + "_proof_restarts"] = restarts_after;
+  figs[tag + "_lock_us"] = (s.n_ref - t0) / 400.0;
+  return r;
+}
+
+// L3: wake at a random phase. The ring restarts at a seeded phase and delay (printed as notes);
+// six standby-wake rounds, each must lock again by the detector alone, with no lol.
+static Result case_wake_random(Sim &s) {
+  Result r;
+  s.p.seed = 20261221;
+  s.p.rng.seed(s.p.seed);
+  s.reset();
+  r.check(acquire(s, 12, 40) > 0, "no lock");
+  double worst = 0;
+  for (int k = 0; k < 6 && r.pass; k++) {
+    s.run_us(2);
+    s.apb_write(R_CTRL, 3);
+    s.run_us(3);
+    r.check(s.state() == ST_STBY, "not in standby");
+    s.lol_seen = false;
+    int64_t tw = s.n_ref;
+    s.apb_write(R_CTRL, 1);
+    s.run_until([&] { return s.top->lock || s.top->lol; }, 10);
+    r.check(s.top->lock && !s.lol_seen, "wake " + std::to_string(k + 1) + ": no lock, or lol");
+    r.check(s.top->mult_en == 0, "multipliers restarted on wake");
+    worst = std::max(worst, (s.n_ref - tw) / 400.0);
+  }
+  figs["wake_random_lock_us_max"] = worst;
+  figs["wake_random_restarts"] = s.p.restarts;
   return r;
 }
 
@@ -1146,6 +1401,16 @@ int main(int argc, char **argv) {
     {"wake_beat_40_cycles", [](Sim &s) { return case_wake_beat(s, 5.0); }},
     {"wake_beat_67_cycles", [](Sim &s) { return case_wake_beat(s, 3.0); }},
     {"lol_reacquire", case_lol},
+    // L2: one toggle while locked is a lol, whatever the beat
+    {"lol_beat_0p05mhz", [](Sim &s) { return case_lol_beat(s, 0.05); }},
+    {"lol_beat_0p2mhz", [](Sim &s) { return case_lol_beat(s, 0.2); }},
+    {"lol_beat_0p4mhz", [](Sim &s) { return case_lol_beat(s, 0.4); }},
+    // L3, L4: the detector captures the neighbouring harmonic; the proof refuses it
+    {"capture_n_plus_1", [](Sim &s) { return case_capture_neighbour(s, +1); }},
+    {"capture_n_minus_1", [](Sim &s) { return case_capture_neighbour(s, -1); }},
+    {"harm_proof_stray_edge", [](Sim &s) { return case_stray_edge(s, 1); }},
+    {"harm_proof_two_stray_edges", [](Sim &s) { return case_stray_edge(s, 2); }},
+    {"wake_random_phase", case_wake_random},
     {"drift_up", [](Sim &s) { return case_drift(s, +1); }},
     {"drift_down", [](Sim &s) { return case_drift(s, -1); }},
     {"standby_wake", [](Sim &s) { return case_standby(s, 0); }},

@@ -56,8 +56,10 @@ mirror `model/ftl.py`. Figures below name their case of that bench (`python3 ben
 logic bench's plant at tt unless a case names a corner: band table 4.08 GHz + 45-100 MHz steps,
 Kv/f0 0.1525 /V, gm_pump's assist 5.56 uA up and 5.74 uA down into 22.3 pF through R1 = 5 kohm
 (vctrl = C1 + I R1 C1/(C1 + C2) while it flows), vc_monitor at 0.1850/0.4651 V; the other corners'
-pump, filter, thresholds, Kv/f0 and band 0 from the block figures; detector lock-in about 6 MHz,
-ideal latches).
+pump, filter, thresholds, Kv/f0 and band 0 from the block figures; a detector that captures
+whichever harmonic of 400 MHz lies within its 6 MHz lock-in; the pump's and the varactor's
+saturation at 0.50 V; the ring restarted at a seeded phase and delay; ideal latches; below, "The
+logic bench's plant (L3)").
 
 Modules. `flaxlock_pkg` (state and fail codes, expected aliases a channel), `sync_2ff` (levels:
 lock375, lock425, vc_lo, vc_hi into clk_ref), `sync_rst` (reset release in clk375 and clk425),
@@ -76,10 +78,10 @@ States and timing (`seq`; parameters in the file, with their reasons):
 | DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 31: 18-74 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back; if refused, fll_dn for 4 x ASSIST cycles, one tick, a third window, sns_decode on table B (0.55 us) while fll_up steps back up (failure note 150) | accepted: to BAND; both refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
 | BAND | band_set: first step by the nominal 72 MHz band step (settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
 | FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4 or 16 windows of 40 ns | |f - N 400 MHz| <= 2.3 MHz (|e| <= 1 count over 640 ns); after 12 readings a new acquisition (twice), then fail FLL |
-| DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases within a count of the channel's over 25 windows; lol (armed after 2 us) or 20 us: a new acquisition (twice), then fail ACQ |
-| LOCKED | multipliers off; drift_trk on; lol armed | lol: re-acquire from MULT; standby request: STBY |
+| DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases' running counts within 4 counts of the channel's over 25 windows (L4); lol (after 2 us: two q400 toggles within 1 us) or 20 us: a new acquisition (twice), then fail ACQ |
+| LOCKED | multipliers off; drift_trk on; lol armed: one q400 toggle is a lol (L2) | lol: re-acquire from MULT; standby request: STBY |
 | STBY | bias, ldo on; ring, buffer, pulser, pump, multipliers off; b, trk held, vctrl by the pump's high impedance; drift and lol masked | standby request cleared |
-| WAKE | ring, buffer, pulser, pump on (from a clk_ref flop: a reference edge), boost 120 cycles; lol masked 800 cycles (2 us) | lock after WAKEQ quiet cycles (400) with the harmonic proven before standby; lol after the mask: re-acquire |
+| WAKE | ring, buffer, pulser, pump on (from a clk_ref flop: a reference edge), boost 120 cycles; lol masked 800 cycles (2 us) | lock after WAKEQ quiet cycles (400) with the harmonic proven before standby; lol after the mask (two q400 toggles within 1 us): re-acquire |
 | FAIL | the loop held as it is, multipliers and assist off | a valid channel write, run rising, measure |
 
 Decisions and their reasons:
@@ -109,9 +111,11 @@ Decisions and their reasons:
 - fll: e = (n425 - M E425) - (n375 - M E375) counts over M windows, 2 (f - f_t) M 40 ns; valid
   within 25 MHz of the channel (N = 14's 375 MHz alias is 25 MHz from its fold), which the decode's
   first pulse reaches.
-- lock_det (C5): 400 quiet q400 cycles with the detector on, after acquisition and (WAKEQ, >= 200)
-  after wake; the harmonic proof only while the multipliers run; lol at 2 toggles in a 400-cycle
-  window.
+- lock_det (C5, L2, L4): 400 quiet q400 cycles with the detector on, after acquisition and (WAKEQ,
+  >= 200) after wake; the harmonic proof only while the multipliers run, its running counts within
+  HARM_TOL = 4 counts of the channel's at each of 25 windows; lol while locked at one q400 toggle,
+  after wake's mask (and DET's) at two toggles 400 cycles (1 us) or less apart. Below, "Loss of lock
+  and the harmonic proof (L2, L4)".
 - drift_trk (R5, W4): vc_hi (vc_lo) for 8 ticks in a row -> one trk cell on (off), then nothing for
   36000 cycles (90 us: a locked step settles within 1 MHz after up to 27.9 us up and 79.6 us down,
   blk_ring; the hold follows design review R5's fastest drift, one cell per 100 us at ss, 5.6 GHz:
@@ -121,15 +125,17 @@ Decisions and their reasons:
   differences and no failure, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
   (K/2 cells on); the register BAND shows how many are on.
 
-Figures on the logic bench's plant (bench rtl, K = 12, build/dec9575/fix3, with failure note 154's
-acceptance): failures 0 of 43 cases, the mirror at 0 differences in 8292 decisions; channel write to
-lock 7.8 us (N = 14, multipliers locked at 0.5 us: case cold_n14_early), 12.4 and 11.4 us with a multiplier locking at 6 us
+Figures on the logic bench's plant (bench rtl, K = 12, working tree of 2026-12-21 with the L2-L4
+changes, build/logic/w3; `signoff sim signoff/flaxlock.toml rtl --corner tt`: row logic_bench met,
+failures 0): failures 0 of 51 cases, the mirror at 0 differences in 11334 decisions; channel write to
+lock 7.8 us (N = 14, multipliers locked at 0.5 us: case cold_n14_early), 12.3 and 12.1 us with a multiplier locking at 6 us
 (cold_n12_late375, cold_n13_late425), 9.9 us from vctrl = 0.7 V with both at 4 us
-(cold_n14_late_both); 7.8-10.0 us from 0 V with the multipliers at 1 us on the five corners' pump,
+(cold_n14_late_both); 7.5-10.0 us from 0 V with the multipliers at 1 us on the five corners' pump,
 filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +5.6 mV from the window's middle
 from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +5.6 and +5.0 mV where the down current is 5 % weaker),
--5.2 to +1.1 mV on the corners (assist_*); wake to lock 1.0 us after a 2 or 4.5 MHz drift
-(standby_wake, wake_toggle_then_quiet); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
+-5.2 to +1.1 mV on the corners (assist_*); wake to lock 1.03 us after a 2 or 4.5 MHz drift
+(standby_wake, wake_toggle_then_quiet), at most 1.06 us over six wakes at seeded random phases
+(wake_random_phase); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
 and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 512 of 512
 sign patterns right, 0 refused, 0 wrong (11 of them read by the third window); 2650 MHz with all six
 aliases 5 MHz high at 8 sample phases: 8 right (6 by the third window; case pair_2650_phases, a listed
@@ -139,8 +145,10 @@ failure note 153's errors at assist steps of 13.5, 14.5, 15.5 and 16 MHz, 3 samp
 build/dec9575/base). Drift at design review R5's fastest rate (one cell per 100 us) steps 6 cells one
 way and none back, vctrl at most 0.09 mV past the window's edge (drift_up, drift_down). The decode's
 assist step on the corners: 14.3-29.7 MHz (assist_*: figures step_mhz_*, from the plant's C1 through
-its Kv). At K = 3, 8 and 16 the bench also passes with 0 failures (build/dec9575/k3, k8, k16, with
-failure note 154's acceptance). These are logic figures on a behavioural plant, not the cold_start or
+its Kv). At K = 3, 8 and 16 the bench also passes with 0 failures and the mirror at 0 differences
+(build/logic/k3, k8, k16, working tree of 2026-12-21). (Before the L2-L4 changes: 43 cases, 8292
+decisions, lock 12.4 and 11.4 us in cold_n12_late375 and cold_n13_late425, 7.8-10.0 us on the
+corners, wake 1.0 us; build/dec9575/fix3 and build/logic/base.) These are logic figures on a behavioural plant, not the cold_start or
 standby_relock rows, which the model judges.
 
 The centring on transistors (blk_centring at five corners: cgm_bias, gm_pump, loop_filter and
@@ -160,6 +168,60 @@ the monitor's +-20 ns sampling (+-10 mV at ff_hot's 0.5 mV/ns). The step back af
 step leaves -0.7 to -1.4 mV (the same mismatch over one step).
 The mirror's comparison was itself checked by hand: with model/ftl.py's alias_count moved one clk_ref
 cycle later, the same traces gave 851 differences in 3256 decisions (an earlier build of the bench).
+
+## Loss of lock and the harmonic proof (design review L2, L4)
+lol (L2). While locked (`seq`: lol_one in LOCKED) a single q400 toggle is a loss of lock: the plan
+keeps q400 30 ps or more from the latch tap's edges in lock (design review W8, L2), more than the
+ripple row's 25 ps p-p, a trk step's 10 ps and 15 sigma of jitter, so a toggle is a slip whatever
+the beat. The draft's rule, two
+toggles inside one fixed 400-cycle window, missed any beat below 0.5 MHz (a slip toggles q400 twice
+a beat, half a beat apart), so a loop that had run out of trk slipped for ever with lock high.
+After wake's 2 us mask (and after DET's), where the detector is still pulling in, lol is two
+toggles 400 cycles (1 us) or less apart, counted in a sliding window (the cycles since the last
+toggle), so no pair is split across a window's boundary. Cases (tt plant, build/logic/w3):
+lol_beat_0p05mhz, lol_beat_0p2mhz, lol_beat_0p4mhz force a locked ring to slip at that beat from
+its locked phase: lol after 2.27, 0.58 and 0.29 us (one beat period allowed: 20, 5, 2.5 us), then
+lock again once the beat stops. drift_up goes on after trk has run out (R5's fastest drift, 0.19
+MHz/us): vctrl reaches the pump's and the varactor's saturation at 0.50 V, the ring slips once it is
+6.5 MHz off without the detector's part (the proportional path's 6.4 MHz), lol 116.5 us after trk
+ran out, and the re-acquisition locks on N = 13 three bands up 8.4 us later. The C5 cases
+(beat_40_cycles, beat_67_cycles and their wake forms) stay in and pass. Planted fault
+`tests/faults/lol_two_in_window.patch` (lol_one held low): the three lol_beat cases miss, failures
+= 3 (a patched copy, build/logic/fault_lol_two_in_window).
+
+Harmonic proof (L4). While the multipliers run in DET, the 375 and 425 MHz aliases' running counts
+since the proof's start must stay within HARM_TOL = 4 counts of the channel's (E375, E425 a window
+times the windows so far) at each of 25 windows of 40 ns; a count out of it restarts the proof.
+A neighbouring harmonic (N +- 1) reads 25 MHz more or less alias at both clocks, one count a window,
+25 over the proof, so +-4 refuses it within its first 6 windows (capture_n_plus_1 and
+capture_n_minus_1 on the trace: restarts at the 5th window each time); a stray latch edge (one
+count, from a latch that chatters near a crossing) no longer restarts it. The former +-1 restarted
+on two strays (harm_proof_two_stray_edges with HARM_TOL = 1 in a copy: 6 restarts, lock 0.6 us
+later; build/logic/tol1) and passed one stray too: in this plant the locked aliases are exact, so
+the count is otherwise exact (failure note 180). Cases: harm_proof_stray_edge and
+harm_proof_two_stray_edges (one and two extra 375 MHz edges 0.2 us apart during the proof): no
+restart, lock 7.84 us after the channel write in both; capture_n_plus_1 and capture_n_minus_1 (N = 13, the ring
+handed to the detector near 5600 or 4800 MHz): the detector captures the neighbour, q400 goes quiet,
+the proof refuses it, DET's 20 us ends in lol, and the re-acquisition locks on 5200 MHz (31.6 and
+32.4 us from the channel write). Planted fault `tests/faults/harm_ok_true.patch` (seq sees harm_ok
+high): both capture cases lock on the neighbour, failures = 2 (build/logic/fault_harm_ok_true).
+
+The logic bench's plant (L3). Three changes let it fail the harmonic, wake and slip checks:
+- the detector captures the harmonic M x 400 MHz nearest the ring, whichever M, once the ring is
+  within 6 MHz of it (the plan's lock-in is about 5-7.8 MHz), and lets go beyond 12 MHz: the
+  sampler sees only the ring's phase at the reference edge, so every harmonic is a lock point. The
+  FLL's error (n425 - M E425) - (n375 - M E375) is 0 at N +- 1 as well, so a ring handed over there
+  stays there; only the proof tells. The capture cases move the ring by +-400 MHz when FLL is first
+  entered and back at the next MULT.
+- at each rise of ring_en the ring starts at a seeded random phase after a seeded delay of 0-2
+  reference cycles (seed 1 unless a case sets its own; wake_random_phase: 20261221), each restart
+  printed as a note with its seed, phase and delay; the decoder vectors' fixed source keeps the
+  phase its case sets. Formerly the phase froze while the ring was off and a wake restarted at the
+  locked phase, so q400 never toggled.
+- the pump cannot raise vctrl past 0.50 V (no up current there; a filter charged higher, as in the
+  cases from 0.7 V, only comes down), and Kv falls linearly from its value at 0.47 V to 0 at
+  0.50 V and stays 0 above; formerly vctrl clamped at 0.7 V with a linear Kv and a locked loop
+  never lost hold.
 
 ## The decode's assist step
 The decode's two windows sit across fll_up for ASSIST cycles; sns_decode fits window 2 with a step
@@ -201,6 +263,7 @@ secants bracket it), and decodes at bands far from band 16 and the channel (band
 between them).
 
 Not built here: C2's band-and-trk exchange while locked (it needs a slew-limited bank in the ring);
-trk exhaustion is a status bit, and lol re-acquires once the phase slips. pump_en (gm_pump's en)
+trk exhaustion is a status bit, and lol re-acquires once the phase slips (drift_up on the plant:
+below, "Loss of lock and the harmonic proof"). pump_en (gm_pump's en)
 is the detector's enable; the assists work while it is low (gm_pump's header), so the FTL runs with
 the detector off and ss_pulser on (lat400 clocks q400's latch).
