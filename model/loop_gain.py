@@ -15,7 +15,9 @@ f_c = 6.1 MHz, then Gm is set so that H's -3 dB point is 10 MHz, the middle of t
 the approximate omega_c above reads about 7 % high against the exact crossing of this L.
 
 This is the design arithmetic behind docs/loop.md; the edge-by-edge model of the architecture's
-Model section is a later part and is not this file.
+Model section, and the rows, are model/main_loop.py. Its exact sampled loop reads the -3 dB point
+about 4.5 % below this file's half-cycle form, since the pulsed pump's delay is about tau_p/2, not
+T_ref/2 (docs/failures/220).
 Run: python3 model/loop_gain.py [--fc-mhz 6.1] [--kv-hz-per-v ...] [--s-v-per-s ...] [--tau-p-s ...]
 """
 
