@@ -9,7 +9,7 @@ CONFIG  := signoff/flaxlock.toml
 PYTHON  ?= python3
 VENV    := build/venv
 SIM     := build/signoff/flaxlock-1x.sim
-BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter vc_monitor sa_latch ref_div16 cp_vco cp_mult
+BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter vc_monitor sa_latch sa_latch_mult ref_div16 cp_vco cp_vco_bias cp_mult
 BEHAV   := cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter
 export PDK_ROOT ?= /opt/pdk
 

@@ -8,15 +8,18 @@
 *   ib_sspd   out  10 uA at tt, a copy of the same current, for ss_pulser (and the sampler side)
 *   ib_ldo    out  10 uA at tt, for the ldo's error amplifier
 *   ib_buf    out  10 uA at tt, for out_buffer
-*   ib_mult   out  10 uA at tt, for cp_mult
-*   ib_lat    out  10 uA at tt, for sa_latch / vc_monitor
+*   ib_m375   out  10 uA at tt, for the x15 cp_mult (375 MHz) alone: one pin a multiplier (design
+*                  review L1), so each ends the full copy in its own cp_pump diode
+*   ib_m425   out  10 uA at tt, for the x17 cp_mult (425 MHz) alone
 *   vref      out  0.53 V at 25 C with a positive slope that follows the process (blk_cgm_bias:
 *                  0.528-0.534 V at 25 C at each process; +0.33 mV/C at ss_cold, +0.24 at ss_hot,
 *                  +0.39 at tt, +0.43 at ff_hot, +0.39 at ff_cold; 0.518-0.562 V at the five
 *                  corners), filtered: high impedance (5 Mohm), to be loaded by MOS gates only (the
 *                  ldo's input pair)
-*   vth_lo    out  0.185 V = 0.349 vref at tt, vc_monitor low threshold (10 % of 0.15-0.50 V), 0.5 pF
-*   vth_hi    out  0.465 V = 0.877 vref at tt, vc_monitor high threshold (90 %), 0.5 pF. Both are
+*   vth_lo    out  0.220 V = 0.415 vref at tt, vc_monitor low threshold: the drift window's lower edge, 0.5 pF
+*   vth_hi    out  0.430 V = 0.811 vref at tt, vc_monitor high threshold: the upper edge, 0.5 pF. The
+*                  window 0.22-0.43 V is the flat top of the ring's Kv/f0 bell (design review W3;
+*                  docs/failures/250: 0.185-0.465 V let the bandwidth run 6.3-14.8 MHz at tt). Both are
 *                  fractions of vref, so they move with its slope (about +0.08 to +0.38 mV/C), as
 *                  the ring's varactor bias (about vreg) moves the Kv bell whose edges they mark
 *   vdd vss        supply 0.665-0.735 V, ground
@@ -101,7 +104,7 @@
 .param cgm_rsg=10meg    $ start-up sense pull-up: Nsd holds sg near 0 V once the core runs
 .param cgm_rf=5meg      $ reference filter resistor: with cgm_cf, 3.2 kHz corner (0.9 nV/rtHz at 1 MHz)
 .param cgm_cf=10p       $ reference filter capacitor, charged through the bypass at start-up
-.subckt cgm_bias en ib_pump ib_sspd ib_ldo ib_buf ib_mult ib_lat vref vth_lo vth_hi vdd vss
+.subckt cgm_bias en ib_pump ib_sspd ib_ldo ib_buf ib_m375 ib_m425 vref vth_lo vth_hi vdd vss
 * --- constant-gm core
 Npa ng pg vdd vdd pmos_rvt nfin=10        $ mirror into the reference diode: 1 uA/fin, Vsd near Npb's
 Npb nd2 pg vdd vdd pmos_rvt nfin=10       $ same device into Nn2: equal currents, equal Vsd (amp)
@@ -126,8 +129,8 @@ No1 ib_pump pg vdd vdd pmos_rvt nfin=10   $ constant-gm current for the pump, 10
 No2 ib_sspd pg vdd vdd pmos_rvt nfin=10   $ 10 uA at tt
 No3 ib_ldo pg vdd vdd pmos_rvt nfin=10    $ 10 uA at tt
 No4 ib_buf pg vdd vdd pmos_rvt nfin=10    $ 10 uA at tt
-No5 ib_mult pg vdd vdd pmos_rvt nfin=10   $ 10 uA at tt
-No6 ib_lat pg vdd vdd pmos_rvt nfin=10    $ 10 uA at tt
+No5 ib_m375 pg vdd vdd pmos_rvt nfin=10   $ 10 uA at tt, x15 multiplier's own pin (L1)
+No6 ib_m425 pg vdd vdd pmos_rvt nfin=10   $ 10 uA at tt, x17 multiplier's own pin (L1)
 * --- reference amplifier: threshold-difference input pair, NMOS common-source output stage
 Nvt vs pg vdd vdd pmos_rvt nfin=32        $ tail 32 uA: 16 uA a side, 0.2 uA/fin in the pair
 Nvb xo nt vs vs pmos_sram nfin=80         $ high-Vt input, gate on the Rb tap (PTAT); 80 fins: 2.2 mV sigma
@@ -139,10 +142,10 @@ Nvl vraw pg vdd vdd pmos_rvt nfin=50      $ second-stage load 50 uA: charges Cf+
 C1 vraw vss {6p*cfac}                     $ dominant pole at vraw: crossover 65-298 MHz, PM 56 deg (ff_cold) to 88 (loop broken at Nva, scratch)
 Rd1 vraw fb {149.51k*rfac}                $ feedback divider: A = vraw/fb = 1 + Rd1/Rd2 = 3.37; Rd1*It sets the slope term
 Rd2 fb vss {63.09k*rfac}                  $ 2.5 uA in the divider (fb about 0.159 V at tt)
-Rt1 vraw vth_hi {26.0k*rfac}              $ threshold divider: vth_hi = 0.8774 vref
-Rt2a vth_hi xg {15.13k*rfac}              $ Rt2a + Rt2b = the 112 kohm between the thresholds
-Rt2b xg vth_lo {96.87k*rfac}              $ xg = 0.806 vraw (0.43 V): Nms's gate; vth_lo = 0.3491 vref
-Rt3 vth_lo vss {74.0k*rfac}               $ 2.5 uA; kept out of the amplifier's feedback path
+Rt1 vraw vth_hi {40.07k*rfac}             $ threshold divider: vth_hi = 0.8110 vref (212 kohm in all)
+Rt2a vth_hi xg {1.08k*rfac}               $ Rt2a + Rt2b = the 83.95 kohm between the thresholds
+Rt2b xg vth_lo {82.87k*rfac}              $ xg = 0.806 vraw (0.43 V): Nms's gate, unchanged; vth_lo = 0.4151 vref
+Rt3 vth_lo vss {88.0k*rfac}               $ 2.5 uA; kept out of the amplifier's feedback path
 Cth1 vth_hi vss {0.5p*cfac}               $ holds the threshold against comparator kickback
 Cth2 vth_lo vss {0.5p*cfac}               $ holds the threshold against comparator kickback
 * --- slope that follows the process: tail It from a weak-inversion sensor, Io = It*tanh((va-fb)/2nUT) out of fb

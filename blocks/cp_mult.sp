@@ -4,7 +4,8 @@
 * lock detector. Two instances (one per latch clock) run from the same ref25 (ref_div16).
 * Ports: en (in, 0/vdd; low: VCO stopped, filter discharged, lock low; raising it is a cold start)
 *        ref25 (in, 25 MHz, 0/vdd)  ratio17 (in, 0/vdd, static)
-*        ib (in, 10 uA sourced into the pin by cgm_bias; ends in cp_pump's diode, pin about 0.3 V)
+*        ib (in, its own cgm_bias pin, ib_m375 or ib_m425: 10 uA at tt, 7.3-14.6 uA over the corners
+*            (blk_cp_vco_bias); ends in cp_pump's diode, pin about 0.3 V)
 *        clk (out, 0/vdd, 375 or 425 MHz, drives one sa_latch clock and the logic's clock buffer)
 *        lock (out, 0/vdd; high after 32 consecutive PFD pulses within reset delay + 50 ps)  vdd vss
 * Budget (flaxlock architecture, Blocks; design review R6, R10): VCO 300-550 MHz at every corner,

@@ -28,7 +28,7 @@ Use:
       repeats) and prints the frequency read; then runs the band set for channel N on the logic
       bench's model ring (the nominal band table of tests/rtl/tb_main.cpp) started from band 16, and
       prints the band chosen.
-  python3 model/ftl.py --assist-table [--assist-k 31]
+  python3 model/ftl.py --assist-table [--assist-k 46]
       prints the decode's assist step at the five corners from the block figures (ASSIST_CORNERS
       below): T_up as the logic counts it, the step's length, dV and the step at the corner's Kv
       where the decodes run; the table of docs/logic.md ("The decode's assist step")
@@ -57,7 +57,7 @@ RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
 RMAX = 1023
 S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
 MAX_ITER, MAX_PULSE = 12, 1023                          # fll
-ASSIST_K = 31                   # regs: reset of ASSIST, the decode's step as T_up x 31/256
+ASSIST_K = 46                   # regs: reset of ASSIST, the decode's step as T_up x 46/256
 HARM_WIN, HARM_TOL = 25, 4      # lock_det: the proof's windows, its tolerance in counts (L4)
 LOL_WIN = 400                   # lock_det: two toggles this many cycles apart or less (wake, DET)
 EXP375 = (3, 2, 1)              # alias counts a 40 ns window at lock, N = 12, 13, 14
@@ -223,11 +223,11 @@ def assist_len(t_up, k=ASSIST_K):
 # decode runs at (GHz: 4.8, or band 16's middle if lower, the first decode being on band 16; 5.6,
 # or band 16's middle if higher; tuning).
 ASSIST_CORNERS = {
-    "tt":      (0.18503, 0.46508, 5.6505, 5.5635, 5.3357, 5.4968, 1.0, 0.141035, 0.163998, 4.80, 5.60),
-    "ss_hot":  (0.19473, 0.48946, 5.7254, 5.6196, 5.2787, 5.5010, 1.2, 0.110430, 0.141652, 4.66, 5.60),
-    "ss_cold": (0.18185, 0.45707, 4.1454, 4.0911, 3.9210, 4.0234, 1.2, 0.130891, 0.166664, 4.62, 5.60),
-    "ff_hot":  (0.19388, 0.48731, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 5.90),
-    "ff_cold": (0.18144, 0.45606, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 5.88),
+    "tt":      (0.22040, 0.43065, 5.6505, 5.5635, 5.3357, 5.4968, 1.0, 0.141035, 0.163998, 4.80, 5.60),
+    "ss_hot":  (0.23068, 0.45074, 5.7254, 5.6196, 5.2787, 5.5010, 1.2, 0.110430, 0.141652, 4.66, 5.60),
+    "ss_cold": (0.21814, 0.42624, 4.1454, 4.0911, 3.9210, 4.0234, 1.2, 0.130891, 0.166664, 4.62, 5.60),
+    "ff_hot":  (0.23320, 0.45567, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 5.90),
+    "ff_cold": (0.21494, 0.42000, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 5.88),
 }
 LF_R1, LF_C1, LF_C2 = 5e3, 21e-12, 1.3e-12   # loop_filter, times rfac and cfac
 T_CLK = 2.5e-9                               # clk_ref

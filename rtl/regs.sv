@@ -4,9 +4,11 @@
 // acquisition; any other N raises chan_bad (the sequencer raises fail) and is not stored.
 module regs #(
   parameter int K        = 3,   // trk cells, 3-16 (BAND shows how many are on)
-  parameter int ASSIST_K = 31   // reset of ASSIST: the decode's step is T_up x 31/256 (seq.sv):
-                                // 13.5-28.9 MHz over the five corners and Kv where the decodes run,
-                                // x1.44 and x1.41 inside sns_decode's 9.4-40.6 MHz (docs/logic.md)
+  parameter int ASSIST_K = 46   // reset of ASSIST: the decode's step is T_up x 46/256 (seq.sv):
+                                // 12.7-29.9 MHz over the five corners and Kv where the decodes run,
+                                // x1.36 inside sns_decode's 9.4-40.6 MHz at both ends, on the drift
+                                // window 0.415-0.811 vref (docs/logic.md; failure note 250: 31 was
+                                // sized for the wider 0.349-0.877 vref window)
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -24,7 +24,8 @@ module seq
   import flaxlock_pkg::*;
 #(
   parameter int CNT_W       = 10,
-  parameter int T_BIAS      = 120,   // cycles: 0.3 us, the plan's bias and ldo start (vref within 1 % in 0.20-0.43 us, blk_cgm_bias)
+  parameter int T_BIAS      = 200,   // cycles: 0.5 us: vref within 1 % in 0.20-0.43 us (blk_cgm_bias) and each multiplier's VCO bias filter
+                                     // precharged within 2 mV 116-289 ns after the bias's en, ib settled in 13-38 ns (blk_cp_vco_bias, L1)
   parameter int T_MULT_MAX  = 6400,  // cycles: 16 us for both cp_mult locks (budget 4 us) before fail
   parameter int T_CENT_MAX  = 4095,  // cycles: 10 us for one centring ramp (0.7 V at 2 uA into 26 pF is 9 us)
   parameter int BAND_SETTLE = 80,    // cycles: 0.2 us, trk/band settling in fast mode (W10)
@@ -137,15 +138,15 @@ module seq
   //     dV = (assist_k / 256) x (vth_hi - vth_lo - (I_dn + I_up) x R1 x C1 / (C1 + C2))
   // whatever C and I: the count spans the window less the two I x R1 offsets at its ends (failure
   // note 074), and I x R1 (ib x rfac, 24-36 mV over the corners) moves with temperature only, so
-  // the bracket is 0.226-0.234 V at the five corners (vth from blk_cgm_bias). What is left is Kv's
+  // the bracket is 0.156-0.163 V at the five corners (vth from blk_cgm_bias). What is left is Kv's
   // spread where the decodes run and the monitor's 40 ns sampling at both ends of T_up. The
-  // register ASSIST holds assist_k (reset ASSIST_K in regs.sv: 31, dV about 27 mV; the reason and
+  // register ASSIST holds assist_k (reset ASSIST_K in regs.sv: 46, dV about 26 mV; the reason and
   // the per-corner step are in docs/logic.md). The length is taken when vc_hi ends the count and
   // kept until the next centring: the FLL's pulses scale by it with the step the decode measured.
   function automatic logic [7:0] assist_len(input logic [12:0] n, input logic [7:0] k);
     logic [12:0] q;
     q = 13'((21'(n) * 21'(k)) >> 8);       // floor(n x k / 256)
-    if (q > 13'd255) return 8'd255;         // T_up above 2105 cycles (5.3 us) at assist_k = 31
+    if (q > 13'd255) return 8'd255;         // T_up above 1418 cycles (3.5 us) at assist_k = 46
     if (q == 13'd0)  return 8'd1;
     return q[7:0];
   endfunction

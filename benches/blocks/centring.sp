@@ -26,7 +26,7 @@ centring deck: flaxlock_ctrl's centring sequence on the transistor assist, filte
 *    note 130); then the centring is done (the deck takes the multipliers as locked)
 *  - DEC as seq.sv runs it at m = 1, its 40 ns tick on the ref25 edges: window 1 from the first tick
 *    two cycles after the centring, 8 ticks (320 ns); fll_up for ASSIST cycles, ASSIST =
-*    (T_up x ASSIST_K) >> 8 with ASSIST_K = 31 (rtl/seq.sv, the register ASSIST's reset value);
+*    (T_up x ASSIST_K) >> 8 with ASSIST_K = 46 (rtl/seq.sv, the register ASSIST's reset value);
 *    window 2 from the second tick after the step, 8 ticks; then fll_dn for ASSIST cycles (the step
 *    back while the decoder scans); 400 ns more. (seq's third window, 4 x ASSIST cycles down, comes
 *    only after a refused read, and is not run here)
@@ -62,12 +62,12 @@ centring deck: flaxlock_ctrl's centring sequence on the transistor assist, filte
 * Block deck: no row reads it. Review W9 reads t_hi_us_0v at ss_cold; the logic-assist-step item
 * reads step_min_mhz and step_max_mhz.
 
-Xb en ib_pump ib_sspd ib_ldo ib_buf ib_mult ib_lat vref vth_lo vth_hi vdd 0 cgm_bias
+Xb en ib_pump ib_sspd ib_ldo ib_buf ib_m375 ib_m425 vref vth_lo vth_hi vdd 0 cgm_bias
 Rsspd ib_sspd 0 30k
 Rldo ib_ldo 0 30k
 Rbuf ib_buf 0 30k
-Rmult ib_mult 0 30k
-Rlat ib_lat 0 30k
+Rm375 ib_m375 0 30k
+Rm425 ib_m425 0 30k
 Vdd vdd 0 dc {vdd}
 Ven en 0 dc {vdd}
 Voff off 0 dc 0
@@ -106,6 +106,9 @@ Rtc tc 0 1k
 * the same as the operating point's first guess: at ff_cold the operating point with vctrl held at
 * vdd was not found from ngspice's own guess (failure note 131)
 .nodeset v(vctrl)={vc0} v(xlf.nz)={vc0}
+* the thresholds' first guess: on the 0.415-0.811 vref window (failure note 250) the operating point at
+* ff_cold failed from ngspice's own guess (gmin and source stepping both failed at gm_pump's ntg)
+.nodeset v(vth_lo)=0.22 v(vth_hi)=0.43
 * rshunt as blk_vc_monitor: the SR stages' operating points converge. KLU with chgtol 1e-19 (failure
 * notes 057 and 131): with the default chgtol the run stops with "timestep too small" at xb.ng 1-2 ns
 * after an assist switches, at tt as well. The transient's largest step is 0.25 ns (.control): with
@@ -123,7 +126,7 @@ let lat = 3 * tck
 let dmin = 24
 let pre_extra = 160
 let back_extra = 8
-let assist_k = 31
+let assist_k = 46
 let e0 = 100e-9 + lat
 let tstop = 16e-6
 * ---- controller state (declared before the first run so that it outlives each run's plot)

@@ -86,8 +86,8 @@ echo "ib_pump_ua = $&ib1"
 echo "ib_sspd_ua = $&ib2"
 echo "ib_ldo_ua = $&ib3"
 echo "ib_buf_ua = $&ib4"
-echo "ib_mult_ua = $&ib5"
-echo "ib_lat_ua = $&ib6"
+echo "ib_m375_ua = $&ib5"
+echo "ib_m425_ua = $&ib6"
 echo "pin_pump_v = $&vpin"
 echo "vref_v = $&vr"
 echo "vref_err_pct = $&vrerr"

@@ -68,7 +68,7 @@ static double frac(double x) { return x - std::floor(x); }
 
 // The plant at a corner: gm_pump's assist at vctrl 0.325 V (blk_gm_pump, commit 7a15d5c), the
 // filter's C1 + C2 and R1 (loop_filter x cfac, rfac), vth_lo and vth_hi (blk_cgm_bias with the
-// PTAT vref), Kv/f0 over the channel bands (tuning, blocks of commit 4d66973: the middle of each
+// PTAT vref, the 0.415/0.811 vref window of docs/failures/250), Kv/f0 over the channel bands (tuning, blocks of commit 4d66973: the middle of each
 // corner's range) and band 0's middle (tuning: f band 0 at 0.15 V + 0.175 V x Kv).
 struct Corner {
   const char *name;
@@ -79,11 +79,11 @@ struct Corner {
   double f0;              // Hz, band 0 at the window's middle
 };
 static const Corner CORNERS[] = {
-  {"tt",      5.56e-6, 5.74e-6, 22.30e-12, 5.0e3, 0.1850, 0.4651, 0.1525, 4.08e9},
-  {"ss_hot",  5.62e-6, 5.79e-6, 26.76e-12, 6.0e3, 0.1947, 0.4895, 0.1260, 3.65e9},
-  {"ss_cold", 4.09e-6, 4.18e-6, 26.76e-12, 6.0e3, 0.1819, 0.4571, 0.1488, 3.68e9},
-  {"ff_hot",  9.02e-6, 9.38e-6, 17.84e-12, 4.0e3, 0.1939, 0.4873, 0.1362, 4.38e9},
-  {"ff_cold", 6.62e-6, 6.87e-6, 17.84e-12, 4.0e3, 0.1814, 0.4561, 0.1580, 4.45e9},
+  {"tt",      5.56e-6, 5.74e-6, 22.30e-12, 5.0e3, 0.2204, 0.4307, 0.1525, 4.08e9},
+  {"ss_hot",  5.62e-6, 5.79e-6, 26.76e-12, 6.0e3, 0.2307, 0.4507, 0.1260, 3.65e9},
+  {"ss_cold", 4.09e-6, 4.18e-6, 26.76e-12, 6.0e3, 0.2181, 0.4262, 0.1488, 3.68e9},
+  {"ff_hot",  9.02e-6, 9.38e-6, 17.84e-12, 4.0e3, 0.2332, 0.4557, 0.1362, 4.38e9},
+  {"ff_cold", 6.62e-6, 6.87e-6, 17.84e-12, 4.0e3, 0.2149, 0.4200, 0.1580, 4.45e9},
 };
 static const double C1_FRAC = 21.0 / 22.3;   // C1 / (C1 + C2): the share of an assist through R1
 static double wrap(double x) { return x - std::floor(x + 0.5); }
@@ -94,7 +94,7 @@ struct Plant {
   double vctrl = 0.325;
   double i_up = 5.56e-6, i_dn = 5.74e-6, c_f = 22.3e-12;
   double r1 = 5e3;                              // loop filter's R1: vctrl = C1's voltage + I x R1 x C1_FRAC
-  double vth_lo = 0.1850, vth_hi = 0.4651;      // vc_monitor's thresholds
+  double vth_lo = 0.2204, vth_hi = 0.4307;      // vc_monitor's thresholds
   double i_net = 0;                             // assist current flowing this cycle
   double f0 = 4.08e9, s0 = 45e6, s1 = 100e6;   // band table
   double kvf0 = 0.1525;                         // Kv / f
@@ -1058,7 +1058,7 @@ static Result case_drift(Sim &s, double sign) {
   // up (design review L2, L3): trk exhausted and the drift going on, vctrl runs into the pump's
   // and the varactor's saturation at 0.50 V, where Kv is 0: the loop loses hold, the phase slips,
   // the first q400 toggle is a lol and the loop re-acquires on another band. (Down, vctrl would
-  // fall the whole 0.185 V to 0 V first: about 0.8 ms more at this rate; the up case stands for both.)
+  // fall the whole 0.22 V to 0 V first: about 0.8 ms more at this rate; the up case stands for both.)
   if (sign > 0 && exh) {
     // the ring's frequency without the detector's part, and vctrl, on the cycle before lol (after
     // it the re-acquisition reloads trk at once)
@@ -1321,12 +1321,12 @@ static Result case_regs(Sim &s) {
   r.check(s.apb_read(R_NSEL) == 0x12, "nsel table write");
   r.check(s.top->nsel == 1, "nsel pin does not follow the table (N = 14 -> 1)");
   s.apb_write(R_NSEL, 0x24);
-  r.check(s.apb_read(R_ASSIST) == 31, "assist reset value (fraction 31, no length before a centring)");
+  r.check(s.apb_read(R_ASSIST) == 46, "assist reset value (fraction 46, no length before a centring)");
   s.apb_write(R_ASSIST, 0x1234);
   r.check(s.apb_read(R_ASSIST) == 0x34, "assist write (the length field is read-only)");
   s.apb_write(R_ASSIST, 0);
   r.check(s.apb_read(R_ASSIST) == 1, "assist 0 not taken as 1");
-  s.apb_write(R_ASSIST, 31);
+  s.apb_write(R_ASSIST, 46);
   r.check(s.apb_read(R_TUP) == 0, "T_up reset value");
   r.check(s.apb_read(R_WAKEQ) == 400, "wake quiet reset value");
   s.apb_write(R_WAKEQ, 50);
@@ -1344,10 +1344,10 @@ static Result case_regs(Sim &s) {
   int ntrk = 0;
   for (int i = 0; i < s.K; i++) ntrk += (s.top->trk >> i) & 1;
   r.check((bd & 31) == s.top->b && ((bd >> 8) & 31) == ntrk, "band register");
-  // the decode's step length from the centring's T_up: floor(T_up x 31 / 256)
+  // the decode's step length from the centring's T_up: floor(T_up x 46 / 256)
   int tup = s.apb_read(R_TUP), asr = s.apb_read(R_ASSIST);
-  r.check(tup > 0 && ((asr >> 8) & 255) == std::max(1, std::min(255, tup * 31 / 256)),
-          "assist length not T_up x 31/256: T_up " + std::to_string(tup) + ", ASSIST " + std::to_string(asr));
+  r.check(tup > 0 && ((asr >> 8) & 255) == std::max(1, std::min(255, tup * 46 / 256)),
+          "assist length not T_up x 46/256: T_up " + std::to_string(tup) + ", ASSIST " + std::to_string(asr));
   r.check(std::fabs(fq_mhz(s.apb_read(R_FREAD)) - 5200) < 60, "frequency read far from 5.2 GHz");
   int en = s.apb_read(R_EN);
   r.check((en & 0x3F) == 0x3F && ((en >> 6) & 3) == 0, "enables in lock");

@@ -19,6 +19,11 @@ measurement; measured figures are in `docs/blocks.md`, each with its run.
 - 10 µA a pin, except `ib_pump`: the constant-gm current, set so that an NMOS of the pump's input type
   and density has gm = k/Rb, with Rb an ideal resistor of R1's type (`{rfac}`), so that Gm·R1 does not
   move with the resistor corner.
+- One pin, one consumer: `ib_pump` (gm_pump), `ib_sspd` (ss_pulser), `ib_ldo` (ldo), `ib_buf`
+  (out_buffer), `ib_m375` (the ×15 cp_mult) and `ib_m425` (the ×17 cp_mult) (design review L1). A
+  multiplier ends its pin in cp_pump's stacked diode, whose gate also feeds cp_vco's bias mirror and
+  start-up replica; the ring's source is 85 × that current, so the multiplier's range and power follow
+  the pin's 7.34–14.60 µA into that diode over the corners (blk_cp_vco_bias, docs/blocks.md).
 - `vref` ≈ 0.53 V, low noise, filtered inside cgm_bias; `vth_lo` = 0.185 V and `vth_hi` = 0.465 V
   (10 % and 90 % of the usable control range 0.15 to 0.50 V), ratioed from vref.
 

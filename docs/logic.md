@@ -230,29 +230,30 @@ over the same length. A length fixed in cycles moves vctrl by I x length / C, an
 (4.1-9.0 uA, blk_gm_pump) into C1 + C2 (17.8-26.8 pF) spreads that 2.2:1 over the corners, the
 same way as C at ff: the former 72 cycles gave 17-80 MHz (failure note 132). So the length follows
 the centring's T_up, counted with the same up current over the known window just before:
-    ASSIST cycles = floor(T_up x ASSIST_K / 256), ASSIST_K = 31 (register ASSIST, rtl/seq.sv)
+    ASSIST cycles = floor(T_up x ASSIST_K / 256), ASSIST_K = 46 (register ASSIST, rtl/seq.sv)
     dV on C1 = (ASSIST_K / 256) x (vth_hi - vth_lo - (I_up + I_dn) R1 C1 / (C1 + C2))
 whatever I and C; I x R1 is ib x rfac, which moves with temperature only (24-36 mV), so the bracket
-is 0.226-0.234 V at the five corners. What is left is Kv where the decodes run and the monitor's
+is 0.156-0.163 V at the five corners. What is left is Kv where the decodes run and the monitor's
 40 ns sampling at both ends of T_up (-65 to +15 ns, failure note 130). Each corner's own figures,
-combined per corner (vth: blk_cgm_bias; the assist at 0.185, 0.325, 0.465 V: blk_gm_pump; C1, C2, R1:
+combined per corner (vth: blk_cgm_bias of the 0.415-0.811 vref window; the assist at 0.185, 0.325, 0.465 V: blk_gm_pump, read at the window's ends; C1, C2, R1:
 loop_filter x cfac, rfac; Kv/f0's least and largest over the channel bands: tuning, times the lowest
 and highest decode frequency, 4.8 GHz or band 16's middle if lower and 5.6 GHz or band 16's middle
 if higher, the first decode being on band 16), printed by `python3 model/ftl.py --assist-table`:
 
 | corner | vth_hi - vth_lo (V) | C1 span counted (V) | T_up (cycles) | ASSIST (cycles) | dV (mV) | Kv where decodes run (GHz/V) | step (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.280 | 0.229 | 344-376 | 41-45 | 25.6-28.1 | 0.68-0.92 | 17.3-25.8 |
-| ss_hot | 0.295 | 0.234 | 425-457 | 51-55 | 26.8-28.9 | 0.51-0.79 | 13.8-22.9 |
-| ss_cold | 0.275 | 0.230 | 582-614 | 70-74 | 26.8-28.3 | 0.60-0.93 | 16.2-26.4 |
-| ff_hot | 0.293 | 0.227 | 155-187 | 18-22 | 22.8-27.8 | 0.59-0.88 | 13.5-24.5 |
-| ff_cold | 0.275 | 0.226 | 219-251 | 26-30 | 24.1-27.9 | 0.67-1.04 | 16.2-28.9 |
+| tt | 0.210 | 0.159 | 231-263 | 41-47 | 25.6-29.3 | 0.68-0.92 | 17.3-26.9 |
+| ss_hot | 0.220 | 0.159 | 281-313 | 50-56 | 26.2-29.4 | 0.51-0.79 | 13.5-23.3 |
+| ss_cold | 0.208 | 0.163 | 405-437 | 72-78 | 27.5-29.8 | 0.60-0.93 | 16.6-27.8 |
+| ff_hot | 0.222 | 0.156 | 98-130 | 17-23 | 21.5-29.1 | 0.59-0.88 | 12.7-25.6 |
+| ff_cold | 0.205 | 0.156 | 144-176 | 25-31 | 23.2-28.8 | 0.67-1.04 | 15.6-29.9 |
 
-Over the five corners 13.5-28.9 MHz: x1.44 above 9.4 MHz and x1.41 below 40.6 MHz. ASSIST_K = 31
-puts the range in the window's geometric middle (29 gave 12.7-27.0 MHz); the low side matters more
+Over the five corners 12.7-29.9 MHz: x1.36 above 9.4 MHz and x1.36 below 40.6 MHz. ASSIST_K = 46
+puts the range in the window's geometric middle on the drift window of 0.415-0.811 vref (failure note
+250; on the earlier 0.349-0.877 vref window ASSIST_K = 31 gave 13.5-28.9 MHz); the low side matters more
 for C3, whose separations are worst at small steps (failure note 071). The logic bench runs the
-step at the five corners and at the two ends of Kv (cases assist_*: 14.3-29.7 MHz), and blk_centring
-runs it on the transistor pump, filter and monitor after the logic's centring (`signoff sim
+step at the five corners and at the two ends of Kv (cases assist_*), and blk_centring
+ran it on the transistor pump, filter and monitor after the logic's centring, on the earlier window and ASSIST_K = 31 (not rerun on the new window: `signoff sim
 signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`): T_up 192-624
 cycles, ASSIST 23-75 cycles, dV 28.5-30.2 mV at every corner and from both starts, 15.5-29.7 MHz at
 each corner's Kv where the decodes run (x1.66 and x1.37 inside the window), 20.3-25.6 MHz at the

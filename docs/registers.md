@@ -18,7 +18,7 @@ so that N × 400 MHz = N × 1024.
 | 0x4 | FREAD | ro | 0x0000 | the last decode's frequency (window 1, before the assist step; after a third window's decode, its read plus the step it measured: window 1's again), FQ units |
 | 0x5 | BAND | ro | 0x0610 (K = 12) | [4:0] b, the ring's band code; [12:8] the number of trk cells on (trk is a thermometer code, cells 0 .. n-1 on, so the count is the whole code; K cells, a parameter of 3-16, 12 in this build; mid-travel K/2 after reset and at each acquisition) |
 | 0x6 | DSTEP | ro | 0x0000 | the assist step that the last decode measured (window 2 − window 1), FQ units, two's complement; after a third window's decode, a quarter of the step it measured (its step is 4 assist steps) |
-| 0x7 | ASSIST | rw; [15:8] ro | 0x001F | [7:0] ASSIST_K, the decode's assist step as a fraction of the last centring's T_up, in 1/256 (reset 31: the step is 13.5-28.9 MHz over the five corners, inside the decoder's 9.4-40.6 MHz; docs/logic.md, "The decode's assist step"); 0 is taken as 1. [15:8] the step's length in clk_ref cycles, floor(T_up x ASSIST_K / 256) held within 1-255, taken when the centring's count ends (0 until the first centring; a write of ASSIST_K acts at the next centring). The FLL scales its pulses by DSTEP over this length |
+| 0x7 | ASSIST | rw; [15:8] ro | 0x002E | [7:0] ASSIST_K, the decode's assist step as a fraction of the last centring's T_up, in 1/256 (reset 46: the step is 12.7-29.9 MHz over the five corners on the drift window 0.415-0.811 vref, inside the decoder's 9.4-40.6 MHz; docs/logic.md, "The decode's assist step"); 0 is taken as 1. [15:8] the step's length in clk_ref cycles, floor(T_up x ASSIST_K / 256) held within 1-255, taken when the centring's count ends (0 until the first centring; a write of ASSIST_K acts at the next centring). The FLL scales its pulses by DSTEP over this length |
 | 0x8 | WAKEQ | rw | 400 | [9:0] quiet q400 cycles for lock after wake (W11: the least that the model shows safe, 400 until it does); writes below 200 are taken as 200 |
 | 0x9 | DECSTAT | ro | 0x0000 | the last decode: [5:0] score of the winner, [11:6] margin over the best rival (both in units of 3.125/m MHz, saturated at 63), [13:12] log2 m of the window length (0, 1, 2 = 320, 640, 1280 ns), [14] accepted, [15] the decode was the third window's (a window 4 assist steps down, read against window 1 on table B after the two-window read was refused; docs/logic.md) |
 | 0xA | ACQT | ro | 0x0000 | time from the last acquisition's start (channel write, run rise, or lol) to lock, in 40 ns units, saturating |
