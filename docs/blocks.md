@@ -206,6 +206,63 @@ at 100 MHz; phase lead at 6.1 MHz 62.8°.
 The latch samples 11–16 ps after its clk, so q400 samples 56–61 ps after the detector's instant, not
 45 ps: inside the quarter period, to be taken into the FTL's timing when ftlread is built.
 
+### sa_latch on the multiplier's own clock edge (design review L4): blk_sa_latch_mult at each corner
+Run: `signoff sim CONFIG blk_sa_latch_mult --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, CONFIG a
+configuration that includes signoff/flaxlock.toml and adds the bench (`name = "blk_sa_latch_mult"`,
+`deck = "benches/blocks/sa_latch_mult.sp"`, `minutes = 20`), on the working tree of 2026-12-21 (sa_latch as
+committed; cp_vco with its working copy's 384-fin follower), run folder build/latch/run5. One
+sa_latch clocked by the whole cp_vco at a fixed vctrl set to 375 MHz (its own ring, NAND and clock
+driver; the clk port's 10 fF and cp_div's clock pins as 1.5 fF, which gives the real divider's edge
+within 0.3 ps at tt); inputs ideal complementary 0..vdd trapezoids with the latch tap's 10–90 % time,
+measured in the same deck on out_buffer driven by an ideal 5.6 GHz ring. One transient a corner,
+stopped after every clock cycle to read q and set the next input; 2 ps maximum step. The offsets use
+blk_sa_latch's own mismatch deviates of seeds 1–8, so each seed compares one to one.
+
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold | blk_sa_latch, 20 ps edges: tt; five corners |
+|---|---|---|---|---|---|---|---|
+| clk 10–90 % rise / fall at the latch (ps) | — | 84.9 / 67.8 | 127.8 / 96.0 | 106.5 / 84.0 | 79.5 / 65.4 | 63.2 / 52.6 | 20 / 20 (ideal) |
+| clk frequency (MHz) | 375 | 375.1 | 374.8 | 375.1 | 375.0 | 375.1 | — |
+| latch tap 10–90 % (ps), out_buffer into 3 fF | — | 32.0 | 46.9 | 40.5 | 27.1 | 23.8 | — |
+| aperture, 10–90 % of the sampling function (ps) | ≤ 5 | 2.91 | 4.08 | 3.98 | 2.49 | 2.25 | 2.77; 2.25–3.61 |
+| sampling point after clk’s vdd/2, step method (ps) | — | 19.7 | 27.3 | 26.6 | 16.1 | 14.9 | 13.4; 11.3–16.2 |
+| sampling instant on the tap, sample_delay (ps) | — | 19.7 | 27.4 | 26.6 | 16.1 | 15.1 | — |
+| offset, nominal devices (mV) | — | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | — |
+| offset 3σ over seeds 1–8 (mV) | ≤ 30 | 22.0 | 22.9 | 21.4 | 23.9 | 22.0 | 21.9 (seeds 1–8), 22.4 (1–16); 21.6–23.8 (1–16) |
+| q’s turns in the ±2 ps sweeps, rising / falling crossing | 1 / 1 | 1 / 1 | 1 / 1 | 3 / 1 | 1 / 1 | 1 / 1 | — |
+| width over which q is not a clean function of the sign (ps) | — | 0.0 | 0.0 | 0.4 | 0.0 | 0.0 | — |
+| L4 run: tap crossings (120 samples, 11.9 ps a sample, 1.2 ps rms jitter) | — | 16 | 16 | 16 | 16 | 16 | — |
+| stray edges per crossing | 0 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | — |
+| the same for an ideal sign sampler of that jittered tap | — | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | — |
+| decisions unlike the ideal sampler | — | 0 | 0 | 0 | 0 | 0 | — |
+| q glitches inside a cycle, whole run | 0 | 0 | 0 | 0 | 0 | 0 | — |
+| simulated time (ns) / time points (thousands) | — | 858 / 502 | 859 / 484 | 858 / 491 | 859 / 508 | 858 / 522 | — |
+The multiplier's edge is slow and corner-dependent: 63.2–127.8 ps 10–90 % rising at the latch, against
+the 20 ps of blk_sa_latch (cp_vco's comment quotes 84 ps, the tt figure). The latch tolerates it:
+the sampling function widens from blk_sa_latch's 2.25–3.61 ps to 2.25–4.08 ps (ss_hot worst, inside the
+5 ps budget), and the sampling point moves later (14.9–27.3 ps after clk's vdd/2, against
+11.3–16.2 ps): a fixed delay that the harmonic proof does not see. The offsets of
+the eight seeds stay those of the 20 ps edge: at tt each is within 0.25 mV (two bisection steps) of
+blk_sa_latch's same seed (build/latch/ref_tt, this tree), at ss_hot within 0.75 mV (blk_sa_latch
+ss_hot, build/latch/ref_ss_hot: aperture 3.57 ps, t_sample 16.2 ps against 4.08 and 27.3 ps here),
+and their 3σ is 21.4–23.9 mV against 30; the
+precharge mismatch of failure note 061 does not come back, although the precharge devices take clk
+itself. The tap bisection (rising and falling crossing) agrees with the step method within 0.2 ps,
+and the two crossings' turns differ by at most 0.09 ps (the offset seen on the tap's slope).
+In the L4 run (16 crossings a corner, the 375 MHz latch at N = 14) q changed once at each crossing
+at every corner: no stray edge, no glitch inside a cycle, and no decision unlike an ideal sign sampler
+of the same jittered tap at the latch's own sampling instant. The sweeps through each crossing in
+0.2 ps steps turned once, except at ss_cold (rising crossing): there q turned three times within
+0.4 ps of the turn, a zone a third of the ring jitter's rms and a thirtieth of the 11.9 ps step, so
+it cannot add a count
+at this alias; whether it is the latch or the solver's 2 ps step was not separated. One rerun with only
+the tap's source changed (build/latch/run_c4_tapround, ss_cold, failure note 193) gave an aperture
+0.15 ps away (3.83 against 3.98 ps): the figures repeat to about that. No repair was made:
+blocks/sa_latch.sp is unchanged. For the model: offset and aperture as above; the multiplier's own
+jitter is not in this deck (its clock is noiseless here). Not covered: the kickback of the latch
+into out_buffer's finite drive (ideal input sources, as in blk_sa_latch), the 425 MHz clock
+(cp_mult x17 has the same output stage), and the real cp_div (its clock pins as 1.5 fF).
+CPU: 7–8 minutes a corner on a loaded machine (about 860 ns, 0.5 million time points).
+
 ## ref_div16 (4 kit flip-flops, 1 kit inverter): blk_ref_div16 at each corner (commit bb8a7eb)
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -216,20 +273,62 @@ The deck powers the divider up from 0 V with ref low, so it starts from whatever
 flip-flops fall into; a ripple divider of toggle flip-flops has no wrong cycle. Solver: KLU with
 chgtol 1e-19 (docs/failures/056-058). 3.4–4.8 minutes a corner on a loaded machine.
 
-## cp_vco (the multiplier's VCO): blk_cp_vco at each corner (commit f61dc73 with the fix of docs/failures/101)
-Open loop, vctrl from a source; each point a run with the frequency over the first 8 cycles after
-100 ns; the low point runs to 300 ns (docs/failures/102).
+## cp_vco (the multiplier's VCO): blk_cp_vco at each corner (working tree of 2026-12-21: Nfol 384, replica timer; build/l1/cpvco5.log)
+Open loop, ideal ib of 10 µA, vctrl from a source; each point a run with the frequency over the first
+8 cycles after 100 ns; the low point runs to 300 ns (docs/failures/102).
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f at vctrl 0.10 V (MHz) | ≤ 300 | 205.6 | 216.0 | 194.4 | 232.8 | 204.2 |
-| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 326.2 / 445.8 / 552.2 | 308.9 / 400.1 / 483.8 | 309.3 / 422.5 / 523.6 | 348.0 / 461.9 / 564.6 | 344.2 / 481.2 / 597.8 |
-| f at 0.50 V (MHz) | ≥ 550 | 724.7 | 681.5 | 686.2 | 766.9 | 735.2 |
-| Kv 0.15–0.25 V (MHz/V) | — | 2260 | 1749 | 2143 | 2165 | 2537 |
-| power at 0.20 V (mW) | with cp_mult ≤ 0.8 | 0.565 | 0.526 | 0.503 | 0.652 | 0.613 |
-300–550 MHz is covered at every corner. The start-up replica of docs/failures/059 first leaked into
-the bias filter at 100 °C through its switch's PMOS half (15–17 % slower at ss_hot and ff_hot); the
-switch is now an NMOS alone, and the figures are back within 0.1 % of the VCO before the replica
-(docs/failures/101). With en low the replica draws 16 × ib (about 0.17 mW: pending).
+| f at vctrl 0.10 V (MHz) | ≤ 300 | 149.8 | 157.4 | 140.3 | 172.3 | 149.4 |
+| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 268.9 / 395.5 / 513.4 | 250.5 / 347.9 / 440.7 | 254.3 / 374.8 / 487.0 | 286.0 / 406.2 / 519.9 | 286.9 / 433.2 / 563.8 |
+| f at 0.50 V (MHz) | ≥ 550 | 724.6 | 680.1 | 686.1 | 766.3 | 734.9 |
+| Kv 0.15–0.25 V (MHz/V) | — | 2445 | 1902 | 2327 | 2340 | 2768 |
+| power at 0.20 V (mW) | with cp_mult ≤ 0.8 | 0.570 | 0.533 | 0.509 | 0.659 | 0.618 |
+300–550 MHz is covered at every corner. The follower went from 256 to 384 fins for the real bias
+(docs/failures/170): at 0.50 V the figures are within 0.2 % of the 256-fin block's (724.7 / 681.5 /
+686.2 / 766.9 / 735.2 MHz, commit f61dc73); at 0.10–0.25 V the ring is 34–62 MHz slower, so the lock
+points move up by about 15–25 mV (425 MHz near 0.24 V at ss_hot). The start-up replica of
+docs/failures/059 (its switch an NMOS alone since docs/failures/101) is now cut by a timer on the
+bias pin after its precharge (docs/failures/171); with en low the block draws 1 × ib.
+
+## cp_vco on the real bias: blk_cp_vco_bias at each corner (working tree of 2026-12-21, build/l1/cpvb_run8.log)
+Run: `signoff sim CONFIG blk_cp_vco_bias --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` (CONFIG:
+signoff/flaxlock.toml with the bench added; runs in build/signoff/l1-1x.sim.blk_cp_vco_bias). The
+transistor cgm_bias at the corner; each multiplier's pin (ib_m375, ib_m425: design review L1) ends
+in its own cp_pump and feeds its own cp_vco (Nfol 384 and the replica timer: docs/failures/170,
+171). Start-up in rtl/seq.sv's order: the bias's en at 10 ns, both multipliers' en T_BIAS = 300 ns
+later; the pumps in 10 ns steps of UP alone and DN alone from 30 ns after that (docs/failures/172).
+Both pins and both VCOs read the same to 0.01 %; the table gives the ×17 one's.
+
+| figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ib at each pin, into cp_pump's diode (µA) | — | 9.50 | 9.86 | 7.34 | 14.60 | 10.82 |
+| f at vctrl 0.10 V (MHz) | ≤ 300 | 143.2 | 155.5 | 105.3 | 232.4 | 159.7 |
+| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 260.5 / 385.9 / 502.7 | 248.1 / 345.0 / 437.8 | 209.6 / 323.9 / 430.3 | 356.5 / 483.2 / 602.2 | 300.4 / 448.7 / 582.2 |
+| f at 0.50 V (MHz) | ≥ 550 | 704.8 | 676.3 | 588.4 | 903.7 | 766.0 |
+| Kv 0.15–0.25 V (MHz/V) | — | 2422 | 1897 | 2207 | 2457 | 2817 |
+| pump UP / DN at 0.30 V (µA) | 2 × ib | 18.62 / 18.62 | 19.00 / 19.26 | 14.06 / 14.35 | 29.34 / 28.63 | 21.57 / 21.23 |
+| pump UP / DN at 0.15 V; at 0.50 V (µA) | UP = DN ± 5 % | 18.8 / 17.5; 17.4 / 19.1 | 19.3 / 17.6; 16.5 / 19.7 | 14.2 / 13.6; 13.1 / 14.6 | 29.8 / 26.2; 27.4 / 29.6 | 21.8 / 20.0; 20.3 / 21.9 |
+| largest \|UP/DN − 1\|, 0.15–0.50 V (%) | ≤ 5 | **8.7** | **16.3** | **10.6** | **13.7** | **8.9** |
+| both multipliers' vdd, VCOs at 0.50 V (mW) | ≤ 0.8 each | 1.038 | 0.927 | 0.733 | **1.712** | 1.283 |
+| ib within 1 % after the bias's en (ns) | — | 24 | 30 | 38 | 13 | 17 |
+| bias filter within 2 mV after the bias's en (ns) | before the multipliers' en | 191 | 284 | 289 | 116 | 121 |
+| bias filter's error at the multipliers' en (mV) | ≤ 2 | 0.55 | 1.61 | 1.58 | 0.65 | 0.43 |
+| ring 100 ns after en against its steady f at 0.50 V (%) | — | −0.59 | −0.78 | −1.60 | −0.41 | −0.52 |
+| replica cut by the timer after the bias's en (ns) | after the precharge | 778 | 830 | 1209 | 391 | 577 |
+| both multipliers' vdd with en low, after the timer (µW) | leakage, or counted (L5) | 27.5 | 27.0 | 20.2 | 44.9 | 33.1 |
+| the same before the timer (operating point, build/l1/cpvb_run1.log) (µW) | — | 235 | 230 | 171 | 385 | 284 |
+| bias filter 2 µs after the bias's en, multipliers off (mV from final) | — | 0.49 | 0.88 | 0.50 | 0.56 | 0.36 |
+
+300–550 MHz is covered at every corner on the real bias; the top is closest at ss_cold (7 %). With
+Nfol 256 it was not: 308.1 MHz at 0.10 V at ff_hot (docs/failures/170). The lock points sit at
+0.16–0.25 V (read linearly between the points). Open: the pump's UP/DN match at the ends of 0.15–0.50 V (within 2.5 % at 0.30 V), and
+a multiplier's draw at ff_hot, about 0.86 mW, since the ring's source is 85 × ib at every vctrl
+(docs/failures/173). The precharge at ss ends 11–16 ns before the multipliers' en at T_BIAS =
+0.3 µs. With en low the multipliers now draw 2 × ib each (bias diode, pump copy) besides ib itself,
+which cgm_bias's power counts. With the multipliers' en at 0.5 µs instead (`--at tmen=510n`, ff_hot,
+build/l1/cpvb_t510_ffhot.log), so that the timer has cut the replica 119 ns before it, the filter is
+0.63 mV off at en and the ring 100 ns later runs 0.41 % below its steady 0.50 V figure. Not run:
+blk_cp_mult on this cp_vco or on the real bias.
 
 ## cp_mult: blk_cp_mult at tt (cold start, both ratios)
 Run: `signoff sim signoff/flaxlock.toml blk_cp_mult --corner tt --at ratio17=0,1 -j 2` on the cp_*
