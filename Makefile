@@ -21,8 +21,8 @@ test:
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
 
 # The main job: the whole transistor loop at tt, locking at 5.6 GHz, and its plot.
-# signoff sim exits non-zero while any row of the bench is open (model_match waits for the model),
-# so the lock is judged by its own row's line.
+# signoff sim exits non-zero while any row of the bench is open, so the lock is judged by its own
+# row's line.
 lock: deps
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt > build/lock_tt.txt || true

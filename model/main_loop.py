@@ -538,6 +538,13 @@ def rows(p, detail=False, jitter=True):
     detail_out = {"bw_min": describe(table[low]), "bw_max": describe(table[high]),
                   "pm": describe(table[worst_pm]), "table": table}
 
+    unstable = [row for row in table if row["n"] == JITTER_N
+                and (row["bw_hz"] == 0 or not np.isfinite(row["pm_deg"]) or row["pm_deg"] <= 0)]
+    if jitter and unstable:
+        # an unstable loop has no closed-loop jitter: the jitter figures are not printed, so the
+        # row reads "not measured" and fails, rather than a figure of a loop that does not exist
+        fig["jitter_unstable_points"] = float(len(unstable))
+        jitter = False
     if jitter:
         # jitter at 5.6 GHz: nominal gain (the channel's band at its lock vctrl, the corner's R
         # and C) and the worst of the gain set
