@@ -15,9 +15,11 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: test lock channels logic blocks behav plots tuning-plots deps
 
-# The README's test command: every check of the configuration, then the list of open items.
+# The README's test command: the model's own checks (tests/model), every check of the configuration,
+# then the list of open items. A failed model check fails the command after signoff has run.
 test:
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; $(PYTHON) tests/model/test_model.py || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
 
 # The main job: the whole transistor loop at tt, locking at 5.6 GHz, and its plot.

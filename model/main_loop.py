@@ -207,14 +207,22 @@ def out_buffer(p, ripple, t_s):
 
 def passives(p, n, x_r=None, x_c=None, boost=False):
     """Gm, tau_p, R1, C1, C2 with R and C at x_r, x_c of nominal (the corner's own rfac, cfac by
-    default). The measured Gm and tau_p are at the corner's rfac; with R_TYPE_FOLLOWS, Gm goes as
+    default). Where the block runs measured Gm and tau_p at rfac 0.8, 1.0 and 1.2 (p["r_apart"])
+    they are read there; otherwise the corner's Gm and tau_p are scaled, with R_TYPE_FOLLOWS, Gm as
     1/R and tau_p as R (2 tau_p in boost)."""
     x_r = p["rfac"] if x_r is None else x_r
     x_c = p["cfac"] if x_c is None else x_c
+    passive = dict(r1=p["r1_ohm"] / p["rfac"] * x_r, c1=p["c1_f"] / p["cfac"] * x_c, c2=p["c2_f"] / p["cfac"] * x_c)
+    if "r_apart" in p:
+        # measured: ss_pulser's tau_p and gm_pump's Gm at rfac 0.8, 1.0 and 1.2 at this corner's
+        # process, vdd and temperature (the block runs, run 9), read at x_r
+        apart = p["r_apart"]
+        tau = apart["tau_p_boost_s"] if boost else apart["tau_p_s"]
+        return dict(passive, gm=float(np.interp(x_r, apart["rfac"], apart["gm_s"][str(n)])),
+                    tau_p=float(np.interp(x_r, apart["rfac"], tau)))
     r_move = x_r / p["rfac"] if R_TYPE_FOLLOWS else 1.0
-    return dict(gm=channel(p, n)["gm_s"] / r_move,
-                tau_p=(p["tau_p_boost_s"] if boost else p["tau_p_s"]) * r_move,
-                r1=p["r1_ohm"] / p["rfac"] * x_r, c1=p["c1_f"] / p["cfac"] * x_c, c2=p["c2_f"] / p["cfac"] * x_c)
+    return dict(passive, gm=channel(p, n)["gm_s"] / r_move,
+                tau_p=(p["tau_p_boost_s"] if boost else p["tau_p_s"]) * r_move)
 
 
 def ring_white_c(p):

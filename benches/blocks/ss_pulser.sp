@@ -17,7 +17,7 @@ ss_pulser block bench: pulse widths, delays, supply sensitivity of the sampling 
 *  pump_start_ps       smp_pulse falling to pump_pulse rising
 *  tau_p_ps            pump_pulse high time, boost low; tau_p_boost_ps with boost high;
 *                      boost_ratio, their ratio (2 wanted)
-*  tau_p_sens_pct_per_mv  change of tau_p per mV of supply, in % of tau_p
+*  tau_p_sens_pct_per_mv  change of tau_p per mV of supply, in % of tau_p; tau_p_sens_ps_per_mv in ps
 *  en_low_max_mv       highest level of smp_pulse, pump_pulse and lat400 of x4 (en low)
 *  power_uw            supply power of x1's vdd pin over two cycles (ib's 10 uA is cgm_bias's)
 
@@ -130,6 +130,8 @@ let t0 = tau1 * 1e12
 echo "tau_p_ps = $&t0"
 let t0 = (tau2 - tau3) / tau1 * 100 / 20
 echo "tau_p_sens_pct_per_mv = $&t0"
+let t0 = (tau2 - tau3) * 1e12 / 20
+echo "tau_p_sens_ps_per_mv = $&t0"
 let t1 = e1_v
 if e2_v > t1
   let t1 = e2_v

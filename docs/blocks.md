@@ -107,20 +107,32 @@ Run: `signoff sim signoff/flaxlock.toml blk_out_buffer` at tt and at ss_hot, ss_
 The tap is a triangle whose slope is referenced to the ring's period (S ∝ f0), lagging inp − inn by a
 quarter period plus 18–30 ps. Not measured: the jitter of the stages after the first.
 
-## ss_pulser (30 devices): blk_ss_pulser at each corner (commit 7a15d5c)
+## ss_pulser (40 devices, lat400's resistor): blk_ss_pulser at each corner (working tree of 2026-12-21)
 lat400 moved from 45 to about 29 ps after the sampling instant (design review W8; 25 ps left q400
 29.6 ps from the tap's edge at ss_hot: docs/failures/085); lat400's load is 3 fF, as in the loop.
+The pump window τp is made of devices only (always-on PMOS stacks charging a MOS capacitor, a trip
+inverter, NOR(latn, z)): it follows no resistor, so Gm·R1·τp holds when R moves apart from C
+(docs/failures/221). The RC window it replaced (commit 7a15d5c) gave τp 178.7–219.3 ps over the
+corners and 162.7 / 222.8 ps at tt with rfac 0.8 / 1.2. Failed tries: docs/failures/240–243.
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | sampling instant against vdd (ps/mV) | ≤ 0.2 | −0.046 | −0.076 to −0.026 |
 | smp_pulse width (ps) | ≈ 20 | 24.6 | 19.5–33.3 |
-| τp (ps) | 200, with S·τp ±9 % | 192.8 | **178.7–219.3** (about ±10 %) |
-| boost ratio | 2 | 2.01 | 1.96–2.04 |
-| lat400 after the sampling instant, 3 fF (ps) | ≈ 25 (W8) | 28.9 | 25.6–32.6 |
-| pump_pulse start after the sampling instant (ps) | after smp_pulse falls | 24.6 | 22.1–27.1 |
+| τp (ps) | 194, opposite to the rest of the gain product | 193.7 | 170.3–254.3 (ss_hot 254.3, ss_cold 211.2, ff_hot 201.6, ff_cold 170.3) |
+| τp at tt with rfac 0.8 / 1.2 (ps, by hand) | does not follow R | 193.66 / 193.69 | — |
+| τp against vdd (ps/mV) | — (loop gain only) | −0.21 | −0.33 to −0.13 (−0.15 to −0.08 %/mV) |
+| boost ratio | 2 (1.95–2.05) | 2.00 | 1.97–2.03 |
+| lat400 after the sampling instant, 3 fF (ps) | ≈ 25 (W8) | 28.6 | 25.4–32.3 |
+| pump_pulse start after the sampling instant (ps) | after smp_pulse falls | 24.5 | 21.9–27.0 |
 | lat400 duty (%) | — | 49.1 | 49.0–49.2 |
-| power without its ib (µW) | (detector 0.6 mW) | 2.7 | 2.2–3.7 |
-Not measured: the pulser's in-band noise.
+| power without its ib (µW) | (detector 0.6 mW) | 3.9 | 3.0–5.5 |
+With the rest of the gain product S·Kv/f0·Gm·R1 of the model snapshot of 2026-12-21 (mean of the
+three channels against tt: ss_hot 0.775, ss_cold 0.885, ff_hot 0.90, ff_cold 1.155), the product
+with this τp is 0.94–1.02 of tt's over the corners (with the RC window: 0.88–1.07, and ±20 % more
+with R apart). The doubled-wire run at tt: τp 202.6 ps, boost ratio 1.93 (open).
+Mismatch by hand at tt (delvtrand 20 mV/√nfin on each device of the window, numpy seeds 1–10, scratch
+decks in build/taup/mc): τp σ 5.2 ps (2.7 %); the RC window 4.8 ps (2.5 %).
+Not measured: the pulser's in-band noise; τp against vdd in boost.
 
 ## ss_sampler (2 devices): blk_ss_sampler at each corner
 | figure | budget | tt / over the corners |
