@@ -5,7 +5,9 @@
 * product of docs/loop.md. Bench: benches/blocks/loop_filter.sp; in the loop: loop.
 * The values are set from the loop equations in docs/loop.md; a bench may change them through these
 * parameters.
-.param lf_r1=5k      $ R1: with Gm sets Gm*R1, the gain product's only passive part (rfac cancels in Gm*R1)
+.param lf_r1=4.65k   $ R1: with Gm sets Gm*R1, the gain product's only passive part (rfac cancels in Gm*R1);
+*                     4.65k centres the model's -3 dB point over the five corners on the measured
+*                     gain (was 5k: 7.74-13.56 MHz; failure note 251)
 .param lf_c1=21p     $ C1: zero at f_c/4, 1/(2 pi R1 C1) = 1.5 MHz
 .param lf_c2=1.3p    $ C2: pole at 4 f_c, 1/(2 pi R1 C2) = 24 MHz
 .subckt loop_filter vctrl vss

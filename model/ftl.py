@@ -229,7 +229,7 @@ ASSIST_CORNERS = {
     "ff_hot":  (0.23320, 0.45567, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 5.90),
     "ff_cold": (0.21494, 0.42000, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 5.88),
 }
-LF_R1, LF_C1, LF_C2 = 5e3, 21e-12, 1.3e-12   # loop_filter, times rfac and cfac
+LF_R1, LF_C1, LF_C2 = 4.65e3, 21e-12, 1.3e-12   # loop_filter, times rfac and cfac
 T_CLK = 2.5e-9                               # clk_ref
 
 

@@ -79,11 +79,11 @@ struct Corner {
   double f0;              // Hz, band 0 at the window's middle
 };
 static const Corner CORNERS[] = {
-  {"tt",      5.56e-6, 5.74e-6, 22.30e-12, 5.0e3, 0.2204, 0.4307, 0.1525, 4.08e9},
-  {"ss_hot",  5.62e-6, 5.79e-6, 26.76e-12, 6.0e3, 0.2307, 0.4507, 0.1260, 3.65e9},
-  {"ss_cold", 4.09e-6, 4.18e-6, 26.76e-12, 6.0e3, 0.2181, 0.4262, 0.1488, 3.68e9},
-  {"ff_hot",  9.02e-6, 9.38e-6, 17.84e-12, 4.0e3, 0.2332, 0.4557, 0.1362, 4.38e9},
-  {"ff_cold", 6.62e-6, 6.87e-6, 17.84e-12, 4.0e3, 0.2149, 0.4200, 0.1580, 4.45e9},
+  {"tt",      5.56e-6, 5.74e-6, 22.30e-12, 4.65e3, 0.2204, 0.4307, 0.1525, 4.08e9},
+  {"ss_hot",  5.62e-6, 5.79e-6, 26.76e-12, 5.58e3, 0.2307, 0.4507, 0.1260, 3.65e9},
+  {"ss_cold", 4.09e-6, 4.18e-6, 26.76e-12, 5.58e3, 0.2181, 0.4262, 0.1488, 3.68e9},
+  {"ff_hot",  9.02e-6, 9.38e-6, 17.84e-12, 3.72e3, 0.2332, 0.4557, 0.1362, 4.38e9},
+  {"ff_cold", 6.62e-6, 6.87e-6, 17.84e-12, 3.72e3, 0.2149, 0.4200, 0.1580, 4.45e9},
 };
 static const double C1_FRAC = 21.0 / 22.3;   // C1 / (C1 + C2): the share of an assist through R1
 static double wrap(double x) { return x - std::floor(x + 0.5); }
@@ -93,7 +93,7 @@ struct Plant {
   int N = 14;
   double vctrl = 0.325;
   double i_up = 5.56e-6, i_dn = 5.74e-6, c_f = 22.3e-12;
-  double r1 = 5e3;                              // loop filter's R1: vctrl = C1's voltage + I x R1 x C1_FRAC
+  double r1 = 4.65e3;                           // loop filter's R1: vctrl = C1's voltage + I x R1 x C1_FRAC
   double vth_lo = 0.2204, vth_hi = 0.4307;      // vc_monitor's thresholds
   double i_net = 0;                             // assist current flowing this cycle
   double f0 = 4.08e9, s0 = 45e6, s1 = 100e6;   // band table

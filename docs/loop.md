@@ -56,6 +56,10 @@ edges by about 0.3 ps as the step pattern changes, which is harmless for the ±1
 too coarse for fitting a step response, which needs 1 ps.
 
 ## Values for the transistor loop (5.6 GHz, N = 14)
+Since failure note 251 R1 is 4.65 kΩ (C1 21 pF and C2 1.3 pF as blocks/loop_filter.sp holds them): the model
+bench centred the loop on the measured gain over the five corners. What follows is the first
+transistor loop's account, on R1 5 kΩ.
+
 The filter was kept (R1 5.0 kΩ, C1 20.87 pF, C2 1.305 pF, each with rfac or cfac): the measured
 product of S and Kv/f0 came out within 3 % of the behavioural loop's, so Gm·R1 needed no change.
 

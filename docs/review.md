@@ -53,3 +53,12 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
 | W11 | lock after wake, and the leakage share | the wake's quiet count is a parameter (WAKEQ, 400) of the logic; gm_pump's leakage at the hold point 1.5–3 pA | open: the model's relock and the least safe quiet count; the ring's and vc_monitor's leakage at ff_hot against 0.15 nA (pending) |
 
+
+## Review of the logic's landing (L1–L5)
+| id | finding | covered here by | state |
+|---|---|---|---|
+| L1 | two multipliers share one bias pin; no multiplier ran on the real bias | cgm_bias has one pin a multiplier (ib_m375, ib_m425; ib_mult and ib_lat gone), every bench renamed; blk_cp_vco_bias runs cp_vco and cp_pump on each pin of the transistor cgm_bias at five corners, enabled in the sequencer's order: 7.34–14.60 µA a pin; cp_vco's follower went from 256 to 384 fins (it ran 308 MHz at 0.10 V at ff_hot, failure note 170), now 105–232 MHz at 0.10 V and 588–904 MHz at 0.50 V; ib settles to 1 % in 13–38 ns and the VCO's bias filter is within 2 mV 116–289 ns after the bias's en, so the sequencer's T_BIAS is now 0.5 µs (rtl bench met) | closed for the range and the bias time; open: blk_cp_mult's cold lock on the real bias and on the 384-fin follower (about 3 h a run), a multiplier's 0.86 mW at ff_hot against 0.8 (failure note 173), cp_pump's up/down match 8.7–16.3 % at the ends of 0.15–0.50 V against ±5 %, and the model's multiplier lock (the next issue) |
+| L2 | loss of lock misses slow slips | lock_det: while locked one q400 toggle is lol; after wake's mask two toggles within 1 µs (a sliding window); rtl bench cases lol_beat_0p05mhz, lol_beat_0p2mhz, lol_beat_0p4mhz: lol 2.27, 0.58, 0.29 µs after the beat starts (one beat period allowed); drift_up runs on past trk's end to lol and a relock; planted fault lol_two_in_window (the old rule) fails logic_bench (3 failures by hand on a patched copy) | closed |
+| L3 | the logic bench's plant cannot fail the harmonic, wake or slip checks | the plant captures the harmonic of 400 MHz nearest the ring within 6 MHz whichever it is, restarts the ring at a seeded phase and 0–5 ns delay on every ring_en rise (seeds printed), and saturates vctrl and Kv at 0.50 V; cases capture_n_plus_1, capture_n_minus_1 (no lock on N±1, re-acquisition), wake_random_phase (seed 20261221); planted fault harm_ok_true fails logic_bench (2 failures by hand) | closed |
+| L4 | the harmonic proof allows one stray count | lock_det's HARM_TOL = 4 counts over the running 25 windows (a neighbouring harmonic drifts 25); cases harm_proof_stray_edge and harm_proof_two_stray_edges lock, the neighbour still fails the proof; blk_sa_latch_mult clocks sa_latch from cp_vco's own output stage (63–128 ps edges) at five corners: aperture 2.25–4.08 ps, offset 3σ 21.4–23.9 mV over seeds 1–8, no stray edge in 16 crossings with 1.2 ps rms seeded jitter | closed for the logic and the latch; the model's latches take these figures in the next issue (acquisition) |
+| L5 | the power row leaves out what runs locked | the loop bench (benches/model.py --loop) gives each block of the whole loop its own supply sense source and short runs of their own for the q400 sa_latch, vc_monitor, ref_div16 and both cp_mult with en low; power_mw is the sum, power_<block>_mw each; cp_vco's start-up replica is cut by a timer once its filter is precharged (both multipliers with en low 20–45 µW, was 171–385 µW; failure note 171) | closed except the logic's share, which comes with the flow (pending: flow) |

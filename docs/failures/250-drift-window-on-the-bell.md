@@ -32,7 +32,7 @@ gm_pump's ntg).
 0.145-0.189 /V at tt, 0.133-0.162 ss_hot, 0.135-0.181 ss_cold, 0.138-0.173 ff_hot, 0.150-0.208
 ff_cold: still +-9.7 to +-16.2 % at a corner against the +-4 % share, because the bell's peak moves
 with temperature faster than the thresholds do. By the same model on the snapshot, cut to the new
-window, with tau_p not following R (note 240's aim) the -3 dB point runs 7.93-13.33 MHz; with tau_p
+window, with tau_p not following R (the aim of notes 240-243) the -3 dB point runs 7.93-13.33 MHz; with tau_p
 following R as now the row still fails (note 221). The bandwidth row's figure is the model bench's
 in the sign-off run (README).
 
