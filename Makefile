@@ -13,7 +13,7 @@ BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter
 BEHAV   := cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test lock channels logic blocks behav plots tuning-plots deps
+.PHONY: test lock channels logic blocks behav plots tuning-plots phase-noise deps
 
 # The README's test command: the model's own checks (tests/model), every check of the configuration,
 # then the list of open items. A failed model check fails the command after signoff has run.
@@ -60,6 +60,14 @@ behav:
 plots: deps
 	$(SIGNOFF) sim $(CONFIG) tuning --corner tt,ss_hot,ff_cold
 	$(VENV)/bin/python benches/plot_tuning.py $(SIM).tuning/spec/tuning docs/plots
+
+# Phase noise by source at 5.6 GHz (the jitter row's worst gain) at tt and ss_cold, from model bench
+# runs of their own: docs/plots/phase_noise_tt.png and docs/plots/phase_noise_ss_cold.png.
+phase-noise: deps
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold -j 2 || true
+	@for corner in tt ss_cold; do \
+	  $(VENV)/bin/python model/plot_phase_noise.py $(SIM).model/spec/model/$$corner/params.json --out docs/plots/phase_noise_$$corner.png || exit 1; \
+	done
 
 # numpy and matplotlib for the plots, in a venv of the project's (PyPI).
 deps: $(VENV)/ok

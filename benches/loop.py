@@ -555,7 +555,7 @@ def cp_mult_top():
 def vc_monitor_power(setup, vctrl, vth_lo, vth_hi, stats):
     """vc_monitor while locked (L5): both comparators clocked by an ideal ref25 (25 MHz, 20 ps edges,
     rising at 20 ns), vctrl and the thresholds at the locked loop's values; mean power over one ref25
-    cycle from 25 ns (W). Solver as blk_vc_monitor's power run: 50 ps steps, chgtol 1e-20 C, and
+    cycle from 25 ns (W). Solver as blk_vc_monitor's power run but gear (note 232): 50 ps steps, chgtol 1e-20 C, and
     sources whose corners fall 25-105 ps after each clk edge, so that the step restarts small while
     the latches switch (failure note 063)."""
     body = setup.cells(["vc_monitor"]) + f"""Vdd vdd 0 {{vdd}}
@@ -574,7 +574,9 @@ Clo vc_lo 0 1f
 Chi vc_hi 0 1f
 .options chgtol=1e-20
 """
-    data, run = pll.run_ngspice(setup, "power_vc_monitor", body, ["i(vdd)"], VCMON_STEP, 66e-9)
+    # gear: under trap the run at ff_cold stopped at 1.3 ns, before the first clock edge, with
+    # "timestep too small" at the comparator's nb (failure note 232); gear ran through
+    data, run = pll.run_ngspice(setup, "power_vc_monitor", body, ["i(vdd)"], VCMON_STEP, 66e-9, method="gear")
     stats.append(run)
     return mean_power(data["time"], data["i(vdd)"], setup.vdd, 25e-9, 65e-9)
 

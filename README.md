@@ -7,12 +7,19 @@ with no divider at the oscillator's rate, on the ASAP7 predictive FinFET kit at 
 an RC filter; a PMOS regulator feeds a three-stage inverter ring with a 5-bit capacitor bank and a
 MOS varactor; a differential buffer delivers the clock. Acquisition uses a frequency-tracking loop
 of three sense-amplifier latches at 375, 400 and 425 MHz and a symmetrical-number-system decoder.
-The latches, the two charge-pump multipliers that clock them, the reference divider and the logic
-are built; the multipliers lock from cold at tt (blk_cp_mult: 2.50 and 2.42 µs after en, `docs/blocks.md`).
-The frequency read on transistors has its bench (`benches/ftlread.py`), run by hand at tt only: a
-corner costs about 3.5 core-hours at best, so it is not in the sign-off set (`signoff/pending`). The edge-by-edge model, standby on
-transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are not built yet
-(see `signoff/pending`).
+The latches, the two charge-pump multipliers that clock them (each on its own bias pin), the reference
+divider and the logic are built; the multipliers lock from cold at tt (blk_cp_mult: 2.50 and 2.42 µs
+after en, `docs/blocks.md`). The main loop has its model: `model/main_loop.py` runs it edge by edge
+and as the exact sampled linear loop, on parameters that the model bench (`benches/model.py`)
+measures from the blocks at each corner (ring f(vctrl) over the drift window, S, Kvdd, τp, Gm, PSR,
+supply sensitivities, the impulse sensitivity from charge kicks and .noise at the cycle's bias
+points), and judges bandwidth, phase margin, jitter by source and supply-ripple jitter; the loop
+bench runs the whole transistor loop after it, with its power by block and a 20 ps reference step
+against the model's. The frequency read on transistors has its bench (`benches/ftlread.py`), run
+by hand at tt only: a corner costs about 3.5 core-hours at best, so it is not in the sign-off set
+(`signoff/pending`). The model's acquisition half (cold start, wrong harmonic, standby relock),
+standby on transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are
+not built yet (see `signoff/pending`).
 
 The logic, `flaxlock_ctrl` (`rtl/`, SystemVerilog), starts the loop from cold (bias, both
 multipliers' lock ports, vctrl centred by the assist currents), reads the ring's frequency by
@@ -85,7 +92,9 @@ make lock   # the whole transistor loop at tt, locking at 5.6 GHz: its figures a
 make test   # signoff run signoff/flaxlock.toml, then the list of what is not met or not built yet
 ```
 `make lock` makes a Python venv in `build/venv` with numpy and matplotlib from PyPI for the plot, then
-runs the loop bench through `signoff sim`; it takes about 12-14 minutes on one core. `make test` is the
+runs the loop bench (`benches/model.py --loop`: the model bench's block runs and model, then the whole
+transistor loop and its step) through `signoff sim`; it takes about 14 CPU-minutes, two ngspice runs at
+a time. `make test` is the
 README's test command and what CI runs (`.ci/run`, which first installs what is missing).
 
 ## What it needs
@@ -103,15 +112,16 @@ README's test command and what CI runs (`.ci/run`, which first installs what is 
 | place | what |
 |---|---|
 | `blocks/` | one hand-written subcircuit a file, each device with the reason for its size; `wire_1x.sp`/`wire_2x.sp` set `{cw}` |
-| `benches/tuning.py`, `benches/loop.py` | the sign-off command benches of the analog loop (shared pieces in `benches/pll.py`) |
+| `benches/tuning.py`, `benches/model.py` | the sign-off command benches of the analog loop: tuning; the model bench (`benches/model.py`: block runs in `benches/model_blocks.py`, noise runs in `benches/model_noise.py`, then the model) and, as `benches/model.py --loop`, the loop bench (the whole transistor loop of `benches/loop.py` after them); shared pieces in `benches/pll.py` |
 | `benches/rtl.py`, `tests/rtl/` | the logic bench: flaxlock_ctrl in Verilator on a behavioural plant, its cases, lint, and the mirror check |
 | `benches/results_table.py` | writes the results table above from a sign-off run's `spec/values.csv` |
 | `benches/blocks/` | a deck per block, printing its figures against its budget (`make blocks`, or `signoff sim signoff/flaxlock.toml blk_NAME --corner tt`) |
 | `benches/behav/` | behavioural views of the eight main-loop blocks and the phase-step fit (`make behav`) |
-| `model/loop_gain.py` | the main loop's linear gain, the arithmetic behind `docs/loop.md` |
+| `model/main_loop.py` | the main loop's model, one function a block: edge by edge and as the exact sampled linear loop; the rows bandwidth, phase margin, jitter by source, ripple jitter and the step response (`python3 model/main_loop.py RUN/params.json`); `model/plot_phase_noise.py` draws phase noise by source; `tests/model/` checks it against the linear design arithmetic |
+| `model/loop_gain.py` | the main loop's continuous linear gain, the design arithmetic behind `docs/loop.md` |
 | `model/ftl.py` | the tracking loop's bit-true Python mirror of the RTL (`python3 model/ftl.py --freq-mhz F` decodes one frequency) |
 | `signoff/` | `flaxlock.toml` (cells, benches, the planted faults), the locked `flaxlock.limits.toml`, `pending` |
-| `tests/faults/` | the planted faults, each a patch that signoff applies to a copy: vsp and vsn swapped at gm_pump's input (must fail lock_tt); thresholded direction bits in the decoder, and lock after 32 quiet cycles (each must fail logic_bench) |
+| `tests/faults/` | the planted faults, each a patch that signoff applies to a copy: vsp and vsn swapped at gm_pump's input in the model bench's Gm run (must fail phase_margin); thresholded direction bits in the decoder, lock after 32 quiet cycles, loss of lock only on two q400 toggles while locked, and the harmonic proof tied to true (each must fail logic_bench) |
 | `docs/` | `loop.md` (the loop's equations and values), `blocks.md` (each block's figures), `review.md` (the review findings and their state), `interfaces.md` (levels between blocks), `logic.md` (rules for the logic and the model, and the logic as built), `registers.md` (the APB map), `failures/` (a note per design failure), `plots/` |
 | `rtl/` | flaxlock_ctrl, one module a file, and the generator of its decoder table |
 
