@@ -137,12 +137,13 @@ the worst points and the bandwidth over parts of the set):
   S there, S times the sampler's held-to-tap slope ratio at lock, as the pump sees it; S on a
   neighbour band as the channel band's times the frequency ratio, S ∝ f0), and R and
   C at ×0.8/×1/×1.2 of nominal apart (C1 and C2 together). Every resistor of R1's kind moves with
-  R (the netlists have one rfac): gm_pump's Gm goes as 1/R (its degeneration and cgm_bias's
-  constant-gm resistor), ss_pulser's τp as R (an R·C·ln2 delay on MOS capacitors, which do not
-  follow cfac); Gm·R1 holds, Gm·R1·τp and so the loop gain go as R (docs/failures/221). The
-  measured Gm and τp are at the corner's rfac and are scaled from there. An unstable loop (a
+  R (the netlists have one rfac): the block runs measure gm_pump's Gm and ss_pulser's τp at rfac
+  0.8, 1.0 and 1.2 at the corner's process, vdd and temperature (p["r_apart"]) and the model reads
+  them at each R. Gm goes as 1/R (constant-gm), so Gm·R1 holds; τp was an R·C·ln2 delay, so the
+  loop gain went as R (docs/failures/221), until ss_pulser's window became a delay of devices only
+  (notes 240–243). Without r_apart in p the model scales the corner's Gm as 1/R and τp as R. An unstable loop (a
   closed-loop pole on or outside the unit circle, as with the pump's sign swapped) reads 0 MHz and
-  a negative margin. bw_mhz is whichever of bw_min_mhz and bw_max_mhz is nearer its limit (7, 13
+  a negative margin, and the jitter figures are then not printed (jitter_unstable_points instead). bw_mhz is whichever of bw_min_mhz and bw_max_mhz is nearer its limit (7, 13
   MHz).
 - jitter, 1–200 MHz at 5.6 GHz, by source: the ring × |1 − H|²; the ldo's vreg noise through Kvdd
   to frequency and 1/(j2πf) to time, × |1 − H|²; the detector (sampler, pump, R1, referred to its
@@ -285,3 +286,12 @@ blk_ring reads it (12.64). The pump's current at vsp = vsn (not in p) is 2.8–3
 which the loop cancels with about 4.5 ps of static phase error at 4.8 GHz (i/(Gm·S)); the held
 common mode there is 0.24 V, below the 0.28 V of blk_gm_pump. The ideal-vreg runs' frequency at
 the sweep's vreg agrees with N·f_ref within −34 to +56 ppm (f_ideal_nNN_ppm).
+
+The table above is of the block runs before two changes that followed from the model: ss_pulser's
+pump window of devices only (failure notes 240–243) and R1 4.65 kΩ (note 251). On them (`signoff sim
+signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`, working tree of
+2026-12-21 at commit c24d8bb): τp 194.0 / 254.7 / 211.7 / 201.9 / 170.6 ps at tt / ss_hot / ss_cold
+/ ff_hot / ff_cold, the same at rfac 0.8 and 1.2 within 0.1 ps; the model's bandwidth 7.84–11.75 /
+7.27–11.49 / 7.49–10.94 / 8.22–11.70 / 8.41–12.61 MHz, phase margin ≥ 57.7 / 56.6 / 57.1 / 58.3 /
+58.6°, jitter 0.77 / 0.90 / 0.93 / 0.63 / 0.65 ps, ripple 3.56 / 7.23 / 4.84 / 2.53 / 3.15 ps p-p.
+The sign-off run's figures are the README's table.

@@ -11,9 +11,9 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 ## Design review (R1–R13)
 | id | finding | covered here by | state |
 |---|---|---|---|
-| R1 | crossover taken for bandwidth | docs/loop.md: the filter placed from f_c = 6.1 MHz, Gm set for a 10.0 MHz −3 dB point (`model/loop_gain.py`); the behavioural loop's step response fitted at 9.79 MHz, PM 60° (`benches/behav/step.py`, tt) | open: the bandwidth and phase_margin rows need the model bench (pending) |
+| R1 | crossover taken for bandwidth | the model reads the bandwidth row as the closed-loop −3 dB point of the exact sampled loop (`model/main_loop.py`, open_loop_z), worst over the three channels, each channel's band and neighbours, the drift window's vctrl grid and R, C ±20 % apart: 7.27–12.61 MHz, phase margin ≥ 56.6° (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)); it took the drift window on the bell's flat top, a device-only τp and R1 4.65 kΩ (failure notes 250, 240–243, 251) | closed |
 | R2 | loop-gain spread cannot stay in ±30 % | tuning prints Kv/f0 and S over the channel bands and vctrl at every corner: Kv/f0 spread ±4.8 to ±12.2 %, S ±7.4 to ±15.2 % (tuning, five corners); varactor segments switched with b4 and b3 keep Kv/f0 within about ±15 % over all 32 bands; gm_pump's nsel table holds Gm·N within 0.7 % | closed as a test: the tuning bench prints the spreads at every corner. The spreads miss the plan's ±9 % at ss_cold (Kv/f0 ±12.2 %; S ±15.2 %), and Kv/f0 over vctrl is ±20–24 % (no split bias-offset varactor yet: docs/failures/016); the model's bandwidth sweep, which judges the sum, is pending |
-| R3 | supply-ripple budget fails | blk_ldo at tt, ss_hot, ss_cold: PSRR 1–100 MHz against the Kvdd·\|PSR\| mask with the real cgm_bias on the rippled supply: least margin 14.5 / 9.5 / 12.1 dB; ss_pulser's sampling instant −0.026 to −0.076 ps/mV, out_buffer's clock edge 0.05–0.15 ps/mV (≤ 0.2) | closed for the blocks (blk_ldo, blk_ss_pulser, blk_out_buffer, five corners); the ripple_jitter row's model sweep is pending |
+| R3 | supply-ripple budget fails | blk_ldo at tt, ss_hot, ss_cold: PSRR 1–100 MHz against the Kvdd·\|PSR\| mask with the real cgm_bias on the rippled supply; the model's ripple_jitter: 5 mV peak on vdd, 1–100 MHz at 20 points a decade, 4.8 and 5.6 GHz, every point of the gain set, through the measured PSR, Kvdd, ss_pulser's and out_buffer's ps/mV: 2.53–7.23 ps p-p against 25 (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)) | closed |
 | R4 | a band step while locked loses lock | the ring's trk cells ramp over 9–15 µs (5.9–7.0 µs at ff), steps 19–37 MHz (blk_ring) | open: the model's largest trk step at every corner (model, pending) |
 | R5 | drift thresholds ping-pong; code limit raises fail while locked | vc_monitor trips at 0.185 / 0.465 V (blk_vc_monitor); rtl bench, cases drift_up and drift_down: trk steps one way from mid-travel to its end at the review's 0 → 100 °C in 1 ms rate, with first-order trk ramps of the measured settling (up to 80 µs) and drift_trk's 90 µs hold: no step back, no lol, no fail, then the exhausted status bit | closed for the logic (rtl); open: the model's 0 → 100 → 0 °C ramp (pending) |
 | R6 | "multiplier ready" by cycle count cannot see settling | cp_mult's lock port (blocks/cp_lock.sp); blk_cp_mult at tt from cold: settled 1.26 / 1.14 µs after en, lock port up at 2.50 / 2.42 µs (×15 / ×17) and high to the run's end; rtl bench, cases cold_n12_late375, cold_n13_late425, cold_n14_late_both, mult_never_locks: no decode starts before both lock ports | closed at tt; open: the other four corners (pending: budget-mult-lock) |
@@ -21,7 +21,7 @@ part of `make test` (`signoff run signoff/flaxlock.toml`).
 | R8 | handover errors exceed the lock-in range | the smp tap's v(Δt) over ±90 ps at every corner, peak over slope 1.56–1.63 rad (blk_out_buffer, five corners); the sampler keeps it, 0.97–1.01 rad for a 5.6 GHz sine (blk_ss_sampler) | v(Δt) part closed; lock-in per corner, standby_relock and cold_start are the model's (pending). The ring's temperature coefficient (−510 to −600 ppm/°C, docs/failures/010) is over the 150 ppm/°C that the wake error allows |
 | R9 | ring-to-buffer levels make a dead zone | blk_out_buffer at every corner: AC-coupled self-biased first stage, ckp/ckn duty 49.4–50.2 %, v(Δt) of the smp tap without a dead zone (−15 ps: −70 to −80 mV, +15 ps: +66 to +74 mV) | closed |
 | R10 | ftlread does not fit CI | tuning and loop print sim_time_ns and sim_steps at every corner; the CI time of `.ci/run` is in the README; benches/ftlread.py presets and aligns the multipliers (trim runs of each multiplier, cp_lock's count preset through bench-only switches), runs on transistors only the latch decisions within 8 ps of a ring crossing plus a seeded 1-in-20 check of the rest, and prints each stage's CPU (docs/failures/110-113, 140-146) | open: a corner still costs about 3.5 core-hours at best: the preset multipliers lock 1.9 µs after en (docs/failures/145, open), and the two of them through the window pair alone need about 60 CPU-minutes; not in the sign-off set, no read figure yet (pending: ftl_read) |
-| R11 | LDO noise line understated | blk_ldo: 2.27–2.38 nV/√Hz mean over 1–200 MHz (≤ 5) at five corners | open: the model's jitter by source (pending) |
+| R11 | LDO noise line understated | blk_ldo: 2.27–2.38 nV/√Hz mean over 1–200 MHz (≤ 5) at five corners; the model's jitter by source at 5.6 GHz, 1–200 MHz, worst gain: ldo 0.31–0.66 ps, ring 0.48–0.67 ps, detector 0.17–0.20 ps, total 0.63–0.93 ps against 4.5 (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same); `docs/plots/phase_noise_*.png`) | closed |
 | R12 | LDO headroom at the low supply | blk_ldo at ss_hot and ss_cold: vreg 0.5354 / 0.5254 V, dropout 53.5 / 43.1 mV at 6 mA (≥ the ring's 3.6 mA there, 5.9 mA at most anywhere), PSRR 44.2 / 46.8 dB at 10 MHz | closed |
 | R13 | direction bits near a fold mislead the decoder | rtl bench, case decode_folds: 138 of 138 frequencies within 9 MHz of the folds read within 8 MHz; no direction bit decides (C3) | closed for the decoder (rtl); open: ftlread's fold cases on transistors (pending) |
 
@@ -43,11 +43,11 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 |---|---|---|---|
 | W1 | the lock test reads the sampler's own offset as phase error | loop bench at five corners: the phase error from the switch's actual opening (a replica sampler in the same run), the static offset printed apart: −4.5 to −10.0 ps; phase error −2.1 to +3.8 ps, locked at every corner; the loop's own sampler agrees within 0.7 ps (`python3 benches/loop.py --corner C`, commit 7a15d5c) | closed at 1x wire; the doubled-wire run is not made (pending) |
 | W2 | the ring drifts too fast for standby relock and drift tracking | cgm_bias's vref carries a PTAT term whose slope follows the process through a weak-inversion slvt sensor (+0.24 mV/°C at ss_hot to +0.43 at ff_hot; blk_cgm_bias, five corners); tuning at five corners on the twelve-cell ring: ring + ldo + cgm_bias −112 to +78 ppm/°C on the channel bands (was −201 to +227 with one slope), drift for 5 °C at most 2.78 MHz (ss_cold); blk_ldo at five corners: dropout ≤ 51 mV, PSR mask margin ≥ 5.7 dB (ss_hot) | closed for the 150 ppm/°C at every corner; the aim of 100 is missed at ss_cold and ff_cold, and the slope's mismatch is not simulated (docs/failures/090, 160–162; pending budget-ring-tempco) |
-| W3 | the gain spread over vctrl breaks the bandwidth row | — | open: the model's bandwidth over the drift window (pending) |
+| W3 | the gain spread over vctrl breaks the bandwidth row | vc_monitor's thresholds moved to 0.415 and 0.811 of vref (0.22–0.43 V at tt), the flat top of the bell (failure note 250); the model's bandwidth over the window's grid, bands, channels and R, C apart: 7.27–12.61 MHz (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)) | closed for the row; Kv/f0 inside the window is still ±9.7–16.2 % against the ±4 % share, as the bell's peak moves faster with temperature than the thresholds (pending: budget-kv-flatness) |
 | W4 | three trk cells cannot hold a locked drift | blk_ring at five corners: twelve trk cells, 24–35 MHz each at 5.6 GHz (27.5–37.6 % of a band step); the logic starts trk at mid-travel and never changes a band while locked (rtl bench, drift_up and drift_down); K = 12 from the measured 0–100 °C drift (+125.4 MHz at ss, 5.6 GHz; −72.1 MHz at ff, 4.8 GHz; scratch runs of the tuning sweep, ring.sp's header) with one cell to spare each way | open: the margin at ss is about 4 %; the model's locked 0 → 100 → 0 °C sweep is not built (pending: review-W4) |
 | W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; blk_cp_mult at tt from cold: lock port up 2.50 µs (×15) and 2.42 µs (×17) after en, 374.98 / 425.01 MHz, 0.575 / 0.570 mW; the README's results table from the sign-off run | closed at tt; open: cp_mult's cold lock at the other four corners (over 3 h a run; pending: budget-mult-lock) |
-| W6 | CI will outgrow its time | each bench prints its simulated time and steps; the loop bench 11.5–14.1 core-minutes a corner (budget 15); CI time in the README | open: the model, ftlread and the doubled-wire run are not built |
-| W7 | the gain budget left out the window | — | open: the tuning bench's gain product per band, channel and vctrl step (pending) |
+| W6 | CI will outgrow its time | each bench prints its simulated time and steps (the model and loop benches also bench_cpu_s); the model bench takes 4.4–5.1 CPU-minutes a corner and the loop bench about 12–14; CI time in the README | open: the doubled-wire run and ftlread are not in CI yet |
+| W7 | the gain budget left out the window | the model bench's block runs print the product Gm·R1·S·τp·Kv/f0 per band, channel and vctrl step at each corner (gain_nNN_kK, gain_product_spread_pct: ±11.1 to ±15.7 % at a corner); the loop is centred on it over the five corners (R1 4.65 kΩ, failure note 251) and judged with ff_cold's R, C ×0.8 among the points (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)) | closed |
 | W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
 | W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at five corners with the logic's sequence (400 ns detour, docs/failures/152): 0 V to vc_hi in 1.63–3.27 µs, centring done in 1.90–4.08 µs from 0 V (5.40 µs from the rail at ss_cold); the decode's assist step now follows T_up (15.5–29.7 MHz over the corners against the decoder's 9.4–40.6 MHz) | open: at ss_cold the centring ends 0.1–1.4 µs after the multipliers' 4 µs (pending: centring-time) |
 | W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
