@@ -48,7 +48,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; blk_cp_mult at tt from cold: lock port up 2.50 µs (×15) and 2.42 µs (×17) after en, 374.98 / 425.01 MHz, 0.575 / 0.570 mW; the README's results table from the sign-off run | closed at tt; open: cp_mult's cold lock at the other four corners (over 3 h a run; pending: budget-mult-lock) |
 | W6 | CI will outgrow its time | each bench prints its simulated time and steps (the model and loop benches also bench_cpu_s); the model bench takes 4.4–5.1 CPU-minutes a corner and the loop bench about 12–14; CI time in the README | open: the doubled-wire run and ftlread are not in CI yet |
 | W7 | the gain budget left out the window | the model bench's block runs print the product Gm·R1·S·τp·Kv/f0 per band, channel and vctrl step at each corner (gain_nNN_kK, gain_product_spread_pct: ±11.1 to ±15.7 % at a corner); the loop is centred on it over the five corners (R1 4.65 kΩ, failure note 251) and judged with ff_cold's R, C ×0.8 among the points (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)) | closed |
-| W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending) |
+| W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending); since the loop bench's step became 20 ps (model_match), its margin through that step is 22.6–30.3 ps and q400 still does not toggle at any corner (CI of commit 800536d) |
 | W9 | centring is too slow on the measured assist | gm_pump's assist 4.1–9.0 µA each way from one reference, matched within 2.2–3.9 % (blk_gm_pump, five corners); blk_centring at five corners with the logic's sequence (400 ns detour, docs/failures/152): 0 V to vc_hi in 1.63–3.27 µs, centring done in 1.90–4.08 µs from 0 V (5.40 µs from the rail at ss_cold); the decode's assist step now follows T_up (15.5–29.7 MHz over the corners against the decoder's 9.4–40.6 MHz) | open: at ss_cold the centring ends 0.1–1.4 µs after the multipliers' 4 µs (pending: centring-time) |
 | W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
 | W11 | lock after wake, and the leakage share | the wake's quiet count is a parameter (WAKEQ, 400) of the logic; gm_pump's leakage at the hold point 1.5–3 pA | open: the model's relock and the least safe quiet count; the ring's and vc_monitor's leakage at ff_hot against 0.15 nA (pending) |
