@@ -86,7 +86,7 @@ Nb1 o1 r3 vdd vdd pmos_rvt nfin=1               $ output NAND, weak PMOS: r3 hig
 Nb1e o1 en vdd vdd pmos_rvt nfin=1              $ output NAND, en input: o1 high (clk low) when en is low
 Nb2 o1 r3 nb vss nmos_slvt nfin=4               $ output NAND, strong low-Vt NMOS: switches for r3 high down to vring = 0.3 V
 Nb2e nb en vss vss nmos_slvt nfin=4             $ output NAND, en series device (low Vt like Nb2)
-Nb3 clk o1 vdd vdd pmos_rvt nfin=4              $ clock driver: 10 fF port load plus the divider; edges 84 ps 10-90 % (ftlread stage 3 at tt: cp_mult clk into 10 fF)
+Nb3 clk o1 vdd vdd pmos_rvt nfin=4              $ clock driver: 10 fF port load plus the divider; edges 84 ps 10-90 % at tt (ftlread stage 3: cp_mult clk into 10 fF); 63-128 ps over the five corners (blk_sa_latch_mult)
 Nb4 clk o1 vss vss nmos_rvt nfin=4              $ clock driver
 Cw_enb enb vss {cw}   $ local wire load
 Cw_vbd vbd vss {cw}   $ local wire load

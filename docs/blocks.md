@@ -87,8 +87,8 @@ The drift holds W2's 150 ppm/°C at every corner with vref's slope that follows 
 Missed: Kvdd at ss_cold (5 % over; the ldo's PSR margin covers it in the
 supply budget); Kv/f0 flatness over vctrl (the split bias-offset varactor is not done:
 docs/failures/016); hold leakage at vctrl = 0.15 V at 100 °C. A down step settles within 1 MHz only
-after up to 80 µs (ss_cold); drift_trk holds 90 µs after each step (docs/failures/151). Not measured: phase noise and FoM (the
-model bench's).
+after up to 80 µs (ss_cold); drift_trk holds 90 µs after each step (docs/failures/151). Phase noise and FoM are the model bench's noise runs
+(docs/loop.md, "The noise runs": FoM −161.4 to −162.8 dB, −89.9 to −92.4 dBc/Hz at 1 MHz).
 
 ## out_buffer (33 devices): blk_out_buffer at each corner, driven by the real ring (twelve trk cells at 0) at about 5.6 GHz
 Run: `signoff sim signoff/flaxlock.toml blk_out_buffer` at tt and at ss_hot, ss_cold, ff_hot, ff_cold
@@ -105,7 +105,9 @@ Run: `signoff sim signoff/flaxlock.toml blk_out_buffer` at tt and at ss_hot, ss_
 | power (mW) | 1.5 at tt | 0.224 | 0.197–0.250 |
 | first stage jitter (fs) | 300 (whole buffer) | 73 | 47–129 |
 The tap is a triangle whose slope is referenced to the ring's period (S ∝ f0), lagging inp − inn by a
-quarter period plus 18–30 ps. Not measured: the jitter of the stages after the first.
+quarter period plus 18–30 ps. Not measured here: the jitter of the stages after the first. The first stage's
+73 fs above is from a ring-stopped .noise; the model bench's noise runs read the whole buffer's ckp edge by
+the edge-window method (206–280 fs an edge, docs/loop.md "The noise runs"): the two methods are not comparable.
 
 ## ss_pulser (40 devices, lat400's resistor): blk_ss_pulser at each corner (working tree of 2026-12-21)
 lat400 moved from 45 to about 29 ps after the sampling instant (design review W8; 25 ps left q400
@@ -132,7 +134,8 @@ with this τp is 0.94–1.02 of tt's over the corners (with the RC window: 0.88�
 with R apart). The doubled-wire run at tt: τp 202.6 ps, boost ratio 1.93 (open).
 Mismatch by hand at tt (delvtrand 20 mV/√nfin on each device of the window, numpy seeds 1–10, scratch
 decks in build/taup/mc): τp σ 5.2 ps (2.7 %); the RC window 4.8 ps (2.5 %).
-Not measured: the pulser's in-band noise; τp against vdd in boost.
+Not measured here: τp against vdd in boost. The pulser's timing noise is the model bench's noise runs'
+(reference path, 107–242 fs a sampling instant, docs/loop.md "The noise runs").
 
 ## ss_sampler (2 devices): blk_ss_sampler at each corner
 | figure | budget | tt / over the corners |
