@@ -31,7 +31,7 @@ Two probes (design review W1 and W8):
     whole-loop transient the latch stopped the solver (failure note 080).
 
 Each block's vdd pin is on a 0 V sense source of its own (Vs_ldo, Vs_buf, Vs_pul, Vs_smp, Vs_pump);
-the node vdd itself feeds cgm_bias alone (its instance line is the bias helper's), so cgm_bias's draw
+the node vdd itself feeds cgm_bias alone (its instance line is shared with the other benches), so cgm_bias's draw
 is Vdd's less theirs. The ring runs on vreg, so the ldo's draw holds the ring's. The replica
 sampler (a probe) has a supply of its own, in no figure.
 

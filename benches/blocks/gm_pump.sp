@@ -3,7 +3,7 @@ gm_pump block bench: Gm over nsel, charge per pulse, output current over vctrl, 
 * biased as in the loop: the real cgm_bias on the same {vdd} feeds every copy, one of its six equal
 * output currents each (ib_pump to the main copy x1). The held inputs vsp, vsn are ideal sources at
 * the sampler's common mode, 0.28 V (0.3 V tap less the sampler's pedestal). Block deck: no row reads
-* it; the lead takes Gm, tau_p and the charge figures into the loop design.
+* it; the loop design takes Gm, tau_p and the charge figures into the loop design.
 *
 * Figures (unit in the name):
 *  gm_n12_us, gm_n13_us, gm_n14_us  DC Gm (current into vctrl per volt of vsn - vsp) at nsel = 0, 1, 2,

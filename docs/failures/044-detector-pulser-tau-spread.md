@@ -19,6 +19,6 @@ ss: it cancels about half of rfac. pmos_slvt was best: -7.6 %/+13.6 % about a ce
 **State.** Open in this first cut: tau_p spreads about +-10 % (blk_ss_pulser, five corners), more
 than the S*tau_p share. The way out is a window timed from the reference itself (a small
 delay-locked line on ref, or tau_p taken as a fixed fraction of the 2.5 ns period), or moving the
-remaining spread into the loop's gain table. Reported to the lead with the measured figures.
+remaining spread into the loop's gain table. Left to the loop design with the measured figures.
 
 **Run that shows it.** blk_ss_pulser at tt, ss_hot, ss_cold, ff_hot, ff_cold: tau_p_ps.

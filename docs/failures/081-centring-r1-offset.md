@@ -20,7 +20,7 @@ ib/2 (ib x rfac moves with temperature only).
 a downward pass (up past vth_lo, down until vc_lo sets, then up counting until vc_hi), or the
 assist pauses for a clock before each vc_monitor sample (vctrl = C1 then), or the step back is
 shortened by R1 x (C1 + C2), which the logic cannot know to better than the corner's spread.
-Reported to the lead for the logic; the deck prints up_r1_mv beside centre_err_mv so that the
+Left to the logic; the deck prints up_r1_mv beside centre_err_mv so that the
 offset is seen as this and not as mismatch.
 
 **Run that shows it.** The deck by hand at ss_cold (build/detect/scratch/mkcent.sh ss_cold: the

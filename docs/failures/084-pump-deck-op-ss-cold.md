@@ -15,7 +15,7 @@ bias set. itl1/itl2 500 and gminsteps/srcsteps 20 did not help (the latter lost 
 leakage figures being tens of pA): all three sweeps converge (scratch copy of the ss_cold deck:
 gm_n12/13/14 = 132.8/122.1/113.3 uS). The deck still prints a zero rather than failing when a sweep
 is lost: a measure whose analysis failed keeps its old value (known facts of these tools); the
-figures were read against the log's errors here, and the lead should know the deck has that hole.
+figures were read against the log's errors here, and the deck still has that hole.
 
 **Run that shows it.** blk_gm_pump ss_cold (build/detect/gmp2), then the scratch copies t0-t3 in
 its run folder.

@@ -3,7 +3,7 @@
 **What failed.** With the trk cells moved off the varactor's bias, the fixed varactor's gate bias
 is taken straight from vreg (through ring_rb only). The hold leakage into vctrl, ring stopped at
 band_5g6, reads 430.5 pA at ss_hot and 539.6 pA at ff_hot at vctrl = 0.15 V, against 419 and 526 pA
-with the first cut's cells (blk_ring; the brief of this change asks for no more leakage than
+with the first cut's cells (blk_ring; the issue of this change asks for no more leakage than
 before). At the same band code (14 at ff_hot, 29 at ss_hot), by operating-point decks of the
 first cut's ring (trk 0) and this one (trk at mid-travel; scratch, not committed), at 0.15 / 0.325 /
 0.50 V: ff_hot 526.2 / 31.5 / 1.9 pA before, 540.1 / 33.3 / 5.5 pA now; ss_hot 418.9 / 12.0 / -15.4

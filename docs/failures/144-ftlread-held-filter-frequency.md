@@ -16,7 +16,7 @@ over 375-390 ns at the same mean vctrl).
 **Cause.** Read from the circuit, not isolated by a run: held, vctrl is an ideal source behind 1
 ohm; free, it is C2 (1.2 pF) and, through 7 kOhm, C1, while the VCO's source follower (256 fins,
 gate at vctrl) couples vring's ripple at three times the clock onto it, so the follower's mean
-Vsg, hence vring and the frequency, differ from the held case at the same mean vctrl. The lead's
+Vsg, hence vring and the frequency, differ from the held case at the same mean vctrl. The
 earlier run (build/ftlread/tt_mult) locked with vctrl's mean 0.6 mV below its held preset, which
 fits.
 

@@ -12,7 +12,7 @@ and cleared the count. The run was stopped at 02:33 UTC, before either lock port
 the cores for CI; the clears' number and the last one's time (cp_lock's rst, saved only at the end
 of a run) were not read.
 
-**Cause, as far as measured.** Not isolated. The lead's run of commit 1f00d7a at tt
+**Cause, as far as measured.** Not isolated. The run of commit 1f00d7a at tt
 (build/ftlread/tt_mult2, the filter held at 0.17099 V until 5 ns after the aligned edge, no count
 preset) locked with vctrl's time mean at 170.42, 170.41, 170.36, 170.33 and 170.32 mV over 1.0-1.5,
 1.5-2.0, 2.0-2.5, 2.5-3.0 and 3.0-3.4 us (ratio 15; 191.50 to 191.33 mV for ratio 17): the free VCO's

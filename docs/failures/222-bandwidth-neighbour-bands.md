@@ -22,10 +22,10 @@ at the window's low edge has Kv/f0 0.105 /V (N = 14, band 25 at 0.194 V, 189 MHz
 trk's mid-travel). And with R apart from C the loop gain goes as R (docs/failures/221), which alone
 takes every corner out.
 
-**Fix.** Not made here (model/ only). For the lead: whether the set counts a neighbour band at every
+**Fix.** Not made here (model/ only). Open for the design: whether the set counts a neighbour band at every
 vctrl of the window, or only where trk can hold the loop at N·f_ref (trk's twelve cells reach
 about ±150 MHz from mid-travel, docs/blocks.md), is the architecture's "every vctrl at which the loop
-may run" (W7); the model follows the brief and counts them all. The ways to a narrower spread are
+may run" (W7); the model follows the issue and counts them all. The ways to a narrower spread are
 those of W3 and docs/failures/016 (a flatter varactor, or a narrower window) and of note 221 (a
 loop gain that does not follow R).
 

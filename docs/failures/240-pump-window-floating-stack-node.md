@@ -1,7 +1,7 @@
 # 240 detector: a device-only pump window lost the operating point (a node between two off switches)
 
 **What failed.** The first device-only windows of ss_pulser (the RC window replaced by always-on
-PMOS stacks, brief of 2026-12-21): two stacks of one-fin PMOS, each with its own latn switch on top,
+PMOS stacks, working tree of 2026-12-21): two stacks of one-fin PMOS, each with its own latn switch on top,
 stack B with a boost switch under it. blk_ss_pulser printed zeros ("Transient solution failed",
 nan at every node) at ss_cold and ff_cold with 4-stack rvt (build/taup/r_v2), at ff_cold with
 4-stack slvt and a 110-fin capacitor (build/taup/r_v3). With one shared latn switch on top of both

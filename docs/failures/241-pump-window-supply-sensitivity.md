@@ -1,6 +1,6 @@
 # 241 detector: a device-only pump window follows vdd ten times more than the RC window
 
-**What failed.** The device-only tau_p (always-on PMOS stacks charging a MOS capacitor, brief of
+**What failed.** The device-only tau_p (always-on PMOS stacks charging a MOS capacitor, working tree of
 2026-12-21) moves with vdd: -0.13 to -0.33 ps/mV over the five corners (-0.08 to -0.15 %/mV;
 blk_ss_pulser, build/taup/fin2), where the RC window it replaced moved -0.04 to +0.01 %/mV
 (-0.02 ps/mV at tt; build/taup/r_v0). No budget names tau_p's supply sensitivity (the 0.2 ps/mV
