@@ -144,4 +144,4 @@ On a clean clone of commit 800536d beside `../shared`, with an empty HOME, it to
 8-core machine: the sign-off benches 14.6 minutes (874 s), the planted faults 13.9 (832 s; all five
 caught); it ends SIGNOFF OPEN. The loop bench took 11.8-13.4 CPU-minutes a corner (bench_cpu_s 708-801,
 budget 15), the model bench 4.0-4.8 (240-287 s, budget 10). The commits after it change docs, the
-README, the plots, `signoff/pending` and one comment in `blocks/cp_vco.sp` only.
+README, the plots, `signoff/pending` and comments in netlists and benches only.
