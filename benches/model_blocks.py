@@ -211,11 +211,9 @@ def run_analyses(setup, name, body, control, outputs, stats):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
-    bad = [line for line in done.stdout.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"is not a valid|Unable to open|Too (few|many) parameters", line)]   # pll.run_ngspice's patterns
-    if done.returncode != 0 or bad:
-        raise pll.BenchError(f"ngspice failed in {deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    failure = pll.ngspice_failure(done, done.stdout)
+    if failure:
+        raise pll.BenchError(f"ngspice failed in {deck}: {failure}")
     found = []
     for out in outputs:
         path = setup.dir / out

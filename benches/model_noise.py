@@ -136,12 +136,10 @@ def run_control(setup, name, body, control):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     log.write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
-    bad = [line for line in (done.stdout + "\n" + done.stderr).split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"is not a valid|Unable to open|Too (few|many) parameters|no such vector|"
-                        r"[Cc]an't find|singular matrix.*stop|iteration limit", line)]
-    if done.returncode != 0 or bad:
-        raise pll.BenchError(f"ngspice failed in {deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    failure = pll.ngspice_failure(done, done.stdout + "\n" + done.stderr,
+                                  extra=r"no such vector|[Cc]an't find|singular matrix.*stop|iteration limit")
+    if failure:
+        raise pll.BenchError(f"ngspice failed in {deck}: {failure}")
     return done.stdout
 
 

@@ -102,6 +102,21 @@ class Setup:
         return ", ".join(f"{name}={'behavioural' if name in self.behav else 'transistors'}" for name in names)
 
 
+# Lines of an ngspice log that void a run (an ASAP7 run may abort with exit code 0: the log decides).
+NGSPICE_ERRORS = (r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                  r"is not a valid|Unable to open|Too (few|many) parameters")
+
+
+def ngspice_failure(done, text, extra=None):
+    """The first line of an ngspice run's output (text) that voids it, or its exit code, or None.
+    extra: more patterns that a bench's own analyses make fatal."""
+    pattern = NGSPICE_ERRORS + (f"|{extra}" if extra else "")
+    bad = [line for line in text.split("\n") if re.search(pattern, line)]
+    if bad:
+        return bad[0].strip()
+    return f"exit code {done.returncode}" if done.returncode != 0 else None
+
+
 def run_ngspice(setup, name, body, vectors, step, stop, start=0.0, method="trap"):
     """Run one transient; return ({vector: array}, {'points': N, 'sim_ns': T}).
 
@@ -130,11 +145,9 @@ def run_ngspice(setup, name, body, vectors, step, stop, start=0.0, method="trap"
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
-    bad = [line for line in done.stdout.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"is not a valid|Unable to open|Too (few|many) parameters", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    failure = ngspice_failure(done, done.stdout)
+    if failure:
+        raise BenchError(f"ngspice failed in {deck}: {failure}")
     if not data.exists():
         raise BenchError(f"ngspice wrote no data for {deck}; see {log}")
     table = np.loadtxt(data, skiprows=1)
