@@ -142,7 +142,8 @@ PyPI), checks that ngspice, Verilator, signoff and the kit are there, and runs `
 ERROR and passes on SIGNOFF OPEN. `make test` first runs the model's own checks (`tests/model/test_model.py`).
 On a clean clone of commit 1d62df7 beside `../shared`, with an empty HOME, it took 25 minutes on this
 8-core machine: the sign-off benches 13.1 minutes (784 s), the planted faults 11.9 (713 s; all five
-caught); it ends SIGNOFF OPEN. Its figures equal those of the earlier CI runs of commits 800536d and
-8a8659b (28 minutes each), from which the plots were made. The loop bench took 11.8-13.4 CPU-minutes a
+caught); it ends SIGNOFF OPEN. The results table it gives is the same, figure for figure, as that of the
+earlier CI runs of commits 800536d and 8a8659b (28 minutes each, with identical values.csv), from which
+the plots were made. The loop bench took 11.8-13.4 CPU-minutes a
 corner (bench_cpu_s 708-801 in the run of 800536d, budget 15), the model bench 4.0-4.8 (240-287 s,
 budget 10).
