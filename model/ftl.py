@@ -5,6 +5,9 @@ The flaxlock architecture (Model) asks for the FTL as a bit-true mirror of the R
 decision by decision against it on recorded traces. One function a block, names as in the RTL:
   alias_count   alias_cnt + gray_sync: rising edges of a latch's sample stream inside a window
                 whose ends are clk_ref snapshots, with the crossing's latency
+  alias_count_at  the same rule as a running count at any snapshot, vectorised over numpy arrays
+                (model/acquire.py's latches; tests/model/test_acquire.py checks it against
+                alias_count)
   sns_decode    the candidate scoring of rtl/sns_decode.sv on the tables of rtl/sns_table_pkg.sv
                 (read from that generated file, so the model and the RTL share them): SNS_TABLE for
                 the two windows across the assist step, SNS_TABLE_B for the third window's decode
@@ -26,7 +29,8 @@ Use:
   python3 model/ftl.py --freq-mhz F [--n N] [--step-mhz 20]
       decodes F with ideal latches (two windows across an assist step, m = 1, 2, 4 as the RTL
       repeats) and prints the frequency read; then runs the band set for channel N on the logic
-      bench's model ring (the nominal band table of tests/rtl/tb_main.cpp) started from band 16, and
+      bench's model ring (the nominal band table of tests/rtl/tb_main.cpp) started from the
+      channel's start band (seq.sv's BAND0; band 16 for a frequency that is not a channel), and
       prints the band chosen.
   python3 model/ftl.py --assist-table [--assist-k 46]
       prints the decode's assist step at the five corners from the block figures (ASSIST_CORNERS
@@ -43,6 +47,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE_SV = os.path.join(ROOT, "rtl", "sns_table_pkg.sv")
 
@@ -56,7 +62,8 @@ MARGIN_Q = 7
 RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
 RMAX = 1023
 S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
-MAX_ITER, MAX_PULSE = 12, 1023                          # fll
+BAND0 = (10, 15, 19)            # seq: the first decode's band by N - 12
+MAX_ITER, MAX_PULSE, DONE_E = 12, 1023, 2               # fll (DONE_E: done at M = 16, |e| <= 2)
 ASSIST_K = 46                   # regs: reset of ASSIST, the decode's step as T_up x 46/256
 HARM_WIN, HARM_TOL = 25, 4      # lock_det: the proof's windows, its tolerance in counts (L4)
 LOL_WIN = 400                   # lock_det: two toggles this many cycles apart or less (wake, DET)
@@ -100,6 +107,22 @@ def alias_count(bits, t0_u, period_u, t_start_u, t_end_u):
         if lo < t2 <= hi and bits[i] == "0" and bits[i + 1] == "1":
             n += 1
     return n
+
+
+def alias_count_at(t_clk, bits, t_snap, t_ref):
+    """alias_count as a running count, vectorised: the count that a clk_ref snapshot at t_snap sees,
+    from the latch's samples bits[i] at its clock's rising edges t_clk[i] (any time unit, t_ref the
+    clk_ref period in it; t_clk ascending, possibly jittered). It counts the steps i -> i+1 from 0 to
+    1 whose sample i+2 lies at or before t_snap - 2 t_ref, so that
+        alias_count_at(..., t_end) - alias_count_at(..., t_start)
+    is alias_count(bits, t0, period, t_start, t_end) on a uniform clock (checked in the tests).
+    t_snap may be an array; the result then is an array of counts."""
+    b = np.asarray(bits, dtype=np.int8)
+    t = np.asarray(t_clk, dtype=float)
+    steps = np.cumsum((b[:-1] == 0) & (b[1:] == 1))          # steps[m]: steps i <= m
+    idx = np.searchsorted(t, np.asarray(t_snap, dtype=float) - 2 * t_ref, side="right") - 1
+    # idx: the last sample at or before t_snap - 2 t_ref; the steps counted have i + 2 <= idx
+    return np.where(idx >= 2, steps[np.clip(idx - 2, 0, len(steps) - 1)], 0)
 
 
 # ------------------------------------------------------------------------------ sns_decode
@@ -220,14 +243,16 @@ def assist_len(t_up, k=ASSIST_K):
 # with the PTAT vref); gm_pump's up current at vctrl 0.185, 0.325 and 0.465 V and its down current at
 # 0.185 V (blk_gm_pump, commit 7a15d5c; uA); rfac = cfac (the corner's); Kv/f0's least and largest
 # over the channel bands (tuning, blocks of commit 4d66973; /V); the lowest and highest frequency a
-# decode runs at (GHz: 4.8, or band 16's middle if lower, the first decode being on band 16; 5.6,
-# or band 16's middle if higher; tuning).
+# decode runs at (GHz: 4.8, or band 10's middle if lower; 5.6, or band 19's middle if higher: the
+# first decode is on seq.sv's BAND0, 10/15/19 for N = 12/13/14; tuning's band 16 or channel band
+# times the acquisition blocks' band 10 or 19 over it, build/acq/CORNER/p.json, ff_hot's for ff_cold;
+# build/logic/assist_band0.py).
 ASSIST_CORNERS = {
-    "tt":      (0.22040, 0.43065, 5.6505, 5.5635, 5.3357, 5.4968, 1.0, 0.141035, 0.163998, 4.80, 5.60),
-    "ss_hot":  (0.23068, 0.45074, 5.7254, 5.6196, 5.2787, 5.5010, 1.2, 0.110430, 0.141652, 4.66, 5.60),
-    "ss_cold": (0.21814, 0.42624, 4.1454, 4.0911, 3.9210, 4.0234, 1.2, 0.130891, 0.166664, 4.62, 5.60),
-    "ff_hot":  (0.23320, 0.45567, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 5.90),
-    "ff_cold": (0.21494, 0.42000, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 5.88),
+    "tt":      (0.22040, 0.43065, 5.6505, 5.5635, 5.3357, 5.4968, 1.0, 0.141035, 0.163998, 4.80, 5.70),
+    "ss_hot":  (0.23068, 0.45074, 5.7254, 5.6196, 5.2787, 5.5010, 1.2, 0.110430, 0.141652, 4.28, 5.60),
+    "ss_cold": (0.21814, 0.42624, 4.1454, 4.0911, 3.9210, 4.0234, 1.2, 0.130891, 0.166664, 4.26, 5.60),
+    "ff_hot":  (0.23320, 0.45567, 9.1954, 9.0228, 8.6492, 8.8754, 0.8, 0.123282, 0.149165, 4.80, 6.30),
+    "ff_cold": (0.21494, 0.42000, 6.7284, 6.6248, 6.3390, 6.5725, 0.8, 0.139621, 0.176418, 4.80, 6.28),
 }
 LF_R1, LF_C1, LF_C2 = 4.65e3, 21e-12, 1.3e-12   # loop_filter, times rfac and cfac
 T_CLK = 2.5e-9                               # clk_ref
@@ -282,7 +307,7 @@ def fll_eval(m, d375, d425, ch, it, delta_q):
     0 idle, 1 pulse computation, 3 align (a longer look)."""
     e = (d425 - m * EXP425[ch]) - (d375 - m * EXP375[ch])
     ae = abs(e)
-    if m == 16 and ae <= 1:
+    if m == 16 and ae <= DONE_E:
         return 0, delta_q, m, 1, 0
     if it == MAX_ITER - 1:
         return 0, delta_q, m, 0, 1
@@ -536,8 +561,9 @@ def main():
     print(f"step_read_mhz = {((dq ^ 0x8000) - 0x8000) * 0.390625:.3f}")
     print(f"score = {r}  margin = {mg}  (units of {3.125 / (1 << msh):.4g} MHz)")
     target = args.n * 400.0 if args.n else fq * 0.390625
-    band, why = band_set_ideal(target)
-    print(f"band_target_mhz = {target:.3f}   (model ring of the logic bench, from band 16)")
+    b0 = BAND0[args.n - 12] if args.n in (12, 13, 14) else 16
+    band, why = band_set_ideal(target, b0)
+    print(f"band_target_mhz = {target:.3f}   (model ring of the logic bench, from band {b0})")
     print(f"band_chosen = {band}  ({why}; middle {model_ring_band_mhz(band) if band is not None else float('nan'):.1f} MHz)")
     return 0
 

@@ -8,11 +8,15 @@
 // at least 25 MHz from a fold), so
 //     e = (n425 - M E425) - (n375 - M E375) = 2 (f - f_t) M 40 ns   counts,
 // f - f_t = e x 12.5/M MHz. Because the counters never restart, each reading is good to one count
-// per counter whatever M; M grows as the error shrinks. Done when at M = 16 (640 ns) |e| <= 1:
-// |f - f_t| <= (1 + 2) x 12.5/16 = 2.3 MHz <= 3 MHz.
+// per counter whatever M; M grows as the error shrinks. Done when at M = 16 (640 ns) |e| <= DONE_E
+// = 2: |f - f_t| < (2 + 2) x 12.5/16 = 3.1 MHz, inside the handover's 5 MHz (design review R8).
+// With done at |e| <= 1, a ring 0.8-1.2 MHz off read +2 on a window phase that repeats, the pulse
+// for 2 counts (1.56 MHz) took it to the mirror error, read -2, and so on: a limit cycle that only
+// the counts' slow drift left, 0.7 us an evaluation, up to twelve and fail (failure note 281).
 module fll #(
   parameter int MAX_ITER  = 12,    // measurements before giving up (about 5 us)
   parameter int MAX_PULSE = 1023,  // longest assist pulse, cycles: about 2.6 us, past any band's half step
+  parameter int DONE_E    = 2,     // counts: done at M = 16 when |e| <= DONE_E (3.1 MHz; failure note 281)
   parameter int CNT_W     = 10
 ) (
   input  logic             clk,
@@ -139,7 +143,7 @@ module fll #(
         end
         F_EVAL: begin
           iter <= iter + 1'b1;
-          if (m == 5'd16 && ae <= (CNT_W+1)'(1)) begin
+          if (m == 5'd16 && ae <= (CNT_W+1)'(DONE_E)) begin
             done <= 1'b1;
             st   <= F_IDLE;
           end else if (iter == 4'(MAX_ITER - 1)) begin

@@ -10,7 +10,7 @@
 //   STEP3_MUL x assist_cyc cycles, decoded against window 1 on table B and stepped back up while
 //   it scans; m = 1, 2, 4 while both reads are refused)
 //   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
-//   DEC again) -> FLL (to |df| <= 3 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
+//   DEC again) -> FLL (to |df| < 3.1 MHz) -> DET (detector on, boost for BOOST_CYC, trk_fast low;
 //   lock when q400 has been quiet QUIET_ACQ cycles and the 375/425 aliases prove the harmonic)
 //   -> LOCKED (multipliers off; drift_trk on; one q400 toggle is a lol -> re-acquire from MULT, L2).
 //   STBY from LOCKED on request: ring, buffer, pulser, pump, multipliers off; bias and ldo on; b,
@@ -49,10 +49,20 @@ module seq
                                      // the middle; 20 ns of down current more leave +-20 ns x I/C
                                      // (failure note 130)
   parameter int MAX_RETRY   = 2,     // re-acquisitions after a failed handover before fail
-  parameter int STEP3_MUL   = 4      // the third window's step down, in assist steps (a power of 2): 4 x 13.5-28.9 MHz = 54-116 MHz,
+  parameter int STEP3_MUL   = 4,     // the third window's step down, in assist steps (a power of 2): 4 x 13.5-28.9 MHz = 54-116 MHz,
                                      // inside sns_decode's table-B range (43.75-125 MHz); 42 MHz or more parts
                                      // 2650 from 9037.5 MHz, whose aliases lie 12.5 MHz apart with the same slopes
                                      // at all three clocks, by folds that only one of them crosses (failure note 150)
+  // BAND0: the band that each acquisition's first decode reads, by channel (loaded into b by acquire;
+  // not by the measure command, which reads the band b holds). The middle of the five corners'
+  // bands for the channel (tuning: 9/14/18 at tt, 17/22/26 at ss_hot and ss_cold, 3/8/12 at ff_hot,
+  // 3/8/13 at ff_cold), so that the first decode is at most 7 bands from the channel's band at any
+  // corner and from any code b held: band_set's first step by the nominal 72 MHz band step then
+  // lands within a band or two. From the top codes (b = 26-31 at tt, bands up to ~120 MHz apart)
+  // that step overshot by several bands, and a cold start took four decodes (failure note 282)
+  parameter int BAND0_N12   = 10,    // 4.8 GHz: bands 3-17 over the corners
+  parameter int BAND0_N13   = 15,    // 5.2 GHz: bands 8-22
+  parameter int BAND0_N14   = 19     // 5.6 GHz: bands 12-26
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -233,8 +243,18 @@ module seq
     fll_dn = cen_dn || dec_dn || ((st == ST_FLL) && fll_dn_i);
   end
 
-  // go to a fresh acquisition (from MULT: bias already on)
-  task automatic acquire(input logic cold);
+  // the first decode's band for channel c (BAND0_N12..N14 above)
+  function automatic logic [4:0] band0(input logic [1:0] c);
+    case (c)
+      2'd0:    return 5'(BAND0_N12);
+      2'd1:    return 5'(BAND0_N13);
+      default: return 5'(BAND0_N14);
+    endcase
+  endfunction
+
+  // go to a fresh acquisition (from MULT: bias already on), its first decode on the channel's BAND0;
+  // meas: the one-off measurement, which decodes the band b holds
+  task automatic acquire(input logic cold, input logic meas);
     st           <= cold ? ST_BIAS : ST_MULT;
     timer        <= cold ? 13'(T_BIAS) : 13'd0;
     tmult        <= '0;
@@ -245,6 +265,7 @@ module seq
     harm_conf    <= 1'b0;
     dec_msh_r    <= 2'd0;
     trk_load_mid <= 1'b1;
+    if (!meas) b <= band0(ch);
   endtask
 
   task automatic to_fail(input fail_t c);
@@ -288,7 +309,7 @@ module seq
       fll_start    <= 1'b0;
       fll_delta0   <= '0;
       trk_load_mid <= 1'b0;
-      b            <= 5'd16;        // mid code until the first acquisition (any code works)
+      b            <= 5'd16;        // mid code until the first acquisition loads BAND0 (a measure command reads it)
       lol          <= 1'b0;
       fail         <= 1'b0;
       fail_cause   <= FC_NONE;
@@ -318,12 +339,12 @@ module seq
         meas_mode  <= 1'b0;
         acq_time   <= '0;
         acq_timing <= 1'b1;
-        acquire(!bias_en);
+        acquire(!bias_en, 1'b0);
       end else if (meas_req && (st == ST_OFF || st == ST_MDONE || st == ST_FAIL)) begin
         fail       <= 1'b0;
         fail_cause <= FC_NONE;
         meas_mode  <= 1'b1;
-        acquire(!bias_en);
+        acquire(!bias_en, 1'b1);
       end else begin
         if (chan_bad) begin
           fail       <= 1'b1;        // the loop is left as it is
@@ -530,7 +551,7 @@ module seq
               if (retry == 2'(MAX_RETRY)) to_fail(FC_FLL);
               else begin
                 retry <= retry + 1'b1;
-                acquire(1'b0);
+                acquire(1'b0, 1'b0);
               end
             end
           end
@@ -548,7 +569,7 @@ module seq
               if (retry == 2'(MAX_RETRY)) to_fail(FC_ACQ);
               else begin
                 retry <= retry + 1'b1;
-                acquire(1'b0);
+                acquire(1'b0, 1'b0);
               end
             end
           end
@@ -558,7 +579,7 @@ module seq
               lol        <= 1'b1;
               acq_time   <= '0;
               acq_timing <= 1'b1;
-              acquire(1'b0);
+              acquire(1'b0, 1'b0);
             end else if (stby_req) begin
               st <= ST_STBY;
             end
@@ -578,7 +599,7 @@ module seq
               lol        <= 1'b1;
               acq_time   <= '0;
               acq_timing <= 1'b1;
-              acquire(1'b0);
+              acquire(1'b0, 1'b0);
             end
           end
 

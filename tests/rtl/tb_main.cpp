@@ -1060,20 +1060,21 @@ static Result case_drift(Sim &s, double sign) {
   // the first q400 toggle is a lol and the loop re-acquires on another band. (Down, vctrl would
   // fall the whole 0.22 V to 0 V first: about 0.8 ms more at this rate; the up case stands for both.)
   if (sign > 0 && exh) {
-    // the ring's frequency without the detector's part, and vctrl, on the cycle before lol (after
-    // it the re-acquisition reloads trk at once)
+    // the ring's frequency without the detector's part, vctrl and the band, on the cycle before lol
+    // (after it the re-acquisition reloads trk and loads BAND0 into b at once)
     double df = 0, v = 0;
+    int b0 = s.top->b;
     int64_t end_l = s.n_ref + 400 * 400;
     while (s.n_ref < end_l && !s.top->lol && !s.top->fail) {
       df = s.f_nop() - 13 * F_REF;
       v = s.p.vctrl;
+      b0 = s.top->b;
       s.cycles(1);
     }
     r.check(s.top->lol, "no lol within 400 us of trk running out, the drift going on");
     figs["drift_exh_to_lol_us"] = (s.n_ref - exh_ref) / 400.0;
     figs["drift_vctrl_at_lol_mv"] = v * 1e3;
     figs["drift_df_at_lol_mhz"] = df / 1e6;
-    int b0 = s.top->b;
     int64_t t_lol = s.n_ref;
     s.run_until([&] { return s.top->lock || s.top->fail; }, 60);
     r.check(s.top->lock && ring_on_channel(s, 13), "no relock on N = 13 after the lol");
@@ -1383,10 +1384,13 @@ int main(int argc, char **argv) {
     {"assist_ss_cold", [](Sim &s) { return case_assist_corner(s, 2, 13); }},
     {"assist_ff_hot", [](Sim &s) { return case_assist_corner(s, 3, 13); }},
     {"assist_ff_cold", [](Sim &s) { return case_assist_corner(s, 4, 13); }},
-    // the extremes of Kv where the decodes run: ss_hot's least Kv/f0 (0.110 /V) on band 16 near
-    // 4.6 GHz; ff_cold's largest (0.176 /V) with band 16 at 5.88 GHz as in the ring (tuning)
+    // the extremes of Kv where the decodes run, at the first decode's band (seq's BAND0: 10, 15, 19
+    // for N = 12, 13, 14): ss_hot's least Kv/f0 (0.110 /V) on band 10 of this plant, 4.18 GHz (the
+    // ring's band 10 at ss_hot lies higher, 4.34 GHz: acquisition blocks, build/acq/ss_hot/p.json);
+    // ff_cold's largest (0.176 /V) with band 19 at 6.28 GHz (tuning's ff_cold band 16, 5.88 GHz,
+    // times band 19 over band 16 of the acquisition blocks at ff_hot, 6448/6041 MHz)
     {"assist_kv_low", [](Sim &s) { return case_assist_corner(s, 1, 12, 0.1104); }},
-    {"assist_kv_high", [](Sim &s) { return case_assist_corner(s, 4, 14, 0.1764, 4.93e9); }},
+    {"assist_kv_high", [](Sim &s) { return case_assist_corner(s, 4, 14, 0.1764, 5.12e9); }},
     {"decode_sweep", case_dec_sweep},
     {"decode_folds", case_dec_folds},
     {"pair_5575_6425", [](Sim &s) { return case_dec_pairs(s, 0); }},

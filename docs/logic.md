@@ -73,11 +73,11 @@ States and timing (`seq`; parameters in the file, with their reasons):
 | state | what | leaves when |
 |---|---|---|
 | OFF | all enables low | channel write (12-14), run rising, or the measure command |
-| BIAS | cgm_bias, ldo: 120 cycles (0.3 us) | timer |
-| MULT | ring, out_buffer, ss_pulser, both cp_mult on; trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 400 ns more, then down again: failure note 152), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
-| DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 31: 18-74 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back; if refused, fll_dn for 4 x ASSIST cycles, one tick, a third window, sns_decode on table B (0.55 us) while fll_up steps back up (failure note 150) | accepted: to BAND; both refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
+| BIAS | cgm_bias, ldo: 200 cycles (0.5 us) | timer |
+| MULT | ring, out_buffer, ss_pulser, both cp_mult on; b at the channel's BAND0 (10, 15, 19 for N = 12, 13, 14; set as the acquisition starts, in BIAS on a cold start; below, band_set), trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 400 ns more, then down again: failure note 152), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
+| DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 46: 18-79 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back; if refused, fll_dn for 4 x ASSIST cycles, one tick, a third window, sns_decode on table B (0.55 us) while fll_up steps back up (failure note 150) | accepted: to BAND; both refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
 | BAND | band_set: first step by the nominal 72 MHz band step (settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
-| FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4 or 16 windows of 40 ns | |f - N 400 MHz| <= 2.3 MHz (|e| <= 1 count over 640 ns); after 12 readings a new acquisition (twice), then fail FLL |
+| FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4, 8 or 16 windows of 40 ns | |f - N 400 MHz| < 3.1 MHz (|e| <= 2 counts over 640 ns; failure note 281); after 12 readings a new acquisition (twice), then fail FLL |
 | DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases' running counts within 4 counts of the channel's over 25 windows (L4); lol (after 2 us: two q400 toggles within 1 us) or 20 us: a new acquisition (twice), then fail ACQ |
 | LOCKED | multipliers off; drift_trk on; lol armed: one q400 toggle is a lol (L2) | lol: re-acquire from MULT; standby request: STBY |
 | STBY | bias, ldo on; ring, buffer, pulser, pump, multipliers off; b, trk held, vctrl by the pump's high impedance; drift and lol masked | standby request cleared |
@@ -107,10 +107,39 @@ Decisions and their reasons:
   refuses that read and the third window reads it right (failure note 154, case
   decode_9575_small_step).
 - band_set: the band whose middle is nearest the target, by secant (failure note 072 for the
-  nominal first step and the one-band settle).
+  nominal first step and the one-band settle). Each acquisition (channel write, run rising, a
+  re-acquisition after lol or a failed handover) starts with b at the channel's BAND0 (seq.sv's
+  BAND0_N12/N13/N14 = 10, 15, 19), the middle of the five corners' bands for the channel (tuning:
+  9/14/18 at tt, 17/22/26 at ss_hot and ss_cold, 3/8/12 at ff_hot, 3/8/13 at ff_cold), so the
+  first decode is at most 7 bands from the channel's band at any corner and a cold start is the
+  same from any code b held. From the top codes, where the ring's bands lie up to about 120 MHz
+  apart, the first step by one nominal 72 MHz band step overshot by several bands and the secant
+  needed two more decodes: in the cold-start model at tt on the measured parameters, 49 of 384 cold
+  starts took four decodes, 48 of them from codes 26-31, and every cold start past 12 us not held
+  up in FLL had four (failure note 282). The start band is a parameter table, not a register: the
+  map has no free address, and no use needs another start. The measure command keeps b, so it
+  decodes the band b holds (16 after reset).
+  From BAND0 the first step crosses up to 7 bands: up on a slow ring (ss), where those bands lie
+  62-95 MHz apart, down on a fast one (ff), 81-121 MHz. There one step of 72 MHz lands up to 2 bands
+  off and a third decode follows (failure note 306, which weighs a first step by channel and
+  direction, not made: on the channel's own band a decode meets failure note 283's refusals).
+  Both changes in the cold-start model in memory (model/acquire.py's 384 cold starts a corner on
+  the acquisition parameters, build/logic/exp_CORNER_s72.out, ss_cold's exp_ss_cold_band0.out):
+  coldstart_us 11.92 at tt (0 past 12 us), 12.68 at ss_cold (32, every N = 14 start with three
+  decodes), 12.88 at ff_hot (3), 15.92 at ss_hot (3: a first decode on band 15 read a ring at
+  4653 MHz as 10650 MHz, failure note 307); with the first step of note 306, 11.92, 11.24, 11.04
+  and 15.92 us.
 - fll: e = (n425 - M E425) - (n375 - M E375) counts over M windows, 2 (f - f_t) M 40 ns; valid
   within 25 MHz of the channel (N = 14's 375 MHz alias is 25 MHz from its fold), which the decode's
-  first pulse reaches.
+  first pulse reaches. Done at M = 16 (640 ns) when |e| <= 2 (fll.sv's DONE_E): each counter's
+  reading is good to one count, so |f - N 400 MHz| < (2 + 2) x 12.5/16 = 3.1 MHz at the handover,
+  inside design review R8's 5 MHz (0.65 of the weakest lock-in); the architecture's FLL line says
+  3 MHz. With |e| <= 1, a ring 0.8-1.2 MHz off read +2 counts on a window phase that repeats, the
+  pulse for 2 counts (1.56 MHz) took it to the mirror error, which read -2, and so on: a limit
+  cycle left only by the counts' slow drift, 0.7 us an evaluation. In the cold-start model at tt
+  on the measured parameters it set the worst cold start (20.8 us: twelve evaluations, fail FLL and
+  a re-acquisition); with |e| <= 2 the same 384 cold starts spent at most 2.58 us in FLL with no
+  FLL failure and handed over within 2.44 MHz (failure note 281, build/acq/tt/fix_fll.out).
 - lock_det (C5, L2, L4): 400 quiet q400 cycles with the detector on, after acquisition and (WAKEQ,
   >= 200) after wake; the harmonic proof only while the multipliers run, its running counts within
   HARM_TOL = 4 counts of the channel's at each of 25 windows; lol while locked at one q400 toggle,
@@ -125,30 +154,38 @@ Decisions and their reasons:
   differences and no failure, and drift_up/drift_down step K - K/2 and K/2 cells), start at mid-travel
   (K/2 cells on); the register BAND shows how many are on.
 
-Figures on the logic bench's plant (bench rtl, K = 12, working tree of 2026-12-21 with the L2-L4
-changes, build/logic/w3; `signoff sim signoff/flaxlock.toml rtl --corner tt`: row logic_bench met,
-failures 0): failures 0 of 51 cases, the mirror at 0 differences in 11334 decisions; channel write to
-lock 7.8 us (N = 14, multipliers locked at 0.5 us: case cold_n14_early), 12.3 and 12.1 us with a multiplier locking at 6 us
-(cold_n12_late375, cold_n13_late425), 9.9 us from vctrl = 0.7 V with both at 4 us
-(cold_n14_late_both); 7.5-10.0 us from 0 V with the multipliers at 1 us on the five corners' pump,
-filter, monitor and Kv (assist_*); vctrl at the first decode -3.6 to +5.6 mV from the window's middle
-from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +5.6 and +5.0 mV where the down current is 5 % weaker),
--5.2 to +1.1 mV on the corners (assist_*); wake to lock 1.03 us after a 2 or 4.5 MHz drift
-(standby_wake, wake_toggle_then_quiet), at most 1.06 us over six wakes at seeded random phases
-(wake_random_phase); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz)
-and 138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 512 of 512
-sign patterns right, 0 refused, 0 wrong (11 of them read by the third window); 2650 MHz with all six
-aliases 5 MHz high at 8 sample phases: 8 right (6 by the third window; case pair_2650_phases, a listed
-miss until failure note 150: 9037.5 MHz aliases only 12.5 MHz from it at every clock); 9575 MHz with
-failure note 153's errors at assist steps of 13.5, 14.5, 15.5 and 16 MHz, 3 sample phases each: 12 of
-12 right, all by the third window (decode_9575_small_step; 7 of 12 read as 3170 MHz before note 154,
-build/dec9575/base). Drift at design review R5's fastest rate (one cell per 100 us) steps 6 cells one
-way and none back, vctrl at most 0.09 mV past the window's edge (drift_up, drift_down). The decode's
-assist step on the corners: 14.3-29.7 MHz (assist_*: figures step_mhz_*, from the plant's C1 through
-its Kv). At K = 3, 8 and 16 the bench also passes with 0 failures and the mirror at 0 differences
-(build/logic/k3, k8, k16, working tree of 2026-12-21). (Before the L2-L4 changes: 43 cases, 8292
-decisions, lock 12.4 and 11.4 us in cold_n12_late375 and cold_n13_late425, 7.8-10.0 us on the
-corners, wake 1.0 us; build/dec9575/fix3 and build/logic/base.) These are logic figures on a behavioural plant, not the cold_start or
+Figures on the logic bench's plant (bench rtl, K = 12, working tree of 2026-12-21 with the start
+band BAND0 and the FLL's |e| <= 2 (failure notes 281, 282), by hand with `SIGNOFF_DIR=build/logic/w4
+python3 benches/rtl.py`): failures 0 of 51 cases, the mirror at 0 differences in 11426 decisions;
+channel write to lock 6.9 us (N = 14, multipliers locked at 0.5 us: case cold_n14_early), 12.2 and
+11.6 us with a multiplier locking at 6 us (cold_n12_late375, cold_n13_late425), 9.6 us from vctrl =
+0.7 V with both at 4 us (cold_n14_late_both); 7.2-10.9 us from 0 V with the multipliers at 1 us on
+the five corners' pump, filter, monitor and Kv (assist_*); vctrl at the first decode +0.7 to +5.7 mV
+from the window's middle from 0, 0.15, 0.50 and 0.70 V (centre_from_*; +5.7 and +4.1 mV where the
+down current is 5 % weaker), -9.9 to +5.2 mV on the corners (assist_*); wake to lock 1.03 us after a
+2 or 4.5 MHz drift (standby_wake, wake_toggle_then_quiet), at most 1.06 us over six wakes at seeded
+random phases (wake_random_phase); decoder vectors 201 of 201 (52.5 MHz steps over 1.5-12 GHz) and
+138 of 138 (within 9 MHz of folds) read within 8 MHz; C3 pairs with +-5 MHz errors: 512 of 512 sign
+patterns right, 0 refused, 0 wrong (15 of them read by the third window); 2650 MHz with all six
+aliases 5 MHz high at 8 sample phases: 8 right (5 by the third window; case pair_2650_phases, a
+listed miss until failure note 150: 9037.5 MHz aliases only 12.5 MHz from it at every clock);
+9575 MHz with failure note 153's errors at assist steps of 13.5, 14.5, 15.5 and 16 MHz, 3 sample
+phases each: 12 of 12 right, all by the third window (decode_9575_small_step; 7 of 12 read as
+3170 MHz before note 154, build/dec9575/base). Drift at design review R5's fastest rate (one cell per
+100 us) steps 6 cells one way and none back, vctrl at most 0.08 mV past the window's edge (drift_up,
+drift_down). The decode's assist step at the first decode: 13.8-31.9 MHz (assist_*: figures
+step_mhz_*, from the plant's C1 through its Kv; assist_kv_low and assist_kv_high put ss_hot's least
+and ff_cold's largest Kv/f0 on the first decode's band, 10 for N = 12 and 19 for N = 14). The same
+bench on the tree just before these two changes (build/logic/before): 0 failures, 11366 decisions,
+0 differences; lock 7.8, 11.8, 12.4 and 10.2 us in the four cold_* cases and 7.9-11.6 us in
+assist_*; the step 15.1-29.7 MHz with the first decode on band 16. The plant's band table (4.08 GHz
++ 45-100 MHz steps at tt) puts the channels on bands 12, 17 and 22, not the ring's 9, 14 and 18, so
+its first decodes from BAND0 lie 2-3 bands from the channel at tt (up to 7 on the corners, 11 in
+assist_kv_high); the cold_* and assist_* cases each took two decodes. At K = 3, 8 and 16 the bench
+also passes with 0 failures and the mirror at 0 differences (11497, 11512 and 11472 decisions;
+build/logic/k3, k8, k16, the same RTL). The four planted faults of the row, each on a patched copy
+of the same RTL, fail it: sns_direction_bits 1032 failures, lock_quiet_32 4, lol_two_in_window 3,
+harm_ok_true 2 (build/logic/fault_*). These are logic figures on a behavioural plant, not the cold_start or
 standby_relock rows, which the model judges.
 
 The centring on transistors (blk_centring at five corners: cgm_bias, gm_pump, loop_filter and
@@ -178,13 +215,14 @@ toggles inside one fixed 400-cycle window, missed any beat below 0.5 MHz (a slip
 a beat, half a beat apart), so a loop that had run out of trk slipped for ever with lock high.
 After wake's 2 us mask (and after DET's), where the detector is still pulling in, lol is two
 toggles 400 cycles (1 us) or less apart, counted in a sliding window (the cycles since the last
-toggle), so no pair is split across a window's boundary. Cases (tt plant, build/logic/w3):
+toggle), so no pair is split across a window's boundary. Cases (tt plant, build/logic/w4):
 lol_beat_0p05mhz, lol_beat_0p2mhz, lol_beat_0p4mhz force a locked ring to slip at that beat from
 its locked phase: lol after 2.27, 0.58 and 0.29 us (one beat period allowed: 20, 5, 2.5 us), then
 lock again once the beat stops. drift_up goes on after trk has run out (R5's fastest drift, 0.19
 MHz/us): vctrl reaches the pump's and the varactor's saturation at 0.50 V, the ring slips once it is
-6.5 MHz off without the detector's part (the proportional path's 6.4 MHz), lol 116.5 us after trk
-ran out, and the re-acquisition locks on N = 13 three bands up 8.4 us later. The C5 cases
+6.5 MHz off without the detector's part (the proportional path's 6.4 MHz), lol 258.6 us after trk
+ran out, and the re-acquisition, from BAND0, locks on N = 13 three bands above the band it lost
+(17 to 20) 7.9 us later. The C5 cases
 (beat_40_cycles, beat_67_cycles and their wake forms) stay in and pass. Planted fault
 `tests/faults/lol_two_in_window.patch` (lol_one held low): the three lol_beat cases miss, failures
 = 3 (a patched copy, build/logic/fault_lol_two_in_window).
@@ -200,10 +238,10 @@ on two strays (harm_proof_two_stray_edges with HARM_TOL = 1 in a copy: 6 restart
 later; build/logic/tol1) and passed one stray too: in this plant the locked aliases are exact, so
 the count is otherwise exact (failure note 180). Cases: harm_proof_stray_edge and
 harm_proof_two_stray_edges (one and two extra 375 MHz edges 0.2 us apart during the proof): no
-restart, lock 7.84 us after the channel write in both; capture_n_plus_1 and capture_n_minus_1 (N = 13, the ring
+restart, lock 6.92 us after the channel write in both; capture_n_plus_1 and capture_n_minus_1 (N = 13, the ring
 handed to the detector near 5600 or 4800 MHz): the detector captures the neighbour, q400 goes quiet,
-the proof refuses it, DET's 20 us ends in lol, and the re-acquisition locks on 5200 MHz (31.6 and
-32.4 us from the channel write). Planted fault `tests/faults/harm_ok_true.patch` (seq sees harm_ok
+the proof refuses it, DET's 20 us ends in lol, and the re-acquisition locks on 5200 MHz (32.3 us
+from the channel write in both). Planted fault `tests/faults/harm_ok_true.patch` (seq sees harm_ok
 high): both capture cases lock on the neighbour, failures = 2 (build/logic/fault_harm_ok_true).
 
 The logic bench's plant (L3). Three changes let it fail the harmonic, wake and slip checks:
@@ -237,21 +275,30 @@ is 0.156-0.163 V at the five corners. What is left is Kv where the decodes run a
 40 ns sampling at both ends of T_up (-65 to +15 ns, failure note 130). Each corner's own figures,
 combined per corner (vth: blk_cgm_bias of the 0.415-0.811 vref window; the assist at 0.185, 0.325, 0.465 V: blk_gm_pump, read at the window's ends; C1, C2, R1:
 loop_filter x cfac, rfac; Kv/f0's least and largest over the channel bands: tuning, times the lowest
-and highest decode frequency, 4.8 GHz or band 16's middle if lower and 5.6 GHz or band 16's middle
-if higher, the first decode being on band 16), printed by `python3 model/ftl.py --assist-table`:
+and highest decode frequency, 4.8 GHz or band 10's middle if lower and 5.6 GHz or band 19's middle
+if higher, the first decode being on the start band BAND0, 10 for N = 12 and 19 for N = 14; band 10
+and 19 from tuning's band 16 or channel band times their ratio in the acquisition blocks' band
+tables, build/acq/CORNER/p.json, ff_hot's for ff_cold: build/logic/assist_band0.py), printed by
+`python3 model/ftl.py --assist-table`:
 
 | corner | vth_hi - vth_lo (V) | C1 span counted (V) | T_up (cycles) | ASSIST (cycles) | dV (mV) | Kv where decodes run (GHz/V) | step (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.210 | 0.159 | 231-263 | 41-47 | 25.6-29.3 | 0.68-0.92 | 17.3-26.9 |
-| ss_hot | 0.220 | 0.159 | 281-313 | 50-56 | 26.2-29.4 | 0.51-0.79 | 13.5-23.3 |
-| ss_cold | 0.208 | 0.163 | 405-437 | 72-78 | 27.5-29.8 | 0.60-0.93 | 16.6-27.8 |
-| ff_hot | 0.222 | 0.156 | 98-130 | 17-23 | 21.5-29.1 | 0.59-0.88 | 12.7-25.6 |
-| ff_cold | 0.205 | 0.156 | 144-176 | 25-31 | 23.2-28.8 | 0.67-1.04 | 15.6-29.9 |
+| tt | 0.210 | 0.163 | 237-269 | 42-48 | 26.2-29.9 | 0.68-0.93 | 17.7-28.0 |
+| ss_hot | 0.220 | 0.163 | 289-321 | 51-57 | 26.8-29.9 | 0.47-0.79 | 12.7-23.7 |
+| ss_cold | 0.208 | 0.166 | 413-445 | 74-79 | 28.3-30.2 | 0.56-0.93 | 15.8-28.2 |
+| ff_hot | 0.222 | 0.161 | 102-134 | 18-24 | 22.8-30.3 | 0.59-0.94 | 13.5-28.5 |
+| ff_cold | 0.205 | 0.160 | 147-179 | 26-32 | 24.1-29.7 | 0.67-1.11 | 16.2-32.9 |
 
-Over the five corners 12.7-29.9 MHz: x1.36 above 9.4 MHz and x1.36 below 40.6 MHz. ASSIST_K = 46
-puts the range in the window's geometric middle on the drift window of 0.415-0.811 vref (failure note
-250; on the earlier 0.349-0.877 vref window ASSIST_K = 31 gave 13.5-28.9 MHz); the low side matters more
-for C3, whose separations are worst at small steps (failure note 071). The logic bench runs the
+Over the five corners 12.7-32.9 MHz: x1.35 above 9.4 MHz and x1.23 below 40.6 MHz. With the first
+decode on band 16 (before the start band; the same script with 4.66/4.62 GHz at ss and 5.90/5.88 GHz
+at ff) it was 13.5-30.8 MHz, x1.44 and x1.32: the start band moves the lowest decode at ss to band 10
+(about 4.27 GHz) and the highest at ff to band 19 (about 6.3 GHz), where Kv is 8 % lower and 7-20 %
+higher. (This page's table before, 12.7-29.9 MHz, was printed from earlier figures of the blocks.)
+ASSIST_K = 46 was chosen to put the range in the window's geometric middle on the drift window of
+0.415-0.811 vref (failure note 250; on the earlier 0.349-0.877 vref window ASSIST_K = 31 gave
+13.5-28.9 MHz); with the start band the range sits a little above the middle, which keeps the
+larger margin on the low side, the one that matters more for C3, whose separations are worst at
+small steps (failure note 071). The logic bench runs the
 step at the five corners and at the two ends of Kv (cases assist_*), and blk_centring
 ran it on the transistor pump, filter and monitor after the logic's centring, on the earlier window and ASSIST_K = 31 (not rerun on the new window: `signoff sim
 signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`): T_up 192-624
@@ -260,8 +307,9 @@ each corner's Kv where the decodes run (x1.66 and x1.37 inside the window), 20.3
 corner's Kv at 5.6 GHz. The table above is the arithmetic's; the transistors' T_up runs 4-12 % longer
 than its estimate, so their dV is a little larger. Not covered: Kv's spread over vctrl beyond the channel bands' Kv/f0 (the bell of
 design review W3: the decodes run at the window's middle, where the tuning bench's two half-window
-secants bracket it), and decodes at bands far from band 16 and the channel (band_set probes only
-between them).
+secants bracket it), and decodes past the channel's band when band_set's first step by the nominal
+72 MHz overshoots (at ff for N = 12 from band 10 down to band 1, about 4.65 GHz, at ss for N = 14
+from band 19 up to band 28, on the acquisition blocks' band tables: build/logic/band0_decodes.py).
 
 Not built here: C2's band-and-trk exchange while locked (it needs a slew-limited bank in the ring);
 trk exhaustion is a status bit, and lol re-acquires once the phase slips (drift_up on the plant:
