@@ -30,21 +30,33 @@ ss_cold, not simulated. Part of the slope's process dependence comes from Rd1 fo
 the corners pair with the transistors. The reference amplifier's loop (crossover 65–298 MHz, phase
 margin ≥ 56° at ff_cold) is from a scratch loop-break deck that is not committed.
 
-## ldo (9 devices): blk_ldo at five corners (build/w2/final_ldo, with the cgm_bias of this commit)
+## ldo (10 devices): blk_ldo at five corners (`signoff sim signoff/flaxlock.toml blk_ldo --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, run folder build/ldo/blk_after212, working tree of 2026-12-21, with its cgm_bias)
 With the real cgm_bias on the same supply; load: 4 mA plus a 5.6 GHz pulse train (0.7 pC a cycle),
 the dropout copy 6 mA (the ring draws 3.6 mA at ss, 4.6 mA at tt, 5.9 mA at ff_cold: blk_ring).
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| vreg (V) | 0.53 ± 3 % at 25 °C, with vref's slope | 0.5312 | 0.5569 | 0.5241 | 0.5666 | 0.5186 |
-| dropout at 6 mA (mV) | ≤ 90 | 40.0 | 51.0 | 43.2 | 37.2 | 33.3 |
-| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 50.1/49.2/47.4/45.4/42.2/37.5 | 40.6/40.4/40.0/39.3/38.1/36.7 | 47.5/46.9/45.4/43.7/40.7/36.4 | 54.4/52.9/49.9/47.3/43.7/39.3 | 48.9/48.4/47.2/45.8/43.0/38.1 |
-| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 14.5 | 5.7 | 12.2 | 18.2 | 13.7 |
-| output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.27–2.38 over the five | | | | |
-| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 16.0 | 46.9 | 21.4 | 9.8 | 18.2 |
-| quiescent (µW) | 500 | 241 | 239 | 174 | 402 | 287 |
-Output capacitor 1 nF, ideal: it sets the dominant pole and the PSR past the crossover; phase margin
-69–80° from scratch loop-gain decks that are not committed (the deck shows no output-impedance
-peaking at any corner).
+| vreg (V) | 0.53 ± 3 % at 25 °C, with vref's slope | 0.5304 | 0.5558 | 0.5244 | 0.5635 | 0.5175 |
+| vreg − vref (mV) | — | −0.6 | +0.1 | −1.2 | +1.7 | −0.4 |
+| dropout at 6 mA (mV) | ≤ 90 | 33.0 | 42.7 | 36.0 | 30.0 | 27.2 |
+| PSRR 1/10/20/30/50/100 MHz (dB) | ≥ 35/35/24/19/14/8 | 58.9/48.2/46.4/44.7/41.7/37.2 | 47.5/39.7/39.2/38.6/37.7/36.5 | 54.0/46.2/44.8/43.2/40.4/36.3 | 54.6/49.3/47.4/45.7/42.9/38.9 | 58.4/47.9/46.3/45.0/42.4/37.8 |
+| least margin to the Kvdd·PSR mask at 12 GHz/V (dB) | ≥ 0 | 13.5 | 5.0 | 11.5 | 14.6 | 13.2 |
+| output noise, mean 1–200 MHz (nV/√Hz) | ≤ 5 | 2.31–2.42 over the five | | | | |
+| 5 mV at 5 MHz on vdd, through the real vref: on vreg (µV) | (review case C4) | 6.4 | 5.9 | 15.1 | 13.1 | 14.8 |
+| quiescent (µW) | 500 | 269 | 266 | 195 | 447 | 321 |
+| Zout at 100 kHz / largest to 1 GHz (Ω) | no peaking | 0.46/1.31 | 0.93/2.07 | 0.42/1.27 | 0.85/1.81 | 0.39/1.15 |
+| vreg in standby, ring stopped (V) (standby deck of benches/model_acq_blocks.py, build/ldo/lk_final_*) | regulated | 0.5388 | 0.5949 | 0.5307 | 0.6026 | 0.5237 |
+Output capacitor 1 nF, ideal. Cx (10 pF) in series with Rx: Rx sets the gain above 2.2–5 MHz only, so the
+amplifier keeps its DC gain (about 20) and the pass gate can reach vdd when the load is gone; Zout rises from
+its DC value to the level it held flat before (1.30 Ω tt, 2.08 Ω ss_hot) and no higher. The phase margins
+69–80° are from before Cx (about 2–5° less by hand, not rerun). Minimum load Nbl = 4 × ib (29–58 µA), more
+than the pass device leaks with its gate at the amplifier's top (31.5 µA at ff_hot): before it, vreg rose to
+0.66–0.73 V in standby (docs/failures/272) and the ring's varactor leakage into vctrl a hundredfold. Against
+the table before (build/w2/final_ldo): PSR margin at ss_hot 5.0 dB (was 5.7), dropout 6–8 mV lower, quiescent
+20–45 µW higher. Open: at 100 °C the standby vreg still sits 39–41 mV above vref (the pass gate within 40 mV
+of vdd, the mirror out of saturation), and the current into vctrl at the hold point is −180 to −320 pA at the
+hot points against W11's 0.15 nA; with an ideal vreg = vref it is still −135 pA at ff_hot and −189 pA at
+ff_cold's process at 100 °C, so the rest is the ring's varactor bias (docs/failures/300–304). The ring
+restarts on a vreg up to 20 mV low, with a 130–210 ns tail (note 304; build/ldo/wr_final_tt, wr_final_ss_hot).
 
 ## ring (91 devices, 12 trk cells): blk_ring at each corner (ideal vreg 0.53 V, trk at mid-travel); tuning (real ldo, cgm_bias with the PTAT vref, out_buffer; trk at mid-travel)
 Runs: blk_ring `build/trk/ring5h` (tt, ss_hot, ss_cold) and `build/trk/ring5hff` (ff_hot, ff_cold), on the
