@@ -16,6 +16,9 @@ What it runs, in order, and what counts as a failure:
      every decode window, each decode, each band-set step, each FLL pulse and evaluation, each tick
      of the harmonic proof, each q400 toggle while lol is armed) recomputed by the Python mirror;
      every difference is a failure
+  5. model/seq.py --check on the sequencer's traces of the same cases (TRACE.seq: its inputs before
+     each clk_ref edge and its state, sub-phases and pins after it): the Python mirror of rtl/seq.sv
+     that the model's cold start runs, edge by edge; every difference is a failure
 It builds in $SIGNOFF_DIR when run by signoff, else in build/rtl/. A build that fails, a case that
 crashes, exits non-zero or prints no verdict, and a check that cannot run make the bench exit
 non-zero (and count as failures): none is a pass.
@@ -25,6 +28,7 @@ Prints:
   cases             cases run (lint, table, the bench's cases, the ftl comparison)
   misses            bench cases missed
   ftl_decisions, ftl_differences
+  seq_edges, seq_differences
   lint_warnings
   sim_time_us       simulated time over all cases; sim_cycles: clk_ref cycles
   and each case's figures (tests/rtl/tb_main.cpp), among them:
@@ -102,7 +106,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     trdir = work / "traces"
     trdir.mkdir(exist_ok=True)
-    for old in trdir.glob("*.txt"):
+    for old in trdir.glob("*.txt*"):
         old.unlink()
 
     failures = 0
@@ -203,6 +207,26 @@ def main():
         for line in re.findall(r"^difference .*$", out, re.M)[:20]:
             print("# " + line.replace("=", ":"))
 
+    # 5. the sequencer's mirror (model/seq.py) on the same cases: state, sub-phases and pins at every
+    #    clk_ref edge, replayed from each case's recorded inputs; every difference is a failure
+    cases += 1
+    rc, out = run([sys.executable, str(ROOT / "model" / "seq.py"), "--check"] +
+                  sorted(str(p) for p in trdir.glob("*.txt.seq")))
+    me = re.search(r"^seq_edges = (\d+)$", out, re.M)
+    ms = re.search(r"^seq_differences = (\d+)$", out, re.M)
+    if rc != 0 or not me or not ms or int(me.group(1)) == 0:
+        broken = True
+        failures += 1
+        verdicts.append(("seq_mirror", False, "model/seq.py --check did not run or compared nothing"))
+        sys.stdout.write(out[-2000:])
+        seq_edges, seq_diff = 0, 1
+    else:
+        seq_edges, seq_diff = int(me.group(1)), int(ms.group(1))
+        failures += seq_diff
+        verdicts.append(("seq_mirror", seq_diff == 0, f"{seq_diff} differences in {seq_edges} edges"))
+        for line in re.findall(r"^difference .*$", out, re.M)[:20]:
+            print("# " + line.replace("=", ":"))
+
     for name, ok, why in verdicts:
         print(f"case {name}: {'pass' if ok else 'MISS'}{(' - ' + why) if (why and not ok) else ''}")
     print(f"trk_cells = {args.k}")
@@ -211,6 +235,8 @@ def main():
     print(f"misses = {misses}")
     print(f"ftl_decisions = {ftl_dec}")
     print(f"ftl_differences = {ftl_diff}")
+    print(f"seq_edges = {seq_edges}")
+    print(f"seq_differences = {seq_diff}")
     print(f"lint_warnings = {lint_warn}")
     print(f"sim_time_us = {sim_us:.1f}")
     print(f"sim_cycles = {int(round(sim_us * 400))}")

@@ -355,6 +355,38 @@ struct Sim {
     return frac(ph) < 0.5 ? 1 : 0;
   }
 
+  // --- seq mirror trace: inputs before each clk_ref edge, outputs after it (changes only)
+  FILE *trs = nullptr; long long ti_last[17]; char in_buf[400] = {0}; bool ti_init = false; long long to_last[12]; bool to_init = false;
+  void trace_inputs() {
+    long long v[17] = {top->lock375, top->lock425, top->vc_lo, top->vc_hi, top->q400,
+      (long long)SIG(c375), (long long)SIG(c400), (long long)SIG(c425), SIG(run), SIG(start_req),
+      SIG(stby_req), SIG(meas_req), SIG(chan_bad), SIG(ch), (long long)SIG(rstref_n), SIG(assist_k), SIG(quiet_wake)};
+    bool ch = !ti_init;
+    for (int i = 0; i < 17; i++) if (ti_init && v[i] != ti_last[i]) ch = true;
+    if (ch) {
+      // held until the edge's other lines are written (an FLLE line ends on the next edge)
+      int k = std::snprintf(in_buf, sizeof in_buf, "IN %lld", (long long)n_ref + 1);
+      for (int i = 0; i < 17; i++) k += std::snprintf(in_buf + k, sizeof in_buf - k, " %lld", v[i]);
+      std::snprintf(in_buf + k, sizeof in_buf - k, "\n");
+      for (int i = 0; i < 17; i++) ti_last[i] = v[i];
+      ti_init = true;
+    }
+  }
+  void trace_outputs() {
+    if (in_buf[0]) { std::fputs(in_buf, trs); in_buf[0] = 0; }
+    long long v[12] = {SIG(u_seq__DOT__st), SIG(u_seq__DOT__cph), SIG(u_seq__DOT__dph), top->fll_up, top->fll_dn,
+      top->b, top->lock, top->fail, SIG(u_seq__DOT__fail_cause), top->pump_en, top->boost, top->trk_fast};
+    bool ch = !to_init;
+    for (int i = 0; i < 12; i++) if (to_init && v[i] != to_last[i]) ch = true;
+    if (ch) {
+      std::fprintf(trs, "OUT %lld", (long long)n_ref);
+      for (int i = 0; i < 12; i++) std::fprintf(trs, " %lld", v[i]);
+      std::fprintf(trs, "\n");
+      for (int i = 0; i < 12; i++) to_last[i] = v[i];
+      to_init = true;
+    }
+  }
+
   void log_decisions() {
     if (!tr) return;
     int st = SIG(u_seq__DOT__st);
@@ -506,6 +538,7 @@ struct Sim {
     if (nx25 < tn) tn = nx25;
     t = tn;
     if (t == nx_ref_r) {
+      if (trs) trace_inputs();
       top->clk_ref = 1;
       top->eval();
       n_ref++;
@@ -514,6 +547,7 @@ struct Sim {
       smp[1].push_back({t, top->q400});
       top->eval();
       log_decisions();
+      if (trs) trace_outputs();
       observe();
       if (dbg && n_ref % 40 == 0)
         std::printf("dbg t=%.2fus st=%d f=%.3fMHz v=%.4f cap=%d q400=%d lock=%d b=%d trk=%d up=%d dn=%d pump=%d\n",
@@ -1437,6 +1471,7 @@ int main(int argc, char **argv) {
   Sim s(argc, argv);
   if (!trace.empty()) {
     s.tr = std::fopen(trace.c_str(), "w");
+    s.trs = std::fopen((trace + ".seq").c_str(), "w");
     if (!s.tr) { std::fprintf(stderr, "cannot write %s\n", trace.c_str()); return 2; }
   }
   Result r = it->second(s);

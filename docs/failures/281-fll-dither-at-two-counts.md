@@ -2,8 +2,8 @@
 
 **What failed.** The cold-start model (model/acquire.py, rows at tt on the measured parameters: the
 model bench's tt run build/base/tt, acquisition blocks build/acqb/tt, multipliers build/mult/tt,
-latches build/latchm/tt, lat400 28.09 ps from the same model bench run's log; by hand in
-build/acq/tt, `python3 build/acq/run_corner.py build/acq/tt`) gave coldstart_us = 20.8 us against
+latches build/latchm/tt, lat400 28.09 ps from the same model bench run's log; by hand,
+`python3 run_corner.py tt` in build/acq, on the tree of 11:14: build/acq/tt/before) gave coldstart_us = 20.8 us against
 the 12 us of the cold_start row, 42 of 384 cold starts past 12 us, and 34 cold starts more than
 2.5 us in FLL (median 1.68 us). The worst, N = 14 from band code 11 and vctrl 0.15 V, ran FLL's
 twelve evaluations without converging, failed it (fll_err) and locked only after a re-acquisition:
@@ -31,10 +31,11 @@ build/acq/interim/fllfix.py: most slow starts faster, some FLLs 3 us long). With
 patched into the mirror in memory (ftl.fll_eval, build/acq/fixexp.py; the product unchanged), the
 same 384 cold starts at tt: fll_us_max 2.58 us, no FLL failure, coldstart_us 13.04 us (24 past
 12 us, all with four decodes: failure note 282), median 9.31 us (9.78 before),
-handover_mhz_max 2.44 MHz, no wrong harmonic, no phase violation (build/acq/tt/fix_fll.out). A change to fll.sv needs ftl.fll_eval changed with it and the logic
-bench rerun.
+handover_mhz_max 2.44 MHz, no wrong harmonic, no phase violation (build/acq/tt/fix_fll.out).
+A change to fll.sv needs ftl.fll_eval changed with it and the logic bench rerun.
 
-**After the change.** fll.sv's DONE_E = 2 with ftl.fll_eval's, in the working tree at 11:51 with
-failure note 282's changes: the mirror follows the RTL at 0 differences on the logic bench's 48
-cases (2237915 edges, build/acq/tb), and the five corners' rows (build/acq/CORNER/rows.out) give
-fll_us_max 2.30-3.00 us, no FLL failure, handover_mhz_max 2.36-2.92 MHz.
+**After the change.** fll.sv's DONE_E = 2 with ftl.fll_eval's (the working tree at 12:16, with
+seq.sv's BAND0 and plausibility window; build/acq/state_tb2.md5): the mirror follows the RTL at 0
+differences on the logic bench's 48 cases (2236818 edges, build/acq/tb), and the five corners'
+rows (build/acq/CORNER/rows.out) give fll_us_max 2.30-3.52 us, no FLL failure, handover_mhz_max
+2.31-2.92 MHz.

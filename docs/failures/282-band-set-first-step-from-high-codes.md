@@ -1,8 +1,8 @@
 # 282 model: four decodes from the high band codes
 
 **What failed.** In the cold-start model at tt on the measured parameters (model/acquire.py rows,
-build/acq/tt: build/base/tt, build/acqb/tt, build/mult/tt, build/latchm/tt), the time from DEC's
-first entry to FLL is 1.5, 3.2, 4.8 and 6.4 us for cold starts with one, two, three and four
+build/acq/tt/before: build/base/tt, build/acqb/tt, build/mult/tt, build/latchm/tt), the time
+from DEC's first entry to FLL is 1.5, 3.2, 4.8 and 6.4 us for cold starts with one, two, three and four
 decodes (1.6 us a decode: two 320 ns windows, the step, the scan, the band's settling). 49 of the
 384 cold starts take four decodes, 48 of them from band codes 26-31, and 112 take three, most from
 codes 18-28; every cold start past 12 us that is not held up in FLL (failure note 281) has four.
@@ -31,9 +31,10 @@ was refused (failure note 283), handover_mhz_max 2.92 MHz, no wrong harmonic, no
 evaluations and re-acquired, failure note 281), 3 past 12 us (build/acq/tt/fix_band0.out). The
 margin left at tt, 0.08 us, is not enough for the slower corners: see failure note 284.
 
-**After the change.** seq.sv's BAND0 (10/15/19, loaded at each acquisition) and band_set.sv's first
-steps by channel and direction, in the working tree at 11:51 with failure note 281's change: 768-777
-decodes a corner over the 384 cold starts (970 at tt before), decode_band_us_max 3.18-3.43 us at
-ss_cold and ff_cold, where no decode was refused, and up to 9.60 us where one was (failure note
-283); coldstart_us 11.92 / 15.92 / 11.76 / 11.04 / 9.76 us at tt / ss_hot / ss_cold / ff_hot /
-ff_cold (build/acq/CORNER/rows.out). The mirror follows the RTL at 0 differences (build/acq/tb).
+**After the change.** seq.sv's BAND0 (10/15/19, loaded at each acquisition) with failure note
+281's change, band_set's first step the single 72 MHz again (the working tree at 12:16; a table of
+steps by channel and direction was in the tree from 11:51 to 12:05): 768-777 decodes a corner over
+the 384 cold starts (970 at tt before); coldstart_us 11.92 / 14.44 / 12.68 / 12.88 / 11.84 us at tt
+/ ss_hot / ss_cold / ff_hot / ff_cold, 0 / 2 / 32 / 3 / 0 past 12 us, the rest set by failure notes
+283 (ss_hot, ff_hot) and 284 (ss_cold) (build/acq/CORNER/rows.out). With the table of steps
+(11:51-12:05) ss_cold came to 11.24 us (build/acq/ss_cold/pass1158).

@@ -1,7 +1,7 @@
 # 284 model: at ss_cold the centring from the rail outlasts the multipliers
 
 **What failed.** The cold-start model at ss_cold on the measured parameters (model/acquire.py rows,
-build/acq/ss_cold: build/base/ss_cold, build/acqb/ss_cold, build/mult/ss_cold,
+build/acq/ss_cold/before: build/base/ss_cold, build/acqb/ss_cold, build/mult/ss_cold,
 build/latchm/ss_cold, lat400 31.43 ps from build/base/ss_cold.log) gave coldstart_us = 14.0 us, 45
 of 384 cold starts past 12 us, 35 of them from vctrl = vdd (0.665 V). With failure notes 281 and
 282's changes patched in memory (build/acq/fixexp2.py) the worst was 12.68 us and all 32 cold
@@ -27,9 +27,11 @@ from above the window, count the crossing time down across it (vc_hi clearing to
 back up half of it, which saves one crossing of the window from the rail; the I R1 cancellation of
 failure notes 070 and 074 would need its own argument there.
 
-**After failure notes 281 and 282's changes** (working tree at 11:51, build/acq/ss_cold/rows.out):
-coldstart_us 11.76 us at ss_cold, none past 12 us, the centring unchanged (4.46-4.50 us from vdd):
-the row is met in the model by 0.24 us. blk_centring's transistor centring from the rail (5.40 us,
-on the earlier window) is 0.9 us longer than the model's on the present window; if the transistors
-stay that much slower on the present window the margin is gone, so blk_centring wants a rerun on
-it, and the larger assist above is the way to margin.
+**After failure notes 281 and 282's changes** (the working tree at 12:16, band_set's single 72 MHz
+first step; build/acq/ss_cold/rows.out): coldstart_us 12.68 us at ss_cold, 32 past 12 us, all from
+vdd, the centring unchanged (4.46-4.50 us from vdd). With band_set's table of first steps (in the
+tree from 11:51 to 12:05) it was 11.24 us, none past 12 us (build/acq/ss_cold/pass1158): one decode
+fewer from the rail's case makes up for the centring there, by 0.76 us. blk_centring's transistor
+centring from the rail (5.40 us, on the earlier window) is 0.9 us longer than the model's on the
+present window, so the margin wants blk_centring rerun on the present window; the larger assist
+above is the way to margin either way.
