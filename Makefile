@@ -13,12 +13,14 @@ BLOCKS  := cgm_bias ldo ring out_buffer ss_pulser ss_sampler gm_pump loop_filter
 BEHAV   := cgm_bias,ldo,ring,out_buffer,ss_pulser,ss_sampler,gm_pump,loop_filter
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test lock channels logic blocks behav plots tuning-plots phase-noise deps
+.PHONY: test lock channels standby logic blocks behav plots tuning-plots phase-noise deps
 
-# The README's test command: the model's own checks (tests/model), every check of the configuration,
+# The README's test command: the model's own checks (tests/model: the main loop, the multipliers, the
+# latches, the cold start, standby), every check of the configuration,
 # then the list of open items. A failed model check fails the command after signoff has run.
 test:
 	@status=0; $(PYTHON) tests/model/test_model.py || status=$$?; \
+	for check in mult latch acquire standby; do $(PYTHON) tests/model/test_$$check.py || status=$$?; done; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
 
@@ -37,6 +39,14 @@ channels:
 	@mkdir -p build
 	$(PYTHON) benches/loop.py --corner tt --n 12 --out build/bench/loop-tt-n12 | tee build/lock_tt_n12.txt
 	$(PYTHON) benches/loop.py --corner tt --n 13 --out build/bench/loop-tt-n13 | tee build/lock_tt_n13.txt
+
+# Standby on transistors at tt: the loop locked at 5.6 GHz, 1 us of standby, wake on a reference
+# edge (benches/standby.py), and its plot docs/plots/standby_tt.png. About 75 CPU-minutes.
+standby: deps
+	@mkdir -p build/standby_tt
+	$(PYTHON) benches/standby.py --corner tt --out build/standby_tt > build/standby_tt/figures.txt; \
+	  status=$$?; cat build/standby_tt/figures.txt; exit $$status
+	$(VENV)/bin/python benches/plot_standby.py build/standby_tt docs/plots/standby_tt.png
 
 # The logic bench by hand (the rtl bench of signoff/flaxlock.toml): flaxlock_ctrl in Verilator.
 logic:

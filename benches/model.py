@@ -23,6 +23,19 @@ Steps:
      grid and R1, C1 + C2 at x0.8 / x1 / x1.2 apart; jitter 1-200 MHz at 5.6 GHz by source;
      ripple jitter for 5 mV peak on vdd, 1-100 MHz, at 4.8 and 5.6 GHz (model/main_loop.py's
      docstring);
+  without --loop (the model bench), then the acquisition half:
+  3a. the acquisition plant's block runs (benches/model_acq_blocks.py): every band code at five
+     vctrl, the trk cells' step and ramps, the oscillator from 0 to 100 C, the standby leakage into
+     vctrl, gm_pump's assist currents, vc_monitor's trips; the multipliers' runs and their modelled
+     cold lock (benches/model_mult.py, model/mult.py); sa_latch on the multiplier's clock edge as a
+     sign sampler (benches/model_latch.py, model/latch.py);
+  3b. the cold start (model/acquire.py, rows: model/seq.py, the sequencer's mirror, on the plant
+     of model/locked.py, the latches and the multipliers) over every band code x N = 12, 13, 14 x
+     vctrl from 0 V, 0.15 V, 0.50 V and vdd: rows cold_start (coldstart_us) and wrong_harmonic
+     (wrong_harmonic_locks), the phase at each rise of lock (C5), the handover errors;
+  3c. standby, wake, lock-in and the locked sweeps (model/standby.py, rows): row standby_relock
+     (relock_us), the wake's least safe quiet count, the lock flag's rise after wake, lock-in per
+     channel, the locked 0 -> 100 -> 0 C sweep and the largest trk step;
   with --loop, then
   4. the whole transistor loop at 5.6 GHz (benches/loop.py, measure; its docstring gives the
      conditions): preset band and vctrl, lock from a 40 ps phase error, the phase error from the
@@ -37,6 +50,9 @@ Prints (pll.figure, one line each; a name is never printed twice):
       rest of rows()'s figures; a rows() figure whose name a block run printed already is printed
       as model_<name> (fc_min_mhz and fc_max_mhz: the block runs' are the approximate crossover
       f_ref x the gain product / 2 pi, the model's the exact crossing of its loop gain);
+  without --loop: the acquisition runs' figures (acq_, trk_, temp_, leak_, assist_, vcmon_, mult_,
+      latch_: those modules' docstrings) and the acquisition model's (model/acquire.py and
+      model/standby.py rows(): coldstart_us, wrong_harmonic_locks, relock_us and the rest);
   with --loop: the loop's figures (benches/loop.py's docstring: locked, power_mw and power by
       block, spur_dbc, the step's transistor figures), then
     step_error_pct      the largest |transistors - model| over the step's RESPONSE_CYCLES sampling
@@ -57,12 +73,17 @@ import sys
 
 import numpy as np
 
+import model_acq_blocks
 import model_blocks
+import model_latch
+import model_mult
 import model_noise
 import pll
 
 sys.path.insert(0, str(pll.ROOT / "model"))
+import acquire  # noqa: E402  (model/acquire.py)
 import main_loop  # noqa: E402  (model/main_loop.py; this file's own name is model)
+import standby  # noqa: E402  (model/standby.py)
 
 PRINTED = set()
 _figure = pll.figure
@@ -91,11 +112,22 @@ def main():
     # 1-2: the block runs and the noise runs, at this corner
     p = model_blocks.measure(setup, stats)
     p = model_noise.measure(setup, stats, p)
+    if not with_loop:
+        # 3a: the acquisition plant's, the multipliers' and the latches' runs
+        p = model_acq_blocks.measure(setup, stats, p)
+        p = model_mult.measure(setup, stats, p)
+        p = model_latch.measure(setup, stats, p)
     (setup.dir / "params.json").write_text(json.dumps(p, indent=1) + "\n")
 
     # 3: the model's rows
     for name, value in main_loop.rows(p).items():
         figure(f"model_{name}" if name in PRINTED else name, value)
+
+    # 3b-3c: the cold start, standby and the locked sweeps (the model bench only)
+    if not with_loop:
+        for rows in (acquire.rows, standby.rows):
+            for name, value in rows(p).items():
+                figure(f"model_{name}" if name in PRINTED else name, value)
 
     # 4-5: the whole transistor loop, and the step against the model's
     if with_loop:

@@ -97,6 +97,7 @@ The interface: the parameter dict p (one plain dict a corner, SI units; model/ r
                              the model sweeps R and C +-20 % apart
   "vc_lo_v", "vc_hi_v"       the drift window's edges (vc_monitor's thresholds: cgm_bias's vth_lo, vth_hi)
   "tau_p_s", "tau_p_boost_s" pump_pulse width, normal and boost (ss_pulser)
+  "lat400_s"                 lat400's rise after smp_pulse's vdd/2 fall (ss_pulser; the q400 latch's clock)
   "pulser_s_per_v"           the sampling instant's (smp_pulse fall) delay change per volt of vdd
   "buffer_s_per_v"           out_buffer's ckp edge delay change per volt of vdd
   "psr": {"f_hz": [...], "mag": [...], "phase_deg": [...]}
@@ -835,6 +836,7 @@ def measure(setup, stats):
     p = {"corner": setup.corner, "vdd_v": float(setup.vdd), "temp_c": float(setup.temp), "rfac": rfac, "cfac": cfac,
          "f_ref_hz": F_REF, "r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2),
          "vc_lo_v": vc_lo, "vc_hi_v": vc_hi, "tau_p_s": float(pulser["tau_p"]), "tau_p_boost_s": float(pulser["tau_p_boost"]),
+         "lat400_s": float(pulser["lat400"]),
          "pulser_s_per_v": float(pulser["pulser_s_per_v"]), "buffer_s_per_v": float(kvdd[top]["buffer_s_per_v"]),
          "psr": {"f_hz": [float(f) for f in psr["f_hz"]], "mag": [float(m) for m in np.abs(psr["ratio"])],
                  "phase_deg": [float(a) for a in np.degrees(np.angle(psr["ratio"]))]},

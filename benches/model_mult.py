@@ -16,7 +16,7 @@ Runs (decks mm_*.sp in the run folder; two ngspice processes side by side, JOBS:
 6 and 1, then 5 and 3, then 7):
   1. mm_start: the cold start. cgm_bias; the x17 multiplier's cp_pump, cp_filter and cp_vco on
      ib_m425 (the x15 pin ends in its own pump); the bias's en at 10 ns, the multipliers' en T_BIAS =
-     300 ns later (rtl/seq.sv), ref25's first edge T_REF25_FIRST after that, from which UP is held
+     500 ns later (rtl/seq.sv), ref25's first edge T_REF25_FIRST after that, from which UP is held
      on (with no div edge yet the PFD holds it) into the real filter. The run stops at the ring's
      first clk edge (ngspice's `stop when`): the VCO's bias filter error at en (vbf - vbd, the
      replica's precharge), vctrl at en (the pump's en-low discharge), and the ring's start, its
@@ -125,7 +125,7 @@ import mult as mult_model  # noqa: E402  (model/mult.py)
 
 JOBS = 2
 T_BIAS_EN = 10e-9          # run 1: the bias's en
-T_BIAS = 300e-9            # run 1: the sequencer's T_BIAS (rtl/seq.sv: 120 cycles of 2.5 ns)
+T_BIAS = 500e-9            # run 1: the sequencer's T_BIAS (rtl/seq.sv: 200 cycles of 2.5 ns)
 START_RUN = 400e-9         # run 1: from UP's start at most; the run stops at the ring's first edge (70 ns after it at tt)
 START_STEP = 0.5e-9        # run 1: largest step (the truncation error sets it through every edge: chgtol 1e-19)
 VCO_STEP = 40e-12          # run 2: largest step, 59 points a 425 MHz cycle

@@ -13,7 +13,8 @@ decision by decision against it on recorded traces. One function a block, names 
                 the two windows across the assist step, SNS_TABLE_B for the third window's decode
                 (seq: a window 4 assist steps down, read against window 1 when the two-window read
                 is refused; failure note 150)
-  BandSet       rtl/band_set.sv: nominal first step, then the secant on the last two decodes
+  BandSet       rtl/band_set.sv: first step by a nominal band step (by channel and direction), then
+                the secant on the last two decodes
   assist_len    rtl/seq.sv's decode step length from the centring's T_up (register ASSIST's
                 fraction assist_k)
   fll_pulse     rtl/fll.sv's assist pulse for a frequency error
@@ -61,7 +62,8 @@ NEAR = 4
 MARGIN_Q = 7
 RTOL_Q = {0: 21, 1: 17, 2: 15}  # by log2 m
 RMAX = 1023
-S_NOM_Q, SETTLE1_Q, MAX_IT, REACH_Q = 184, 57, 5, 256   # band_set
+SETTLE1_Q, MAX_IT, REACH_Q = 57, 5, 256                 # band_set
+S_UP_Q, S_DN_Q = (159, 189, 223), (238, 276, 317)       # band_set: first step's band step by N - 12
 BAND0 = (10, 15, 19)            # seq: the first decode's band by N - 12
 MAX_ITER, MAX_PULSE, DONE_E = 12, 1023, 2               # fll (DONE_E: done at M = 16, |e| <= 2)
 ASSIST_K = 46                   # regs: reset of ASSIST, the decode's step as T_up x 46/256
@@ -198,7 +200,9 @@ class BandSet:
             self.pv, self.it = True, 0
             if ad_cur <= SETTLE1_Q:
                 return 1, 0, b_cur, f_cur
-            q = (2 * ad_cur + S_NOM_Q) // (2 * S_NOM_Q)
+            ch = min((f_t >> 10) & 3, 2)                 # f_t = N x 1024: N - 12
+            s_nom = (S_DN_Q if d_cur < 0 else S_UP_Q)[ch]
+            q = (2 * ad_cur + s_nom) // (2 * s_nom)
             stp = max(q, 1)
             b_est = self._clamp(b_cur - stp if d_cur < 0 else b_cur + stp)
             if b_est == b_cur:

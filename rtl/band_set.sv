@@ -2,8 +2,8 @@
 // logic page: every decode is taken with vctrl centred and trk at mid-travel, so a decode reads the
 // band's middle). It aims at the band whose middle is nearest the target f_t:
 //  - first decode (f of band b): settled if |f_t - f| <= SETTLE1_Q (half the least band step);
-//    else the next band is b + round((f_t - f) / S_NOM_Q), at least one band (a secant on the
-//    nominal band step);
+//    else the next band is b + round((f_t - f) / S), at least one band, S the nominal band step
+//    for the channel and the direction (S_UP_*, S_DN_* below: a secant on the nominal step);
 //  - each later decode: the secant through the last two decodes,
 //        b_est = b + round((f_t - f) (b - b_prev) / (f - f_prev)),  clamped to 0..31,
 //    settled on b when b_est = b; on the nearer of the two when b_est returns to b_prev or after
@@ -14,7 +14,21 @@
 // decode. An end band (0 or 31) whose middle is more than REACH_Q from the target: unreach, the
 // sequencer raises fail. f_sel is the chosen band's middle (decoded, or predicted as above).
 module band_set #(
-  parameter int S_NOM_Q   = 184,  // FQ units: 72 MHz, the middle of the ring's 45-100 MHz band steps
+  // The first step's nominal band step S, FQ units, by channel and direction. The first decode is
+  // on the channel's start band (seq.sv's BAND0: 10/15/19), up to 7 bands from the channel's band:
+  // above it on a fast ring (ff), where the bands between lie 81-121 MHz apart, below it on a slow
+  // one (ss), 62-95 MHz apart. Up: ss_cold's mean band step between BAND0 and the channel's band,
+  // so that the slowest start (ss_cold, whose centring is the longest) reads the channel's band at
+  // its second decode; down: the middle of the range of S that takes every start to the channel's
+  // band in two decodes. Ranges (in brackets) on the acquisition blocks' band tables at tt, ss_hot,
+  // ss_cold and ff_hot (ff_hot's scaled for ff_cold), each read 15 MHz off either way. One S of
+  // 72 MHz for all overshot by up to 2 bands and a third decode followed (failure note 306).
+  parameter int S_UP_N12  = 159,  // 62 MHz (two decodes for 62-69 MHz)
+  parameter int S_UP_N13  = 189,  // 74 MHz (66-77)
+  parameter int S_UP_N14  = 223,  // 87 MHz (86-94)
+  parameter int S_DN_N12  = 238,  // 93 MHz (77-109)
+  parameter int S_DN_N13  = 276,  // 108 MHz (89-127)
+  parameter int S_DN_N14  = 317,  // 124 MHz (102-147)
   parameter int SETTLE1_Q = 57,   // FQ units: 22 MHz, half the least band step: the first band is the nearest
   parameter int MAX_IT    = 5,    // secant steps; the band curve is smooth and monotone
   parameter int REACH_Q   = 256   // FQ units: 100 MHz, what the drift window (0.185-0.465 V) at
@@ -62,6 +76,17 @@ module band_set #(
     prev_nearer = ad_prev < ad_cur;
   end
 
+  // the first step's nominal band step: f_t = N x 1024 FQ, so f_t[11:10] = N - 12; down when the
+  // read lies above the target
+  logic [8:0] s_nom;
+  always_comb begin
+    case (f_t[11:10])
+      2'd0:    s_nom = d_cur[16] ? 9'(S_DN_N12) : 9'(S_UP_N12);
+      2'd1:    s_nom = d_cur[16] ? 9'(S_DN_N13) : 9'(S_UP_N13);
+      default: s_nom = d_cur[16] ? 9'(S_DN_N14) : 9'(S_UP_N14);
+    endcase
+  end
+
   // one divider, rounding by num = 2a + b, den = 2b: nominal step, secant step, band step
   logic        dv_start, dv_done;
   logic [22:0] dv_num, dv_quo;
@@ -74,8 +99,8 @@ module band_set #(
     mode_nx = (first || !pv) ? M_NOM : M_SEC;   // taken at start; the divider reads num a cycle later
     case (mode)
       M_NOM: begin
-        dv_num = 23'({ad_cur, 1'b0}) + 23'(S_NOM_Q);
-        dv_den = 18'(2 * S_NOM_Q);
+        dv_num = 23'({ad_cur, 1'b0}) + 23'(s_nom);
+        dv_den = 18'({s_nom, 1'b0});
       end
       M_SEC: begin
         dv_num = 23'((ad_cur * adb) << 1) + 23'(adf);

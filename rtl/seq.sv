@@ -6,7 +6,8 @@
 //   counting T_up, down for T_up/2 + BACK_EXTRA; leaves only when the centring is done AND both multipliers
 //   report lock, R6) -> DEC (two windows of 8 x 40 ns x m across an assist step of assist_cyc
 //   cycles up, assist_cyc = T_up x assist_k / 256 from the last centring (below), stepped back
-//   down while sns_decode scans; if that read is refused, a third window after a step down of
+//   down while sns_decode scans; if that read is refused (or, in an acquisition, lies outside the
+//   ring's plausibility window F_LO_Q..F_HI_Q), a third window after a step down of
 //   STEP3_MUL x assist_cyc cycles, decoded against window 1 on table B and stepped back up while
 //   it scans; m = 1, 2, 4 while both reads are refused)
 //   -> BAND (band_set: probe, secant; a new band settles BAND_SETTLE cycles in fast mode, then
@@ -62,7 +63,18 @@ module seq
   // that step overshot by several bands, and a cold start took four decodes (failure note 282)
   parameter int BAND0_N12   = 10,    // 4.8 GHz: bands 3-17 over the corners
   parameter int BAND0_N13   = 15,    // 5.2 GHz: bands 8-22
-  parameter int BAND0_N14   = 19     // 5.6 GHz: bands 12-26
+  parameter int BAND0_N14   = 19,    // 5.6 GHz: bands 12-26
+  // The acquisition's plausibility window on a decode's read (FQ units of 0.390625 MHz): a read that
+  // the ring cannot make is refused as any refusal is (the third window, then longer windows), so
+  // that a latch reading its own noise at a fold, whose counts a far candidate fits within the
+  // tolerance, cannot send band_set to the wrong end (failure note 315: at ss_hot a ring at
+  // 4653 MHz read as 10650 MHz). The ring spans 3.684-8.792 GHz over the five corners and every
+  // band, vctrl 0.15-0.50 V (tuning; docs/blocks.md), and a decode reads it with vctrl centred.
+  // Not applied to the measure command, which reads the decoder's whole 1.5-12 GHz (C3's pairs).
+  parameter int F_LO_Q      = 7680,  // 3.0 GHz: 0.68 GHz (18 %) below ss_hot's band 0 at 0.15 V, for the
+                                     // doubled wire (not run), which only slows the ring, and vreg's spread
+  parameter int F_HI_Q      = 24576  // 9.6 GHz: 0.81 GHz (9 %) above ff_hot's band 31 at 0.50 V; vreg's
+                                     // +3 % at Kvdd <= 12.6 GHz/V adds at most 0.2 GHz
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -188,12 +200,21 @@ module seq
   logic             band_final;  // BAND: the settled band, going to FLL
   logic             acq_timing;
   logic [1:0]       dec_msh_r;   // log2 of the decode's window length
+  logic [15:0]      dec_read;    // DEC: the decode's read (window 1's frequency; see D_SCAN)
+  logic             dec_plaus;   // DEC: the read lies in F_LO_Q..F_HI_Q
 
   logic [5:0] win_len;
   always_comb win_len = 6'd8 << dec_msh;
 
   logic [15:0] f_t;
   always_comb f_t = {2'b00, 4'(ch) + 4'd12, 10'd0};   // N x 1024 FQ = N x 400 MHz
+
+  // the decode's read: the third window's scan reads 4 steps below window 1, so window 1's frequency
+  // is its window 2's (f_q + dstep_q); the plausibility window on it (F_LO_Q, F_HI_Q above)
+  always_comb begin
+    dec_read  = dec_tsel_r ? dec_f + dec_dstep : dec_f;
+    dec_plaus = (dec_read >= 16'(F_LO_Q)) && (dec_read <= 16'(F_HI_Q));
+  end
 
   // state's enables
   always_comb begin
@@ -489,9 +510,9 @@ module seq
                 scan_hold <= 1'b0;
                 // the third window's read is 4 steps below window 1: window 1's frequency is its
                 // window 2's, and the assist step is a STEP3_MUL-th of the step it measured
-                fread <= dec_tsel_r ? dec_f + dec_dstep : dec_f;
+                fread <= dec_read;
                 dstep <= dec_tsel_r ? 16'($signed(dec_dstep) >>> $clog2(STEP3_MUL)) : dec_dstep;
-                if (!dec_ok) begin
+                if (!dec_ok || !(dec_plaus || meas_mode)) begin   // refused, or a read the ring cannot make
                   if (!dec_tsel_r) begin
                     dph <= D_WAITB;                      // refused: the third window
                   end else if (dec_msh_r != 2'd2) begin

@@ -76,7 +76,7 @@ States and timing (`seq`; parameters in the file, with their reasons):
 | BIAS | cgm_bias, ldo: 200 cycles (0.5 us) | timer |
 | MULT | ring, out_buffer, ss_pulser, both cp_mult on; b at the channel's BAND0 (10, 15, 19 for N = 12, 13, 14; set as the acquisition starts, in BIAS on a cold start; below, band_set), trk to mid-travel, trk_fast high; centring (C1): fll_dn to vc_lo (if vc_lo comes within 60 ns, the ramp began below vth_lo: fll_up until vc_lo clears and 400 ns more, then down again: failure note 152), fll_up to vc_hi counting T_up while vc_lo is clear, fll_dn for T_up/2 + 8 cycles: the count starts on a crossing made by the down current and ends on one made by the up current, so I x R1 cancels (failure notes 070, 074), and the 8 cycles (20 ns) take off the monitor's mean lag (failure note 130); T_up is kept (register TUP) and the decode's step length taken from it | centring done and both lock ports high (R6); fail MULT after 16 us, CENTRE after 10 us a ramp |
 | DEC | window 1 (8 x 40 ns x m), fll_up for floor(T_up x ASSIST / 256) cycles (ASSIST = 46: 18-79 cycles over the corners, below), one tick, window 2, then sns_decode (0.45 us) while fll_dn steps back; if refused, fll_dn for 4 x ASSIST cycles, one tick, a third window, sns_decode on table B (0.55 us) while fll_up steps back up (failure note 150) | accepted: to BAND; both refused: again with m doubled (320, 640, 1280 ns); fail DECODE at m = 4 |
-| BAND | band_set: first step by the nominal 72 MHz band step (settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
+| BAND | band_set: first step by a band step of the channel and direction (up 62/74/87, down 93/108/124 MHz for N = 12/13/14; settled if within 22 MHz), then the secant; a new band settles 80 cycles (0.2 us) in fast mode, then DEC | settled: to FLL; fail REACH if an end band's middle is > 100 MHz from the target |
 | FLL | pulses of assist sized by the decode's measured step; errors read on the continuous counters over 4, 8 or 16 windows of 40 ns | |f - N 400 MHz| < 3.1 MHz (|e| <= 2 counts over 640 ns; failure note 281); after 12 readings a new acquisition (twice), then fail FLL |
 | DET | pump on, boost 120 cycles, trk_fast low, multipliers still on | lock: q400 quiet 400 cycles and the 375/425 aliases' running counts within 4 counts of the channel's over 25 windows (L4); lol (after 2 us: two q400 toggles within 1 us) or 20 us: a new acquisition (twice), then fail ACQ |
 | LOCKED | multipliers off; drift_trk on; lol armed: one q400 toggle is a lol (L2) | lol: re-acquire from MULT; standby request: STBY |
@@ -106,6 +106,30 @@ Decisions and their reasons:
   whose aliases fit the counts better than the truth's (failure note 153); the rival-fit test above
   refuses that read and the third window reads it right (failure note 154, case
   decode_9575_small_step).
+- The acquisition's plausibility window (seq.sv's F_LO_Q, F_HI_Q: 3.0-9.6 GHz; failure note 315): in
+  an acquisition, seq refuses a decode whose read (f_q, or f_q + dstep_q after the third window)
+  lies outside what the ring can make, and goes on as for any refusal (the third window, then longer
+  windows). The ring spans 3.684-8.792 GHz over the five corners and every band, vctrl 0.15-0.50 V
+  (tuning), and a decode reads it with vctrl centred; the window leaves 18 % below (room for the
+  doubled wire, not run, which only slows the ring) and 9 % above (ff_hot's band 31 runs at
+  8.55 GHz with vctrl centred, so a window to 8.5 GHz would refuse the ring). sns_decode is
+  unchanged: its table over 1.5-12 GHz, its tolerance and its margin, so C3's and R13's reasoning
+  holds for every read inside the window, where every decode of the ring falls; the window only
+  refuses, it never changes a read. The measure command is exempt: it reads the decoder's whole
+  1.5-12 GHz for test and characterisation (the decoder vectors, C3's pairs at 2650 and 2987.5 MHz,
+  decode_9575_small_step; ftl_read drives sns_decode itself). Why: a latch whose alias sits within a
+  few hundred kHz of a fold reads its own noise (failure note 283), and a far candidate can then fit
+  the counts within the tolerance and the margin: at ss_hot a first decode of a ring at 4653 MHz was
+  accepted as 10650 MHz, band_set went to band 31 and the cold start took 15.92 us (failure note
+  307). With the window, that read is refused and the third window reads it right (lock at 10.92 us);
+  in the cold-start model (384 cold starts a corner on build/acq/CORNER/p.json; by hand,
+  build/dec/gate/CORNER/rows.out) coldstart_us is 14.44 / 12.68 / 11.92 / 12.88 us at ss_hot /
+  ss_cold / tt / ff_hot, no read outside the window accepted, 1 read refused by the window (ss_hot);
+  what remains past 12 us at ss_hot is two N = 14 starts with two refusals each at a fold, and at
+  ss_cold and ff_hot the one nominal first step (failure notes 306, 317). Reads 8.2-8.6 MHz off
+  where one clock sits at a fold are still accepted, one a corner at most, and harmless (failure
+  note 316). The mirror (model/seq.py) applies the same window from seq.sv's parameters; the
+  register DECSTAT's accepted bit is the decoder's own.
 - band_set: the band whose middle is nearest the target, by secant (failure note 072 for the
   nominal first step and the one-band settle). Each acquisition (channel write, run rising, a
   re-acquisition after lol or a failed handover) starts with b at the channel's BAND0 (seq.sv's
@@ -121,8 +145,14 @@ Decisions and their reasons:
   decodes the band b holds (16 after reset).
   From BAND0 the first step crosses up to 7 bands: up on a slow ring (ss), where those bands lie
   62-95 MHz apart, down on a fast one (ff), 81-121 MHz. There one step of 72 MHz lands up to 2 bands
-  off and a third decode follows (failure note 306, which weighs a first step by channel and
-  direction, not made: on the channel's own band a decode meets failure note 283's refusals).
+  off and a third decode follows (failure note 306). The first step is therefore taken by a band
+  step of the channel and direction (band_set.sv: up 62/74/87 MHz, down 93/108/124 MHz for N = 12,
+  13, 14), which lands within a band at every corner; it puts more last decodes on the channel's own
+  band, where failure note 283's refusals meet them (at ss_hot 18 refusals of 384 cold starts
+  against 10), and at ss_hot one more read 8.6 MHz off is accepted (harmless, note 316), but the
+  worst cold start is lower or equal at every corner (failure note 317: with the read window,
+  ss_hot 14.04 against 14.44 us, ss_cold 11.24 against 12.68, tt 11.92 both, ff_hot 11.04 against
+  12.88; build/dec/table and build/dec/gate).
   Both changes in the cold-start model in memory (model/acquire.py's 384 cold starts a corner on
   the acquisition parameters, build/logic/exp_CORNER_s72.out, ss_cold's exp_ss_cold_band0.out):
   coldstart_us 11.92 at tt (0 past 12 us), 12.68 at ss_cold (32, every N = 14 start with three

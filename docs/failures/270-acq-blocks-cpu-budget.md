@@ -28,3 +28,8 @@ periods read by the median of their periods (failure note 271), the DC leakage i
 0.2 pA or less). Open: the lead chooses between the budget and the runs' content.
 
 **Run that shows it.** build/acqb/tt (acq_cpu_s = 517, acq_cpu_osc_s = 443, acq_cpu_dc_s = 73).
+
+**Final layout.** With every oscillator run read 6 ns after its operating point (failure note 274)
+the runs simulate about 290 ns of the oscillator a corner: by hand on the working tree of 2026-12-21
+(12:09-12:45 UTC), ss_cold 729 CPU-seconds (oscillator 679, DC and trk lines 50), ff_cold 564 (531,
+33), build/acqb/ss_cold and build/acqb/ff_cold; model_blocks took 489 and 441 there (mblk_cpu_s).

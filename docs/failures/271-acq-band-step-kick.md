@@ -21,3 +21,11 @@ median of the full periods (rising to rising and falling to falling) in its 0.44
 channel curves within 2.6 MHz at vc_lo, the window's middle and vc_hi (acq_match_mhz; the largest at
 band 19, a neighbour curve that model_blocks reads 1.5 ns after its operating point, and band 18's
 middle, +1.9 MHz): two differently timed short runs, not settled to better than about 0.04 %.
+
+**The same scatter in the trk fraction.** At ss_hot (working tree of 12:20 UTC) the fast-mode
+settling read failed ("the step is not within 1 % at the run's end"): in fast mode the line rises
+to 0.52 V, above the locked level vhi (0.432 V), where f(line) was read through its last point
+(0.50 V), 0.4 MHz (1.3 % of the 29.8 MHz step) above f(vhi) with the reads' scatter on the flat part.
+Fix: f(line) is read through its running maximum (it rises with the line) and a line above vhi as
+vhi; the same run's waveforms then give 67 ns (up) and 60 ns (down) to within 1 %
+(build/acqb/ss_hot, offline from ma_trk_fast.dat and ma_trk_n14.dat).
