@@ -10,7 +10,7 @@
 *   ib          in   10 uA sourced by cgm_bias (ib_pump, constant-gm current); ends in a diode here
 *   vsp vsn     in   held sample of the smp tap from ss_sampler (common mode about 0.3 V)
 *   pump_pulse  in   0/vdd from ss_pulser, width tau_p (2 tau_p in boost)
-*   fll_up      in   0/vdd, high: about ib/2 into vctrl (3.9-9.3 uA over the corners and 0-0.465 V)
+*   fll_up      in   0/vdd, high: about 3 ib/4 into vctrl (5.9-13.9 uA over the corners and 0-0.465 V)
 *   fll_dn      in   0/vdd, high: the same current out of vctrl, matched to the up current within
 *                    5 % at the window's middle (0.325 V)
 *   vctrl       out  current output onto the loop filter, usable 0.15-0.50 V
@@ -43,17 +43,30 @@
 * whatever vsn - vsp is, and no charge piles up on o to be dumped into vctrl at the next window.
 * Design table (nsel -> Gm, blk_gm_pump at tt): 0 (N = 12) 163 uS, 1 (N = 13) 150 uS, 2 (N = 14)
 * 139 uS; Gm*N = 1957, 1950, 1948 uS.
-* Assist: one reference, the PMOS diode stack dpa, carries ib/2 (Nas, 6 of the ib diode's 12 fins).
+* Assist: one reference, the PMOS diode stack dpa, carries 3 ib/4 (Nas, 9 of the ib diode's 12 fins;
+* it was ib/2, 6 fins, until the centring from the rail at ss_cold outlasted the multipliers: the
+* down ramp from vdd to vth_lo alone took 2.9 us at 4.1 uA into 26.8 pF, failure notes 284 and 310).
+* 0.75 and not less: at 1.5 times the current the centring from the rail at ss_cold ends 2.88 us after
+* MULT's start (blk_centring; 4.50 us at ib/2), inside the multipliers' 3.0-3.2 us. Not more: the
+* decode's step on C1 is (ASSIST_K/256)(vth_hi - vth_lo - (I_up + I_dn) R1 C1/(C1 + C2)) (the logic
+* page, The decode's assist step); the I R1 term grows with the current, and T_up, counted on the
+* monitor's 40 ns samples, shrinks, so the step's low end falls towards the decoder's 9.4 MHz (at
+* ff_hot below it at ASSIST_K = 46 by that page's arithmetic: failure note 312, which the logic must
+* follow). Every device of the mirrors grew 1.5 times with it (fins 8 -> 12 PMOS, 6 -> 9 NMOS), so
+* each works at the current density, gate and drain voltages it had; the up switch grew to 3 fins,
+* the down switch kept 2 (failure note 311).
 * The up current is its 1:1 PMOS copy (NPua/NPub); the down current is a second 1:1 PMOS copy
 * (NPca/NPcb) turned round by a 1:1 NMOS stack mirror (Nna/Nnb into Nsa/Nsb). Every device of the
 * path is a 2-stack (twice the channel length: about a quarter of one device's output conductance),
 * and each copy works at nearly the drain voltage of its twin at vctrl = 0.325 V (the PMOS copy into
 * the NMOS diode stack, near 0.32 V, against the up source into vctrl; the NMOS diode stack against
-* the down sink), so up and down match there at every corner (2-4 %, blk_gm_pump) whatever ib is.
+* the down sink), so up and down match there at every corner (1.9-3.5 %, blk_gm_pump) whatever ib is.
 * Off, each output is parked beyond vctrl: fu pulled to vss, fd to vdd, so inside the drift window
 * (vctrl 0.185-0.465 V) each off switch sees its gate 0.19 V or more beyond its source: standby
-* leakage into vctrl -3.0 to -1.5 pA at 0.33 V (was -22 to -1.3). At 0.15 V the down switch's gate
-* is only 0.15 V below vctrl and it leaks more: +129 pA at ff_hot (was +64; blk_gm_pump).
+* leakage into vctrl -3.0 to -1.5 pA at 0.33 V (was -22 to -1.3 before the parking). At 0.15 V the
+* down switch's gate is only 0.15 V below vctrl and it leaks more: +128 pA at ff_hot; at 0.50 V the
+* 3-fin up switch leaks -93 pA at ss_hot (-80 pA with 2 fins; blk_gm_pump). The copies' current flows
+* in the parking devices while off, so the assist draws four times 3 ib/4 from vdd, on or off.
 *
 .param gmp_r0=8.39k  $ degeneration at N = 12 (nsel = 0): Gm = 14/12 of the N = 14 value
 .param gmp_r1=1.354k $ segment added by nsel0 (N = 13); its switch (about 0.2k) is counted
@@ -99,22 +112,29 @@ NPtg o ppn vctrl vdd pmos_lvt nfin=4       $ transmission gate, PMOS half: condu
 Nrs o ppn ps vss nmos_lvt nfin=1          $ between windows o rests on the source-mirror diode ps: the mirror
 +                                          $ then balances itself (source = sink), o stays put and no Ia - Ib
 +                                          $ charge piles up on o to be dumped into vctrl at the next window
-* --- FLL assist, ib/2 each way from one reference (fll_up and fll_dn are low in standby)
-Nas dpa ib vss vss nmos_lvt nfin=6        $ assist reference: 6/12 of ib (5.1 uA at tt), drain near 0.3 V like the ib diode
-NPda xa dpa vdd vdd pmos_lvt nfin=8       $ reference diode, upper half of a 2-stack: 0.6 uA/fin as the pump's bias diode
-NPdb dpa dpa xa vdd pmos_lvt nfin=8       $ reference diode, lower half
-NPua xu dpa vdd vdd pmos_lvt nfin=8       $ up source, 1:1 2-stack copy of the reference (upper half)
-NPub fu dpa xu vdd pmos_lvt nfin=8        $ up source, lower half: saturated to vctrl = 0.5 V at 0.665 V
-NPca xc dpa vdd vdd pmos_lvt nfin=8       $ copy for the down path, 1:1 2-stack, its drain at the NMOS
-NPcb dna dpa xc vdd pmos_lvt nfin=8       $ diode's 0.32 V: the up source's drain voltage at mid-window
-Nna dna dna xn vss nmos_lvt nfin=6        $ NMOS diode stack of the down path (upper half), about 0.9 uA/fin
-Nnb xn dna vss vss nmos_lvt nfin=6        $ lower half
-Nsa fd dna xs vss nmos_lvt nfin=6         $ down sink, 1:1 2-stack copy of Nna/Nnb (upper half)
-Nsb xs dna vss vss nmos_lvt nfin=6        $ down sink, lower half
-Nfs vctrl fll_dn fd vss nmos_lvt nfin=2   $ down switch: 2 fins, under 30 mV at 9 uA (the sink stays saturated)
+* --- FLL assist, 3 ib/4 each way from one reference (fll_up and fll_dn are low in standby)
+Nas dpa ib vss vss nmos_lvt nfin=9        $ assist reference: 9/12 of ib (about 7.6 uA at tt), 1.5 x the former 6 fins
++                                         $ for the centring from the rail (note 284); drain near 0.3 V like the ib diode
+NPda xa dpa vdd vdd pmos_lvt nfin=12      $ reference diode, upper half of a 2-stack: 12 fins keep 0.6 uA/fin (the pump's
++                                         $ bias diode's density) at 1.5 x the current, so dpa stays where it was
+NPdb dpa dpa xa vdd pmos_lvt nfin=12      $ reference diode, lower half
+NPua xu dpa vdd vdd pmos_lvt nfin=12      $ up source, 1:1 2-stack copy of the reference (upper half)
+NPub fu dpa xu vdd pmos_lvt nfin=12       $ up source, lower half: at the reference's density, saturated to vctrl = 0.5 V at 0.665 V
+NPca xc dpa vdd vdd pmos_lvt nfin=12      $ copy for the down path, 1:1 2-stack, its drain at the NMOS
+NPcb dna dpa xc vdd pmos_lvt nfin=12      $ diode's 0.32 V: the up source's drain voltage at mid-window
+Nna dna dna xn vss nmos_lvt nfin=9        $ NMOS diode stack of the down path (upper half): 9 fins keep about 0.9 uA/fin
++                                         $ at 1.5 x the current, so dna stays near 0.32 V
+Nnb xn dna vss vss nmos_lvt nfin=9        $ lower half
+Nsa fd dna xs vss nmos_lvt nfin=9         $ down sink, 1:1 2-stack copy of Nna/Nnb (upper half)
+Nsb xs dna vss vss nmos_lvt nfin=9        $ down sink, lower half
+Nfs vctrl fll_dn fd vss nmos_lvt nfin=2   $ down switch: 2 fins, under 45 mV at 14 uA; the sink stays saturated down to
++                                         $ vth_lo (down current 1 % under 1.5 x the former at 0.185 V); 3 fins leaked more
++                                         $ and lost the centring deck's operating point at the rail (failure note 311)
 NPfp fd fll_dn vdd vdd pmos_rvt nfin=1    $ parks fd at vdd while fll_dn is low: the off switch's gate is
 +                                         $ then vctrl below its source (vctrl), 0.19 V or more in the window
-NPfs vctrl fun fu vdd pmos_lvt nfin=2     $ up switch, on while fll_up: 2 fins, as the down switch
+NPfs vctrl fun fu vdd pmos_lvt nfin=3     $ up switch, on while fll_up: 3 fins for 1.5 x the current (its drop, and so
++                                         $ fu's swing, as with 2 fins at ib/2: the source stays saturated to 0.465 V); one
++                                         $ fin more than the down switch lifts the up current, the weaker one, at mid-window
 Nfdp fu fun vss vss nmos_rvt nfin=1       $ parks fu at vss while fll_up is low: the off switch's gate is
 +                                         $ then vdd - vctrl above its source (vctrl)
 NPfi fun fll_up vdd vdd pmos_rvt nfin=1    $ fll_up inverter

@@ -160,53 +160,54 @@ Not measured here: τp against vdd in boost. The pulser's timing noise is the mo
 | kickback, differential (fC) | small | about 0.02 |
 kT/C by hand only: about 2.0 mV differential, −126 dBc/Hz.
 
-## gm_pump (45 devices): blk_gm_pump at each corner, fed by the real cgm_bias (commit 7a15d5c)
-The assist currents come from one reference carrying ib/2, copied 1:1 up and down through 2-stack
+## gm_pump (45 devices): blk_gm_pump at each corner, fed by the real cgm_bias (`signoff sim signoff/flaxlock.toml blk_gm_pump --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, run folder build/gm/pump_final, working tree of 2026-12-21)
+The assist currents come from one reference carrying 3 ib/4 (failure note 310: ib/2 before, for a
+centring from the rail within the multipliers' settling), copied 1:1 up and down through 2-stack
 mirrors, each switch parked beyond vctrl while off (design review W9).
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | Gm at N = 12/13/14 (µS) | 140 at N = 14, ×14/N | 163.1/150.0/139.1 | N = 14: 108.6–179.1 |
 | Gm·N spread over nsel (%) | constant | 0.45 | 0.16–0.70 |
 | Gm·R1 at N = 14 | ±3 % | 0.696 | **0.652–0.716** (−6/+3 %) |
-| assist up / down at vctrl 0.325 V (µA) | ≥ 3 (W9) | 5.56 / −5.74 | 4.09–9.02 / −4.18 to −9.38 |
-| least assist, up over 0–0.465 V, down over 0.185–0.465 V (µA) | ≥ 3 | 5.34 | 3.92–8.65 |
-| up/down match at 0.325 V (%) | ≤ 5 (W9) | 3.1 | 2.2–3.9 |
-| standby leakage into vctrl at 0.15 / 0.33 / 0.50 V (pA) | at the hold point ≤ 0.15 nA with the rest (W11) | 1.7 / −2.1 / −11.5 | **up to 129** / −3.0 to −1.5 / −80 to −8 |
-| charge at vsp = vsn, vctrl 0.33 V (fC) | near zero | 0.21 | −0.02 to 0.71 |
-| power with its ib (µW) | (detector 0.6 mW) | 113 | 77–201 |
+| assist up / down at vctrl 0.325 V (µA) | ≥ 3 (W9) | 8.34 / −8.58 | 6.14–13.53 / −6.25 to −14.01 |
+| least assist, up over 0–0.465 V, down over 0.185–0.465 V (µA) | ≥ 3 | 8.00 | 5.88–12.97 |
+| up/down match at 0.325 V (%) | ≤ 5 (W9) | 2.8 | 1.9–3.5 |
+| standby leakage into vctrl at 0.15 / 0.33 / 0.50 V (pA) | at the hold point ≤ 0.15 nA with the rest (W11) | 1.7 / −2.1 / −11.5 | **up to 128** / −3.0 to −1.5 / −93 to −8 |
+| charge at vsp = vsn, vctrl 0.33 V (fC) | near zero | 0.20 | −0.01 to 0.72 |
+| power with its ib (µW) | (detector 0.6 mW) | 121 | 82–215 |
 The deck sets gmin = 1e-13 (30 fA a junction): without it the nsel = 2 sweep found no operating
-point at ss_cold (docs/failures/084). Leakage at 0.15 V doubled (129 pA at ff_hot, from 64) with the
-parked down switch; inside the drift window it fell. The assist's 2.2:1 spread over corners would set the
-step of the decoder's two windows; the decode's step follows T_up instead (docs/logic.md, The decode's assist step).
+point at ss_cold (docs/failures/084). Gm, Gm·R1, the charge and the hold-point leakage are those of the
+ib/2 assist (the assist is off in lock); its copies draw whether on or off, so the block's power rose
+by 8 µW at tt, in standby too; the 0.50 V leakage at ss_hot grew from −80 to −93 pA with the 3-fin up
+switch (both switches at 3 fins lost two operating points, failure note 311). The assist's 2.2:1
+spread over corners would set the step of the decoder's two windows; the decode's step follows T_up
+instead (docs/logic.md, The decode's assist step).
 
 ## centring: blk_centring at five corners (cgm_bias, gm_pump, loop_filter, vc_monitor; flaxlock_ctrl's sequence in an ideal controller)
-Run: `signoff sim signoff/flaxlock.toml blk_centring --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`
-on the blocks of commit 45084b5 (build/logic2/cent_tt, cent_3c, cent_ss_cold). The controller follows
-seq.sv cycle by cycle (the 3-cycle synchroniser, the 60 ns check and 400 ns detour (PRE_EXTRA 160
-cycles, docs/failures/152) when the start is below vth_lo, T_up counted on ref25 edges, the down
-phase T_up/2 + 8 cycles, the decode's step and step-back). Each cell: start at 0 V / start at
-the upper rail.
+Run: `signoff sim signoff/flaxlock.toml blk_centring --corner ss_cold` and `--corner tt,ss_hot,ff_hot,ff_cold -j 1`
+on the 3 ib/4 assist and the drift window 0.415–0.811 vref (run folders build/gm/cent2_ss_cold,
+build/gm/cent2_4c; working tree of 2026-12-21). The controller follows seq.sv cycle by cycle (the
+3-cycle synchroniser, the 60 ns check and 400 ns detour when the start is below vth_lo, T_up counted
+on ref25 edges, the down phase T_up/2 + 8 cycles). Each cell: start at 0 V / start at the upper rail.
 
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| centring done after MULT starts (µs) | within the multipliers' 4 µs (W9) | 2.86 / 3.42 | 3.26 / 3.94 | **4.08 / 5.40** | 1.90 / 1.78 | 2.18 / 2.42 |
-| MULT start to vc_hi (µs) | ≤ 3.7 (W9) | 2.35 / 2.91 | 2.63 / 3.31 | 3.27 / **4.59** | 1.63 / 1.51 | 1.83 / 2.07 |
-| T_up (clk_ref cycles) | — | 384 | 480 | 624 | 192 | 256 |
-| centring error against the window's middle (mV) | ±10 (the logic bench's) | −4.5 / −4.9 | −7.9 / −8.5 | −3.5 / −6.7 | **−17.0 / −14.9** | −5.1 / −9.5 |
-| assist step length, T_up × 31/256 (cycles) | — | 46 | 58 | 75 | 23 | 31 |
-| assist step on vctrl (mV) | — | 28.5 | 30.2 | 28.5 | 28.7 | 28.6 |
-| assist step at Kv at 5.6 GHz (MHz; Kv GHz/V) | 9.4–40.6 (decoder window) | 24.0 (0.841) | 20.3 (0.672) | 22.6 (0.792) | 22.1 (0.769) | 25.6 (0.895) |
-| assist step over Kv where decodes run (MHz) | 9.4–40.6 | 19.3–26.2 | 15.5–24.0 | 17.2–26.6 | 17.0–25.3 | 19.2–29.7 |
-| error after the step-back (mV) | — | −1.0 / −1.0 | −1.1 / −1.1 | −0.7 / −0.7 | −1.3 / −1.3 | −1.1 / −1.0 |
+| centring done after MULT starts (µs) | within the multipliers' settling (W9; 3.0–3.3 µs at ss, model/mult.py) | 1.86 / 1.82 | 1.88 / 2.02 | 2.52 / 2.88 | 1.36 / 0.96 | not measured (note 313) / 1.36 |
+| T_up (clk_ref cycles) | — | 160 / 160 | 176 / 192 | 272 / 272 | 80 / 80 | — / 112 |
+| centring error against the window's middle (mV) | ±10 (the logic bench's) | −6.2 / +2.2 | −2.1 / −1.9 | −1.2 / +0.1 | −1.8 / −2.9 | — / **−10.1** |
+| assist step length, T_up × 46/256 (cycles) | — | 28 / 28 | 31 / 34 | 48 / 48 | 14 / 14 | — / 20 |
+| assist step on vctrl (mV) | — | 26.0 / 26.0 | 24.0 / 26.5 | 27.3 / 27.3 | 26.1 / 26.1 | — / 27.7 |
+| assist step at the Kv where decodes run (MHz) | 9.4–40.6 (decoder window) | 17.6–23.9 | 12.3–21.0 | 16.5–25.5 | 15.4–23.0 | 18.5–28.7 |
 
-Kv: the tuning bench at five corners on the three-cell ring (commit 4d66973's blocks); the twelve-cell
-ring's Kv at 5.6 GHz is 0.78–0.93 GHz/V (tuning, this commit), which moves the step by −8 to +8 %.
-The error is negative because gm_pump's down current exceeds its up current by 2–4 % at 0.325 V and
-8–11 % at 0.465 V, which the logic cannot see; the rest is the monitor's 40 ns sampling. At ss_cold
-the centring ends after 4 µs, so there it sets the cold start, not the multipliers; the 400 ns detour
-took 0.4 µs off every start from 0 V, and the rest is the assist ramps. At ff_hot from 0 V the error
-moved from −7.4 to −17.0 mV with the shorter detour (T_up unchanged): the monitor's 40 ns sampling
-lands at another phase on top of the pump's mismatch.
+Before the 3 ib/4 assist (the ib/2 assist on the same window, signoff/pending's earlier row) the
+centring took 1.70–3.66 µs from 0 V and 1.52–4.50 µs from the rail; at ss_cold from the rail it set the
+cold start (failure note 284). The ss_hot step lengths are floor(T_up × 46/256), not read from the log.
+At ff_cold the start from 0 V stops the solver 3.5 ns after the C_PRE to C_DN edge at xb.ng (failure
+note 313; cause not found). The monitor's 40 ns sampling moves the centring's rest by ±20 ns × I/C:
+±11 mV at ff_cold with the larger current (±7 mV at ib/2), which the −10.1 mV from the rail there shows.
+The logic page's arithmetic for the step (docs/logic.md, "The decode's assist step") with the new
+currents gives 7.9–27.8 MHz at ASSIST_K 46 (ff_hot's low end under the decoder's 9.4 MHz, failure note
+312), where these transistor runs give 12.3 MHz at the least.
 
 ## loop_filter: blk_loop_filter at tt
 R1 5 kΩ·rfac, C1 20.87 pF·cfac, C2 1.305 pF·cfac: |Z| 8.54 kΩ at 1 MHz, 4.72 kΩ at 6.1 MHz, 1.19 kΩ
