@@ -17,9 +17,15 @@ points), and judges bandwidth, phase margin, jitter by source and supply-ripple 
 bench runs the whole transistor loop after it, with its power by block and a 20 ps reference step
 against the model's. The frequency read on transistors has its bench (`benches/ftlread.py`), run
 by hand at tt only: a corner costs about 3.5 core-hours at best, so it is not in the sign-off set
-(`signoff/pending`). The model's acquisition half (cold start, wrong harmonic, standby relock),
-standby on transistors, the doubled-wire report, the logic's OpenROAD flow and the datasheet are
-not built yet (see `signoff/pending`).
+(`signoff/pending`). The model bench also carries the acquisition half: the multipliers as
+modelled loops and the latches as sign samplers from short block runs at each corner
+(`model/mult.py`, `model/latch.py`), the sequencer's Python mirror (`model/seq.py`, checked edge by
+edge against the RTL by the logic bench) on the acquisition plant (`model/acquire.py`: 384 cold
+starts a corner from every band code, three channels and vctrl from 0 V, 0.15 V, 0.50 V and vdd),
+and standby, wake, lock-in and the locked temperature sweeps (`model/standby.py`); the cold start
+misses its 12 µs at ss_hot (`signoff/pending`). Standby also runs on transistors (`make standby`,
+`docs/plots/standby_tt.png`; docs/loop.md, "Standby on transistors"). The doubled-wire report, the
+logic's OpenROAD flow and the datasheet are not built yet (see `signoff/pending`).
 
 The logic, `flaxlock_ctrl` (`rtl/`, SystemVerilog), starts the loop from cold (bias, both
 multipliers' lock ports, vctrl centred by the assist currents), reads the ring's frequency by
@@ -84,6 +90,16 @@ through the model's transfers at the jitter row's worst gain, ss_cold being the 
 phase-noise`).
 
 ![phase noise by source at ss_cold](docs/plots/phase_noise_ss_cold.png)
+
+Standby on transistors (`make standby`, benches/standby.py; not a row): the loop locked at 5.6 GHz at
+tt, 1 µs of standby (ring, out_buffer, ss_pulser and gm_pump off, vctrl held), wake on a reference edge
+with boost. `docs/plots/standby_tt.png` is the run by hand of build/stbyt/tt, on the ldo before its
+minimum load and Cx: vctrl moved −0.066 mV in standby, vreg rose 33.9 mV so the ring woke 263 MHz fast,
+the first phase error after wake +78.2 ps, within ±10 ps 7.5 ns after wake, no slip; 476 µW in standby
+without the multipliers, monitor and logic. On the present ldo, a check of 100 ns of standby
+(build/stbyt/tt_short) slipped four cycles at wake and was within ±10 ps after 120 ns (failure note 297).
+
+![standby and wake on transistors at tt](docs/plots/standby_tt.png)
 
 ### The other channels at tt (not rows)
 `make channels` (the loop bench by hand with `--n 12` and `--n 13`), on the blocks of commit 75a2c31 (twelve trk cells at mid-travel, vref's slope that follows the process; build/bench/loop-tt-n12, -n13):

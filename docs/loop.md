@@ -295,3 +295,77 @@ signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`, wor
 7.27–11.49 / 7.49–10.94 / 8.22–11.70 / 8.41–12.61 MHz, phase margin ≥ 57.7 / 56.6 / 57.1 / 58.3 /
 58.6°, jitter 0.77 / 0.90 / 0.93 / 0.63 / 0.65 ps, ripple 3.56 / 7.23 / 4.84 / 2.53 / 3.15 ps p-p.
 The sign-off run's figures are the README's table.
+
+## The model's acquisition half
+The model bench (`benches/model.py` without `--loop`) adds, after the main loop's block and noise
+runs, three sets of short block runs at its corner and two models on them. Figures below are from
+the runs by hand at five corners on the working tree of 2026-12-21 (run folders named), made before
+the CI run of this commit; the README's table holds the CI run's.
+
+**The acquisition plant's runs** (`benches/model_acq_blocks.py`, build/acqb/CORNER): the ring on the
+ldo and cgm_bias at every band code and five vctrl (0.15 V, vc_lo, the window's middle, vc_hi,
+0.50 V); the trk cells' step (18–34 MHz), their settling in fast mode (24–67 ns) and their locked
+ramps (6–20 µs up, 17–45 µs down) from the cells' slew-limiting part; the whole oscillator at 0, 25,
+50, 75 and 100 °C on the channel bands (−69 to +59 ppm/°C); the standby current into vctrl over
+0.15–0.50 V (at the corner and at 100 °C); gm_pump's assist currents over 0–0.70 V; vc_monitor's trips.
+
+**The multipliers** (`model/mult.py`; parameters from `benches/model_mult.py`'s runs at each corner
+on the netlist's blocks, cgm_bias on the corner and each multiplier on its own pin; build/mult/CORNER).
+The multiplier is modelled edge by edge on ref25's and the divider's edges: a PFD with the measured
+reset delay, the pump's UP and DN against vctrl, cp_filter as an exact difference equation, the
+VCO's f(vctrl) with the ring standing still until vctrl reaches the cold-start run's vctrl at its
+first edge, cp_div's short cycles and ratio, and cp_lock's measured threshold and count. Lock port's
+rise / settled after en (µs), ×15 and ×17: tt 2.58 / 1.30 and 2.42 / 1.14; ss_hot 3.06 / 1.78 and
+3.06 / 1.78; ss_cold 3.26 / 1.98 and 3.02 / 1.74; ff_hot 1.94 / 0.66 and 1.98 / 0.70; ff_cold 2.10 /
+0.82 and 2.22 / 0.94. At tt, blk_cp_mult on transistors gave 2.50 / 1.26 and 2.42 / 1.14 µs
+(docs/blocks.md): the model is 3.2 % (one ref25 period) slower at ×15 and equal at ×17. Lock is the
+settling plus 32 events (1.28 µs); the settling ends on a tail that shrinks by about 0.77 per ref25
+period, so both figures move in whole 40 ns steps with cp_lock's threshold (67 ps at tt; failure note
+262) and with the ring's start (0.164 V at tt; note 260). blk_cp_mult ran on the 256-fin follower and
+an ideal 10 µA; the model runs on the real bias (9.50 µA at each pin at tt) and the 384-fin follower:
+on the model's tt parameters the 10 µA alone gives 2.58 / 2.50 µs, the 256-fin curve alone changes
+nothing, both together 2.54 / 2.46 µs, each within one period of the transistor figures. Not modelled:
+the pump's pulses reaching the VCO's bias through the shared ib diode (failure notes 142, 143), the
+free filter's VCO running about 0.4 % faster (note 144), the bias filter's 0.4–1.8 mV error at en.
+`clock_edges` adds 3 ps rms of jitter, the architecture's cp_mult budget (no run measures it).
+Checks: `python3 tests/model/test_mult.py`.
+
+**The latches** (`model/latch.py`; `benches/model_latch.py`, build/latchm/CORNER): sa_latch clocked by
+a clock shaped by a cp_vco run made there, on out_buffer's own latch tap replayed, nominal devices and
+mismatch seeds 1–8 bisecting in parallel in one transient: delay 14.7–26.5 ps, aperture 2.27–3.83 ps
+(against the full deck's 2.25–4.08; at ss_cold 3.28 against 3.98 ps, failure note 269), offset 3σ
+21.4–23.7 mV, no stray edge in 16 crossings, 60–85 CPU-s a corner. The latch's own noise is not
+measured: a Gaussian time noise of aperture / 2.563 stands in for it.
+
+**The cold start** (`model/acquire.py` on `model/seq.py`, the sequencer's mirror, which the logic bench
+checks edge by edge against the RTL: 2236818 edges, 0 differences). 384 cold starts a corner: every
+band code × N = 12, 13, 14 × vctrl from 0 V, 0.15 V, 0.50 V and vdd; the ring and filter through
+`model/locked.py`, the latches on the multipliers' edges, vc_monitor sampled on ref25. On the final
+logic and gm_pump (by hand, build/lead/acqcheck: the acquisition parameters of build/acq/CORNER with
+the 3 ib/4 assist's): coldstart_us 10.0 (tt), 10.4 (ss_cold), 10.32 (ff_hot), 9.32 (ff_cold), and
+19.68 µs at ss_hot, where one FLL rings on a coarse step read and fails (failure note 285); no
+wrong-harmonic lock and no rise of lock with |phase| over 10 ps at any corner. The cold start took
+three changes, each a note: the FLL's done rule and the start band (281, 282), the read window and
+the first step by channel and direction (315, 306, 317), the 3 ib/4 assist (284, 310).
+
+**Standby, lock-in and the locked sweeps** (`model/standby.py`, build/stby): 100 µs of standby at the
+measured hold leakage (at 100 °C), ±5 °C, 492 wakes a corner at seeded phases and at the detector's
+unstable point (notes 291, 293): relock_us 0.13–0.18 µs, wake error 2.6–5.0 MHz, no lol; the least safe
+wake quiet count 200 (WAKEQ resets to 400: the lock flag 1.09–1.13 µs after wake); lock-in at the
+weakest R and C 14.25–15.75 MHz (note 290); the locked 0 → 100 → 0 °C sweep: lol 0, trk never stepped;
+the largest trk step: 1.78–2.23 ps. Not in it: vreg's step at wake (the ldo's tail, failure note 297).
+
+## Standby on transistors
+`benches/standby.py` (`make standby`: tt, build/standby_tt/, docs/plots/standby_tt.png) runs the loop
+bench's whole transistor deck, locked at 5.6 GHz as the loop bench locks it, then holds standby for
+400 reference cycles (1 µs: ring, out_buffer, ss_pulser and gm_pump en low; cgm_bias and the ldo on;
+band and trk held; vctrl on the pump's high impedance), then wakes with the four enables rising 50 ps
+after a reference edge's vdd/2 rise, boost high for 120 cycles, and runs 240 cycles. By hand at tt
+(`python3 benches/standby.py --corner tt --out build/stbyt/tt`, on blocks/ldo.sp before its minimum load
+and Cx): locked at 0.74 ps before standby; vctrl moved −0.066 mV over the standby; vdd drew 476 µW in
+standby (ldo with the stopped ring 253, cgm_bias 115, gm_pump 108); vreg rose 33.9 mV in standby, so
+the ring woke 263 MHz fast over the first reference cycle (failure note 296); the first phase error
+after wake was +78.2 ps, within ±10 ps 7.5 ns after wake to the run's end, no slip; 4526 CPU-s for
+1960 ns and 638777 time points. The plot is of that run. On the present ldo a check of 100 ns of
+standby (build/stbyt/tt_short) found vreg 13.6 mV high in standby and 9.9 mV low at wake: the wake
+slipped four cycles and was within ±10 ps 120 ns after wake (failure note 297).
