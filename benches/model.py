@@ -23,7 +23,11 @@ Steps:
      grid and R1, C1 + C2 at x0.8 / x1 / x1.2 apart; jitter 1-200 MHz at 5.6 GHz by source;
      ripple jitter for 5 mV peak on vdd, 1-100 MHz, at 4.8 and 5.6 GHz (model/main_loop.py's
      docstring);
-  without --loop (the model bench), then the acquisition half:
+  (with --loop step 2 is left out and step 3's rows are printed without jitter: the loop bench's
+  rows need the block runs and the step only);
+  without --loop (the model bench), then the acquisition half, if the main loop's model is stable
+  at the corner (pm_deg > 0; on a pump of the wrong sign no cold start can lock, so the acquisition
+  half is then not run and its rows have no value):
   3a. the acquisition plant's block runs (benches/model_acq_blocks.py): every band code at five
      vctrl, the trk cells' step and ramps, the oscillator from 0 to 100 C, the standby leakage into
      vctrl, gm_pump's assist currents, vc_monitor's trips; the multipliers' runs and their modelled
@@ -111,23 +115,30 @@ def main():
 
     # 1-2: the block runs and the noise runs, at this corner
     p = model_blocks.measure(setup, stats)
-    p = model_noise.measure(setup, stats, p)
     if not with_loop:
-        # 3a: the acquisition plant's, the multipliers' and the latches' runs
+        # the noise runs serve the jitter rows, which are the model bench's; the loop bench's step
+        # against the model needs the block runs only
+        p = model_noise.measure(setup, stats, p)
+
+    # 3: the model's rows
+    main = main_loop.rows(p, jitter=not with_loop)
+    for name, value in main.items():
+        figure(f"model_{name}" if name in PRINTED else name, value)
+
+    # 3a-3c: the acquisition half (the model bench only). On a main loop whose model is unstable
+    # at this corner (phase margin at or below 0: a pump of the wrong sign) no detector can lock, so
+    # the cold start and the relock are not run and their rows get no value, which fails them
+    if not with_loop and not main["pm_deg"] > 0:
+        print(f"# the main loop's model is unstable at this corner (pm_deg = {main['pm_deg']:.4g}): "
+              "the acquisition half is not run, so cold_start, wrong_harmonic and standby_relock have no value")
+    elif not with_loop:
         p = model_acq_blocks.measure(setup, stats, p)
         p = model_mult.measure(setup, stats, p)
         p = model_latch.measure(setup, stats, p)
-    (setup.dir / "params.json").write_text(json.dumps(p, indent=1) + "\n")
-
-    # 3: the model's rows
-    for name, value in main_loop.rows(p).items():
-        figure(f"model_{name}" if name in PRINTED else name, value)
-
-    # 3b-3c: the cold start, standby and the locked sweeps (the model bench only)
-    if not with_loop:
         for rows in (acquire.rows, standby.rows):
             for name, value in rows(p).items():
                 figure(f"model_{name}" if name in PRINTED else name, value)
+    (setup.dir / "params.json").write_text(json.dumps(p, indent=1) + "\n")
 
     # 4-5: the whole transistor loop, and the step against the model's
     if with_loop:

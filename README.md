@@ -155,11 +155,24 @@ behav`, `make plots` (tuning curves at ss_hot, tt and ff_cold, and the drift plo
 ## CI
 `.ci/run` installs what the project uses that is missing (make, python3, g++ from Debian, numpy from
 PyPI), checks that ngspice, Verilator, signoff and the kit are there, and runs `make test`; it fails on SIGNOFF FAIL or
-ERROR and passes on SIGNOFF OPEN. `make test` first runs the model's own checks (`tests/model/test_model.py`).
+ERROR and passes on SIGNOFF OPEN. `make test` first runs the model's own checks (`tests/model/`: the
+main loop, the multipliers, the latches, the cold start, standby).
 On a clean clone of commit 1d62df7 beside `../shared`, with an empty HOME, it took 25 minutes on this
 8-core machine: the sign-off benches 13.1 minutes (784 s), the planted faults 11.9 (713 s; all five
-caught); it ends SIGNOFF OPEN. The results table it gives is the same, figure for figure, as that of the
-earlier CI runs of commits 800536d and 8a8659b (28 minutes each, with identical values.csv), from which
-the plots were made. The loop bench took 11.8-13.4 CPU-minutes a
-corner (bench_cpu_s 708-801 in the run of 800536d, budget 15), the model bench 4.0-4.8 (240-287 s,
-budget 10).
+caught); it ends SIGNOFF OPEN; the results table above is that run's. The loop bench took 11.8-13.4
+CPU-minutes a corner then (bench_cpu_s 708-801 in the run of 800536d, budget 15), the model bench
+4.0-4.8 (240-287 s, budget 10).
+
+The CI run of commit 5d5b400 (the acquisition half in the model bench) did not pass: its spec check
+ended ERROR after 3259 s, because the loop bench timed out at 45 minutes at every corner (its whole
+transistor loop ran 28 minutes at ss_hot on a machine loaded with ten benches of two ngspice runs
+each), so lock_tt, power, ref_spur and model_match got no value; the run was stopped in its planted
+faults. Its model bench gave cold_start 11.2 / 13.0 / 11.96 / 9.64 / 11.84 us at tt / ss_hot /
+ss_cold / ff_hot / ff_cold (ss_hot on signoff/pending), wrong_harmonic 0 and standby_relock
+0.13-0.18 us at every corner, bandwidth 7.20-12.81 MHz, phase margin 56.5 deg or more, jitter
+0.94 ps at most, ripple jitter 7.09 ps at most, and took 1693-1792 CPU-s a corner (budget 600;
+signoff/pending, model-bench-cpu); the log is build/lead/ci-run1.log of the working tree, not
+committed. Since then the loop bench leaves out the noise runs (its rows need the block runs and the
+step only), the model bench leaves out the acquisition half on a main loop whose model is unstable
+(the pump_sign fault's case, where no cold start can lock), and both benches' time-outs are 75
+minutes. Those changes have not had a CI run.
