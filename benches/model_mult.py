@@ -119,6 +119,7 @@ import numpy as np
 
 import loop  # benches/loop.py: kit_cells, the kit's flip-flops by hand as signoff writes them
 import pll
+from model_blocks import run_analyses  # the model bench's AC/DC deck runner and its checks
 
 sys.path.insert(0, str(pll.ROOT / "model"))
 import mult as mult_model  # noqa: E402  (model/mult.py)
@@ -199,33 +200,6 @@ def run_tran_until(setup, name, body, vectors, step, stop, condition, stats):
     if not points:
         raise pll.BenchError(f"no time point count in {log}")
     stats.append({"points": int(points[1]), "sim_ns": float(found["time"][-1]) * 1e9})
-    return found
-
-
-def run_analyses(setup, name, body, control, outputs, stats):
-    """A deck whose .control section (wrdata into the files named in outputs) runs AC or DC
-    analyses; returns one {column: array} per output file."""
-    deck = setup.dir / f"{name}.sp"
-    log = setup.dir / f"{name}.log"
-    for out in outputs:
-        (setup.dir / out).unlink(missing_ok=True)
-    text = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"] + control + [".endc"])
-    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n{text}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    failure = pll.ngspice_failure(done, done.stdout)
-    if failure:
-        raise pll.BenchError(f"ngspice failed in {deck}: {failure}")
-    found = []
-    for out in outputs:
-        path = setup.dir / out
-        if not path.exists():
-            raise pll.BenchError(f"ngspice wrote no {out} for {deck}; see {log}")
-        names = path.read_text().split("\n", 1)[0].split()
-        table = np.atleast_2d(np.loadtxt(path, skiprows=1))
-        found.append({key: table[:, index] for index, key in enumerate(names)})
-        stats.append({"points": int(table.shape[0]), "sim_ns": 0.0})
     return found
 
 
