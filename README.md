@@ -174,5 +174,6 @@ ss_cold / ff_hot / ff_cold (ss_hot on signoff/pending), wrong_harmonic 0 and sta
 signoff/pending, model-bench-cpu); the log is build/lead/ci-run1.log of the working tree, not
 committed. Since then the loop bench leaves out the noise runs (its rows need the block runs and the
 step only), the model bench leaves out the acquisition half on a main loop whose model is unstable
-(the pump_sign fault's case, where no cold start can lock), and both benches' time-outs are 75
-minutes. Those changes have not had a CI run.
+(the pump_sign fault's case, where no cold start can lock), and the time-outs are 90 minutes (model)
+and 100 (loop). By hand at tt on an otherwise idle machine (build/lead/loop_tt) the loop bench's
+whole-loop transient alone took 20 minutes; the changes have not had a CI run.
