@@ -40,6 +40,10 @@ Steps:
      source at 0.20, 0.325 and 0.45 V) finds the band whose control voltage for 5.6 GHz lies nearest
      the middle of the usable range; two settled points 15 mV either side of the estimate then give
      that voltage to about 1 MHz (a preset several MHz off leaves a slow tail: the zero at f_c/4);
+     the refine run starts the ldo's Cx at the search's pass gate and reads the pass gate at that
+     voltage, which the phase and loop runs then take as Cx's start (ldo_settled: with Cx at the
+     operating point's value, vreg crept by 0.45 mV and the ring by 4.5 MHz over 200 ns at tt, and
+     the phase error was still moving when the step came, failure note 318);
   2. phase: the whole loop with the pump disabled (en low) for T_EN, to find the ring's phase there,
      so that the reference can be placed 40 ps from the lock point; the same run gives the pulser's
      delays from the reference edge, the tap's slope and common mode at its rising crossings and
@@ -106,7 +110,8 @@ Prints (rows lock_tt, power, ref_spur; model_match's step_error_pct is model.py'
                   time after which it stays within 1 ps (not printed if it does not within the run)
   q400_margin_step_ps, q400_toggles_step  the same margin and changes from the last cycle before the
                   step on, through the 20 ps step (W8 asked a 10 ps step to leave q400 constant)
-  f_ring_ghz, vctrl_v (the locked window's mean), band, vctrl_preset_v
+  f_ring_ghz, vctrl_v (the locked window's mean), band, vctrl_preset_v, ldo_gate_preset_v (the pass
+                  gate that sets Cx's start, step 1)
   (and, by hand, sim_time_ns, sim_steps)
 The phase error is the time from the switch's actual opening (above) to the nearest rising zero
 crossing of smp - smn: what the detector sees, the pump's and the sampler's charge offsets included,
@@ -214,16 +219,43 @@ Cw_vctrl vctrl 0 {{cw}}
 """
 
 
-def start_ring(setup):
-    """Initial conditions that start the ring away from its metastable point."""
+def start_ring(setup, ldo_gate=None):
+    """Initial conditions that start the ring away from its metastable point; with ldo_gate (V),
+    the ldo's slow node at its value with the ring running (ldo_settled)."""
     lines = [".ic v(outp)=0 v(outn)=0.5"]
     if not setup.signoff and "ring" in setup.behav:
         lines.append(".ic v(xring.x)=1 v(xring.y)=0")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + ldo_settled(setup, ldo_gate)
+
+
+def ldo_settled(setup, ldo_gate):
+    """The ldo's Cx node (xr, between Rx and Cx) at its value with the ring running. At DC Rx
+    carries no current, so xr settles to the pass gate o; but the operating point holds the ring
+    stopped, drawing 3-4 % less than running (4.82 against 4.99 mA at tt), and Cx then settles
+    through Rx Cx's doublet for about 200 ns after the ring starts: vreg creeps by 0.45 mV and the
+    ring by 4.5 MHz at tt, with vctrl held (failure note 318). In the loop that creep is a frequency
+    ramp the loop tracks with a moving phase error, which was still moving when the step came.
+    ldo_gate is o read from a run with the ring running at this band and vctrl; the ldo's own
+    amplifier sets o within a few ns. None (or a behavioural ldo, by hand): no initial condition."""
+    if ldo_gate is None or "ldo" in setup.behav:
+        return ""
+    return f".ic v(xldo.xr)={ldo_gate:.6f}\n"
+
+
+def ldo_gate_vector(setup):
+    """The pass gate's vector in a run with the ring running (none for a behavioural ldo)."""
+    return [] if "ldo" in setup.behav else ["v(xldo.o)"]
+
+
+def mean_between(t, v, t0, t1):
+    """Mean of v over [t0, t1] (time-weighted)."""
+    inside = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def preset(setup, stats):
-    """Binary search over the band code: returns (code, vctrl for F_TARGET)."""
+    """Binary search over the band code: returns (code, vctrl for F_TARGET, the ldo's pass gate
+    there with the ring running, for ldo_settled; None for a behavioural ldo)."""
     low, high, tried = 0, 31, {}
     dwell = SEARCH_DWELL
 
@@ -236,13 +268,15 @@ def preset(setup, stats):
         pwl = " ".join(f"{time:.6g} {volts}" for time, volts in points)
         body = setup.cells(OSC_BLOCKS) + common(setup, code) + f"Vc vctrl 0 PWL({pwl})\nRpump ib_pump 0 30k\nRsspd ib_sspd 0 30k\n" + start_ring(setup)
         stop = SEARCH_T0 + len(V_PRESET) * dwell
-        data, run = pll.run_ngspice(setup, f"preset_b{code:02d}", body, ["v(outp)", "v(outn)"], STEP, stop)
+        data, run = pll.run_ngspice(setup, f"preset_b{code:02d}", body, ["v(outp)", "v(outn)"] + ldo_gate_vector(setup), STEP, stop)
         stats.append(run)
         t, diff = data["time"], data["v(outp)"] - data["v(outn)"]
-        freqs = [pll.frequency(t, diff, 0.0, SEARCH_T0 + index * dwell + 0.3e-9, SEARCH_T0 + (index + 1) * dwell - 0.05e-9)
-                 for index in range(len(V_PRESET))]
+        windows = [(SEARCH_T0 + index * dwell + 0.3e-9, SEARCH_T0 + (index + 1) * dwell - 0.05e-9) for index in range(len(V_PRESET))]
+        freqs = [pll.frequency(t, diff, 0.0, *window) for window in windows]
         slope, offset = np.polyfit(V_PRESET, freqs, 1)
-        tried[code] = ((F_TARGET - offset) / slope, freqs)
+        # the pass gate at the middle point (0.325 V), the refine run's start for the ldo's Cx
+        gate = mean_between(t, data["v(xldo.o)"], *windows[1]) if ldo_gate_vector(setup) else None
+        tried[code] = ((F_TARGET - offset) / slope, freqs, gate)
         return tried[code][0]
 
     while high - low > 1:
@@ -259,25 +293,32 @@ def preset(setup, stats):
     if not 0.15 <= vctrl <= 0.50:
         raise pll.BenchError(f"no band reaches {F_TARGET / 1e9:g} GHz inside 0.15-0.50 V: band {code} needs {vctrl:.3f} V "
                              f"(band {low}: {tried[low][1][1] / 1e9:.3f} GHz, band {high}: {tried[high][1][1] / 1e9:.3f} GHz at 0.325 V)")
-    return code, refine(setup, code, vctrl, stats)
+    return (code,) + refine(setup, code, vctrl, tried[code][2], stats)
 
 
-def refine(setup, code, estimate, stats):
+def refine(setup, code, estimate, gate, stats):
     """The control voltage for F_TARGET on this band, to within about 1 MHz: the search's three
     points are 125 mV apart and taken 2 ns after the operating point, so Kv's curvature and the
     ldo's and out_buffer's settling leave several MHz. Two points REFINE_DV either side of the
-    estimate, the first after REFINE_T0 of settling, are interpolated instead."""
+    estimate, the first after REFINE_T0 of settling, are interpolated instead. The ldo's Cx starts
+    at the search's pass gate (gate, at 0.325 V; ldo_settled), so that the frequencies are read
+    on a settled vreg. Returns (vctrl, the pass gate interpolated to it, or None)."""
     low, high = estimate - REFINE_DV, estimate + REFINE_DV
     stop = REFINE_T0 + REFINE_DWELL
     body = (setup.cells(OSC_BLOCKS) + common(setup, code)
             + f"Vc vctrl 0 PWL(0 {low:.6f} {REFINE_T0:.6g} {low:.6f} {REFINE_T0 + 50e-12:.6g} {high:.6f})\n"
-            + "Rpump ib_pump 0 30k\nRsspd ib_sspd 0 30k\n" + start_ring(setup))
-    data, run = pll.run_ngspice(setup, f"refine_b{code:02d}", body, ["v(outp)", "v(outn)"], STEP, stop)
+            + "Rpump ib_pump 0 30k\nRsspd ib_sspd 0 30k\n" + start_ring(setup, gate))
+    data, run = pll.run_ngspice(setup, f"refine_b{code:02d}", body, ["v(outp)", "v(outn)"] + ldo_gate_vector(setup), STEP, stop)
     stats.append(run)
     t, diff = data["time"], data["v(outp)"] - data["v(outn)"]
-    f_low = pll.frequency(t, diff, 0.0, REFINE_T0 - REFINE_WINDOW, REFINE_T0 - 0.02e-9)
-    f_high = pll.frequency(t, diff, 0.0, stop - REFINE_WINDOW, stop - 0.02e-9)
-    return low + (F_TARGET - f_low) * (high - low) / (f_high - f_low)
+    windows = (REFINE_T0 - REFINE_WINDOW, REFINE_T0 - 0.02e-9), (stop - REFINE_WINDOW, stop - 0.02e-9)
+    f_low, f_high = (pll.frequency(t, diff, 0.0, *window) for window in windows)
+    share = (F_TARGET - f_low) / (f_high - f_low)
+    vctrl = low + share * (high - low)
+    if not ldo_gate_vector(setup):
+        return vctrl, None
+    gate_low, gate_high = (mean_between(t, data["v(xldo.o)"], *window) for window in windows)
+    return vctrl, gate_low + share * (gate_high - gate_low)
 
 
 def pwl(name, node, points):
@@ -370,8 +411,9 @@ def mean_power(t, current, vdd, t0, t1, sense=False):
     return (charge if sense else -charge) / (t[keep][-1] - t[keep][0]) * vdd
 
 
-def whole_loop(setup, code, vctrl, ref_delay, stop, step=None, probes=IDLE_PROBES):
-    """The closed loop and the replica sampler; the pump's enable rises at T_EN."""
+def whole_loop(setup, code, vctrl, ref_delay, stop, step=None, probes=IDLE_PROBES, ldo_gate=None):
+    """The closed loop and the replica sampler; the pump's enable rises at T_EN. ldo_gate: the
+    ldo's settled pass gate from the preset (ldo_settled)."""
     start = f"""
 .ic v(vctrl)={vctrl:.6f} v(xlf.nz)={vctrl:.6f}
 * the replica's hold nodes float while its switch is open, which leaves the operating point undefined
@@ -382,7 +424,7 @@ def whole_loop(setup, code, vctrl, ref_delay, stop, step=None, probes=IDLE_PROBE
 * planted fault swap_vsp_vsn of that time, now pump_sign on the model bench) the operating point at tt failed with them free (failure note 127); the
 * pump is off until pen rises at 10 ns, and the samples before then overwrite them
 .ic v(vsp)=0.3 v(vsn)=0.3
-""" + start_ring(setup)
+""" + start_ring(setup, ldo_gate)
     return setup.cells(BLOCKS) + common(setup, code) + reference(ref_delay, step, setup.vdd, stop) + probes + f"""
 Vpen pen 0 PWL(0 0 {T_EN:.6g} 0 {T_EN + 20e-12:.6g} {{vdd}})
 Vboost boost 0 0
@@ -422,7 +464,7 @@ def slope_at(t, v, index):
     return (v[index + 1] - v[index]) / (t[index + 1] - t[index])
 
 
-def place_reference(setup, code, vctrl, stats):
+def place_reference(setup, code, vctrl, stats, ldo_gate=None):
     """The reference delay that puts the first sampling instant after T_EN at ERR_START from the
     ring's crossing: a run of the whole loop with the pump held off finds the ring's phase there.
     The same run gives the probes' timing: the pulser's vdd/2 fall and lat400's rise after the
@@ -431,7 +473,7 @@ def place_reference(setup, code, vctrl, stats):
     probe_delay = 0.3e-9
     stop = T_EN + 2 * T_REF
     names = ["v(smp)", "v(smn)", "v(smp_pulse)", "v(lat400)", "v(latp)", "v(latn)"]
-    data, run = pll.run_ngspice(setup, "phase", whole_loop(setup, code, vctrl, probe_delay, stop), names, STEP, stop)
+    data, run = pll.run_ngspice(setup, "phase", whole_loop(setup, code, vctrl, probe_delay, stop, ldo_gate=ldo_gate), names, STEP, stop)
     stats.append(run)
     t = data["time"]
     diff = data["v(smp)"] - data["v(smn)"]
@@ -474,10 +516,10 @@ POWER_VECTORS = ["i(vdd)", "i(vs_ldo)", "i(vs_buf)", "i(vs_pul)", "i(vs_smp)", "
                  "v(ib_m375)", "v(ib_m425)", "v(vth_lo)", "v(vth_hi)"]
 
 
-def closed_loop(setup, code, vctrl, ref_delay, stop, stats, step, probes):
+def closed_loop(setup, code, vctrl, ref_delay, stop, stats, step, probes, ldo_gate=None):
     """The closed loop from the operating point to stop, the reference step included. Returns
     (data, sampling instants after T_EN, phase errors from the vdd/2 fall)."""
-    body = whole_loop(setup, code, vctrl, ref_delay, stop, step, probes)
+    body = whole_loop(setup, code, vctrl, ref_delay, stop, step, probes, ldo_gate)
     data, run = pll.run_ngspice(setup, "loop", body, LOOP_VECTORS + POWER_VECTORS, STEP, stop)
     stats.append(run)
     t = data["time"]
@@ -662,14 +704,14 @@ def measure(setup, stats):
     """The whole transistor loop (the docstring's steps 1-6). Prints the loop's figures; returns the
     transistors' response to the REF_STEP reference step at each sampling instant from the first
     after the step (s, the baseline before the step taken off)."""
-    code, vctrl = preset(setup, stats)
-    ref_delay, timing = place_reference(setup, code, vctrl, stats)
+    code, vctrl, ldo_gate = preset(setup, stats)
+    ref_delay, timing = place_reference(setup, code, vctrl, stats, ldo_gate)
     probes, cross0, slope = probe_sources(ref_delay, timing)
     lock_end = T_EN + T_LOOP
     first_cycle = int(np.ceil((lock_end - ref_delay - T_REF / 4) / T_REF))
     step_time = ref_delay + first_cycle * T_REF + T_REF / 4     # the reference is high, before and after
     stop = step_time + (RESPONSE_CYCLES + 0.5) * T_REF
-    data, samples, errors_fall = closed_loop(setup, code, vctrl, ref_delay, stop, stats, (step_time, REF_STEP), probes)
+    data, samples, errors_fall = closed_loop(setup, code, vctrl, ref_delay, stop, stats, (step_time, REF_STEP), probes, ldo_gate)
     t = data["time"]
     period = 1 / F_TARGET
 
@@ -740,6 +782,8 @@ def measure(setup, stats):
     pll.figure("vctrl_v", vctrl_locked)
     pll.figure("band", code)
     pll.figure("vctrl_preset_v", vctrl)
+    if ldo_gate is not None:
+        pll.figure("ldo_gate_preset_v", ldo_gate)
     pll.figure("lat400_locked_ps", float(np.mean(lat_delay)) * 1e12)
     pll.figure("latch_sample_ps", latch_point * 1e12)
     pll.figure("latch_sweep_flips", flips)

@@ -129,10 +129,10 @@ def replace_once(text, pattern, new):
     return re.sub(pattern, lambda _: new, text, flags=re.M)
 
 
-def standby_deck(setup, code, vctrl, ref_delay, stop, probes, times):
+def standby_deck(setup, code, vctrl, ref_delay, stop, probes, times, ldo_gate=None):
     """loop.whole_loop's deck with the enables of the docstring: times holds the enables' vdd/2
-    instants t_sb (standby), t_wake and t_boost_end."""
-    body = loop.whole_loop(setup, code, vctrl, ref_delay, stop, None, probes)
+    instants t_sb (standby), t_wake and t_boost_end; ldo_gate as loop.whole_loop's."""
+    body = loop.whole_loop(setup, code, vctrl, ref_delay, stop, None, probes, ldo_gate)
     for block in ("xring", "xbuf", "xpul"):
         body = replace_once(body, rf"^{block} en ", f"{block} en_osc ")
     osc = edge_points([(times["t_sb"], 0), (times["t_wake"], 1)], setup.vdd, level=1)   # on from the operating point
@@ -179,12 +179,12 @@ def quiet_from(errors, samples, tolerance):
 
 def measure(setup, stats, standby_cycles=STANDBY_CYCLES, wake_cycles=WAKE_CYCLES):
     """Lock, standby, wake (the docstring); prints the figures and writes standby_trace.npz."""
-    code, vctrl = loop.preset(setup, stats)
-    ref_delay, timing = loop.place_reference(setup, code, vctrl, stats)
+    code, vctrl, ldo_gate = loop.preset(setup, stats)
+    ref_delay, timing = loop.place_reference(setup, code, vctrl, stats, ldo_gate)
     probes, cross0, slope = loop.probe_sources(ref_delay, timing)
     times = timeline(ref_delay, standby_cycles, wake_cycles)
     t_sb, t_wake, stop = times["t_sb"], times["t_wake"], times["stop"]
-    body = standby_deck(setup, code, vctrl, ref_delay, stop, probes, times)
+    body = standby_deck(setup, code, vctrl, ref_delay, stop, probes, times, ldo_gate)
     data, run = pll.run_ngspice(setup, "standby", body, VECTORS, loop.STEP, stop)
     stats.append(run)
     t = data["time"]

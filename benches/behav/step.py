@@ -34,7 +34,7 @@ def main():
     setup = pll.Setup(__doc__.split("\n")[0], argv)
     loop.STEP = 1e-12  # a finer step than the loop bench's: the fit needs edges to 0.1 ps
     stats = []
-    code, vctrl = loop.preset(setup, stats)
+    code, vctrl, _ = loop.preset(setup, stats)
     ref_delay = loop.place_reference(setup, code, vctrl, stats)
     # switch between reference copies while both are low, a quarter period after an edge
     t_step = loop.T_EN + T_STEP
