@@ -56,6 +56,7 @@ class Setup:
             self.env = dict(os.environ)
             if self.args.behav:
                 raise BenchError("--behav is for runs by hand; signoff simulates the configured cells")
+            self.behav = []     # no behavioural views under signoff: every block is the configured cell
         else:
             self._by_hand()
 

@@ -28,3 +28,10 @@ preset band and vctrl, and the phase and loop runs start Cx there (`.ic v(xldo.x
 ldo_settled; the refine run itself starts Cx at the band search's o at 0.325 V, so its frequencies
 are read on a settled vreg too). With vctrl held, the ring then moved by 0.2 MHz over 120 ns in
 place of 4.5 MHz (build/lead/drift2_tt). benches/standby.py takes the same start.
+
+**The fix's first CI run.** `.ci/run` on commit e2ede3a stopped the loop bench at every corner with
+AttributeError: under signoff, benches/pll.py's Setup had no `behav` (the list of behavioural views
+is a by-hand option), which ldo_settled reads; the by-hand runs above could not show it. Setup now
+holds an empty list under signoff. Checked by hand through the signoff path (SIGNOFF_* variables on
+that run's header and netlist, build/lead/sigtest): preset band 18, vctrl 0.3625 V, pass gate
+0.45192 V, and the loop deck carries `.ic v(xldo.xr)=0.451920`; that CI run was stopped in its faults.
