@@ -48,7 +48,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | W5 | the multipliers, ref_div16 and the results table are missing | blk_ref_div16 at five corners (25.000 MHz, duty 49.99–50.00 %); blk_cp_vco at five corners; blk_cp_mult at tt from cold: lock port up 2.50 µs (×15) and 2.42 µs (×17) after en, 374.98 / 425.01 MHz, 0.575 / 0.570 mW; the README's results table from the sign-off run | closed at tt; open: cp_mult's cold lock at the other four corners (over 3 h a run; pending: budget-mult-lock) |
 | W6 | CI will outgrow its time | each bench prints its simulated time and steps (the model and loop benches also bench_cpu_s); the model bench takes 4.4–5.1 CPU-minutes a corner and the loop bench about 12–14; CI time in the README | open: the doubled-wire run and ftlread are not in CI yet |
 | W7 | the gain budget left out the window | the model bench's block runs print the product Gm·R1·S·τp·Kv/f0 per band, channel and vctrl step at each corner (gain_nNN_kK, gain_product_spread_pct: ±11.1 to ±15.7 % at a corner); the loop is centred on it over the five corners (R1 4.65 kΩ, failure note 251) and judged with ff_cold's R, C ×0.8 among the points (model bench, five corners, in the sign-off run of commit 800536d (`signoff sim signoff/flaxlock.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` gives the same)) | closed |
-| W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending); since the loop bench's step became 20 ps (model_match), its margin through that step is 22.6–30.3 ps and q400 still does not toggle at any corner (CI of commit 800536d) |
+| W8 | q400 samples next to a latch-tap edge | lat400 about 29 ps after the sampling instant (blk_ss_pulser: 25.6–32.6 ps); loop bench at five corners: q400's margin to the nearest latch-tap edge 34.2–42.7 ps locked, 32.2–37.9 ps through a +10 ps reference step, q400 constant | closed (≥ 30 ps at every corner); q400 samples 55–56 ps after the crossing at ss, past the plan's 38–54 ps, because the latch tap lags the crossing by up to 22 ps there (docs/failures/085; pending); since the loop bench's step became 20 ps (model_match), its margin through that step is 22.6–30.3 ps and q400 still does not toggle at any corner (CI of commit 800536d); in the CI of commit 7de5b05 (the ldo's Cx started at its running value, failure note 318) 40.4–43.4 ps locked and 21.7–28.6 ps through the step, no toggle |
 | W9 | centring is too slow on the measured assist | gm_pump's assist at 3 ib/4: 5.9–13.0 µA each way from one reference, matched within 1.9–3.5 % (blk_gm_pump, five corners, build/gm/pump_final; failure note 310); blk_centring at five corners: done 1.36–2.52 µs after MULT from 0 V and 0.96–2.88 µs from the rail, within the multipliers' 3.0–3.3 µs at ss (model/mult.py); the decode's step 12.3–28.7 MHz on transistors (build/gm/cent2_*) | closed for the time; open: ff_cold from 0 V not measured (note 313), −10.1 mV from the middle at ff_cold from the rail (pending: centring-time, logic-assist-step) |
 | W10 | trk still ramps after the band is chosen | blk_ring at five corners: trk_fast takes trk from 0 to mid-travel (151–183 MHz) within 0.17 MHz of its end at 0.2 µs and within 0.42 MHz at 2.5 and 12 µs (ss_hot); locked steps ramp over 5.6–48.9 µs (10–90 %); the logic drives trk_fast high through acquisition (rtl) | closed for the block; the cell lines' waveforms come from a ring-stopped transient forced into short ring runs, not one 12 µs transient with the ring running |
 | W11 | lock after wake, and the leakage share | the model's relock (model/standby.py): relock_us 0.13–0.18 µs at five corners, the least safe wake quiet count 200 (WAKEQ resets to 400: the lock flag rises 1.09–1.13 µs after wake, 0.59–0.63 µs at 200), by hand on the model bench's block runs of the working tree of 2026-12-21 (build/stby, build/acq, build/lead/acqcheck), before the CI run of this commit; the current into vctrl at the hold point in standby −29 to −222 pA at the corners and −157 to −306 pA at 100 °C (benches/model_acq_blocks.py; the ldo's minimum load, failure notes 272, 300–304) | closed for the relock and the quiet count; open: the leakage share (pending: budget-ring-leakage, budget-standby-droop) |
