@@ -27,7 +27,13 @@ ring's load within a few ns. The loop bench's refine run now reads o with the ri
 preset band and vctrl, and the phase and loop runs start Cx there (`.ic v(xldo.xr)`, benches/loop.py
 ldo_settled; the refine run itself starts Cx at the band search's o at 0.325 V, so its frequencies
 are read on a settled vreg too). With vctrl held, the ring then moved by 0.2 MHz over 120 ns in
-place of 4.5 MHz (build/lead/drift2_tt). benches/standby.py takes the same start.
+place of 4.5 MHz (build/lead/drift2_tt). benches/standby.py takes the same start. In the product
+the ring runs through the whole acquisition (8-13 us, row cold_start) before the main loop takes
+over, so Cx has settled long before; the start from the operating point was the bench's own.
+By hand after the fix (build/lead/fix_tt, fix_ss_hot with the block runs of loop_tt and loop_sshot;
+fixm_ss_cold, fixm_ff_hot, fixm_ff_cold whole): model_match 10.4 / 7.8 / 8.1 / 5.4 / 9.1 % at tt /
+ss_hot / ss_cold / ff_hot / ff_cold, locked at every corner (ss_hot had been unlocked, -11.9 ps in
+the locked window, build/lead/loop_sshot), the locked phase error +0.34 ps at tt (was -5.07 ps).
 
 **The fix's first CI run.** `.ci/run` on commit e2ede3a stopped the loop bench at every corner with
 AttributeError: under signoff, benches/pll.py's Setup had no `behav` (the list of behavioural views
@@ -35,3 +41,5 @@ is a by-hand option), which ldo_settled reads; the by-hand runs above could not 
 holds an empty list under signoff. Checked by hand through the signoff path (SIGNOFF_* variables on
 that run's header and netlist, build/lead/sigtest): preset band 18, vctrl 0.3625 V, pass gate
 0.45192 V, and the loop deck carries `.ic v(xldo.xr)=0.451920`; that CI run was stopped in its faults.
+The CI run of commit 7de5b05 then passed (SIGNOFF OPEN): model_match 5.36-10.37 % over the five
+corners, the worst at tt.
