@@ -19,6 +19,10 @@ What it runs, in order, and what counts as a failure:
   5. model/seq.py --check on the sequencer's traces of the same cases (TRACE.seq: its inputs before
      each clk_ref edge and its state, sub-phases and pins after it): the Python mirror of rtl/seq.sv
      that the model's cold start runs, edge by edge; every difference is a failure
+  6. the reset test in Icarus (tests/rtl/tb_reset.sv, case reset_icarus): rtl/*.sv with the test
+     compiled by `iverilog -g2012`, reset asserted and released with the three clocks running, every
+     output of flaxlock_ctrl checked for an x or z bit at every clk_ref edge for 1 us; a compile that
+     fails, a run that prints no verdict and any unknown output are each a failure
 It builds in $SIGNOFF_DIR when run by signoff, else in build/rtl/. A build that fails, a case that
 crashes, exits non-zero or prints no verdict, and a check that cannot run make the bench exit
 non-zero (and count as failures): none is a pass.
@@ -30,6 +34,7 @@ Prints:
   ftl_decisions, ftl_differences
   seq_edges, seq_differences
   lint_warnings
+  reset_edges, reset_unknown   the reset test's clk_ref edges checked and those with an unknown output
   sim_time_us       simulated time over all cases; sim_cycles: clk_ref cycles
   and each case's figures (tests/rtl/tb_main.cpp), among them:
   lock_us_n12_m6, lock_us_n13_m6, lock_us_n14_m0, lock_us_n14_m4
@@ -87,6 +92,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(glob.glob(str(ROOT / "rtl" / "*.sv")))
 TB = ROOT / "tests" / "rtl" / "tb_main.cpp"
+TB_RESET = ROOT / "tests" / "rtl" / "tb_reset.sv"
+# Icarus elaborates a package before the modules that import it: the packages first
+RTL_PKG_FIRST = [f for f in RTL if f.endswith("_pkg.sv")] + [f for f in RTL if not f.endswith("_pkg.sv")]
 
 
 def run(cmd, cwd=None, timeout=600):
@@ -227,6 +235,42 @@ def main():
         for line in re.findall(r"^difference .*$", out, re.M)[:20]:
             print("# " + line.replace("=", ":"))
 
+    # 6. the reset test in Icarus: a compile that fails, no verdict or an unknown output fails it
+    cases += 1
+    vvp_out = work / "tb_reset.vvp"
+    try:
+        rc, out = run(["iverilog", "-g2012", "-o", str(vvp_out), "-s", "tb_reset", f"-Ptb_reset.K={args.k}",
+                       str(TB_RESET)] + RTL_PKG_FIRST)
+    except FileNotFoundError:
+        rc, out = -1, "iverilog is not on PATH"
+    reset_edges, reset_unknown = 0, -1
+    if rc != 0 or not vvp_out.exists():
+        broken = True
+        failures += 1
+        first = [ln for ln in out.splitlines() if ln.strip()][:6]
+        verdicts.append(("reset_icarus", False, "the Icarus compile failed: " + " | ".join(first)))
+        sys.stdout.write(out[-3000:])
+    else:
+        try:
+            rc, out = run(["vvp", "-n", str(vvp_out)], timeout=300)
+        except (FileNotFoundError, subprocess.TimeoutExpired) as exc:
+            rc, out = -1, str(exc)
+        m = re.search(r"^case reset_icarus (pass|miss)$", out, re.M)
+        me = re.search(r"^reset_edges (\d+)$", out, re.M)
+        mu = re.search(r"^reset_unknown (\d+)$", out, re.M)
+        if rc != 0 or not m or not me or not mu:
+            broken = True
+            failures += 1
+            verdicts.append(("reset_icarus", False, f"the Icarus run gave no verdict (exit {rc})"))
+            sys.stdout.write(out[-2000:])
+        else:
+            reset_edges, reset_unknown = int(me.group(1)), int(mu.group(1))
+            ok = m.group(1) == "pass" and reset_unknown == 0 and reset_edges > 0
+            failures += 0 if ok else 1
+            verdicts.append(("reset_icarus", ok, f"{reset_unknown} of {reset_edges} edges with an unknown output"))
+            for line in re.findall(r"^unknown .*$", out, re.M)[:8]:
+                print("# " + line.replace("=", ":"))
+
     for name, ok, why in verdicts:
         print(f"case {name}: {'pass' if ok else 'MISS'}{(' - ' + why) if (why and not ok) else ''}")
     print(f"trk_cells = {args.k}")
@@ -238,6 +282,8 @@ def main():
     print(f"seq_edges = {seq_edges}")
     print(f"seq_differences = {seq_diff}")
     print(f"lint_warnings = {lint_warn}")
+    print(f"reset_edges = {reset_edges}")
+    print(f"reset_unknown = {reset_unknown}")
     print(f"sim_time_us = {sim_us:.1f}")
     print(f"sim_cycles = {int(round(sim_us * 400))}")
     for key in sorted(figs):
