@@ -9,8 +9,8 @@ decision by decision against it on recorded traces. One function a block, names 
                 (model/acquire.py's latches; tests/model/test_acquire.py checks it against
                 alias_count)
   sns_decode    the candidate scoring of rtl/sns_decode.sv on the tables of rtl/sns_table_pkg.sv
-                (read from that generated file, so the model and the RTL share them): SNS_TABLE for
-                the two windows across the assist step, SNS_TABLE_B for the third window's decode
+                (read from that generated file, so the model and the RTL share them): sns_table for
+                the two windows across the assist step, sns_table_b for the third window's decode
                 (seq: a window 4 assist steps down, read against window 1 when the two-window read
                 is refused; failure note 150)
   BandSet       rtl/band_set.sv: first step by a nominal band step (by channel and direction), then
@@ -75,13 +75,16 @@ T_REF_U = 510                   # clk_ref period, harness units
 PERIOD_U = (544, 510, 480)      # latch clocks, harness units
 
 
-def load_table(path=TABLE_SV, name="SNS_TABLE"):
-    """Candidates of one table of the generated package: per clock (k, s, x)."""
+def load_table(path=TABLE_SV, name="sns_table"):
+    """Candidates of one table of the generated package (the function NAME, an entry a case line in
+    index order): per clock (k, s, x)."""
     text = open(path).read()
-    m = re.search(r"\b" + name + r" \[\w+\] = '\{(.*?)\};", text, re.S)
-    words = re.findall(r"24'h([0-9a-fA-F]{6})", m.group(1)) if m else []
+    m = re.search(r"\bfunction automatic logic \[23:0\] " + name + r"\(.*?\bendfunction\b", text, re.S)
+    rows = re.findall(r"^\s*32'd(\d+)\s*: return 24'h([0-9a-fA-F]{6});", m.group(0), re.M) if m else []
+    if [int(i) for i, _ in rows] != list(range(len(rows))):
+        raise ValueError(f"{path}: {name}'s entries are not numbered 0, 1, 2, ... in order")
     table = []
-    for w in words:
+    for _, w in rows:
         v = int(w, 16)
         table.append(tuple(((v >> (8 * c)) & 63, (v >> (8 * c + 6)) & 1, (v >> (8 * c + 7)) & 1)
                            for c in range(3)))
@@ -89,7 +92,7 @@ def load_table(path=TABLE_SV, name="SNS_TABLE"):
 
 
 TABLE = load_table()
-TABLE_B = load_table(name="SNS_TABLE_B")
+TABLE_B = load_table(name="sns_table_b")
 
 
 # ------------------------------------------------------------------------------ alias_cnt

@@ -96,7 +96,7 @@ module band_set #(
   );
   mode_t mode_nx;
   always_comb begin
-    mode_nx = (first || !pv) ? M_NOM : M_SEC;   // taken at start; the divider reads num a cycle later
+    mode_nx = mode_t'((first || !pv) ? M_NOM : M_SEC);   // taken at start; the divider reads num a cycle later
     case (mode)
       M_NOM: begin
         dv_num = 23'({ad_cur, 1'b0}) + 23'(s_nom);

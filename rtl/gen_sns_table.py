@@ -12,9 +12,11 @@ piecewise linear in f with slope +1 or -1 between the folds at multiples of fs/2
     upwards, so that window 2 reads f + delta = k2_i*fs_i + s2_i*a2_i with
     (k2, s2) = (k, s) if x = 0; (k + 1, -1) if x = 1 and s = +1; (k, +1) if x = 1 and s = -1.
 An entry packs, per clock i (375, 400, 425 from bit 0 up), 8 bits: k_i (6 bits), s_i (1 = +1), x_i.
+Each table is a function of the entry's index (a case a line; a ROM in synthesis), so that Icarus
+13, which takes no unpacked array parameter, elaborates it as Verilator does.
 The entries are sorted by the window-1 segment's frequency, so that entries far apart in the table
 are far apart in frequency (the decoder's near-neighbour test is a distance in entries, NEAR).
-A second table, SNS_TABLE_B, is built the same way for the third window's decode (seq: a window
+A second table, sns_table_b, is built the same way for the third window's decode (seq: a window
 4 assist steps below window 1, taken when the two-window read is refused; failure note 150): its
 window 1 is the third window and its window 2 the decode's window 1, reached by a step of
 DELTA_LO_B-DELTA_HI_B MHz, its window-1 segments starting DELTA_HI_B below 1.5 GHz.
@@ -110,23 +112,26 @@ def render():
         "// Check it is current:                 python3 rtl/gen_sns_table.py --check rtl/sns_table_pkg.sv",
         f"// {len(segments())} window-1 segments between the folds of 375, 400 and 425 MHz over"
         f" {F_LO_MHZ:.0f}-{F_HI_MHZ:.0f} MHz;",
-        f"// SNS_TABLE: {len(cands)} candidates with the window-2 segments reachable by an assist step of"
+        f"// sns_table: {len(cands)} candidates with the window-2 segments reachable by an assist step of"
         f" {DELTA_LO_MHZ:.0f}-{DELTA_HI_MHZ:.0f} MHz;",
-        f"// SNS_TABLE_B: {len(cands_b)} candidates with those reachable by a step of"
+        f"// sns_table_b: {len(cands_b)} candidates with those reachable by a step of"
         f" {DELTA_LO_B_MHZ:.0f}-{DELTA_HI_B_MHZ:.0f} MHz (the third window's, taken down: its window 1",
         f"// is the third window, from {F_LO_MHZ - DELTA_HI_B_MHZ:.0f} MHz, and its window 2 the decode's window 1).",
         "// Entry, per clock c (0: 375, 1: 400, 2: 425 MHz) in bits [8c+7:8c]: x (window 2 past the",
         "// clock's next fold upwards), s (1: alias rises with f), k (harmonic, 6 bits).",
+        "// Each table is a function of the entry's index, 0 past its last entry (a ROM in synthesis).",
         "package sns_table_pkg;",
     ]
-    for name, nname, tab in (("SNS_TABLE", "NCAND", cands), ("SNS_TABLE_B", "NCAND_B", cands_b)):
+    for name, nname, tab in (("sns_table", "NCAND", cands), ("sns_table_b", "NCAND_B", cands_b)):
         lines += [f"  localparam int {nname} = {len(tab)};",
-                  f"  localparam logic [23:0] {name} [{nname}] = '{{"]
+                  f"  function automatic logic [23:0] {name}(input logic [31:0] i);",
+                  "    case (i)"]
         for i, e in enumerate(tab):
-            sep = "," if i < len(tab) - 1 else ""
             desc = "  ".join(f"k{c}={k:2d} s{c}={s} x{c}={x}" for c, (k, s, x) in enumerate(e))
-            lines.append(f"    24'h{pack(e):06x}{sep}  // {i:3d}: {desc}")
-        lines += ["  };"]
+            lines.append(f"      32'd{i:<3d}: return 24'h{pack(e):06x};  // {desc}")
+        lines += ["      default: return 24'h000000;",
+                  "    endcase",
+                  "  endfunction"]
     lines += ["endpackage", ""]
     return "\n".join(lines)
 

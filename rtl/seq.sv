@@ -276,7 +276,7 @@ module seq
   // go to a fresh acquisition (from MULT: bias already on), its first decode on the channel's BAND0;
   // meas: the one-off measurement, which decodes the band b holds
   task automatic acquire(input logic cold, input logic meas);
-    st           <= cold ? ST_BIAS : ST_MULT;
+    st           <= state_t'(cold ? ST_BIAS : ST_MULT);
     timer        <= cold ? 13'(T_BIAS) : 13'd0;
     tmult        <= '0;
     cph          <= C_DN;
@@ -435,7 +435,7 @@ module seq
               dph  <= D_ALIGN;
               wcnt <= '0;
             end else if (tmult == 13'(T_MULT_MAX)) begin
-              to_fail((lock375 && lock425) ? FC_CENTRE : FC_MULT);
+              to_fail(fail_t'((lock375 && lock425) ? FC_CENTRE : FC_MULT));
             end
           end
 

@@ -28,7 +28,7 @@
 // third also there refused about half again as many reads and removed no wrong one (note 154).
 // Outputs: f_q = (max F1 + min F1) x 4/m (FQ units of 0.390625 MHz, window 1's frequency) and
 // dstep_q = the measured assist step, same units.
-// tsel selects table B (SNS_TABLE_B) and its step range DELTA_LO_B-DELTA_HI_B for the third window's
+// tsel selects table B (sns_table_b) and its step range DELTA_LO_B-DELTA_HI_B for the third window's
 // decode (seq: a window after a step down of 4 x the assist step, taken when the two-window read is
 // refused): window 1 is then the third window and window 2 the decode's window 1, so that the step
 // between them is again upwards; the scoring and the acceptance are the same (failure note 150).
@@ -97,7 +97,7 @@ module sns_decode
         idx0 <= idx;
         for (int l = 0; l < L; l++) begin
           if (32'(idx) + l < ncand) begin
-            ent0[l] <= tsel_r ? SNS_TABLE_B[32'(idx) + l] : SNS_TABLE[32'(idx) + l];
+            ent0[l] <= tsel_r ? sns_table_b(32'(idx) + l) : sns_table(32'(idx) + l);
             v0[l]   <= 1'b1;
           end
         end

@@ -45,7 +45,7 @@ module tb_reset;
   task automatic check(input string name, input logic [63:0] v, input int w);
     if (^(v[63:0] & ((64'd1 << w) - 64'd1)) === 1'bx && unknown_now == 0) begin
       unknown_now = 1;
-      if (unknown < MAX_SHOWN) $display("unknown %0d ps %s=%b", $time, name, v);
+      if (unknown < MAX_SHOWN) $display("unknown %0d ps %s=%h", $time, name, v);
     end
   endtask
 

@@ -128,7 +128,8 @@ README's test command and what CI runs (`.ci/run`, which first installs what is 
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk`): models
   `asap7/models/ngspice/7nm_{TT,SS,FF}.pm` with `asap7/models/osdi/bsimcmg.osdi`, and the kit's cell
   netlists for the flip-flops of ref_div16 and cp_mult.
-- Verilator 5 and a C++ compiler for the logic bench (`benches/rtl.py`).
+- Verilator 5 and a C++ compiler for the logic bench (`benches/rtl.py`), and Icarus Verilog 13
+  (`iverilog`, `vvp`) for its reset test.
 - Python 3 with numpy (the command benches), GNU Make; matplotlib for the plots (in the venv).
 
 ## The project
@@ -136,7 +137,7 @@ README's test command and what CI runs (`.ci/run`, which first installs what is 
 |---|---|
 | `blocks/` | one hand-written subcircuit a file, each device with the reason for its size; `wire_1x.sp`/`wire_2x.sp` set `{cw}` |
 | `benches/tuning.py`, `benches/model.py` | the sign-off command benches of the analog loop: tuning; the model bench (`benches/model.py`: block runs in `benches/model_blocks.py`, noise runs in `benches/model_noise.py`, then the model) and, as `benches/model.py --loop`, the loop bench (the whole transistor loop of `benches/loop.py` after them); shared pieces in `benches/pll.py` |
-| `benches/rtl.py`, `tests/rtl/` | the logic bench: flaxlock_ctrl in Verilator on a behavioural plant, its cases, lint, and the mirror check |
+| `benches/rtl.py`, `tests/rtl/` | the logic bench: flaxlock_ctrl in Verilator on a behavioural plant, its cases, lint, and the mirror check; the reset test in Icarus (`tests/rtl/tb_reset.sv`) |
 | `benches/results_table.py` | writes the results table above from a sign-off run's `spec/values.csv` |
 | `benches/blocks/` | a deck per block, printing its figures against its budget (`make blocks`, or `signoff sim signoff/flaxlock.toml blk_NAME --corner tt`) |
 | `benches/behav/` | behavioural views of the eight main-loop blocks and the phase-step fit (`make behav`) |
@@ -155,7 +156,7 @@ behav`, `make plots` (tuning curves at ss_hot, tt and ff_cold, and the drift plo
 
 ## CI
 `.ci/run` installs what the project uses that is missing (make, python3, g++ from Debian, numpy from
-PyPI), checks that ngspice, Verilator, signoff and the kit are there, and runs `make test`; it fails on SIGNOFF FAIL or
+PyPI), checks that ngspice, Verilator, Icarus, signoff and the kit are there, and runs `make test`; it fails on SIGNOFF FAIL or
 ERROR and passes on SIGNOFF OPEN. `make test` first runs the model's own checks (`tests/model/`: the
 main loop, the multipliers, the latches, the cold start, standby).
 On a clean clone of commit 1d62df7, before the acquisition half and standby joined the model bench, it

@@ -52,7 +52,11 @@ bench, q400 toggling every 40 and 67 cycles must not raise lock.
 ## flaxlock_ctrl as built
 `rtl/`, one module a file; top `flaxlock_ctrl`. Registers: `docs/registers.md`. Bench: `benches/rtl.py`
 (row logic_bench), with the Verilator harness and plant in `tests/rtl/tb_main.cpp` and the Python
-mirror `model/ftl.py`. Figures below name their case of that bench (`python3 benches/rtl.py`, the
+mirror `model/ftl.py`; the same bench compiles `rtl/` in Icarus 13 (`iverilog -g2012`) for the reset
+test, `tests/rtl/tb_reset.sv` (case reset_icarus: reset asserted and released with the three clocks
+running and every other input at 0, every output checked for an x or z bit at each clk_ref edge for
+1 µs; by hand 0 unknown in 400 edges, failure note 319). The decoder's tables are functions of the
+entry's index, as Icarus takes no unpacked array parameter. Figures below name their case of that bench (`python3 benches/rtl.py`, the
 logic bench's plant at tt unless a case names a corner: band table 4.08 GHz + 45-100 MHz steps,
 Kv/f0 0.1525 /V, gm_pump's assist 5.56 uA up and 5.74 uA down into 22.3 pF through R1 = 5 kohm
 (vctrl = C1 + I R1 C1/(C1 + C2) while it flows), vc_monitor at 0.1850/0.4651 V; the other corners'
@@ -96,7 +100,7 @@ Decisions and their reasons:
   from the winner (failure notes 071, 154: a rival that fits as well as the truth may is another
   reading of the same counts, so the read goes to the third window). No direction bit is
   thresholded anywhere. When the two windows' read is refused, a third window 4 assist steps down
-  (54-116 MHz over the corners) is read against window 1 on a second table (SNS_TABLE_B, 438
+  (54-116 MHz over the corners) is read against window 1 on a second table (sns_table_b, 438
   candidates, step 43.75-125 MHz) with the same scoring and the first two tests of the acceptance
   (the rival-fit test there refused more reads and removed no wrong one: failure note 154); the
   read is window 1's. It parts frequencies whose aliases differ by 12.5 MHz with the same slopes at

@@ -62,3 +62,8 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | L3 | the logic bench's plant cannot fail the harmonic, wake or slip checks | the plant captures the harmonic of 400 MHz nearest the ring within 6 MHz whichever it is, restarts the ring at a seeded phase and 0–5 ns delay on every ring_en rise (seeds printed), and saturates vctrl and Kv at 0.50 V; cases capture_n_plus_1, capture_n_minus_1 (no lock on N±1, re-acquisition), wake_random_phase (seed 20261221); planted fault harm_ok_true fails logic_bench (2 failures by hand) | closed |
 | L4 | the harmonic proof allows one stray count | lock_det's HARM_TOL = 4 counts over the running 25 windows (a neighbouring harmonic drifts 25); cases harm_proof_stray_edge and harm_proof_two_stray_edges lock, the neighbour still fails the proof; blk_sa_latch_mult clocks sa_latch from cp_vco's own output stage (63–128 ps edges) at five corners: aperture 2.25–4.08 ps, offset 3σ 21.4–23.9 mV over seeds 1–8, no stray edge in 16 crossings with 1.2 ps rms seeded jitter | closed: the model's latches are sign samplers from a short run of the same kind in the model bench (benches/model_latch.py: aperture 2.27–3.83 ps, offset 3σ 21.4–23.7 mV, delay 14.7–26.5 ps, no stray edge, five corners, build/latchm) |
 | L5 | the power row leaves out what runs locked | the loop bench (benches/model.py --loop) gives each block of the whole loop its own supply sense source and short runs of their own for the q400 sa_latch, vc_monitor, ref_div16 and both cp_mult with en low; power_mw is the sum, power_<block>_mw each; cp_vco's start-up replica is cut by a timer once its filter is precharged (both multipliers with en low 20–45 µW, was 171–385 µW; failure note 171) | closed except the logic's share, which comes with the flow (pending: flow) |
+
+## Findings filed as issues
+| id | finding | covered here by | state |
+|---|---|---|---|
+| I23 | flaxlock_ctrl did not compile in Icarus, so the specification's reset test could not run | the decoder's tables as functions and three enum casts; rtl bench case reset_icarus: 0 unknown outputs in 400 clk_ref edges by hand (failure note 319) | closed |
