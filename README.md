@@ -80,6 +80,10 @@ corners that the row is judged at. Stretch rows gate nothing.
 | logic_violations | ≤ 0 | not measured | — | pending: the OpenROAD flow of the logic is not built |
 <!-- end of results table -->
 
+ripple_jitter is the model's, through the ldo, the pulser and the buffer: the ring's own path from
+vdd through its band and enable lines, which the logic drives from vdd, is not in the model, so
+ripple_jitter leaves it out.
+
 Plots: `docs/plots/tuning.png` (the 32 bands over the usable vctrl, five corners) and
 `docs/plots/drift.png` (ring + ldo + cgm_bias drift over ±5 °C at the channel bands), from the CI run of
 commit 710d8f6 (`make plots`; the ldo has had its minimum load and Cx since, failure notes 300-304,

@@ -154,6 +154,8 @@ the worst points and the bandwidth over parts of the set):
   channel's gain set: ring path Kvdd·PSR·A/(f0·2πf)·|1 − H|, pulser pulser_s_per_v·A·|H|, buffer
   buffer_s_per_v·A, added by magnitude (the pulser's and buffer's are static sensitivities whose
   phase at the ripple frequency is not measured), p-p = 2 × peak; the phasor sum is printed beside.
+  The ring's own path from vdd through its band and enable lines, which the logic drives from vdd,
+  is not in the model, so ripple_jitter leaves it out.
 - lock-in (no row): Kv·R1·Gm·v_peak·τp·f_ref, the frequency the proportional path moves at the
   sampler's peak (about f_c × peak/slope in radians, the architecture's ≈ 1.6·f_c); the least
   over the set, and peak/slope itself; pm_boost_deg, the least margin with 2τp. Edge by edge (on

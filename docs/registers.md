@@ -11,7 +11,7 @@ so that N × 400 MHz = N × 1024.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | 0x0000 | [0] run: 1 powers the loop and acquires (a rise of run starts a cold acquisition at CHANNEL); 0 powers everything down. [1] standby: 1 enters standby once locked, 0 wakes. [2] measure (write-only, reads 0): with run = 0, one decode of the ring's frequency only (bias, multipliers, centring, one decode of the band b holds into FREAD and DECSTAT, then bias and ldo stay on); for test and characterisation |
+| 0x0 | CTRL | rw | 0x0000 | [0] run: 1 powers the loop and acquires (a rise of run starts a cold acquisition at CHANNEL); 0 powers everything down; after run falls, keep it low for at least 15 µs (five times cgm_bias's en delay Rde·Cde at the slow corner) before raising it again: after a shorter power-down vref returns through its 50 µs filter. [1] standby: 1 enters standby once locked, 0 wakes. [2] measure (write-only, reads 0): with run = 0, one decode of the ring's frequency only (bias, multipliers, centring, one decode of the band b holds into FREAD and DECSTAT, then bias and ldo stay on); for test and characterisation |
 | 0x1 | CHANNEL | rw | 14 | [3:0] N, the harmonic: 12, 13 or 14 (4.8, 5.2, 5.6 GHz). A write of 12–14 stores N, sets run and starts an acquisition (re-acquisition if one is running or locked). Any other value is not stored: it raises STATUS.fail with cause RANGE and leaves the loop as it is (a locked loop stays locked) |
 | 0x2 | STATUS | ro, [5] w1c | 0x0000 | [0] lock. [1] lol (high from a loss of lock until lock rises again). [2] fail. [3] trk_exhausted (drift tracking wanted a trk cell past the end; cleared by the next acquisition). [4] harmonic: the 375/425 MHz aliases proved the harmonic at the last acquisition (kept through standby). [5] lol_seen: sticky, set at each rise of lol; write 1 to clear. [6] decode_ok of the last decode. [11:8] state (below). [14:12] fail cause (below) |
 | 0x3 | NSEL | rw | 0x0024 | the nsel table: [1:0] nsel for N = 12, [3:2] for N = 13, [5:4] for N = 14 (gm_pump's design table: 0, 1, 2). The nsel pins follow the entry of the current channel at once |
