@@ -86,13 +86,14 @@
 *   A separate divider from vraw gives the two thresholds (separate so that their filter capacitors
 *   stay out of the amplifier's loop); it also holds Nms's gate tap (Rt2a/Rt2b split Rt2, so
 *   vth_lo and vth_hi keep their fractions of vref).
-*   Random mismatch is not in the block deck: 20 mV/sqrt(nfin) on the two 80-fin inputs is 3.2 mV
-*   sigma at fb, 10.8 mV at vref (A = 3.37; the 80-fin slvt mirror adds less); the core's Nn1/Nn2
-*   offset (3.4 mV sigma) reaches vref as A*K*3.4 = 0.5 mV; the slope term's pair (16 fins, 5 mV
-*   sigma) moves vref by 2.6-4.3 mV: about 11.4 mV (2.2 %) sigma in all, by hand. The slope term's
-*   two offsets also move the slope (scratch operating points with the offsets as sources): the
-*   pair's 5 mV by 0.017-0.036 mV/C at 0 C, Nms's threshold (51 fins, 2.8 mV sigma) by 0.011-0.015
-*   mV/C; about 0.02-0.04 mV/C sigma together, several tens of ppm/C of drift at ss_cold.
+*   Mismatch (benches/mismatch.py, 40 fixed-seed parts, failure note 320): vref sigma 37.5-45.8 mV
+*   over the five corners, not the 11.4 mV of the hand estimate: the core mirror's Npb and Npa and
+*   the PTAT copy No7 (10 fins each) move the core current and its copy, which the slope term turns
+*   into vref (Npb +11/-33 mV at +-1 sigma); then the reference pair and mirror (about 6 mV each) and
+*   Nn1. vreg's +-3 % is not held at 3 sigma, and some parts miss 4.8 or 5.6 GHz (signoff/pending).
+*   The slope term's two offsets also move the slope (scratch operating points with the offsets as
+*   sources): the pair's 5 mV by 0.017-0.036 mV/C at 0 C, Nms's threshold (51 fins, 2.8 mV sigma) by
+*   0.011-0.015 mV/C; about 0.02-0.04 mV/C sigma together, several tens of ppm/C of drift at ss_cold.
 * - Filter: Rf*Cf = 50 us (corner 3 kHz) takes the amplifier's noise and its supply ripple off
 *   vref: supply to vref -67 to -74 dB at 1 MHz in blk_ldo (-20 to -45 dB before the filter, 8-28 dB
 *   less than without the slope term; its path from vdd was not traced further).

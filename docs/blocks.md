@@ -22,9 +22,11 @@ the ff corners get more slope than the ss corners (cgm_bias's header; docs/failu
 | vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1854 / 0.4659 | 0.1808–0.1961 / 0.4544–0.4930 |
 | power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 84–183 |
 | vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.21–0.43 |
-The deck's ptat_mv now prints only the Rb tap's part (7.0–10.1 mV), not the whole slope term. Not
-measured: mismatch (about 11.4 mV σ on vref by hand: the input pair 10.8 at a gain of 3.37, the slope
-term's pair 2.6–4.3, the core's offset 0.5; ±3 % is not held at 3σ); the slope term's offsets move
+The deck's ptat_mv now prints only the Rb tap's part (7.0–10.1 mV), not the whole slope term.
+Mismatch (benches/mismatch.py, 40 fixed-seed parts, by hand on this block, failure note 320): vref σ
+40.6 / 37.5 / 40.5 / 40.0 / 45.8 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold, the core mirror
+(Npb, Npa) and the PTAT copy (No7) first; ±3 % is not held at 3σ and 1-10 parts of 40 a corner miss
+4.8 or 5.6 GHz (rows mismatch_*, on signoff/pending). Not simulated: the slope term's offsets move
 the slope by about 0.02–0.04 mV/°C σ (by hand, scratch operating points), several tens of ppm/°C at
 ss_cold, not simulated. Part of the slope's process dependence comes from Rd1 following rfac, which
 the corners pair with the transistors. The reference amplifier's loop (crossover 65–298 MHz, phase
