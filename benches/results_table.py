@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """results_table: writes the README's table of results from one sign-off run.
 
-Reads the locked rows (signoff/flaxlock.limits.toml), the figures of one `signoff run` (its
+Reads the locked rows (signoff/flaxlock.limits.toml) and the project's own rows (the [[spec]]
+rows of signoff/flaxlock.toml, marked "(own)"), the figures of one `signoff run` (its
 spec/values.csv: row, where, value, unit, netlist) and the project's pending list, and replaces the
 part of README.md between the two marker lines with a table: row, limit, measured worst, its corner,
 state, and the run. A row that the run did not measure is written as not measured, with the reason
@@ -64,6 +65,9 @@ def main():
     args = parser.parse_args()
 
     limits = tomllib.loads((ROOT / "signoff" / "flaxlock.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "flaxlock.toml").read_text()).get("spec", [])
+    own_names = {spec["name"] for spec in own}
+    limits["spec"] = limits["spec"] + own
     values_csv = Path(args.run_dir) / "spec" / "values.csv"
     if not values_csv.exists():
         sys.exit(f"results_table: {values_csv} does not exist")
@@ -82,13 +86,15 @@ def main():
 
     lines = [BEGIN,
              f"Generated from `{shown}` of {args.run}. Worst: the figure nearest its limit over the",
-             "corners that the row is judged at. Stretch rows gate nothing.",
+             "corners that the row is judged at. Stretch rows gate nothing; (own) marks the project's own rows",
+             "(signoff/flaxlock.toml), the rest are the specification's.",
              "",
              "| row | limit | measured worst | corner | state |",
              "|---|---|---|---|---|"]
     for spec in limits["spec"]:
         name = spec["name"]
         label = f"{name} (stretch)" if spec.get("stretch") else name
+        label += " (own)" if name in own_names else ""
         if name in figures:
             value, where, met = worst(spec, figures[name])
             unit = spec.get("unit", "")

@@ -86,7 +86,7 @@
 *   A separate divider from vraw gives the two thresholds (separate so that their filter capacitors
 *   stay out of the amplifier's loop); it also holds Nms's gate tap (Rt2a/Rt2b split Rt2, so
 *   vth_lo and vth_hi keep their fractions of vref).
-*   Mismatch (benches/mismatch.py, 40 fixed-seed parts, failure note 320): vref sigma 37.5-45.8 mV
+*   Mismatch (benches/mismatch.py, 40 fixed-seed parts, CI run of 47f71e0, failure note 320): vref sigma 30.1-45.1 mV
 *   over the five corners, not the 11.4 mV of the hand estimate: the core mirror's Npb and Npa and
 *   the PTAT copy No7 (10 fins each) move the core current and its copy, which the slope term turns
 *   into vref (Npb +11/-33 mV at +-1 sigma); then the reference pair and mirror (about 6 mV each) and

@@ -23,8 +23,8 @@ the ff corners get more slope than the ss corners (cgm_bias's header; docs/failu
 | power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 84–183 |
 | vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.21–0.43 |
 The deck's ptat_mv now prints only the Rb tap's part (7.0–10.1 mV), not the whole slope term.
-Mismatch (benches/mismatch.py, 40 fixed-seed parts, by hand on this block, failure note 320): vref σ
-40.6 / 37.5 / 40.5 / 40.0 / 45.8 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold, the core mirror
+Mismatch (benches/mismatch.py, 40 fixed-seed parts, CI run of commit 47f71e0, failure note 320): vref σ
+40.6 / 30.1 / 39.8 / 39.8 / 45.1 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold, the core mirror
 (Npb, Npa) and the PTAT copy (No7) first; ±3 % is not held at 3σ and 1-10 parts of 40 a corner miss
 4.8 or 5.6 GHz (rows mismatch_*, on signoff/pending). Not simulated: the slope term's offsets move
 the slope by about 0.02–0.04 mV/°C σ (by hand, scratch operating points), several tens of ppm/°C at

@@ -3,20 +3,16 @@
 **What failed.** With the specification's mismatch (a threshold offset of 20 mV sigma for one fin,
 scaled by the root of the fin count) on every transistor of cgm_bias and the ldo, vref, and with it
 vreg, the ring's supply, spreads far more than the hand figure of about 11.4 mV sigma. The bench
-that shows it, benches/mismatch.py (rows mismatch_reach, mismatch_low_3s, mismatch_high_3s), by hand
-on the blocks of this commit, 40 fixed-seed parts a corner (/tmp/mm/b4_tt, b4_ss_hot, b4_ss_cold,
-b4_ff_hot, b5_ff_cold):
+that shows it, benches/mismatch.py (rows mismatch_reach, mismatch_low_3s, mismatch_high_3s), 40
+fixed-seed parts a corner, in the CI run (.ci/run) of commit 47f71e0 on this commit's blocks:
 
-| corner | vref sigma (mV) | mean less nominal (mV) | lowest vref (V) | parts missing 4.8 or 5.6 GHz | band 0 at mean + 3 sigma (GHz) | band 31 at mean - 3 sigma (GHz) |
-|---|---|---|---|---|---|---|
-| tt | 40.6 | -16.9 | 0.361 | 3 | 4.70 | 4.54 |
-| ss_hot | 37.5 | -17.0 | 0.413 | 5 | 4.08 | 4.55 |
-| ss_cold | 40.5 | -18.1 | 0.362 | 10 | 4.33 | 3.61 |
-| ff_hot | 40.0 | -16.6 | 0.388 | 1 | 4.91 | 6.35 |
-| ff_cold | 45.8 | -17.3 | 0.340 | 1 | 5.16 | 4.45 |
-
-The runs of tt to ff_hot were made before the bench kept only solutions with vref = vraw (its
-check against a spurious operating point that Newton found at ff_cold); ff_cold's was made with it.
+| corner | vref sigma (mV) | lowest vref (V) | parts missing 4.8 or 5.6 GHz | band 0 at mean + 3 sigma (GHz) | band 31 at mean - 3 sigma (GHz) |
+|---|---|---|---|---|---|
+| tt | 40.6 | 0.361 | 3 | 4.70 | 4.54 |
+| ss_hot | 30.1 | 0.413 | 3 | 4.02 | 4.96 |
+| ss_cold | 39.8 | 0.362 | 8 | 4.33 | 3.69 |
+| ff_hot | 39.8 | 0.388 | 1 | 4.91 | 6.38 |
+| ff_cold | 45.1 | 0.341 | 1 | 5.16 | 4.55 |
 
 **Cause.** One device at a time at +-1 sigma (`--sensitivity`, tt and ss_cold): the core mirror's
 Npb moves vref by +11 / -33 mV, the PTAT copy No7 by -18 / +9, Npa by -11 / +7, Nn1 by -8 / +6, the
@@ -25,6 +21,15 @@ Nq1/Nq2, Npp1/Npp2 and Npd/Nptl by 2-5 mV each. A mirror error moves the core cu
 into the PTAT string moves va and xs, and the slope term turns a va error into vref at about
 0.6 mV/mV and an xs error into an exponential change of its tail. The hand estimate counted the
 reference pair, Nn1/Nn2 and the slope term's pair only.
+
+**The bench's own failure.** The first bench set BSIM-CMG's delvtrand on the device lines, and
+ngspice's operating point of a part failed or not by chance (at ss_cold, an offset of +1 uV on the
+pass device failed and -1 uV converged; by hand, /tmp/mm/base_ss_cold); a DC sweep of the offsets
+from 0 failed the same way, and at ff_cold one option set converged to a solution with vref 25 mV
+below vraw, which DC does not allow. Fix: the offsets are sources in series with the gates (the
+same drain current), each operating point tries the option sets of OP_OPTIONS in turn (then with
+the nominal solution as nodesets) and keeps only a solution with vref = vraw within 1 mV; op_retries
+counts the extra tries (4-45 a corner of 41 operating points in the CI run of 47f71e0).
 
 **Attempt 1 (not landed).** Every PMOS on pg of the core and its copies (Npa, Npb, No1-No7) a stack
 of four devices with about four times the fins (the W/L of one device a quarter as wide, 16 times
