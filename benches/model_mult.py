@@ -176,15 +176,16 @@ def run_tran(setup, name, body, vectors, step, stop, stats):
     return data
 
 
-def run_tran_until(setup, name, body, vectors, step, stop, condition, stats):
+def run_tran_until(setup, name, body, vectors, step, stop, condition, stats, rshunt=1e12):
     """One transient that ngspice stops early once condition holds (its `stop when`), with
-    pll.run_ngspice's checks; returns {vector: array} up to that point."""
+    pll.run_ngspice's checks and its rshunt (or the one given); returns {vector: array} up to that
+    point."""
     deck, data, log = (setup.dir / f"{name}.{ext}" for ext in ("sp", "dat", "log"))
     data.unlink(missing_ok=True)
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                          f"stop when {condition}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                          f"wrdata {data.name} " + " ".join(vectors), "rusage tranpoints", ".endc"])
-    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method=trap rshunt=1e12\n{control}\n.end\n")
+    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method=trap rshunt={rshunt:g}\n{control}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
@@ -257,12 +258,14 @@ Xcp2 men upb dnb ib2 vc2 vdd 0 cp_pump
 Xf2 vc2 0 cp_filter
 Xv2 men vc2 ib2 clk2 vdd 0 cp_vco
 Cl2 clk2 0 10f
-.options klu chgtol=1e-19 trtol=1
+.options chgtol=1e-19 trtol=1
 """
     # the run stops at the ring's first clk edge (its own `stop when`): the ring's running costs
-    # about 120 time points a nanosecond at this tolerance
+    # about 120 time points a nanosecond at this tolerance. It starts with the bias off, and the
+    # stacked cgm_bias's operating point then needs 10 Gohm on every node (as blk_cp_vco_bias) and
+    # Sparse rather than KLU (failure note 320: it failed at ss_cold without them)
     data = run_tran_until(setup, "mm_start", body, ["v(vc2)", "v(clk2)", "v(xv2.vbf)", "v(xv2.vbd)"], START_STEP,
-                          stop, f"v(clk2) > {0.6 * setup.vdd:.4f}", stats)
+                          stop, f"v(clk2) > {0.6 * setup.vdd:.4f}", stats, rshunt=1e10)
     time = data["time"]
     edges = rising_edges(time, data["v(clk2)"], setup.vdd / 2)
     edges = edges[edges > t_en]
@@ -298,8 +301,9 @@ Xcp2 men upb dnb ib2 vc vdd 0 cp_pump
 Xv2 men vc ib2 clk2 vdd 0 cp_vco
 Cl2 clk2 0 10f
 .ic v(xv2.r1)=0
-.options klu
 """
+    # Sparse, not KLU: with KLU this run stopped at 15 ns at ss_cold on the stacked cgm_bias ("timestep
+    # too small" in the bias core, which sits still), and ran through with Sparse (failure note 320)
     data = run_tran(setup, "mm_vco", body, ["v(clk2)"], VCO_STEP, ends[-1], stats)
     time = data["time"]
     edges = rising_edges(time, data["v(clk2)"], setup.vdd / 2)
@@ -340,8 +344,9 @@ Xcp1 men upb dnb ib1 o1 vdd 0 cp_pump
 Va1 o1 vr 0
 Xcp2 men upb dnb ib2 o2 vdd 0 cp_pump
 Va2 o2 vr 0
-.options klu
 """
+    # Sparse, not KLU: its operating point failed at ff_cold under KLU on the stacked cgm_bias and
+    # converged with Sparse (failure note 320)
     data = run_tran(setup, "mm_pump", body, ["v(vr)", "i(va1)", "i(va2)", "i(vm375)", "i(vm425)"], PUMP_STEP, stop, stats)
     time = data["time"]
     vc = data["v(vr)"]

@@ -10,7 +10,8 @@ cgm_bias block bench: bias currents, constant-gm property, reference, thresholds
 *   voltage) times Rb = cgm_rb*rfac. Constant-gm means this figure does not move with the corner.
 * - vref_v, vref_err_pct (against 0.53 V), vth_lo_v, vth_hi_v.
 * - power_uw: the block's supply power, its six output currents included.
-* - off_ib_na, off_vref_mv: en low (largest output current, vref).
+* - off_ib_na, off_vref_mv: en low, 3.9 us after it fell (over 1 us) from the running state (largest
+*   output current, vref).
 * - start-up: vdd and en ramp together from 0 in 100 ns (transient from zero state):
 *   t_ib_us (ib_pump within 1 % of its final value), t_vref_us (vref within 1 % of its final
 *   value), vref_pp_uv (vref peak-to-peak over the last 0.5 us: no oscillation).
@@ -135,20 +136,30 @@ echo "ib_max_ua = $&imaxu"
 echo "ib_pump_0v2_ua = $&ip02"
 echo "ib_pump_0v5_ua = $&ip05"
 echo "comp_pct = $&cmax"
-* en low
-alter ven dc=0
-op
-let ioff = abs(i(vm1))
-let ioff = (ioff+abs(i(vm2))+abs(ioff-abs(i(vm2))))/2
-let ioff = (ioff+abs(i(vm3))+abs(ioff-abs(i(vm3))))/2
-let ioff = (ioff+abs(i(vm4))+abs(ioff-abs(i(vm4))))/2
-let ioff = (ioff+abs(i(vm5))+abs(ioff-abs(i(vm5))))/2
-let ioff = (ioff+abs(i(vm6))+abs(ioff-abs(i(vm6))))/2
+* en low: a transient from the running state, en falling from 0.1 to 1.1 us, read at 5 us. An
+* operating point with en low fails at the cold corners (every stacked mirror is off, and the nodes
+* inside its stacks have no path but the off devices' leakage), and so did a 10 ns fall at tt (trap)
+* or ss_cold (gear); failure note 320.
+alter @ven[pwl] = [ 0 $vdds 100n $vdds 1100n 0 ]
+tran 1n 5u
+meas tran ioff1 find i(vm1) at=5u
+meas tran ioff2 find i(vm2) at=5u
+meas tran ioff3 find i(vm3) at=5u
+meas tran ioff4 find i(vm4) at=5u
+meas tran ioff5 find i(vm5) at=5u
+meas tran ioff6 find i(vm6) at=5u
+meas tran vroff find v(vref) at=5u
+let ioff = abs(ioff1)
+let ioff = (ioff+abs(ioff2)+abs(ioff-abs(ioff2)))/2
+let ioff = (ioff+abs(ioff3)+abs(ioff-abs(ioff3)))/2
+let ioff = (ioff+abs(ioff4)+abs(ioff-abs(ioff4)))/2
+let ioff = (ioff+abs(ioff5)+abs(ioff-abs(ioff5)))/2
+let ioff = (ioff+abs(ioff6)+abs(ioff-abs(ioff6)))/2
 let ioff = ioff*1e9
-let vroff = v(vref)*1e3
+let vroffm = vroff*1e3
 echo "off_ib_na = $&ioff"
-echo "off_vref_mv = $&vroff"
-alter ven dc=$vdds
+echo "off_vref_mv = $&vroffm"
+alter @ven[pwl] = [ 0 0 100n $vdds ]
 * start-up from the zero state, vdd and en ramped together over 100 ns
 tran 0.2n 2u 0 0.2n uic
 let ip = i(vm1)

@@ -103,7 +103,11 @@ Xcp2 men upb dnb ib2 vcp2 vddm 0 cp_pump
 Xv2 men vc ib2 clk2 vddm 0 cp_vco
 Cl2 clk2 0 10f
 .ic v(xv1.r1)=0 v(xv2.r1)=0
-.options klu method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-16 trtol=1
+* rshunt: 10 Gohm from every node to ground. The start-up runs begin with the bias off, and cgm_bias's
+* stacked mirrors, off, leave their inner nodes no other DC path: that operating point failed at
+* ss_cold and ff_cold without it (failure note 320). At tt, without and with it: f_high_mhz 704.3
+* and 705.0, precharge_ns 199 and 204 (scratch run of this deck without it).
+.options klu method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-16 trtol=1 rshunt=1e10
 .control
 set num_threads=1
 save v(ntm) v(clk1) v(clk2) v(vdd) i(vdd) i(vsm) i(vm375) i(vm425) i(va1) i(va2) v(xv1.vbf) v(xv2.vbf) v(xv1.vbd) v(xv2.vbd) v(xv1.done) v(xv2.done)

@@ -7,30 +7,37 @@ Budgets are the flaxlock architecture's (Main loop budget table, Blocks) and the
 findings where they add one. "tt" is the typical corner; a range is over the corners run.
 Figures a deck does not measure are said to be not measured.
 
-## cgm_bias (34 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (build/w2/final_cgm, on the netlist of this commit)
+## cgm_bias (79 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (build/i22/blk_cgm_bias_*, on the netlist of this commit)
 vref carries a PTAT term whose slope follows the process (design review W2): a small tap of Rb
-(cgm_ktap = 0.041) on the reference input's gate, a gain of 3.37, and a weak-inversion transconductor
-whose tail comes from an slvt sensor (exp(−Vth/nUT): 167 / 276 / 419 nA at ss / tt / ff, 25 °C), so
+(cgm_ktap = 0.041) on the reference input's gate, a gain of 3.42, and a weak-inversion transconductor
+whose tail comes from an slvt sensor (exp(−Vth/nUT): 172 / 269 / 395 nA at ss / tt / ff, 25 °C), so
 the ff corners get more slope than the ss corners (cgm_bias's header; docs/failures/090, 160-162).
+The core mirror and its copies, Nn1/Nn2 and the reference amplifier's pair and mirror are stacks of
+four, for matching (failure note 320).
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
-| gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.905 | 1.890–1.905 |
-| vref at the corner (V) | 0.53 ± 3 % at 25 °C, with the slope | 0.5310 | 0.5179–0.5619 |
-| vref at 25 °C, the corner's process and vdd (V) | 0.53 ± 3 % | 0.5310 | 0.5281–0.5338 |
-| vref slope (mV/°C) | about +0.3, following the process (W2) | 0.388 | 0.240 (ss_hot)–0.427 (ff_hot) |
-| ib_pump slope (%/°C) | — | 0.327 | 0.255–0.359 |
-| vth_lo / vth_hi (V) | 0.185 / 0.465 | 0.1854 / 0.4659 | 0.1808–0.1961 / 0.4544–0.4930 |
-| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 84–183 |
-| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | 0.30 | 0.21–0.43 |
-The deck's ptat_mv now prints only the Rb tap's part (7.0–10.1 mV), not the whole slope term.
-Mismatch (benches/mismatch.py, 40 fixed-seed parts, CI run of commit 47f71e0, failure note 320): vref σ
-40.6 / 30.1 / 39.8 / 39.8 / 45.1 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold, the core mirror
-(Npb, Npa) and the PTAT copy (No7) first; ±3 % is not held at 3σ and 1-10 parts of 40 a corner miss
-4.8 or 5.6 GHz (rows mismatch_*, on signoff/pending). Not simulated: the slope term's offsets move
-the slope by about 0.02–0.04 mV/°C σ (by hand, scratch operating points), several tens of ppm/°C at
-ss_cold, not simulated. Part of the slope's process dependence comes from Rd1 following rfac, which
-the corners pair with the transistors. The reference amplifier's loop (crossover 65–298 MHz, phase
-margin ≥ 56° at ff_cold) is from a scratch loop-break deck that is not committed.
+| gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.951 | 1.941–1.951 |
+| vref at the corner (V) | 0.53 ± 3 % at 25 °C, with the slope | 0.5304 | 0.5168–0.5602 |
+| vref at 25 °C, the corner's process and vdd (V) | 0.53 ± 3 % | 0.5304 | 0.5270–0.5345 |
+| vref slope (mV/°C) | about +0.3, following the process (W2) | 0.391 | 0.257 (ss_hot)–0.412 (ff_hot) |
+| ib_pump slope (%/°C) | — | 0.330 | 0.259–0.361 |
+| vth_lo / vth_hi (V) | 0.415 / 0.811 of vref (failure note 250) | 0.2201 / 0.4302 | 0.2145–0.2325 / 0.4191–0.4543 |
+| output current change, pin 0.2 to 0.5 V (comp_pct, %) | — | 5.6 | 5.4–6.3 |
+| power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 82–185 |
+| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | **0.32** | 0.22–0.45 |
+The deck's ptat_mv prints only the Rb tap's part (7.1–10.2 mV), not the whole slope term. vref's
+start-up is 0.02–0.03 µs slower than with single-device mirrors (0.30 µs at tt before the stacks).
+Mismatch (benches/mismatch.py, 40 fixed-seed parts a corner, build/i22/mismatch_*): vref σ 10.2 / 7.1 /
+9.9 / 14.4 / 13.0 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold (30.1–45.1 with single 10-fin
+mirrors, failure note 320); no part misses 4.8 or 5.6 GHz (rows mismatch_*). vreg's ±3 % at 25 °C is
+still not held at 3σ (budget-vref-mismatch on signoff/pending). Not simulated on the stacks: the slope
+term's offsets move the slope (about 0.02–0.04 mV/°C σ by hand before them, several tens of ppm/°C at
+ss_cold). Part of the slope's process dependence comes from Rd1 following rfac, which the corners pair
+with the transistors. The reference amplifier's loop: after a 20 nA step drawn from fb, vraw
+overshoots its final move by 2.5 / 0 / 4.3 / 0 / 6.3 % at tt / ss_hot / ss_cold / ff_hot / ff_cold
+(scratch decks, build/i22/scratch; 11.5 / 0 / 19.6 / 0 / 38.1 % with the single devices before the
+stacks). Cff across Rd1 does that: without it the stacked pair's gate capacitance on fb made the
+amplifier oscillate at tt, ss_cold and ff_cold (vraw 30–61 mV peak to peak).
 
 ## ldo (10 devices): blk_ldo at five corners (`signoff sim signoff/flaxlock.toml blk_ldo --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, run folder build/ldo/blk_after212, working tree of 2026-12-21, with its cgm_bias)
 With the real cgm_bias on the same supply; load: 4 mA plus a 5.6 GHz pulse train (0.7 pC a cycle),
@@ -47,6 +54,8 @@ the dropout copy 6 mA (the ring draws 3.6 mA at ss, 4.6 mA at tt, 5.9 mA at ff_c
 | quiescent (µW) | 500 | 269 | 266 | 195 | 447 | 321 |
 | Zout at 100 kHz / largest to 1 GHz (Ω) | no peaking | 0.46/1.31 | 0.93/2.07 | 0.42/1.27 | 0.85/1.81 | 0.39/1.15 |
 | vreg in standby, ring stopped (V) (standby deck of benches/model_acq_blocks.py, build/ldo/lk_final_*) | regulated | 0.5388 | 0.5949 | 0.5307 | 0.6026 | 0.5237 |
+On the stacked cgm_bias of failure note 320 (build/i22/blk_ldo_*): vreg within 3 mV of the table's, PSRR
+at ss_hot 0.2–0.9 dB lower (margin to the mask 4.4 dB there), the other corners within 0.4 dB.
 Output capacitor 1 nF, ideal. Cx (10 pF) in series with Rx: Rx sets the gain above 2.2–5 MHz only, so the
 amplifier keeps its DC gain (about 20) and the pass gate can reach vdd when the load is gone; Zout rises from
 its DC value to the level it held flat before (1.30 Ω tt, 2.08 Ω ss_hot) and no higher. The phase margins
@@ -320,41 +329,48 @@ points move up by about 15–25 mV (425 MHz near 0.24 V at ss_hot). The start-up
 docs/failures/059 (its switch an NMOS alone since docs/failures/101) is now cut by a timer on the
 bias pin after its precharge (docs/failures/171); with en low the block draws 1 × ib.
 
-## cp_vco on the real bias: blk_cp_vco_bias at each corner (working tree of 2026-12-21, build/l1/cpvb_run8.log)
-Run: `signoff sim CONFIG blk_cp_vco_bias --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` (CONFIG:
-signoff/flaxlock.toml with the bench added; runs in build/signoff/l1-1x.sim.blk_cp_vco_bias). The
+## cp_vco on the real bias: blk_cp_vco_bias at each corner (build/i22/blk_cp_vco_bias_*, on the netlist of this commit)
+Run: `signoff sim signoff/flaxlock.toml blk_cp_vco_bias --corner C -j 1` for each corner. The
 transistor cgm_bias at the corner; each multiplier's pin (ib_m375, ib_m425: design review L1) ends
 in its own cp_pump and feeds its own cp_vco (Nfol 384 and the replica timer: docs/failures/170,
 171). Start-up in rtl/seq.sv's order: the bias's en at 10 ns, both multipliers' en T_BIAS = 300 ns
 later; the pumps in 10 ns steps of UP alone and DN alone from 30 ns after that (docs/failures/172).
-Both pins and both VCOs read the same to 0.01 %; the table gives the ×17 one's.
+Both pins and both VCOs read the same to 0.01 %; the table gives the ×17 one's. The deck puts
+10 GΩ on every node (the stacked cgm_bias's operating point with the bias off, failure note 320).
 
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| ib at each pin, into cp_pump's diode (µA) | — | 9.50 | 9.86 | 7.34 | 14.60 | 10.82 |
-| f at vctrl 0.10 V (MHz) | ≤ 300 | 143.2 | 155.5 | 105.3 | 232.4 | 159.7 |
-| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 260.5 / 385.9 / 502.7 | 248.1 / 345.0 / 437.8 | 209.6 / 323.9 / 430.3 | 356.5 / 483.2 / 602.2 | 300.4 / 448.7 / 582.2 |
-| f at 0.50 V (MHz) | ≥ 550 | 704.8 | 676.3 | 588.4 | 903.7 | 766.0 |
-| Kv 0.15–0.25 V (MHz/V) | — | 2422 | 1897 | 2207 | 2457 | 2817 |
-| pump UP / DN at 0.30 V (µA) | 2 × ib | 18.62 / 18.62 | 19.00 / 19.26 | 14.06 / 14.35 | 29.34 / 28.63 | 21.57 / 21.23 |
-| pump UP / DN at 0.15 V; at 0.50 V (µA) | UP = DN ± 5 % | 18.8 / 17.5; 17.4 / 19.1 | 19.3 / 17.6; 16.5 / 19.7 | 14.2 / 13.6; 13.1 / 14.6 | 29.8 / 26.2; 27.4 / 29.6 | 21.8 / 20.0; 20.3 / 21.9 |
-| largest \|UP/DN − 1\|, 0.15–0.50 V (%) | ≤ 5 | **8.7** | **16.3** | **10.6** | **13.7** | **8.9** |
-| both multipliers' vdd, VCOs at 0.50 V (mW) | ≤ 0.8 each | 1.038 | 0.927 | 0.733 | **1.712** | 1.283 |
-| ib within 1 % after the bias's en (ns) | — | 24 | 30 | 38 | 13 | 17 |
-| bias filter within 2 mV after the bias's en (ns) | before the multipliers' en | 191 | 284 | 289 | 116 | 121 |
-| bias filter's error at the multipliers' en (mV) | ≤ 2 | 0.55 | 1.61 | 1.58 | 0.65 | 0.43 |
-| ring 100 ns after en against its steady f at 0.50 V (%) | — | −0.59 | −0.78 | −1.60 | −0.41 | −0.52 |
-| replica cut by the timer after the bias's en (ns) | after the precharge | 778 | 830 | 1209 | 391 | 577 |
-| both multipliers' vdd with en low, after the timer (µW) | leakage, or counted (L5) | 27.5 | 27.0 | 20.2 | 44.9 | 33.1 |
-| the same before the timer (operating point, build/l1/cpvb_run1.log) (µW) | — | 235 | 230 | 171 | 385 | 284 |
-| bias filter 2 µs after the bias's en, multipliers off (mV from final) | — | 0.49 | 0.88 | 0.50 | 0.56 | 0.36 |
+| ib at each pin, into cp_pump's diode (µA) | — | 9.49 | 9.87 | 7.29 | 14.72 | 10.86 |
+| f at vctrl 0.10 V (MHz) | ≤ 300 | 143.2 | 155.8 | 104.8 | 234.1 | 160.4 |
+| f at 0.15 / 0.20 / 0.25 V (MHz) | — | 260.6 / 386.0 / 502.8 | 248.5 / 345.4 / 438.2 | 208.9 / 323.2 / 429.4 | 358.4 / 485.3 / 604.3 | 301.2 / 449.7 / 583.4 |
+| f at 0.50 V (MHz) | ≥ 550 | 705.0 | 676.8 | 586.7 | 907.1 | 768.1 |
+| Kv 0.15–0.25 V (MHz/V) | — | 2423 | 1897 | 2204 | 2459 | 2822 |
+| pump UP / DN at 0.30 V (µA) | 2 × ib | 18.59 / 18.59 | 19.02 / 19.27 | 13.97 / 14.25 | 29.56 / 28.85 | 21.64 / 21.30 |
+| pump UP / DN at 0.15 V; at 0.50 V (µA) | UP = DN ± 5 % | 18.8 / 17.5; 17.4 / 19.1 | 19.3 / 17.7; 16.5 / 19.7 | 14.1 / 13.5; 13.0 / 14.5 | 30.0 / 26.4; 27.6 / 29.8 | 21.9 / 20.1; 20.4 / 22.0 |
+| largest \|UP/DN − 1\|, 0.15–0.50 V (%) | ≤ 5 | **8.7** | **16.3** | **10.5** | **13.7** | **8.9** |
+| both multipliers' vdd, VCOs at 0.50 V (mW) | ≤ 0.8 each | 1.038 | 0.928 | 0.730 | **1.724** | 1.289 |
+| ib within 1 % after the bias's en (ns) | — | 80 | 75 | 107 | 300 | 300 |
+| bias filter within 2 mV after the bias's en (ns) | before the multipliers' en | 204 | **not by en** | 299 | 124 | 126 |
+| bias filter's error at the multipliers' en (mV) | ≤ 2 | 0.67 | **2.01** | 1.95 | 0.75 | 0.53 |
+| ring 100 ns after en against its steady f at 0.50 V (%) | — | −0.68 | −0.94 | −1.95 | −0.46 | −0.61 |
+| replica cut by the timer after the bias's en (ns) | after the precharge | 787 | 840 | 1227 | 394 | 580 |
+| both multipliers' vdd with en low, after the timer (µW) | leakage, or counted (L5) | 27.5 | 27.0 | 20.0 | 45.2 | 33.2 |
+| the same before the timer (operating point of the single-device bias, build/l1/cpvb_run1.log) (µW) | — | 235 | 230 | 171 | 385 | 284 |
+| bias filter 2 µs after the bias's en, multipliers off (mV from final) | — | 0.59 | 1.00 | 0.61 | 0.66 | 0.45 |
 
+At ff_hot and ff_cold "ib within 1 %" reads 300 ns because of one time point: the multipliers'
+en kicks the pins by 1.00 % at 310 ns; the current itself is within 1 % from 46 ns after the bias's
+en (ff_hot, the deck rerun with the pins' currents written out, build/i22/scratch/cpvb_ff_hot). The
+stacked cgm_bias starts slower than the single-device one (ib within 1 % 24-38 ns after en before,
+75-107 ns now at tt and ss; failure note 320: its core nodes carry about 16 times the gate area),
+so the bias filter's precharge ends 10-16 ns later and at ss_hot it misses the multipliers' en by
+0.01 mV.
 300–550 MHz is covered at every corner on the real bias; the top is closest at ss_cold (7 %). With
 Nfol 256 it was not: 308.1 MHz at 0.10 V at ff_hot (docs/failures/170). The lock points sit at
 0.16–0.25 V (read linearly between the points). Open: the pump's UP/DN match at the ends of 0.15–0.50 V (within 2.5 % at 0.30 V), and
 a multiplier's draw at ff_hot, about 0.86 mW, since the ring's source is 85 × ib at every vctrl
-(docs/failures/173). The precharge at ss ends 11–16 ns before the multipliers' en at T_BIAS =
-0.3 µs. With en low the multipliers now draw 2 × ib each (bias diode, pump copy) besides ib itself,
+(docs/failures/173). The precharge at ss ends at or just after the multipliers' en at T_BIAS =
+0.3 µs (budget-bias-start on signoff/pending). With en low the multipliers now draw 2 × ib each (bias diode, pump copy) besides ib itself,
 which cgm_bias's power counts. With the multipliers' en at 0.5 µs instead (`--at tmen=510n`, ff_hot,
 build/l1/cpvb_t510_ffhot.log), so that the timer has cut the replica 119 ns before it, the filter is
 0.63 mV off at en and the ring 100 ns later runs 0.41 % below its steady 0.50 V figure. Not run:
