@@ -32,7 +32,7 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 
 | id | case | held for the plan? | covered here by | state |
 |---|---|---|---|---|
-| C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | rtl bench, centring cases from 0 V, both rails and vdd, and at each corner's pump; blk_centring at five corners on the transistor cgm_bias, gm_pump (3 ib/4 assist), loop_filter and vc_monitor from 0 V and the upper rail: −6.2 to +2.2 mV from the middle, −10.1 mV at ff_cold from the rail (build/gm); the model's cold start from every band code and from vctrl 0 V, 0.15 V, 0.50 V and vdd (model/acquire.py): cold_start met at tt, ss_cold, ff_hot, ff_cold (9.3–10.4 µs), 19.68 µs at ss_hot, by hand on the model bench's block runs of the working tree of 2026-12-21 (build/stby, build/acq, build/lead/acqcheck), before the CI run of this commit | closed for the centring; the cold_start row is open at ss_hot (pending) |
+| C1 | nothing centres vctrl before the band is chosen, so a decode at the discharged filter (0 V) or at a rail can lock outside the usable range | held: no port or state presets vctrl, and vc_monitor only reports 10 % and 90 % | rtl bench, centring cases from 0 V, both rails and vdd, and at each corner's pump; blk_centring at five corners on the transistor cgm_bias, gm_pump (3 ib/4 assist), loop_filter and vc_monitor from 0 V and the upper rail: −6.2 to +2.2 mV from the middle, −10.1 mV at ff_cold from the rail (build/gm); the model's cold start from every band code and from vctrl 0 V, 0.15 V, 0.50 V and vdd (model/acquire.py): cold_start met at tt, ss_cold, ff_hot, ff_cold (9.3–10.4 µs), 19.68 µs at ss_hot, by hand on the model bench's block runs of the working tree of 2026-12-21 (build/stby, build/acq, build/lead/acqcheck), before the CI run of this commit | closed: the cold_start row is met at every corner in the CI run of a1002e2 (10.56–11.92 µs) |
 | C2 | drift tracking runs out after three quarter-steps and never steps a band | held: 11 MHz of room plus 37 MHz of trk against 84 MHz of drift at 150 ppm/°C; the ring measured here drifts faster (−510 to −600 ppm/°C), which makes it worse | docs/logic.md C2: trk's starting value defined; the model's locked 0 → 100 → 0 °C and 100 → 0 → 100 °C sweeps (model/standby.py, the oscillator's f(T) measured at five temperatures by the model bench, drift_trk's rule mirrored): lol 0, largest phase error 0.013–0.035 ps, trk never left mid-travel (the oscillator drifts −69 to +59 ppm/°C), at five corners by hand on the model bench's block runs of the working tree of 2026-12-21 (build/stby, build/acq, build/lead/acqcheck), before the CI run of this commit | closed for the sweep; the band-and-trk exchange while locked (a slew-limited bank) is not built (pending: review-C2) |
 | C3 | 6175 and 6575 MHz read alike once direction bits near fs/2 are ignored | held: both alias to 175, 175 and 200 MHz; the deciding aliases lie 12.5 MHz from fs/2 | rtl bench: the decoder scores 350 candidates against both windows; the pairs 5575/6425, 2650/4150, 6175/6575, 2987.5/3387.5 MHz under all sign patterns of ±5 MHz alias errors: 512 of 512 right, none refused, none wrong; 2650 MHz against 9037.5 MHz (12.5 MHz apart at every clock, same slopes) is read at all 8 sample phases with a third window 4 assist steps down, taken after a refused read (docs/failures/071, 150); a wrong read of 9575 MHz as 3170 MHz with a 13.5–16 MHz step (docs/failures/153) is closed: the two-window read is refused when the best rival also fits within the tolerance, and the third window decides (case decode_9575_small_step, 12 of 12 right; docs/failures/154) | closed for the logic; open: ftlread's cases on transistors (pending) |
 | C4 | supply ripple and noise reach the ring through vref | held for the plan (cgm_bias's entries were "—") | blk_ldo with the real cgm_bias driving vref and ib from the same rippled supply: 5 mV at 5 MHz gives 14.7–29.9 µV on vreg (0.36 MHz at 12 GHz/V at worst), PSR mask met with 9.5 dB margin or more, noise 2.3–2.4 nV/√Hz with the bias's noise included (blk_ldo, five corners) | fixed: cgm_bias filters vref (50 µs), and the ldo's deck measures PSR and noise this way |
