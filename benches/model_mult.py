@@ -262,8 +262,9 @@ Cl2 clk2 0 10f
 """
     # the run stops at the ring's first clk edge (its own `stop when`): the ring's running costs
     # about 120 time points a nanosecond at this tolerance. It starts with the bias off, and the
-    # stacked cgm_bias's operating point then needs 10 Gohm on every node (as blk_cp_vco_bias) and
-    # Sparse rather than KLU (failure note 320: it failed at ss_cold without them)
+    # stacked cgm_bias's operating point then needs 10 Gohm on every node, as blk_cp_vco_bias (it
+    # failed at ss_cold without it; failure note 320). It runs under Sparse, as mm_vco and mm_pump,
+    # whose KLU runs stopped on this bias
     data = run_tran_until(setup, "mm_start", body, ["v(vc2)", "v(clk2)", "v(xv2.vbf)", "v(xv2.vbd)"], START_STEP,
                           stop, f"v(clk2) > {0.6 * setup.vdd:.4f}", stats, rshunt=1e10)
     time = data["time"]

@@ -33,8 +33,10 @@ counts the extra tries (4-45 a corner of 41 operating points in the CI run of 47
 
 **Fix (attempt 1).** Every PMOS on pg of the core and its copies (Npa, Npb, No1-No7) a stack
 of four devices with about four times the fins (the W/L of one device a quarter as wide, 16 times
-the area), each copy's fins chosen so that its pin current stays within 1 % of the single-device
-mirror's at every corner (ib_pump within +-0.6 %); Nn1, Nn2 stacks of four (Rb 5.755 kohm for their
+the area), each copy's fins chosen for its former pin current (in blk_cgm_bias, against the
+single-device block: ib_pump +0.9 to +1.4 %, ib_sspd -1.0 to -2.5 %, the other four -0.8 to +0.7 %
+over the five corners; build/i22/blk_cgm_bias_* against build/i22/head_blk_cgm_bias_*, the block of
+006061d); Nn1, Nn2 stacks of four (Rb 5.755 kohm for their
 slope factor); the reference pair and mirror (Nva, Nvb, Nvm1, Nvm2) stacks of four of 320 fins. The
 stacked No7 copies the core current PTAT, where the single device's copy fell with temperature, so
 the slope term was refitted (Rsa 20.94 k, Rsb 14.39 k, Rt2a 14.28 k, Rt2b 69.67 k, Rdeg 30.2 k, Rd2
@@ -63,12 +65,17 @@ follow before the benches ran on it:
    And the model bench's mm_vco run stopped at 15 ns at ss_cold under KLU with the core sitting
    still; it runs through with Sparse, which it now uses (so did the same deck with Nn2 a single
    320-fin device under KLU, while three other variants of the stacks stopped at 4.6 ns: KLU's
-   failures on this block look like chance, not one device).
+   failures on this block look like chance, not one device). Its mm_pump run's operating point
+   failed at ff_cold under KLU and converged under Sparse, which it now uses too; its mm_start run,
+   which starts with the bias off, failed its operating point at ss_cold as blk_cp_vco_bias did and
+   now carries rshunt=1e10 (and Sparse, as the other two).
 
 **Runs on the fix** (`signoff sim signoff/flaxlock.toml BENCH --corner C -j 1`, run folders
 build/i22/BENCH_C, working tree of this commit; all but blk_cgm_bias and the model bench ran before
-the .nodeset on pg was added, which leaves blk_cgm_bias's figures as they were to the last digit;
-the CI run of the commit is in the README):
+the .nodeset on pg was added, which leaves blk_cgm_bias's figures as they were to the last digit.
+The CI run (.ci/run) of commit a1002e2 gave the same figures for the mismatch and model benches'
+rows, and within 0.34 dB (ref_spur), 0.03 points (model_match) and 0.1 % (tuning, ff_cold) for
+the tuning and loop benches, which ran here before the .nodeset; the README's table is that run's):
 
 | corner | vref sigma (mV) | lowest vref (V) | parts missing 4.8 or 5.6 GHz | band 0 at mean + 3 sigma (GHz) | band 31 at mean - 3 sigma (GHz) |
 |---|---|---|---|---|---|
