@@ -18,12 +18,20 @@ supply, so its mismatch moves every band at once.
 2. The ring (band 0 at vctrl 0.150 V, band 31 at 0.500 V: the tuning bench's range ends; trk at
    mid-travel, trk_fast low) with the real out_buffer (20 fF on ckp and ckn, 3 fF on the taps) on
    an ideal vreg stepped over VREG_POINTS levels (for the low end from 20 mV below the nominal
-   vreg to 10 mV past the highest part and the mean + 3 sigma; for the high end from 10 mV below
-   the lowest part and the mean - 3 sigma to 20 mV above the nominal); DWELL a level, the frequency
-   the mean rate of the rising zero crossings of outp - outn over the level's last WINDOW. Each part's range ends are interpolated (linear) at its
+   vreg to 10 mV past the highest part, the mean + 3 sigma_hi and the fixed cases; for the high end
+   from 10 mV below the lowest part, the mean - 3 sigma_hi and the cases to 20 mV above the
+   nominal; either end's levels reach 10 mV past a case on the other side of the nominal too);
+   DWELL a level, the frequency the mean rate of the rising zero crossings of outp - outn over the
+   level's last WINDOW. Each part's and case's range ends are interpolated (linear) at its
    vreg. A common vreg shift scales every band alike, so the overlap of adjacent bands (the tuning
    bench's band_overlap, a ratio) holds and every channel is reached when the range ends reach
    4.8 and 5.6 GHz.
+3. Two fixed cases (CASES), offsets on the slope term's seven devices of cgm_bias only, nothing
+   elsewhere: two parts of another draw that held vraw at the supply at ff_hot through the feedback
+   from vraw to the slope term's sensor. Each case's offset is the gate-referred offset of the named
+   device; where the block builds that device as a stack (members NAME1..NAMEk), every member gets
+   it, so that the stack's gate sees the same offset. Each case's range ends are read on its own
+   vreg from the same ring runs (their levels include it).
 
 Prints, at the corner:
   samples                     parts drawn
@@ -32,9 +40,16 @@ Prints, at the corner:
                               over the parts: the standard deviation and the mean less the nominal
   vref_min_v, vref_max_v
   f_low_nom_ghz, f_high_nom_ghz   the range's ends at the nominal vreg (ideal source)
-  f_low_3s_ghz                band 0 at 0.150 V with vreg at its mean + 3 sigma (the range's low end
-                              on a part whose vreg is high): max 4.8 GHz
-  f_high_3s_ghz               band 31 at 0.500 V with vreg at its mean - 3 sigma: min 5.6 GHz
+  vreg_sigma_hi_mv            the one-sided 95 % upper confidence bound of vreg's sigma from the
+                              parts (chi-square with samples - 1 degrees of freedom): the sigma that
+                              the 3 sigma figures use, so that the parts' sampling error cannot hide a
+                              miss (a sigma from 40 parts is within about -18 / +23 % at 95 %)
+  f_low_3s_ghz                band 0 at 0.150 V with vreg at its mean + 3 sigma_hi (the range's low
+                              end on a part whose vreg is high): max 4.8 GHz
+  f_high_3s_ghz               band 31 at 0.500 V with vreg at its mean - 3 sigma_hi: min 5.6 GHz
+  case_<c>_vref_v, case_<c>_vreg_v, case_<c>_f_low_ghz, case_<c>_f_high_ghz
+                              each fixed case's operating point and range ends on its vreg
+  case_misses                 fixed cases whose range misses 4.8 or 5.6 GHz: 0
   f_low_worst_ghz, f_high_worst_ghz   the highest low end and the lowest high end over the parts
   reach_misses                parts whose range misses 4.8 or 5.6 GHz: 0 (a level at which the ring
                               does not run reads 0 GHz, with a note)
@@ -61,7 +76,7 @@ SAMPLES = 40               # parts a corner (fixed seeds 1..SAMPLES)
 SIGMA_1FIN_V = 0.020       # the specification's threshold offset for one fin
 LOAD_A = 4e-3              # vreg's load: the ring's draw at 5.6 GHz (blk_ldo's model)
 MM_BLOCKS = ("cgm_bias", "ldo")
-VREG_POINTS = 9            # ring levels of vreg at each range end
+VREG_POINTS = 13           # ring levels of vreg at each range end
 T_START = 5e-9             # ring and buffer settle from the operating point
 DWELL = 1.5e-9             # one vreg level
 WINDOW = 1.0e-9            # its measured part: 4.4 periods at 4.4 GHz
@@ -70,6 +85,15 @@ EDGE = 20e-12
 ENDS = {"low": (0, 0.150), "high": (31, 0.500)}   # the tuning bench's range ends: (band, vctrl)
 F_LOW_MAX = 4.8e9
 F_HIGH_MIN = 5.6e9
+SIGMA_CONFIDENCE = 0.95    # vreg_sigma_hi_mv: one-sided upper confidence bound of sigma
+
+# Fixed cases: gate-referred offsets (mV, V(inner gate) - V(gate net)) on cgm_bias's slope term,
+# nothing elsewhere. Two parts of another draw at ff_hot that read vref 0.70 V (vraw at the supply)
+# on the block before the sensor's gate left vraw's tap (docs/failures/321).
+CASES = {
+    "a": {"Nms": -2.45, "Npd": -1.88, "Nptl": -2.22, "Npp1": +1.59, "Npp2": +16.31, "Nq1": -5.87, "Nq2": +11.95},
+    "b": {"Nms": -0.71, "Npd": +10.44, "Nptl": +2.32, "Npp1": -0.47, "Npp2": -4.36, "Nq1": -4.87, "Nq2": +18.32},
+}
 
 
 def subckt_text(setup, name):
@@ -95,6 +119,47 @@ def devices(text):
                 raise pll.BenchError(f"no nfin on the device line: {line.strip()}")
             out.append((line.split()[0], int(fins[1])))
     return out
+
+
+def case_offsets(case, fins):
+    """{device: volts} of one fixed case on cgm_bias's devices: the named device, or each member
+    NAME1..NAMEk of the stack that builds it. A name that matches neither is a BenchError."""
+    names = [device for device, _ in fins]
+    out = {}
+    for name, millivolts in CASES[case].items():
+        members = [name] if name in names else [d for d in names if re.fullmatch(re.escape(name) + r"\d", d)]
+        if not members:
+            raise pll.BenchError(f"case {case}: cgm_bias has no device {name} and no stack {name}1..")
+        for device in members:
+            out[device] = millivolts * 1e-3
+    return out
+
+
+def sigma_upper(values):
+    """The one-sided SIGMA_CONFIDENCE upper bound of the standard deviation of values (chi-square
+    with n - 1 degrees of freedom; the quantile by bisection on the regularised gamma function)."""
+    n = len(values)
+    dof = n - 1
+    s = float(np.std(values, ddof=1))
+    # P(chi2_dof <= q) = 1 - SIGMA_CONFIDENCE
+    from math import lgamma, exp, log
+    def cdf(q):   # regularised lower incomplete gamma P(dof/2, q/2), by its series
+        a, x = dof / 2, q / 2
+        term = total = 1.0 / a
+        k = 1
+        while term > total * 1e-15:
+            term *= x / (a + k)
+            total += term
+            k += 1
+        return exp(-x + a * log(x) - lgamma(a)) * total
+    lo, hi = 1e-9, float(dof)
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if cdf(mid) < 1 - SIGMA_CONFIDENCE:
+            lo = mid
+        else:
+            hi = mid
+    return s * np.sqrt(dof / lo)
 
 
 def draw(part, block, device, nfin):
@@ -314,11 +379,21 @@ def main():
         retries += one[2] - 1
     vref, vreg = np.array(vref), np.array(vreg)
     mean, sigma = float(np.mean(vreg)), float(np.std(vreg, ddof=1))
-    lo3, hi3 = mean - 3 * sigma, mean + 3 * sigma
+    sigma_hi = sigma_upper(vreg)
+    lo3, hi3 = mean - 3 * sigma_hi, mean + 3 * sigma_hi
+    cases = {}
+    for case in CASES:
+        one = run_op(setup, f"op_case_{case}", op_body(setup, texts, {"cgm_bias": case_offsets(case, fins["cgm_bias"])}), start)
+        cases[case] = one[:2]
+        retries += one[2] - 1
+    case_vreg = [one[1] for one in cases.values()]
 
-    # each end's levels: from just past the nominal vreg to past the worst part and the 3 sigma point
-    levels = {"low": np.linspace(vreg_nom - 0.02, max(hi3, float(vreg.max())) + 0.01, VREG_POINTS),
-              "high": np.linspace(min(lo3, float(vreg.min())) - 0.01, vreg_nom + 0.02, VREG_POINTS)}
+    # each end's levels: from just past the nominal vreg to past the worst part, the 3 sigma point
+    # and the cases
+    levels = {"low": np.linspace(min([vreg_nom - 0.02] + [v - 0.01 for v in case_vreg]),
+                                 max([hi3, float(vreg.max())] + case_vreg) + 0.01, VREG_POINTS),
+              "high": np.linspace(min([lo3, float(vreg.min())] + case_vreg) - 0.01,
+                                  max([vreg_nom + 0.02] + [v + 0.01 for v in case_vreg]), VREG_POINTS)}
     stats = []
     curves = {end: ring_curve(setup, end, levels[end], stats) for end in ENDS}
     at = {end: (lambda v, end=end: float(np.interp(v, levels[end], curves[end]))) for end in ENDS}
@@ -337,6 +412,7 @@ def main():
     pll.figure("vreg_nom_v", vreg_nom)
     pll.figure("vref_sigma_mv", float(np.std(vref, ddof=1)) * 1e3)
     pll.figure("vreg_sigma_mv", sigma * 1e3)
+    pll.figure("vreg_sigma_hi_mv", sigma_hi * 1e3)
     pll.figure("vref_mean_shift_mv", (float(np.mean(vref)) - vref_nom) * 1e3)
     pll.figure("vreg_mean_shift_mv", (mean - vreg_nom) * 1e3)
     pll.figure("vref_min_v", float(vref.min()))
@@ -348,6 +424,15 @@ def main():
     pll.figure("f_low_worst_ghz", float(f_low_parts.max()) / 1e9)
     pll.figure("f_high_worst_ghz", float(f_high_parts.min()) / 1e9)
     pll.figure("reach_misses", misses)
+    case_misses = 0
+    for case, (case_vref, case_vreg_v) in cases.items():
+        f_low, f_high = at["low"](case_vreg_v), at["high"](case_vreg_v)
+        case_misses += int(f_low > F_LOW_MAX or f_high < F_HIGH_MIN)
+        pll.figure(f"case_{case}_vref_v", case_vref)
+        pll.figure(f"case_{case}_vreg_v", case_vreg_v)
+        pll.figure(f"case_{case}_f_low_ghz", f_low / 1e9)
+        pll.figure(f"case_{case}_f_high_ghz", f_high / 1e9)
+    pll.figure("case_misses", case_misses)
     pll.figure("op_retries", retries)
     pll.simulation_figures(stats)
 
