@@ -88,8 +88,8 @@ F_HIGH_MIN = 5.6e9
 SIGMA_CONFIDENCE = 0.95    # vreg_sigma_hi_mv: one-sided upper confidence bound of sigma
 
 # Fixed cases: gate-referred offsets (mV, V(inner gate) - V(gate net)) on cgm_bias's slope term,
-# nothing elsewhere. Two parts of another draw at ff_hot that read vref 0.70 V (vraw at the supply)
-# on the block before the sensor's gate left vraw's tap (docs/failures/321).
+# nothing elsewhere. Two parts of another draw at ff_hot that read vref 0.70 V, vraw at the supply
+# (docs/failures/321).
 CASES = {
     "a": {"Nms": -2.45, "Npd": -1.88, "Nptl": -2.22, "Npp1": +1.59, "Npp2": +16.31, "Nq1": -5.87, "Nq2": +11.95},
     "b": {"Nms": -0.71, "Npd": +10.44, "Nptl": +2.32, "Npp1": -0.47, "Npp2": -4.36, "Nq1": -4.87, "Nq2": +18.32},

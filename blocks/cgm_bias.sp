@@ -47,7 +47,11 @@
 *   n, UT, mobility and threshold. A small amplifier (Na1/Na2, Nal1/Nal2, Nat) drives both PMOS
 *   sources and holds Nn2's drain at Nn1's drain: the two PMOS then see the same Vsd and the two NMOS
 *   nearly the same Vds, which takes the mirror ratio and the drain-induced barrier lowering out of
-*   gm*Rb (without it gm*Rb moved +-5 % over the corners). Cpg makes pg the loop's dominant pole.
+*   gm*Rb (without it gm*Rb moved +-5 % over the corners). Cpg makes pg the loop's dominant pole:
+*   the core loop's phase margin is 20.0 / 23.0 / 19.1 / 23.2 / 19.7 deg at tt / ss_hot / ss_cold /
+*   ff_hot / ff_cold, crossing 55-101 MHz (loop gain by Tian's double injection, broken between the
+*   amplifier's output and every gate on pg, cgm_bias into the ldo with the mismatch bench's loads;
+*   scratch AC runs, build/i28/scratch).
 *   Start-up: while nd2 is low (core off or creeping), Nsd is off, sg follows en through Rsg and
 *   Nsu pulls the PMOS gate line down; once the core runs, Nsd holds sg near 0 V and Nsu is off.
 * - Reference: vref is a threshold difference plus a PTAT term, not a bandgap (the kit has no
@@ -82,14 +86,21 @@
 *   moves with rfac: +0.18 mV/C at ss at 100 C, +0.58 at ff at 100 C. (Scratch operating points,
 *   build/i22/scratch.)
 *   The tap that feeds Nms's gate is a positive feedback (vraw up, It up, more drawn from fb when
-*   va > fb, vraw up): its loop gain is small and Rdeg bounds It, so the block has one operating
-*   point (the same vref from nodesets of vraw at 0.05 and 0.7 V at the four extreme corners;
-*   scratch operating points, failure note 320).
+*   va > fb, vraw up) whose gain approaches 0.744*Rd1/Rdeg*tanh((va-fb)/2nUT), about 3.7 tanh, once
+*   Rdeg sets It. Offsets on the slope term's own devices that drive tanh towards 1 where It is
+*   largest run vraw to the supply: the mismatch bench's fixed cases a and b read vref 0.70 V at
+*   ff_hot (failure note 321; not mended, signoff/pending).
 *   The transconductor is rvt (pair and mirror): with slvt devices their off leakage into fb at
 *   100 C added +0.3 to +0.7 mV/C with the tail off (failure note on the slope term's leakage).
 *   A separate divider from vraw gives the two thresholds (separate so that their filter capacitors
 *   stay out of the amplifier's loop); it also holds Nms's gate tap (Rt2a/Rt2b split Rt2, so
 *   vth_lo and vth_hi keep their fractions of vref).
+* - The reference amplifier's loop (broken between fb's network and Nva's gates, the same method):
+*   phase margin 10.8 / 50.8 / 7.8 / 48.4 / 5.4 deg at tt / ss_hot / ss_cold / ff_hot / ff_cold,
+*   crossing 189-480 MHz. After 20 nA drawn from fb in a 1 ns step, fb rings at 345 / 274 / 467 MHz
+*   at tt / ss_cold / ff_cold and loses only a quarter to a third of its amplitude each cycle at
+*   ff_cold; at the hot corners it settles without ringing (scratch transients, build/i28/scratch).
+*   It is stable at each corner run, with little margin at the cold corners.
 * - Matching. vref sets vreg, the ring's supply, so its mismatch moves the whole tuning range. A
 *   mirror error moves the core current and its copy into the PTAT string (No7), and the slope term
 *   turns that into vref; so the core mirror (Npa, Npb), every copy on pg, Nn1/Nn2 and the reference
@@ -152,7 +163,7 @@ Na2 pg ng as vss nmos_slvt nfin=8         $ - input; drain is the amplifier outp
 Nal1 ad ad vdd vdd pmos_rvt nfin=2        $ mirror load, diode side
 Nal2 pg ad vdd vdd pmos_rvt nfin=2        $ mirror load, output side
 Nen pg en vdd vdd pmos_rvt nfin=4         $ en low: pg to vdd, every PMOS of the block off
-Cpg pg vdd {1p*cfac}                      $ dominant pole of the core loop (PM 68-75 deg, 7 deg without)
+Cpg pg vdd {1p*cfac}                      $ dominant pole of the core loop: phase margin 19.1-23.2 deg (see Structure)
 * --- outputs: same device as Npa, so ib_pump equals Nn1's current when its pin sits at ng
 No11 ib_pump pg no1_1 vdd pmos_rvt nfin=48 $ constant-gm current for the pump, 10 uA at tt: 1.016 x the core's, as the 10-fin single gave at its pin
 No12 no1_1 pg no1_2 vdd pmos_rvt nfin=48  $ stack
@@ -198,7 +209,7 @@ Nvm23 nvm2_2 xd nvm2_3 vss nmos_slvt nfin=320 $ stack
 Nvm24 nvm2_3 xd vss vss nmos_slvt nfin=320 $ stack
 Nvcs vraw xo vss vss nmos_slvt nfin=225   $ second stage, same density as the mirror at 45 uA
 Nvl vraw pg vdd vdd pmos_rvt nfin=50      $ second-stage load 50 uA: charges Cf+C1 in 0.2 us
-C1 vraw vss {6p*cfac}                     $ dominant pole at vraw: vraw overshoots 0-6 % after a 20 nA step out of fb (with Cff; scratch runs, failure note 320)
+C1 vraw vss {6p*cfac}                     $ dominant pole at vraw: after a 20 nA step out of fb vraw overshoots 0-6 %, fb rings (see Structure)
 Rd1 vraw fb {149.51k*rfac}                $ feedback divider: A = 1 + Rd1/Rd2 = 3.42; Rd1*It sets the slope term
 Rd2 fb vss {61.84k*rfac}                  $ 2.5 uA in the divider (fb about 0.159 V at tt); sets vref's level with the slope term
 Cff vraw fb {120f*cfac}                   $ across Rd1: its zero offsets the pole of Rd1||Rd2 with the stacked Nva's gate; without it the amplifier rings at tt and the cold corners

@@ -139,7 +139,11 @@ echo "comp_pct = $&cmax"
 * en low: a transient from the running state, en falling from 0.1 to 1.1 us, read at 5 us. An
 * operating point with en low fails at the cold corners (every stacked mirror is off, and the nodes
 * inside its stacks have no path but the off devices' leakage), and so did a 10 ns fall at tt (trap)
-* or ss_cold (gear); failure note 320.
+* or ss_cold (gear); failure note 320. The supplies stay at vdd in this run (their ramps belong to
+* the start-up run below: from the operating point a ramp from 0 V was a step down at t = 0, so
+* the run was a start-up; failure note 321).
+alter @vdd[pwl] = [ 0 $vdds 1 $vdds ]
+alter @vdd2[pwl] = [ 0 $vdds 1 $vdds ]
 alter @ven[pwl] = [ 0 $vdds 100n $vdds 1100n 0 ]
 tran 1n 5u
 meas tran ioff1 find i(vm1) at=5u
@@ -159,6 +163,8 @@ let ioff = ioff*1e9
 let vroffm = vroff*1e3
 echo "off_ib_na = $&ioff"
 echo "off_vref_mv = $&vroffm"
+alter @vdd[pwl] = [ 0 0 100n $vdds ]
+alter @vdd2[pwl] = [ 0 0 100n $vdds ]
 alter @ven[pwl] = [ 0 0 100n $vdds ]
 * start-up from the zero state, vdd and en ramped together over 100 ns
 tran 0.2n 2u 0 0.2n uic

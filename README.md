@@ -145,7 +145,7 @@ README's test command and what CI runs (`.ci/run`, which first installs what is 
 |---|---|
 | `blocks/` | one hand-written subcircuit a file, each device with the reason for its size; `wire_1x.sp`/`wire_2x.sp` set `{cw}` |
 | `benches/tuning.py`, `benches/model.py` | the sign-off command benches of the analog loop: tuning; the model bench (`benches/model.py`: block runs in `benches/model_blocks.py`, noise runs in `benches/model_noise.py`, then the model) and, as `benches/model.py --loop`, the loop bench (the whole transistor loop of `benches/loop.py` after them); shared pieces in `benches/pll.py` |
-| `benches/mismatch.py` | cgm_bias and ldo at 40 fixed-seed mismatch parts a corner, and the ring's range ends on each part's vreg (rows mismatch_reach, mismatch_low_3s, mismatch_high_3s, the project's own) |
+| `benches/mismatch.py` | cgm_bias and ldo at 40 fixed-seed mismatch parts a corner, and the ring's range ends on each part's vreg and on two fixed cases of offsets on the slope term (rows mismatch_reach, mismatch_low_3s, mismatch_high_3s, mismatch_cases, the project's own; the 3 sigma ends with sigma's 95 % upper bound) |
 | `benches/rtl.py`, `tests/rtl/` | the logic bench: flaxlock_ctrl in Verilator on a behavioural plant, its cases, lint, and the mirror check; the reset test in Icarus (`tests/rtl/tb_reset.sv`) |
 | `benches/results_table.py` | writes the results table above from a sign-off run's `spec/values.csv` |
 | `benches/blocks/` | a deck per block, printing its figures against its budget (`make blocks`, or `signoff sim signoff/flaxlock.toml blk_NAME --corner tt`) |

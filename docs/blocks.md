@@ -7,13 +7,13 @@ Budgets are the flaxlock architecture's (Main loop budget table, Blocks) and the
 findings where they add one. "tt" is the typical corner; a range is over the corners run.
 Figures a deck does not measure are said to be not measured.
 
-## cgm_bias (79 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (build/i22/blk_cgm_bias_*, on the netlist of this commit)
+## cgm_bias (79 devices): blk_cgm_bias at tt, ss_hot, ss_cold, ff_hot, ff_cold (`signoff sim signoff/flaxlock.toml blk_cgm_bias --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`, run folder build/i28/blk_head, working tree of this commit)
 vref carries a PTAT term whose slope follows the process (design review W2): a small tap of Rb
 (cgm_ktap = 0.041) on the reference input's gate, a gain of 3.42, and a weak-inversion transconductor
 whose tail comes from an slvt sensor (exp(−Vth/nUT): 172 / 269 / 395 nA at ss / tt / ff, 25 °C), so
 the ff corners get more slope than the ss corners (cgm_bias's header; docs/failures/090, 160-162).
 The core mirror and its copies, Nn1/Nn2 and the reference amplifier's pair and mirror are stacks of
-four, for matching (failure note 320).
+four, for matching (failure note 320). The 45 nets inside the stacks carry no wire load yet (signoff/pending).
 | figure | budget | tt | over the five corners |
 |---|---|---|---|
 | gm·Rb of the reference device (gm_rb) | constant (Gm·R1 ±3 %) | 1.951 | 1.941–1.951 |
@@ -24,19 +24,30 @@ four, for matching (failure note 320).
 | vth_lo / vth_hi (V) | 0.415 / 0.811 of vref (failure note 250) | 0.2201 / 0.4302 | 0.2145–0.2325 / 0.4191–0.4543 |
 | output current change, pin 0.2 to 0.5 V (comp_pct, %) | — | 5.6 | 5.4–6.3 |
 | power with its outputs (µW) | ≤ 200 (share of 0.7 mW) | 114 | 82–185 |
-| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | **0.32** | 0.22–0.45 |
+| vref within 1 % after the supply ramp (µs) | 0.3 (cold-start plan) | **0.32** | 0.22–0.46 |
+| pin current and vref 3.9 µs after en fell (off_ib_na, off_vref_mv) | — | 0.11 nA, 251 mV | 0.02–5.2 nA, 110–351 mV |
 The deck's ptat_mv prints only the Rb tap's part (7.1–10.2 mV), not the whole slope term. vref's
 start-up is 0.02–0.03 µs slower than with single-device mirrors (0.30 µs at tt before the stacks).
 Mismatch (benches/mismatch.py, 40 fixed-seed parts a corner, build/i22/mismatch_*): vref σ 10.2 / 7.1 /
 9.9 / 14.4 / 13.0 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold (30.1–45.1 with single 10-fin
-mirrors, failure note 320); no part misses 4.8 or 5.6 GHz (rows mismatch_*). vreg's ±3 % at 25 °C is
-still not held at 3σ (budget-vref-mismatch on signoff/pending). Not simulated on the stacks: the slope
-term's offsets move the slope (about 0.02–0.04 mV/°C σ by hand before them, several tens of ppm/°C at
-ss_cold). Part of the slope's process dependence comes from Rd1 following rfac, which the corners pair
-with the transistors. The reference amplifier's loop: after a 20 nA step drawn from fb, vraw
-overshoots its final move by 2.5 / 0 / 4.3 / 0 / 6.3 % at tt / ss_hot / ss_cold / ff_hot / ff_cold
-(scratch decks, build/i22/scratch; 11.5 / 0 / 19.6 / 0 / 38.1 % with the single devices before the
-stacks). Cff across Rd1 does that: without it the stacked pair's gate capacitance on fb made the
+mirrors, failure note 320); no part of the 40 misses 4.8 or 5.6 GHz. The bench's fixed cases a and b
+(offsets on the slope term's seven devices only) hold vraw at the supply at ff_hot through the
+sensor's tap on vraw (vref 0.702 and 0.695 V, band 0 at 5.01 and 5.00 GHz; `python3
+benches/mismatch.py --corner ff_hot`, build/i28/mm_final_ff_hot, on this block with the inner nets' wire loads of
+failure note 321, which leave its operating point as it is): row mismatch_cases, on
+signoff/pending with its attempt (failure note 321). The 3σ ends now use σ's 95 % upper bound (at
+ff_hot 18.7 mV against 15.2 for vreg; band 0 at 4.740 GHz; at ss_cold band 31 at 5.641 GHz,
+build/i28/mm_final_ss_cold). vreg's ±3 % at 25 °C is still not held at 3σ (budget-vref-mismatch on
+signoff/pending). Not simulated on the stacks: the slope term's offsets move the slope (about
+0.02–0.04 mV/°C σ by hand before them, several tens of ppm/°C at ss_cold). Part of the slope's
+process dependence comes from Rd1 following rfac, which the corners pair with the transistors.
+The two loops (loop gain by Tian's double injection, cgm_bias into the ldo with the mismatch bench's
+loads; scratch AC runs, build/i28/scratch): the core loop, broken at pg, 20.0 / 23.0 / 19.1 / 23.2 /
+19.7° of phase margin at tt / ss_hot / ss_cold / ff_hot / ff_cold; the reference amplifier's, broken
+at Nva's gates, 10.8 / 50.8 / 7.8 / 48.4 / 5.4°. After 20 nA drawn from fb, fb rings at 345 / 274 /
+467 MHz at tt / ss_cold / ff_cold and loses only a quarter to a third of its amplitude a cycle at
+ff_cold, while vraw overshoots 2.4 / 0 / 4.1 / 0 / 6.1 % (scratch transients). Cff across Rd1 keeps
+the cold corners stable: without it the stacked pair's gate capacitance on fb made the
 amplifier oscillate at tt, ss_cold and ff_cold (vraw 30–61 mV peak to peak).
 
 ## ldo (10 devices): blk_ldo at five corners (`signoff sim signoff/flaxlock.toml blk_ldo --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, run folder build/ldo/blk_after212, working tree of 2026-12-21, with its cgm_bias)

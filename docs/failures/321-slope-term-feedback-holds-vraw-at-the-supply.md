@@ -21,3 +21,60 @@ approaches 0.744*Rd1/Rdeg*tanh(x) (about 3.7 tanh(x)) once Rdeg sets It. An offs
 tanh(x) towards 1 at ff_hot, where It is largest, runs vraw to the supply. With Nms's gate on an
 ideal source at its nominal voltage (scratch, build/i28/scratch/fixxg_*), the same offsets move vref
 +24.8 / +20.9 / +16.7 / +37.1 / +25.0 mV (case a): the feedback made ff_hot's +37 mV into +142.
+
+**Attempt 1 (not landed): the sensor's gate off vraw.** Nms's gate on xgt = fb + 0.668 (xc - fb),
+a 10 Mohm divider between fb (held by the reference amplifier, so free of the term) and xc, the gate
+of a replica of the reference diode on its own copy of the core current (CTAT); its source through
+Rdeg 20 k on a PTAT tap of Rsa; the slope term's pair, mirror and tail mirror stacks of four; Rsa,
+Rsb, Rd2, Rdeg and the divider's ratio fitted (Nelder-Mead) to the committed block's vref and
+slope at tt 25 C and at ss and ff at 0 and 100 C (slopes within +0.008 / -0.002 / -0.015 / -0.004
+mV/C of it; scratch, build/i28/scratch, block kept as build/i28/attempt1_cgm_bias.sp). What it did:
+- No path from vraw to It is left, and both cases are met at every corner: case a moves vref +27.8 /
+  +34.1 / +20.5 / +40.8 / +24.7 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold (4.8 GHz is reached
+  up to about +50 mV at ff_cold and +75 mV at ff_hot; scratch ring runs over vreg, build/i28/scratch).
+- The reference amplifier's phase margin rose by 1.1-2.7 deg (the tap's feedback is gone) and the
+  core loop's held.
+- But the 40 parts' vref sigma rose: 15.8 / 9.0 / 16.2 / 11.3 / 18.8 mV
+  (`python3 benches/mismatch.py --corner C`, build/i28/mismatch2_*), so with sigma's upper bound
+  the 3 sigma ends miss at ss_cold (band 31 at 5.28 GHz) and ff_cold (band 0 at 4.93 GHz). One
+  device at a time at +-1 sigma (tt, scratch): Nms (16 fins) moves vref 5.5 mV, each member of Npb
+  5.5 and of No7 4.3 (the committed block: 4.2 and 2.9), each member of the stacked Npd/Nptl 2.5.
+  Without vraw's feedback the sensor has less process spread (ff/ss 1.7 against 2.2), and the fit
+  reached the committed slopes only with va well below fb at 25 C, where Io is near -It: every error
+  of It, and so of the core current that sets xc and the PTAT tap, goes into vref about four times
+  as much as before.
+- A first form of it took the CTAT from ng itself, through the divider: that current held ng low
+  enough at start-up that Npb outran Nn2, nd2 rose and the start-up let go, and 7 of 40 parts at
+  ss_cold read vref near 0 V (build/i28/mismatch_ss_cold). The replica diode xc cured that.
+- Stacking only the slope term's devices on the committed topology moved the slope at 100 C by up
+  to -0.09 mV/C (ff) and left the feedback: case a still read +128 mV at ff_hot.
+What would mend it: a gate for Nms that is free of the term and carries the process spread the
+feedback used to supply, or an injection point for Io above a tap of Rd1 that the term does not move
+(the transconductor's output then sits near 0.4 V, above the rvt pair's tail: an NMOS pair or a
+folded output). Not built in this session.
+
+**Attempt 2 (not landed): each stack's inner net its wire load.** The specification gives every
+local net 0.15 fF; the 45 nets inside cgm_bias's stacks had none. With them (and Cpg 1.04 pF, Cff
+118 fF, which kept both loops at or above their former margins: core 19.2-23.3 deg, reference
+amplifier 5.4-50.8 deg): the model bench's mm_vco run stopped at 4.6 ns at ss_cold (timestep too
+small at ng; it ran through with 10 Gohm on every node), and then the cold start read 12.80 us at
+ss_cold and 18.44 us at ff_cold against 12 (one case of 384 at ff_cold, band 13, channel 12, from
+the rail; 10.56 and 10.76 before; `signoff sim signoff/flaxlock.toml model --corner C`, build/i28/
+model and build/i28/model_ssc). With Cpg and Cff as they were, mm_vco stopped at ff_cold even with
+10 Gohm (build/i28/model_ffc_c1). The tuning bench on it: drift -134 to +97 ppm/C (build/i28/
+tuning). Which of the loads moves the cold start was not found; the block keeps its nets without
+them (signoff/pending, wire-stack-nets).
+
+**The block deck's own failure.** With those loads blk_cgm_bias's en-low transient stopped at
+70-110 ns (timestep too small at sg, ng or nn2_1) at tt, ss_cold and ff_cold, on the committed
+block as well. That run began from the operating point while its supply sources still held their
+start-up ramps, so t = 0 was a step of the supply to 0 V and the run was a start-up. Fix (landed):
+the en-low run holds both supplies at vdd; the ramps are set back for the start-up run. Its
+figures off_ib_na and off_vref_mv are now of en low alone (blk_cgm_bias, build/i28/blk_head).
+
+**What landed with this note.** The mismatch bench's fixed cases and sigma's upper bound (row
+mismatch_cases, not met at ff_hot; mismatch_low_3s, with that sigma, not met at ff_cold: band 0 at
+4.815 GHz, build/i28/mm_final_ff_cold, run on the block with attempt 2's loads, whose operating points
+are the committed block's); the block deck's fix; the block header's statements on both
+loops' phase margins (Tian's double injection on the committed block, scratch AC runs, build/i28/
+scratch: core 19.1-23.2 deg, reference amplifier 5.4-50.8 deg). The circuit is as before.
