@@ -173,16 +173,24 @@ took 25 minutes on this 8-core machine: the sign-off benches 13.1 minutes (784 s
 11.9 (713 s); the loop bench took 11.8-13.4 CPU-minutes a corner then (bench_cpu_s 708-801 in the run
 of 800536d, budget 15), the model bench 4.0-4.8 (240-287 s, budget 10).
 
-The last CI run, of commit a1002e2 (`.ci/run` on a clean clone beside `../shared`, empty HOME,
+The last CI run, of commit 4842742 (`.ci/run` on a clean clone beside `../shared`, empty HOME,
+nothing else running; its log is not committed), ended SIGNOFF OPEN, `make test` exit 0 after 73
+minutes (sign-off benches 2523 s, planted faults 1813 s, all five caught). It differs from the
+results table above in the mismatch rows only: mismatch_cases (new) 2 at ff_hot against 0, not met;
+mismatch_low_3s, now with sigma's 95 % upper bound, 4.815 GHz at ff_cold, not met; mismatch_high_3s
+5.641 GHz at ss_cold, met; every other row's worst figure as in the table. Both unmet rows are on
+signoff/pending (failure note 321). The table has not been regenerated from that run.
+
+The CI run before it, of commit a1002e2 (`.ci/run` on a clean clone beside `../shared`, empty HOME,
 nothing else running), passed: SIGNOFF OPEN, `make test` exit 0 after 62 minutes, the sign-off
 benches 2267 s, the planted faults 1445 s (all five caught); the results table above is that run's
-(its log is not committed). It is the first on the stacked cgm_bias (failure note 320): the three
+(its log is not committed). It was the first on the stacked cgm_bias (failure note 320): the three
 mismatch rows are met, and so is cold_start (11.92 µs at tt, 0.08 µs of margin; 13.0 µs at ss_hot
 in the CI run of 47f71e0, now 10.88). The mismatch bench at ff_cold, the last bench to end (12
 minutes), and the planted faults set the run's length. The loop bench took 1212-1397 CPU-s a corner
 and the model bench 893-985 (budgets 900 and 600; signoff/pending, model-bench-cpu).
 
-The CI run before it, of commit 47f71e0 (40 minutes), passed with the three mismatch rows missed
+The CI run before that, of commit 47f71e0 (40 minutes), passed with the three mismatch rows missed
 (1-8 parts of 40 a corner) and cold_start missed at ss_hot.
 
 Before that: the CI run of commit 5d5b400 timed out in the loop bench (45 minutes a corner); the one of

@@ -78,3 +78,6 @@ mismatch_cases, not met at ff_hot; mismatch_low_3s, with that sigma, not met at 
 are the committed block's); the block deck's fix; the block header's statements on both
 loops' phase margins (Tian's double injection on the committed block, scratch AC runs, build/i28/
 scratch: core 19.1-23.2 deg, reference amplifier 5.4-50.8 deg). The circuit is as before.
+The CI run (`.ci/run`, clean clone, empty HOME) of commit 4842742 gave the same mismatch figures:
+mismatch_cases 2 at ff_hot and 0 at the other corners, mismatch_low_3s 4.815 GHz at ff_cold,
+mismatch_high_3s 5.641 GHz at ss_cold; SIGNOFF OPEN, make test exit 0 after 73 minutes.
