@@ -118,11 +118,12 @@ def ngspice_failure(done, text, extra=None):
     return f"exit code {done.returncode}" if done.returncode != 0 else None
 
 
-def run_ngspice(setup, name, body, vectors, step, stop, start=0.0, method="trap"):
+def run_ngspice(setup, name, body, vectors, step, stop, start=0.0, method="trap", options=""):
     """Run one transient; return ({vector: array}, {'points': N, 'sim_ns': T}).
 
     body holds the circuit; the .control section is written here; method is the integration method
-    (trap unless a bench says why not). Any error line in the log, an
+    (trap unless a bench says why not); options are added to the .options line (solver options
+    of a retry, where a bench says why). Any error line in the log, an
     aborted run or a missing data file is a BenchError."""
     deck = setup.dir / f"{name}.sp"
     data = setup.dir / f"{name}.dat"
@@ -142,7 +143,7 @@ def run_ngspice(setup, name, body, vectors, step, stop, start=0.0, method="trap"
     # net (the bank, the pulser's delay capacitors) leave BSIM-CMG's internal nodes without a DC
     # path, and the whole loop's operating point failed at ss_cold; 1 Tohm adds 0.3 pA at vctrl
     # against the 280 pA that the hold droop allows.
-    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method={method} rshunt=1e12\n{control}\n.end\n")
+    deck.write_text(f"* {name} at {setup.corner}\n{setup.header}{body}\n.options method={method} rshunt=1e12 {options}\n{control}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, env=setup.env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)

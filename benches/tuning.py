@@ -61,8 +61,11 @@ Prints, at the corner:
   vreg_v, vreg_slope_mv_per_c
                      vreg under the ring's load at T (mean over the channel points' windows) and its
                      change per degree from T - 5 to T + 5
+  op_retries         transients run again because their initial solution held the trk lines of one
+                     pin apart (see OP_OPTIONS); each such run is counted in sim_time_ns and sim_steps
   sim_time_ns, sim_steps
-Any failed simulation, a point with fewer than two crossings, a channel no band reaches, or a
+Any failed simulation, a transient whose initial solution holds the lines of one pin apart under
+every option set, a point with fewer than two crossings, a channel no band reaches, or a
 header without one .temp line ends the bench with a message on stderr and exit status 1; no figure
 is printed then.
 """
@@ -95,6 +98,16 @@ V_RANGE = (0.150, 0.500)
 V_POINTS = (0.150, 0.325, 0.500)
 CHANNELS = {"4g8": 4.8e9, "5g2": 5.2e9, "5g6": 5.6e9}
 BLOCKS = ["cgm_bias", "ldo", "ring", "out_buffer"]
+
+
+# Initial solutions. ngspice's operating point after dynamic gmin stepping once held one trk line
+# at 0 V while the five on the same pin sat at 0.475 V (drift at ff_hot, 95 C: the ring ran 0.4 %
+# slow and the drift read 1040 ppm/C; docs/failures/322): each transient saves the twelve lines and
+# is run again with the next option set when the lines of one pin are apart at t = 0.
+TRK_LINES = [f"v(xring.l{index})" for index in range(12)]   # lines 0-5 on trkl, 6-11 on trkh (deck_body)
+TRK_SPREAD_V = 1e-3
+OP_OPTIONS = ("", "klu", "pivtol=1e-15 pivrel=1e-4", "cshunt=1e-15")
+RETRIES = []
 
 
 def serpentine(bands, volts):
@@ -170,8 +183,20 @@ def sweep(setup, name, points, start, dwell, stats, with_tap, window=WINDOW, vre
     With a list as vreg, the mean of v(vreg) over each point's window is appended to it."""
     stop = start + len(points) * dwell
     vectors = ["v(outp)", "v(outn)"] + (["v(smp)", "v(smn)"] if with_tap else []) + (["v(vreg)"] if vreg is not None else [])
-    data, run = pll.run_ngspice(setup, name, deck_body(setup, points, start, dwell), vectors, step, stop)
-    stats.append(run)
+    data = None
+    for options in OP_OPTIONS:
+        data, run = pll.run_ngspice(setup, name, deck_body(setup, points, start, dwell), vectors + TRK_LINES, step, stop,
+                                    options=options)
+        stats.append(run)
+        # every line of a group follows one pin: a spread at t = 0 is an initial solution that
+        # breaks the lines' own dividers, not the circuit's
+        spread = max(np.ptp([data[line][0] for line in group]) for group in (TRK_LINES[:6], TRK_LINES[6:]))
+        if spread <= TRK_SPREAD_V:
+            break
+        RETRIES.append(f"{name}: trk lines {spread * 1e3:.1f} mV apart at t = 0 with options '{options}'")
+        print(f"# {RETRIES[-1]}: run again with the next option set")
+    else:
+        raise pll.BenchError(f"{name}: no option set gave an initial solution with the trk lines of one pin together; see {setup.dir}")
     t = data["time"]
     edges, _ = rising(t, data["v(outp)"] - data["v(outn)"])
     if with_tap:
@@ -322,6 +347,7 @@ def main():
         pll.figure(f"tc_{name}_ppm_per_c", tcs[name] * 1e6)
     pll.figure("vreg_v", vreg_mid)
     pll.figure("vreg_slope_mv_per_c", vreg_slope * 1e3)
+    pll.figure("op_retries", len(RETRIES))
     pll.simulation_figures(stats)
 
 

@@ -35,7 +35,7 @@ mirrors, failure note 320); no part of the 40 misses 4.8 or 5.6 GHz. The bench's
 sensor's tap on vraw (vref 0.702 and 0.695 V, band 0 at 5.01 and 5.00 GHz; `python3
 benches/mismatch.py --corner ff_hot`, build/i28/mm_final_ff_hot, on this block with the inner nets' wire loads of
 failure note 321, which leave its operating point as it is): row mismatch_cases, on
-signoff/pending with its attempt (failure note 321). The 3σ ends now use σ's 95 % upper bound (at
+signoff/pending with its attempts (failure note 321). The 3σ ends now use σ's 95 % upper bound (at
 ff_hot 18.7 mV against 15.2 for vreg; band 0 at 4.740 GHz; at ss_cold band 31 at 5.641 GHz,
 build/i28/mm_final_ss_cold). vreg's ±3 % at 25 °C is still not held at 3σ (budget-vref-mismatch on
 signoff/pending). Not simulated on the stacks: the slope term's offsets move the slope (about

@@ -69,4 +69,4 @@ parts they concern that are not built yet carry their rule in docs/logic.md and 
 | I23 | flaxlock_ctrl did not compile in Icarus, so the specification's reset test could not run | the decoder's tables as functions and three enum casts; rtl bench case reset_icarus: 0 unknown outputs in 400 clk_ref edges (by hand, failure note 319; logic_bench met in the CI run of 47f71e0) | closed |
 | I24 | the ripple figure left out the ring's path through its logic-driven band and enable lines; CTRL did not say how long run must stay low | docs/loop.md and the README say ripple_jitter leaves that path out; docs/registers.md: run low at least 15 µs | closed (documents only) |
 | I22 | vref's mismatch moved the tuning range; some parts missed 4.8 or 5.6 GHz | core mirror, copies, Nn1/Nn2, reference pair stacked; slope term refitted; Cff: no part of 40 misses at any corner (CI of a1002e2, failure note 320) | closed |
-| I28 | the slope term's own offsets, through the sensor's tap on vraw, hold vraw at the supply at ff_hot | fixed cases a, b in the mismatch bench; a gate free of the term met them but raised sigma (CI of 4842742: cases miss at ff_hot; failure note 321) | open |
+| I28 | the slope term's own offsets, through the sensor's tap on vraw, hold vraw at the supply at ff_hot | fixed cases a, b in the mismatch bench; two term-free sensor gates met them, one raised sigma, one slowed the cold start (CI of 4842742: cases miss at ff_hot; failure note 321) | open |

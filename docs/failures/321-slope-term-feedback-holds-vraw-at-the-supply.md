@@ -81,3 +81,38 @@ scratch: core 19.1-23.2 deg, reference amplifier 5.4-50.8 deg). The circuit is a
 The CI run (`.ci/run`, clean clone, empty HOME) of commit 4842742 gave the same mismatch figures:
 mismatch_cases 2 at ff_hot and 0 at the other corners, mismatch_low_3s 4.815 GHz at ff_cold,
 mismatch_high_3s 5.641 GHz at ss_cold; SIGNOFF OPEN, make test exit 0 after 73 minutes.
+
+**Attempt 3 (not landed): Io into a tap of Rd1 that the term does not move, the sensor's gate
+off vraw.** Rd1 split into Rd1a (vraw to p) and Rd1b (p to fb); the pair's va-side drain and the
+mirror's output on p, so vraw = A*fb - Rd1a*Io while p = fb*(1 + Rd1b/Rd2) (0.206 V) is held by the
+loop and carries none of the term. Nms's gate on xg = 0.593 vs + 0.053 vraw (vs, the reference
+pair's tail: free of the term, the same at ss and ff within 1 mV, -0.56 mV/C), its source through
+Rdeg 23 k on xs (0.160 V); the pair sram (xt - p >= 0.10 V at ss_hot) and a stack of 4 x 64, the
+mirror 4 x 32, Npd/Nptl 4 x 16; a third mirror output Nq3 (4 x 128) draws four times the fb-side
+current out of va, so that the crossing comes later at ff than at ss (without it the fit could
+not give ss_cold its slope and ff_hot its hot slope at once). Rsa, Rsb, Rdeg, Rd1a, Rd2 and xg's
+shares fitted by Levenberg-Marquardt on scratch operating points to the committed block's vref at
+the five corners and to its local slopes less the shifts that centre the tuning bench's drift
+(build/i28/scratch; block kept as build/i28/attempt3_cgm_bias.sp, not committed). The loop gain
+left from vraw to It is at most 0.07. What it did (`python3 benches/<bench>.py --corner C` by
+hand, run folders build/i28/mm_new_*, tun2_*, model_new, model_noload, blk_new):
+- Both fixed cases met at every corner (case_misses 0 at all five): at ff_hot case a vref +45.6 mV,
+  b +37.5 mV, band 0 at 4.683 / 4.650 GHz.
+- vref sigma 10.0 / 5.5 / 8.8 / 8.3 / 13.3 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold (10.2 /
+  7.1 / 9.9 / 14.4 / 13.0 before): f_high_3s 5.748 GHz at ss_cold, f_low_3s 4.635 at ff_hot, but
+  4.811 GHz at ff_cold (sigma_hi 16.9 mV), so mismatch_low_3s is still not met there. At ff_cold the
+  core mirror Npb (4.1-5.9 mV a member at 1 sigma) and No7 (3.3-4.4) lead (`--sensitivity`,
+  build/i28/mm_sens_ff_cold): their current errors move va and xs, the slope term's inputs.
+- Tuning (five corners): range and overlap as before (4.468-6.262 GHz, 44.05 %), drift at most
+  137 ppm/C (tt; -123 at ss_cold, -120 at ff_hot), within the 150 of design review W2.
+- Reference amplifier's margin 11.4 / 51.9 / 8.1 / 49.7 / 6.0 deg (up 0.3-1.4), core loop's as
+  before (19.64 deg at ff_cold with the inner nets' wire loads, 19.69 without).
+- But the model bench's cold start: 11.56 / 11.96 / 17.12 / 15.76 / 16.0 us at tt / ss_hot /
+  ss_cold / ff_hot / ff_cold (1-4 cases of 384 over 12 us a corner; 10.56-11.92 before), and with
+  the 66 inner nets' wire loads mm_vco stopped at ss_cold (timestep too small at pg) and ff_hot
+  read 15.72 us. blk_cgm_bias's start-up run stopped at ff_cold (timestep too small at ad, 85 ns).
+  The cold start row and the block deck would fall where they now hold, so the block is not landed.
+  Why the cold start's few slow cases follow these DC changes (vref 2.5 mV lower at ff_cold, 2 mV
+  higher at ss_cold) is not traced.
+Found on the way, and landed: the tuning bench accepted an initial solution that broke a trk line's
+own divider (failure note 322).
