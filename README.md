@@ -173,7 +173,14 @@ took 25 minutes on this 8-core machine: the sign-off benches 13.1 minutes (784 s
 11.9 (713 s); the loop bench took 11.8-13.4 CPU-minutes a corner then (bench_cpu_s 708-801 in the run
 of 800536d, budget 15), the model bench 4.0-4.8 (240-287 s, budget 10).
 
-The last CI run, of commit 4842742 (`.ci/run` on a clean clone beside `../shared`, empty HOME,
+The last CI run, of commit 7101a9a (`.ci/run` on a clean clone beside `../shared`, empty HOME,
+CI=true, nothing else running; its log is not committed), ended SIGNOFF OPEN, `make test` exit 0
+after 55 minutes (sign-off benches 2065 s, planted faults 1258 s, all five caught), 17 of 23
+spec items passed; the circuit is that of 4842742 and the open items are the same: mismatch_cases
+2 at ff_hot, mismatch_low_3s 4.815 GHz at ff_cold, and the four unbuilt rows. The tuning bench
+now reruns a transient whose initial solution breaks a trk line's divider (failure note 322).
+
+The CI run before it, of commit 4842742 (`.ci/run` on a clean clone beside `../shared`, empty HOME,
 nothing else running; its log is not committed), ended SIGNOFF OPEN, `make test` exit 0 after 73
 minutes (sign-off benches 2523 s, planted faults 1813 s, all five caught). It differs from the
 results table above in the mismatch rows only: mismatch_cases (new) 2 at ff_hot against 0, not met;

@@ -17,4 +17,6 @@ node of a trk capacitor). With l1 at 0 V the cell's capacitor is in, and the rin
 (OP_OPTIONS, as the mismatch bench's operating points), and none left is a bench error. The bench
 prints op_retries, and the reruns count in its simulated time. pll.run_ngspice takes the options.
 On attempt 3's block the ff_hot drift then read -120 ppm/C with one rerun (build/i28/tun2_ff_hot);
-on the committed block at ff_hot, build/i28/tun_fix_base_ff_hot.
+on the committed block at ff_hot (`python3 benches/tuning.py --corner ff_hot`, build/i28/
+tun_fix_base_ff_hot) the figures are those before the fix (f_low 4.47132 GHz, drift -120.2 ppm/C),
+op_retries 0. The CI run of commit 7101a9a ran the fixed bench at five corners (SIGNOFF OPEN).
